@@ -1,0 +1,60 @@
+"""egmull STAGE CELL: one stage of one cell, reading build/ and writing build/.
+
+  place   cells/CELL/CELL.cdl            -> build/place/CELL.place
+  route   build/place/CELL.place + CDL   -> build/route/CELL.route
+  gds     build/place + build/route      -> build/gds/CELL.gds
+  mag     build/gds/CELL.gds + CDL       -> build/mag/CELL.mag, build/lef/CELL.lef (Magic)
+  site                                   -> tech/egmull_site.lef
+"""
+import argparse
+import os
+import sys
+
+from . import cdl, gds, geometry, magic, place, route, sitelef, textfmt
+from .solve import SolveError
+
+
+def cdl_path(cell):
+    return os.path.join("cells", cell, f"{cell}.cdl")
+
+
+def _write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write(text)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="egmull")
+    ap.add_argument("stage", choices=["place", "route", "gds", "mag", "site"])
+    ap.add_argument("cell", nargs="?")
+    args = ap.parse_args(argv)
+    try:
+        if args.stage == "site":
+            _write(os.path.join("tech", "egmull_site.lef"), sitelef.text())
+            return 0
+        if not args.cell:
+            ap.error("a cell is needed")
+        cell = cdl.read(cdl_path(args.cell))
+        if cell.name != args.cell:
+            raise cdl.CdlError(f"{cdl_path(args.cell)}: subcircuit is {cell.name}, not {args.cell}")
+        pplace = os.path.join("build", "place", f"{args.cell}.place")
+        proute = os.path.join("build", "route", f"{args.cell}.route")
+        if args.stage == "place":
+            _write(pplace, textfmt.write_place(place.place(cell)))
+        elif args.stage == "route":
+            p = textfmt.read_place(pplace)
+            _write(proute, textfmt.write_route(route.route(p, cell.ports)))
+        elif args.stage == "gds":
+            p = textfmt.read_place(pplace)
+            r = textfmt.read_route(proute)
+            out = os.path.join("build", "gds", f"{args.cell}.gds")
+            os.makedirs(os.path.dirname(out), exist_ok=True)
+            gds.write(geometry.draw(p, r, cell.ports), out)
+        elif args.stage == "mag":
+            magic.run(args.cell, cdl_path(args.cell))
+    except (cdl.CdlError, textfmt.FormatError, SolveError, place.PlaceError,
+            route.RouteError, magic.MagicError, ValueError) as e:
+        print(f"egmull {args.stage}: {e}", file=sys.stderr)
+        return 1
+    return 0

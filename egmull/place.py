@@ -1,0 +1,127 @@
+"""CP-SAT placement: the order of the fingers in each diffusion row, their
+flips, shared source/drain columns and diffusion breaks.
+
+Objective, in order: cell width, then gates whose n and p fingers share a
+column (one poly line, one contact), then diffusion breaks.
+"""
+from dataclasses import dataclass
+
+from ortools.sat.python import cp_model
+
+from . import tech, textfmt
+from .solve import solve, PLACE_DETERMINISTIC_LIMIT
+
+
+class PlaceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str        # DEVICE.k
+    device: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    w: int
+    l: int
+    span: int
+
+
+def fingers(cell, fold=True):
+    out = []
+    for dev in cell.devices:
+        wmax = tech.WN_MAX if dev.kind == "n" else tech.WP_MAX
+        nf = -(-dev.w // wmax)
+        if nf > 1 and not fold:
+            raise PlaceError(f"{cell.name}: place: {dev.name} W={dev.w} nm is wider than its row "
+                             f"({wmax} nm) and folding is off")
+        if dev.w % nf or (dev.w // nf) % tech.GRID:
+            raise PlaceError(f"{cell.name}: place: {dev.name} W={dev.w} nm does not split into "
+                             f"{nf} fingers on the {tech.GRID} nm grid")
+        wf = dev.w // nf
+        if wf < tech.MIN_W:
+            raise PlaceError(f"{cell.name}: place: {dev.name} folds into fingers of {wf} nm, "
+                             f"below the least W {tech.MIN_W}")
+        span = tech.gate_columns(dev.l)
+        for k in range(nf):
+            out.append(Finger(f"{dev.name}.{k}", dev.name, dev.kind, dev.d, dev.g, dev.s,
+                              wf, dev.l, span))
+    return out
+
+
+def build_model(cell, fings, max_cols):
+    m = cp_model.CpModel()
+    col = {f.name: m.NewIntVar(1, max_cols, f"col_{f.name}") for f in fings}
+    flip = {f.name: m.NewBoolVar(f"flip_{f.name}") for f in fings}
+    width = m.NewIntVar(max(cell.sites, 1), max_cols + 1, "sites")
+    for f in fings:
+        m.Add(width >= col[f.name] + f.span + 1).WithName(f"edge_diff_space_{f.name}")
+    adjs = []
+    breaks = []
+    for kind in ("n", "p"):
+        row = [f for f in fings if f.kind == kind]
+        for a in range(len(row)):
+            for b in range(a + 1, len(row)):
+                fi, fj = row[a], row[b]
+                bij = m.NewBoolVar(f"before_{fi.name}_{fj.name}")
+                for first, second, order in ((fi, fj, bij), (fj, fi, bij.Not())):
+                    adj = m.NewBoolVar(f"adj_{first.name}_{second.name}")
+                    m.AddImplication(adj, order)
+                    # shared diffusion: the second starts where the first ends
+                    m.Add(col[second.name] == col[first.name] + first.span).OnlyEnforceIf(adj)
+                    # a diffusion break leaves room for difftap.3 between the two diffusions
+                    m.Add(col[second.name] >= col[first.name] + first.span + tech.BREAK_COLUMNS) \
+                        .OnlyEnforceIf([order, adj.Not()]).WithName(f"difftap3_{first.name}_{second.name}")
+                    # a shared column carries one net
+                    for f1 in (0, 1):
+                        for f2 in (0, 1):
+                            right = first.s if f1 else first.d
+                            left = second.d if f2 else second.s
+                            if right != left:
+                                m.AddBoolOr([adj.Not(),
+                                             flip[first.name] if not f1 else flip[first.name].Not(),
+                                             flip[second.name] if not f2 else flip[second.name].Not()])
+                    adjs.append((kind, adj))
+                # fingers of one device are interchangeable: keep them in name order
+                if fi.device == fj.device:
+                    m.Add(bij == 1)
+        nrow = len(row)
+        if nrow > 1:
+            brk = m.NewIntVar(0, nrow, f"breaks_{kind}")
+            m.Add(brk == (nrow - 1) - sum(a for k, a in adjs if k == kind))
+            breaks.append(brk)
+    aligned = []
+    nrow = [f for f in fings if f.kind == "n"]
+    prow = [f for f in fings if f.kind == "p"]
+    for fn in nrow:
+        for fp in prow:
+            if fn.g == fp.g and fn.span == fp.span:
+                al = m.NewBoolVar(f"align_{fn.name}_{fp.name}")
+                m.Add(col[fn.name] == col[fp.name]).OnlyEnforceIf(al)
+                aligned.append(al)
+    big_w = 1000 * (len(fings) + 1) ** 2
+    m.Minimize(big_w * width - (len(fings) + 1) * sum(aligned) + sum(breaks))
+    return m, col, flip, width
+
+
+def place(cell, fold=True, deterministic_limit=PLACE_DETERMINISTIC_LIMIT):
+    fings = fingers(cell, fold)
+    max_cols = sum(f.span + tech.BREAK_COLUMNS for f in fings) + 1
+    m, col, flip, width = build_model(cell, fings, max_cols)
+    solver = solve(m, cell.name, "place", deterministic_limit)
+    placed = []
+    for f in fings:
+        c = solver.Value(col[f.name])
+        fl = solver.Value(flip[f.name])
+        left, right = (f.d, f.s) if fl else (f.s, f.d)
+        if f.kind == "n":
+            y0, y1 = tech.N_DIFF_Y0, tech.N_DIFF_Y0 + f.w
+        else:
+            y0, y1 = tech.P_DIFF_Y1 - f.w, tech.P_DIFF_Y1
+        placed.append(textfmt.PlacedFinger(
+            name=f.name, kind=f.kind, x0=tech.SITE_W * c, x1=tech.SITE_W * (c + f.span),
+            y0=y0, y1=y1, l=f.l, gate=f.g, left=left, right=right))
+    return textfmt.Placement(cell=cell.name, role=cell.role, width=tech.SITE_W * solver.Value(width),
+                             ports=list(cell.ports), fingers=sorted(placed, key=lambda p: p.name))

@@ -1,0 +1,415 @@
+"""CP-SAT routing of one cell on the template's grid.
+
+The grid: columns x = 230 j (the cell's edges excluded) and tracks
+y = 170 + 340 t.  li1 has nodes on every column and track; met1 on the
+signal tracks; an mcon joins them at a node.  The placement fixes the
+licon stripes of the source/drain columns; the router chooses the pad row of
+each gate, the pin stretch of each signal port, and the wires.
+
+Connectivity is a flow from one terminal of each net to every other.  The
+design rules are named constraints: any two shapes of a layer closer than
+its spacing rule are used together only where a third shape of that layer
+fills the gap between them (one polygon then, with no notch).  Only an
+OPTIMAL result (least weighted wire count) is written.
+"""
+from ortools.sat.python import cp_model
+
+from . import columns, shapes, tech, textfmt
+from .solve import solve, ROUTE_DETERMINISTIC_LIMIT
+
+H = tech.HALF_COL
+SPACING = {
+    # layer: (rule, spacing nm, a third shape may bridge)
+    "li1": ("li.3", tech.LI1_SPACE, True),
+    "met1": ("m1.2", tech.MET1_SPACE, True),
+    "mcon": ("ct.2", tech.MCON_SPACE, False),
+    "poly": ("poly.2", tech.POLY_SPACE, False),
+}
+COST = {"li1": 2, "met1": 3, "mcon": 4}
+
+
+class RouteError(Exception):
+    pass
+
+
+def _gap(a, b):
+    """Distance between two rectangles (0 when they touch or overlap) and the
+    rectangle between them."""
+    gx0, gx1 = (min(a[2], b[2]), max(a[0], b[0]))
+    gy0, gy1 = (min(a[3], b[3]), max(a[1], b[1]))
+    dx = max(0, b[0] - a[2], a[0] - b[2])
+    dy = max(0, b[1] - a[3], a[1] - b[3])
+    # the region between the two: along an axis where they overlap, the overlap
+    if dx == 0:
+        gx0, gx1 = max(a[0], b[0]), min(a[2], b[2])
+    if dy == 0:
+        gy0, gy1 = max(a[1], b[1]), min(a[3], b[3])
+    return (dx * dx + dy * dy) ** 0.5, dx, dy, (min(gx0, gx1), min(gy0, gy1), max(gx0, gx1), max(gy0, gy1))
+
+
+def _contains(c, r):
+    return c[0] <= r[0] and c[1] <= r[1] and c[2] >= r[2] and c[3] >= r[3]
+
+
+class _SpatialIndex:
+    """Shapes by 100 nm bins, to find those that contain a small rectangle."""
+    BIN = 100
+
+    def __init__(self, items):
+        self.bins = {}
+        for it in items:
+            x0, y0, x1, y1 = it[1]
+            for bx in range(x0 // self.BIN, x1 // self.BIN + 1):
+                for by in range(y0 // self.BIN, y1 // self.BIN + 1):
+                    self.bins.setdefault((bx, by), []).append(it)
+
+    def containing(self, r):
+        cx, cy = (r[0] + r[2]) // 2, (r[1] + r[3]) // 2
+        return [it for it in self.bins.get((cx // self.BIN, cy // self.BIN), ()) if _contains(it[1], r)]
+
+
+class Router:
+    def __init__(self, placement, cell_ports, drop_rules=()):
+        self.p = placement
+        self.ports = cell_ports
+        self.drop_rules = set(drop_rules)
+        self.width = placement.width
+        self.J = self.width // H
+        self.m = cp_model.CpModel()
+        self.shapes = []      # (layer, rect, literal or None for fixed, tag)
+
+    # ---- grid ---------------------------------------------------------------
+    def build_grid(self):
+        self.cols = range(1, self.J)                 # not on the cell's edges
+        self.li1_nodes = [(j, t) for j in self.cols for t in range(tech.NTRACKS)]
+        self.met1_nodes = [(j, t) for j in self.cols for t in tech.SIGNAL_TRACKS]
+        e = []
+        for j in self.cols:
+            for t in range(tech.NTRACKS):
+                if t + 1 < tech.NTRACKS:
+                    e.append(("li1", (j, t), (j, t + 1)))
+                if j + 1 in self.cols and t in tech.SIGNAL_TRACKS:
+                    e.append(("li1", (j, t), (j + 1, t)))
+                if t in tech.SIGNAL_TRACKS:
+                    if t + 1 in tech.SIGNAL_TRACKS:
+                        e.append(("met1", (j, t), (j, t + 1)))
+                    if j + 1 in self.cols:
+                        e.append(("met1", (j, t), (j + 1, t)))
+        self.edges = e
+        self.vias = list(self.met1_nodes)
+
+    @staticmethod
+    def xy(node):
+        j, t = node
+        return H * j, tech.track_y(t)
+
+    # ---- terminals ------------------------------------------------------------
+    def build_terminals(self):
+        p = self.p
+        sd = columns.sd_columns(p, self.ports)
+        gates = columns.gate_columns(p)
+        self.fixed_node = {}              # li1 node -> net
+        self.forced_edges = []            # (edge, net): inside a licon stripe
+        terms = {}                        # net -> list of terminal dicts
+        stripes = [c for c in sd if c.contacted] + columns.tap_columns(p)
+        for c in stripes:
+            j = c.x // H
+            nodes = [(j, t) for t in c.tracks]
+            for n in nodes:
+                self._fix(n, c.net)
+            for a, b in zip(nodes, nodes[1:]):
+                self.forced_edges.append((("li1", a, b), c.net))
+            terms.setdefault(c.net, []).append({"kind": "fixed", "nodes": nodes, "name": f"sd {c.kind} {c.x}"})
+        # rails: track 0 and the last track belong to VGND and VPWR
+        W = self.width
+        for net, t in (("VGND", tech.RAIL_TRACK_VGND), ("VPWR", tech.RAIL_TRACK_VPWR)):
+            y = tech.track_y(t)
+            yr = 0 if net == "VGND" else tech.CELL_H
+            self.shapes.append(("li1", shapes.rail_li1(W, yr), None, f"rail {net}"))
+            self.shapes.append(("met1", shapes.rail_met1(W, yr), None, f"rail {net}"))
+            for x in shapes.rail_mcon_xs(W):
+                self.shapes.append(("mcon", shapes.contact(x, yr), None, f"rail mcon {net}"))
+            self.rail_nodes = getattr(self, "rail_nodes", {})
+            self.rail_nodes[net] = [(j, t) for j in self.cols]
+        # gates
+        self.pad_lits = []                # (x, row, net, lit)
+        for g in gates:
+            for net, rows in g.pad_options():
+                opts = []
+                for row in rows:
+                    lit = self.m.NewBoolVar(f"pad_{g.x}_{row}")
+                    y = columns.pad_y(row)
+                    self.pad_lits.append((g.x, y, net, lit))
+                    self.shapes.append(("poly", shapes.poly_pad(g.x, y, g.l), lit, f"poly pad {net} x={g.x} {row}"))
+                    self.shapes.append(("li1", shapes.li1_pad(g.x, y), lit, f"li1 pad {net} x={g.x} {row}"))
+                    opts.append(((g.x // H, tech.GATE_ROW_TRACK[row]), lit))
+                self.m.AddExactlyOne([l for _, l in opts])
+                terms.setdefault(net, []).append({"kind": "choice", "opts": opts, "name": f"gate {g.x}"})
+            # fixed poly lines of this column (the gate over its diffusion)
+            for kind, yy in (("n", g.y_n), ("p", g.y_p)):
+                if yy:
+                    y0, y1 = shapes.gate_poly_extent(kind, *yy)
+                    hl = g.l // 2
+                    self.shapes.append(("poly", (g.x - hl, y0, g.x + hl, y1), None, f"gate {kind} x={g.x}"))
+        # pins
+        self.pin_lits = []
+        for net in self.ports:
+            if net in tech.SUPPLY_PORTS:
+                continue
+            opts = []
+            for j in self.cols:
+                x = H * j
+                if (x - tech.PIN_COL0) % tech.SITE_W:
+                    continue
+                for t in tech.SIGNAL_TRACKS:
+                    if t + 1 not in tech.SIGNAL_TRACKS:
+                        continue
+                    lit = self.m.NewBoolVar(f"pin_{net}_{j}_{t}")
+                    opts.append(((j, t), lit))
+                    self.pin_lits.append((j, t, net, lit))
+            if not opts:
+                raise RouteError(f"{self.p.cell}: route: no pin column for {net}")
+            self.m.AddExactlyOne([l for _, l in opts])
+            terms.setdefault(net, []).append({"kind": "pin", "opts": opts, "name": f"pin {net}"})
+        for net in ("VGND", "VPWR"):
+            if net in terms:
+                terms[net].insert(0, {"kind": "rail", "nodes": self.rail_nodes[net], "name": f"rail {net}"})
+        self.terms = {n: ts for n, ts in terms.items() if len(ts) >= 2}
+        lone = sorted(n for n, ts in terms.items() if len(ts) < 2)
+        for n in lone:
+            if n in self.ports and n not in tech.SUPPLY_PORTS:
+                raise RouteError(f"{self.p.cell}: route: port {n} reaches nothing")
+        self.nets = sorted(set(self.terms) | set(self.fixed_node.values()))
+
+    def _fix(self, node, net):
+        if self.fixed_node.get(node, net) != net:
+            raise RouteError(f"{self.p.cell}: route: node {node} claimed by {net} and {self.fixed_node[node]}")
+        self.fixed_node[node] = net
+
+    # ---- variables ----------------------------------------------------------
+    def build_vars(self):
+        m = self.m
+        self.use_node = {}   # (layer, node, net) -> var
+        self.use_edge = {}   # (edge, net)
+        self.use_via = {}    # (node, net)
+        for net in self.nets:
+            for n in self.li1_nodes:
+                self.use_node[("li1", n, net)] = m.NewBoolVar("")
+            for n in self.met1_nodes:
+                self.use_node[("met1", n, net)] = m.NewBoolVar("")
+            for e in self.edges:
+                self.use_edge[(e, net)] = m.NewBoolVar("")
+            for n in self.vias:
+                self.use_via[(n, net)] = m.NewBoolVar("")
+        # a node carries one net
+        for layer, nodes in (("li1", self.li1_nodes), ("met1", self.met1_nodes)):
+            for n in nodes:
+                m.AddAtMostOne([self.use_node[(layer, n, net)] for net in self.nets])
+        for n, net in self.fixed_node.items():
+            for other in self.nets:
+                m.Add(self.use_node[("li1", n, other)] == (1 if other == net else 0))
+        for (e, net) in self.forced_edges:
+            m.Add(self.use_edge[(e, net)] == 1)
+        # rail tracks carry their rail's net only
+        for net, nodes in self.rail_nodes.items():
+            for n in nodes:
+                for other in self.nets:
+                    if other != net:
+                        m.Add(self.use_node[("li1", n, other)] == 0)
+        for net in self.nets:
+            for e in self.edges:
+                layer, a, b = e
+                u = self.use_edge[(e, net)]
+                m.AddImplication(u, self.use_node[(layer, a, net)])
+                m.AddImplication(u, self.use_node[(layer, b, net)])
+            for n in self.vias:
+                v = self.use_via[(n, net)]
+                m.AddImplication(v, self.use_node[("li1", n, net)])
+                m.AddImplication(v, self.use_node[("met1", n, net)])
+        # pads and pins put their net on their nodes
+        for x, y, net, lit in self.pad_lits:
+            node = (x // H, (y - tech.TRACK0) // tech.TRACK_PITCH)
+            m.AddImplication(lit, self.use_node[("li1", node, net)])
+        for j, t, net, lit in self.pin_lits:
+            m.AddImplication(lit, self.use_edge[(("li1", (j, t), (j, t + 1)), net)])
+            # the block's router reaches the pin by mcon from met1 on both tracks
+            for jj in (j - 1, j, j + 1):
+                for tt in (t - 1, t, t + 1, t + 2):
+                    for other in self.nets:
+                        if ("met1", (jj, tt), other) in self.use_node:
+                            m.AddImplication(lit, self.use_node[("met1", (jj, tt), other)].Not())
+        # an aggregate literal per shape: any net using it
+        self.any_node = {}
+        for layer, nodes in (("li1", self.li1_nodes), ("met1", self.met1_nodes)):
+            for n in nodes:
+                self.any_node[(layer, n)] = sum(self.use_node[(layer, n, net)] for net in self.nets)
+        self.any_edge = {e: sum(self.use_edge[(e, net)] for net in self.nets) for e in self.edges}
+        self.any_via = {n: sum(self.use_via[(n, net)] for net in self.nets) for n in self.vias}
+        for e in self.edges:
+            m.Add(self.any_edge[e] <= 1)
+        for n in self.vias:
+            m.Add(self.any_via[n] <= 1)
+
+    # ---- connectivity ---------------------------------------------------------
+    def build_flow(self):
+        m = self.m
+        for net, ts in self.terms.items():
+            k = len(ts) - 1
+            inflow = {}
+            def add(node_key, var, sign):
+                inflow.setdefault(node_key, []).append((var, sign))
+            arcs = []
+            for e in self.edges:
+                layer, a, b = e
+                u = self.use_edge[(e, net)]
+                for s, d in ((a, b), (b, a)):
+                    f = m.NewIntVar(0, k, "")
+                    m.Add(f <= k * u)
+                    add((layer, d), f, 1)
+                    add((layer, s), f, -1)
+            for n in self.vias:
+                v = self.use_via[(n, net)]
+                for s, d in ((("li1", n), ("met1", n)), (("met1", n), ("li1", n))):
+                    f = m.NewIntVar(0, k, "")
+                    m.Add(f <= k * v)
+                    add(d, f, 1)
+                    add(s, f, -1)
+            # the root injects k units at its nodes; every other terminal absorbs one
+            root = ts[0]
+            root_nodes = self._term_nodes(root)
+            srcs = []
+            for node, lit in root_nodes:
+                s = m.NewIntVar(0, k, "")
+                m.Add(s <= k * self.use_node[("li1", node, net)])
+                if lit is not None:
+                    m.Add(s <= k * lit)
+                add(("li1", node), s, 1)
+                srcs.append(s)
+            m.Add(sum(srcs) == k)
+            for term in ts[1:]:
+                sinks = []
+                for node, lit in self._term_nodes(term):
+                    s = m.NewBoolVar("")
+                    m.AddImplication(s, self.use_node[("li1", node, net)])
+                    if lit is not None:
+                        m.AddImplication(s, lit)
+                    add(("li1", node), s, -1)
+                    sinks.append(s)
+                m.AddExactlyOne(sinks)
+            for key, items in inflow.items():
+                m.Add(sum(v * s for v, s in items) == 0)
+
+    def _term_nodes(self, term):
+        if term["kind"] in ("fixed", "rail"):
+            return [(n, None) for n in term["nodes"]]
+        return [(n, lit) for n, lit in term["opts"]]
+
+    # ---- design rules -------------------------------------------------------------
+    def build_rules(self):
+        m = self.m
+        items = list(self.shapes)
+        for n in self.li1_nodes:
+            x, y = self.xy(n)
+            items.append(("li1", shapes.li1_node(x, y), self.any_node[("li1", n)], f"li1 {n}"))
+        for n in self.met1_nodes:
+            x, y = self.xy(n)
+            items.append(("met1", shapes.met1_wire(x, y, x, y), self.any_node[("met1", n)], f"met1 {n}"))
+        for e in self.edges:
+            layer, a, b = e
+            (x0, y0), (x1, y1) = self.xy(a), self.xy(b)
+            rect = shapes.li1_wire(x0, y0, x1, y1) if layer == "li1" else shapes.met1_wire(x0, y0, x1, y1)
+            items.append((layer, rect, self.any_edge[e], f"{layer} {a}-{b}"))
+        for n in self.vias:
+            x, y = self.xy(n)
+            items.append(("mcon", shapes.contact(x, y), self.any_via[n], f"mcon {n}"))
+            items.append(("met1", shapes.met1_mcon_pad(x, y), self.any_via[n], f"mcon pad {n}"))
+        by_layer = {}
+        for it in items:
+            by_layer.setdefault(it[0], []).append(it)
+        self.rule_count = {}
+        for layer, its in by_layer.items():
+            rule, space, bridged = SPACING[layer]
+            if rule in self.drop_rules:
+                continue
+            its = sorted(its, key=lambda it: it[1][0])
+            index = _SpatialIndex(its)
+            for i, a in enumerate(its):
+                for b in its[i + 1:]:
+                    if b[1][0] - a[1][2] >= space:
+                        if b[1][0] > a[1][2] + space + 2000:
+                            break
+                        continue
+                    if a[2] is None and b[2] is None:
+                        continue
+                    dist, dx, dy, gap = _gap(a[1], b[1])
+                    if dist == 0 or dist >= space:
+                        continue
+                    bridges = []
+                    if bridged:
+                        for c in index.containing(gap):
+                            if c is a or c is b:
+                                continue
+                            if c[2] is None:
+                                bridges = None
+                                break
+                            bridges.append(c[2])
+                    if bridges is None:
+                        continue
+                    lits = [x for x in (a[2], b[2]) if x is not None]
+                    fixed = 2 - len(lits)
+                    ct = m.Add(sum(lits) + fixed - sum(bridges) <= 1)
+                    ct.WithName(f"{rule}: {a[3]} / {b[3]}")
+                    self.rule_count[rule] = self.rule_count.get(rule, 0) + 1
+
+    # ---- objective and result ---------------------------------------------------
+    def build_objective(self):
+        cost = []
+        for (e, net), u in self.use_edge.items():
+            cost.append(COST[e[0]] * u)
+        for (n, net), v in self.use_via.items():
+            cost.append(COST["mcon"] * v)
+        for (layer, n, net), u in self.use_node.items():
+            cost.append(u)
+        self.m.Minimize(sum(cost))
+
+    def result(self, solver):
+        r = textfmt.Route(self.p.cell)
+        for x, y, net, lit in self.pad_lits:
+            if solver.Value(lit):
+                r.pads.append((x, y, net))
+        for j, t, net, lit in self.pin_lits:
+            if solver.Value(lit):
+                r.pins.append((H * j, tech.track_y(t), tech.track_y(t + 1), net))
+        for (e, net), u in self.use_edge.items():
+            if solver.Value(u):
+                layer, a, b = e
+                (x0, y0), (x1, y1) = self.xy(a), self.xy(b)
+                getattr(r, layer).append((x0, y0, x1, y1, net))
+        covered = set()
+        for x0, y0, x1, y1, net in r.li1:
+            covered.update({("li1", (x0, y0)), ("li1", (x1, y1))})
+        for x0, y0, x1, y1, net in r.met1:
+            covered.update({("met1", (x0, y0)), ("met1", (x1, y1))})
+        for x, y, net in r.pads:
+            covered.add(("li1", (x, y)))
+        for (layer, n, net), u in self.use_node.items():
+            if solver.Value(u) and (layer, self.xy(n)) not in covered:
+                x, y = self.xy(n)
+                getattr(r, layer).append((x, y, x, y, net))
+        for (n, net), v in self.use_via.items():
+            if solver.Value(v):
+                x, y = self.xy(n)
+                r.mcon.append((x, y, net))
+        return r
+
+
+def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINISTIC_LIMIT):
+    rt = Router(placement, ports, drop_rules)
+    rt.build_grid()
+    rt.build_terminals()
+    rt.build_vars()
+    rt.build_flow()
+    rt.build_rules()
+    rt.build_objective()
+    solver = solve(rt.m, placement.cell, "route", deterministic_limit)
+    return rt.result(solver)

@@ -1,0 +1,28 @@
+"""Running a CP-SAT model the same way everywhere: one worker, a fixed seed,
+a limit by deterministic time (a count, never seconds), and only a decided
+status counts."""
+from ortools.sat.python import cp_model
+
+SEED = 1
+# Deterministic time units (CP-SAT's work count), not seconds.
+PLACE_DETERMINISTIC_LIMIT = 60.0
+ROUTE_DETERMINISTIC_LIMIT = 120.0
+
+
+class SolveError(Exception):
+    pass
+
+
+def solve(model, cell, stage, deterministic_limit):
+    solver = cp_model.CpSolver()
+    p = solver.parameters
+    p.num_workers = 1
+    p.random_seed = SEED
+    p.max_deterministic_time = float(deterministic_limit)
+    p.log_search_progress = False
+    status = solver.Solve(model)
+    name = solver.StatusName(status)
+    if status != cp_model.OPTIMAL:
+        raise SolveError(f"{cell}: {stage}: solver status {name} "
+                         f"(deterministic limit {deterministic_limit}); only OPTIMAL is a result")
+    return solver
