@@ -19,10 +19,10 @@ BENCH = REPO / "benches" / "sizing_inv_1.sp"
 RUN_DIR = REPO / "build" / "run" / "sizing_inv_1"
 REPORT = REPO / "reports" / "inv_1-sizing.md"
 
-CHOSEN_WN, CHOSEN_WP = 0.60, 1.24
+CHOSEN_WN, CHOSEN_WP = 0.60, 2.48
 ROW_TPHL_1V8 = 100e-12  # specification sanity row: tphl <= 100 ps, 20 fF, 1.8 V, tt
 WN_LIST = (0.42, 0.5, 0.55, 0.6, 0.65)
-WP_LIST = (1.0, 1.24)
+WP_LIST = (1.0, 1.24, 1.8, 2.48)
 # first quick run, 1.8 V, pfet 1.24 um: nfet W -> (tphl, tplh)
 EARLIER_1V8 = {0.55: (90.9e-12, 117.8e-12), 0.65: (79.3e-12, 118.2e-12)}
 
@@ -161,8 +161,10 @@ def write_report(rows, order, plain, started, version):
     w(f"- Margin to the specification's sanity row (falling delay at most 100 ps into "
       f"20 fF at 1.8 V, typical): tphl = {fmt(hl18, 1.8)}, so {margin * 1e12:.1f} ps "
       f"({margin / ROW_TPHL_1V8:.0%}) of the row is left for extraction parasitics. "
-      f"Narrower nfets leave less: W = 0.50 um gives "
-      f"{fmt(rows[(1.8, 0.5, CHOSEN_WP)][0], 1.8)}, W = 0.42 um fails the row.")
+      "Narrower nfets leave less: "
+      + ", ".join(f"W = {wn:.2f} um gives {fmt(rows[(1.8, wn, CHOSEN_WP)][0], 1.8)}"
+                  + (" (fails the row)" if rows[(1.8, wn, CHOSEN_WP)][0] > ROW_TPHL_1V8 else "")
+                  for wn in WN_LIST if wn < CHOSEN_WN) + ".")
     w(f"- Balance at 0.5 V, typical: tphl = {fmt(hl05, 0.5)}, tplh = {fmt(lh05, 0.5)}, "
       f"tplh/tphl = {ratio05:.2f}. "
       + ("The cell is near balanced at this size."
@@ -173,9 +175,12 @@ def write_report(rows, order, plain, started, version):
          "range, so the wider nfet speeds the fall without slowing the rise. Among the "
          f"swept sizes that meet the 100 ps row, the most balanced at 0.5 V is nfet "
          f"{balanced[1]:.2f} um / pfet {balanced[2]:.2f} um (tplh/tphl = {b_ratio:.2f}), "
-         "at a much smaller margin to the row. Closer balance needs a pfet wider than "
-         "the sweep covers."
+         f"with {(ROW_TPHL_1V8 - rows[balanced][0]) * 1e12:.1f} ps left to the row. "
+         "Closer balance within the row needs a pfet wider than the sweep covers."
          if abs(ratio05 - 1) > 0.2 else ""))
+    w("- Layout: the template's p row holds fingers up to 1.24 um, so a 2.48 um pfet folds "
+      "into two fingers and the cell is four sites (1.84 um) wide; a 1.24 um pfet fits one "
+      "finger and three sites but leaves the 0.5 V rise about 1.6 times the fall.")
     w("")
 
     w("## Cross-check: plain decks\n")

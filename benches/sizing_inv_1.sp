@@ -39,7 +39,7 @@ foreach vdd 1.8 0.5
     set tmax=5n
   end
   alterparam vsup=$vdd
-  foreach wp 1.0 1.24
+  foreach wp 1.0 1.24 1.8 2.48
     alterparam wp=$wp
     foreach wn 0.42 0.5 0.55 0.6 0.65
       alterparam wn=$wn

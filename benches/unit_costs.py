@@ -107,12 +107,14 @@ def start(deck, log_name):
 
 
 def finish(proc, log, t0):
-    proc.wait()
+    """Reap the process; return (wall seconds, CPU seconds user + system)."""
+    _, status, usage = os.wait4(proc.pid, 0)
     wall = time.perf_counter() - t0
+    proc.returncode = os.waitstatus_to_exitcode(status)
     log.close()
     if proc.returncode != 0:
         sys.exit(f"ngspice failed on {log.name} (rc {proc.returncode})")
-    return wall
+    return wall, usage.ru_utime + usage.ru_stime
 
 
 def timed_run(deck, log_name):
@@ -130,15 +132,29 @@ def measure_loads():
 
 
 def measure_pair():
+    """Two tt loads started together; each is reaped as it ends, whichever is first."""
     t0 = time.perf_counter()
-    pair = [start("op_tt_25c_0v5.sp", f"op_pair_{i}.log") for i in range(2)]
-    walls = [finish(proc, log, t0) for proc, log in pair]
-    return walls, time.perf_counter() - t0
+    pair = {}
+    for i in range(2):
+        proc, log = start("op_tt_25c_0v5.sp", f"op_pair_{i}.log")
+        pair[proc.pid] = (i, proc, log)
+    result = [None, None]
+    while pair:
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in pair:
+            continue
+        i, proc, log = pair.pop(pid)
+        result[i] = (time.perf_counter() - t0, usage.ru_utime + usage.ru_stime)
+        log.close()
+        if os.waitstatus_to_exitcode(status) != 0:
+            sys.exit(f"ngspice failed on {log.name}")
+        proc.returncode = 0
+    return result, time.perf_counter() - t0
 
 
 def measure_tran():
     t_start = time.time()
-    wall = timed_run("tran_cost.sp", "tran_cost.log")
+    wall, _ = timed_run("tran_cost.sp", "tran_cost.log")
     log = (RUN_DIR / "tran_cost.log").read_text(errors="replace")
     marks = {m.group(1): float(m.group(2))
              for m in re.finditer(r"MARK_(\w+?)_(\d+\.\d+)", log)}
@@ -170,26 +186,35 @@ def write_report(loads, pair, pair_span, steps, points, load_in_tran, tran_wall,
       "(`ngbehavior=hsa`, `ng_nomodcheck`) as `.spiceinit` in the run folder.\n")
 
     w("## Model load: `.op` of one inverter, one process\n")
-    w("Wall time of the whole `ngspice -b` process; the `.op` itself is well under a "
-      "millisecond, so this is the cost of reading and setting up the models.\n")
+    w("Wall time of the whole `ngspice -b` process, and its CPU time (user + system, "
+      "from `wait4`) in brackets; the `.op` itself is well under a millisecond, so this "
+      "is the cost of reading and setting up the models.\n")
     runs = " | ".join(f"run {i + 1}" for i in range(LOAD_REPEATS))
     w(f"| Corner | Model section | Temp | VDD | {runs} |")
     w("|---|---|---|---|" + "---|" * LOAD_REPEATS)
     for name, corner, temp, vdd in CORNERS:
         w(f"| {name} | {corner} | {temp} C | {vdd} V | "
-          + " | ".join(sec(t) for t in loads[name]) + " |")
+          + " | ".join(f"{sec(t)} ({sec(c)})" for t, c in loads[name]) + " |")
     w("")
-    every = [t for ts in loads.values() for t in ts]
-    w(f"Median over all {len(every)} loads: {sec(statistics.median(every))} "
-      f"(range {sec(min(every))} to {sec(max(every))}).\n")
+    walls = [t for runs_ in loads.values() for t, _ in runs_]
+    cpus = [c for runs_ in loads.values() for _, c in runs_]
+    w(f"Median over all {len(walls)} loads: {sec(statistics.median(walls))} wall "
+      f"(range {sec(min(walls))} to {sec(max(walls))}), "
+      f"{sec(statistics.median(cpus))} CPU."
+      + (" CPU time tracks wall time, so the spread comes from the speed of the host "
+         "at the time, not from waiting for a free core."
+         if statistics.median(c / t for t, c in zip(walls, cpus)) > 0.95 else "")
+      + "\n")
 
     w("## Two processes at once (tt, 25 C, 0.5 V)\n")
     w("| Process 1 | Process 2 | Both done after |")
     w("|---|---|---|")
-    w(f"| {sec(pair[0])} | {sec(pair[1])} | {sec(pair_span)} |\n")
-    single = statistics.median(loads["tt_25c_0v5"])
-    w(f"Against {sec(single)} for one process alone: the two loads run side by side "
-      f"at {max(pair) / single:.2f} times the single wall time.\n")
+    w(f"| {sec(pair[0][0])} ({sec(pair[0][1])}) | {sec(pair[1][0])} ({sec(pair[1][1])}) "
+      f"| {sec(pair_span)} |\n")
+    single = statistics.median(t for t, _ in loads["tt_25c_0v5"])
+    w(f"Against {sec(single)} for one process alone (median of the tt_25c_0v5 runs "
+      f"above), the slower of the two takes {max(t for t, _ in pair) / single:.2f} times "
+      "the single wall time.\n")
 
     w("## One transient inside a loaded process (tt, 25 C)\n")
     w("Time between `shell date` marks in `.control` around each `tran` (each interval "
@@ -207,9 +232,11 @@ def write_report(loads, pair, pair_span, steps, points, load_in_tran, tran_wall,
     w(f"`alterparam` (supply and pulse timing) plus `reset`: {ms(steps['reset'])}. "
       f"Model load in this process: {sec(load_in_tran)} (start to first mark); "
       f"whole process {sec(tran_wall)}.\n")
-    w("TMAX scaled to the supply keeps the 0.5 V transient (4 us, edges of tens of ns) as "
-      "cheap as the 1.8 V one; left at the 1.8 V step it costs about "
-      f"{steps['tran05_unscaled'] / statistics.median(steps[f'tran05_{i}'] for i in range(TRAN_REPEATS)):.0f} "
+    med = {key: statistics.median(steps[f"{key}_{i}"] for i in range(TRAN_REPEATS))
+           for _, key in TRAN_ROWS}
+    w(f"With TMAX scaled to the supply the 0.5 V transient (4 us, edges of tens of ns) "
+      f"costs {ms(med['tran05'])}, against {ms(med['tran18'])} for the 1.8 V one; left at "
+      f"the 1.8 V step of 20 ps it costs {steps['tran05_unscaled'] / med['tran05']:.0f} "
       "times more.\n")
 
     w("## Reading\n")

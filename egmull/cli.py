@@ -4,7 +4,7 @@
   route   build/place/CELL.place + CDL   -> build/route/CELL.route
   gds     build/place + build/route      -> build/gds/CELL.gds
   mag     build/gds/CELL.gds + CDL       -> build/mag/CELL.mag, build/lef/CELL.lef (Magic)
-  site                                   -> tech/egmull_site.lef
+  site                                   -> build/tech/egmull_site.lef
 """
 import argparse
 import os
@@ -31,7 +31,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         if args.stage == "site":
-            _write(os.path.join("tech", "egmull_site.lef"), sitelef.text())
+            _write(os.path.join("build", "tech", "egmull_site.lef"), sitelef.text())
             return 0
         if not args.cell:
             ap.error("a cell is needed")

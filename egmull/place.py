@@ -72,8 +72,9 @@ def build_model(cell, fings, max_cols):
                     # shared diffusion: the second starts where the first ends
                     m.Add(col[second.name] == col[first.name] + first.span).OnlyEnforceIf(adj)
                     # a diffusion break leaves room for difftap.3 between the two diffusions
-                    m.Add(col[second.name] >= col[first.name] + first.span + tech.BREAK_COLUMNS) \
-                        .OnlyEnforceIf([order, adj.Not()]).WithName(f"difftap3_{first.name}_{second.name}")
+                    ct = m.Add(col[second.name] >= col[first.name] + first.span + tech.BREAK_COLUMNS)
+                    ct.OnlyEnforceIf([order, adj.Not()])
+                    ct.WithName(f"difftap3_{first.name}_{second.name}")
                     # a shared column carries one net
                     for f1 in (0, 1):
                         for f2 in (0, 1):

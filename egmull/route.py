@@ -9,8 +9,10 @@ each gate, the pin stretch of each signal port, and the wires.
 Connectivity is a flow from one terminal of each net to every other.  The
 design rules are named constraints: any two shapes of a layer closer than
 its spacing rule are used together only where a third shape of that layer
-fills the gap between them (one polygon then, with no notch).  Only an
-OPTIMAL result (least weighted wire count) is written.
+fills the gap between them (one polygon then, with no notch).  The model
+has no objective: it is a satisfaction model under a stated wirelength
+bound (build_bound), and only a decided result (OPTIMAL, which CP-SAT
+returns for a solved model with no objective) is written.
 """
 from ortools.sat.python import cp_model
 
@@ -23,9 +25,11 @@ SPACING = {
     "li1": ("li.3", tech.LI1_SPACE, True),
     "met1": ("m1.2", tech.MET1_SPACE, True),
     "mcon": ("ct.2", tech.MCON_SPACE, False),
-    "poly": ("poly.2", tech.POLY_SPACE, False),
+    "poly": ("poly.2", tech.POLY_SPACE, True),
 }
 COST = {"li1": 2, "met1": 3, "mcon": 4}
+WIRE_FACTOR = 1
+TERMINAL_ALLOWANCE = 4
 
 
 class RouteError(Exception):
@@ -97,6 +101,7 @@ class Router:
                         e.append(("met1", (j, t), (j + 1, t)))
         self.edges = e
         self.vias = list(self.met1_nodes)
+        self.any_via_nodes = set(self.vias)
 
     @staticmethod
     def xy(node):
@@ -134,6 +139,13 @@ class Router:
         # gates
         self.pad_lits = []                # (x, row, net, lit)
         for g in gates:
+            hl = g.l // 2
+            ext = {k: shapes.gate_poly_extent(k, *yy) for k, yy in (("n", g.y_n), ("p", g.y_p)) if yy}
+            if g.merged:
+                self.shapes.append(("poly", (g.x - hl, ext["n"][0], g.x + hl, ext["p"][1]), None, f"gate x={g.x}"))
+            else:
+                for kind, (y0, y1) in ext.items():
+                    self.shapes.append(("poly", (g.x - hl, y0, g.x + hl, y1), None, f"gate {kind} x={g.x}"))
             for net, rows in g.pad_options():
                 opts = []
                 for row in rows:
@@ -141,16 +153,15 @@ class Router:
                     y = columns.pad_y(row)
                     self.pad_lits.append((g.x, y, net, lit))
                     self.shapes.append(("poly", shapes.poly_pad(g.x, y, g.l), lit, f"poly pad {net} x={g.x} {row}"))
+                    if not g.merged:
+                        # the gate's own poly runs on to its pad
+                        y0, y1 = ext[row]
+                        stem = (g.x - hl, min(y, y0), g.x + hl, max(y, y1))
+                        self.shapes.append(("poly", stem, lit, f"poly stem {net} x={g.x} {row}"))
                     self.shapes.append(("li1", shapes.li1_pad(g.x, y), lit, f"li1 pad {net} x={g.x} {row}"))
                     opts.append(((g.x // H, tech.GATE_ROW_TRACK[row]), lit))
                 self.m.AddExactlyOne([l for _, l in opts])
                 terms.setdefault(net, []).append({"kind": "choice", "opts": opts, "name": f"gate {g.x}"})
-            # fixed poly lines of this column (the gate over its diffusion)
-            for kind, yy in (("n", g.y_n), ("p", g.y_p)):
-                if yy:
-                    y0, y1 = shapes.gate_poly_extent(kind, *yy)
-                    hl = g.l // 2
-                    self.shapes.append(("poly", (g.x - hl, y0, g.x + hl, y1), None, f"gate {kind} x={g.x}"))
         # pins
         self.pin_lits = []
         for net in self.ports:
@@ -208,6 +219,7 @@ class Router:
         for n, net in self.fixed_node.items():
             for other in self.nets:
                 m.Add(self.use_node[("li1", n, other)] == (1 if other == net else 0))
+        self.forced = set(self.forced_edges)
         for (e, net) in self.forced_edges:
             m.Add(self.use_edge[(e, net)] == 1)
         # rail tracks carry their rail's net only
@@ -232,12 +244,32 @@ class Router:
             m.AddImplication(lit, self.use_node[("li1", node, net)])
         for j, t, net, lit in self.pin_lits:
             m.AddImplication(lit, self.use_edge[(("li1", (j, t), (j, t + 1)), net)])
-            # the block's router reaches the pin by mcon from met1 on both tracks
+            # the block's router reaches the pin by mcon from met1 on both tracks: its met1
+            # pad (0.29 wide) leaves no room for the cell's met1 on the next column (m1.2)
             for jj in (j - 1, j, j + 1):
-                for tt in (t - 1, t, t + 1, t + 2):
+                for tt in (t, t + 1):
                     for other in self.nets:
                         if ("met1", (jj, tt), other) in self.use_node:
                             m.AddImplication(lit, self.use_node[("met1", (jj, tt), other)].Not())
+        # a node is used only as part of something: a wire, a via, a stripe, a pad, a pin
+        incident = {}
+        for e in self.edges:
+            layer, a, b = e
+            for n in (a, b):
+                incident.setdefault((layer, n), []).append(e)
+        pad_nodes = {}
+        for x, y, net, lit in self.pad_lits:
+            pad_nodes.setdefault((("li1", (x // H, (y - tech.TRACK0) // tech.TRACK_PITCH)), net), []).append(lit)
+        for net in self.nets:
+            for layer, nodes in (("li1", self.li1_nodes), ("met1", self.met1_nodes)):
+                for n in nodes:
+                    if layer == "li1" and n in self.fixed_node:
+                        continue
+                    holders = [self.use_edge[(e, net)] for e in incident.get((layer, n), [])]
+                    if n in self.any_via_nodes:
+                        holders.append(self.use_via[(n, net)])
+                    holders += pad_nodes.get(((layer, n), net), [])
+                    m.AddBoolOr(holders).OnlyEnforceIf(self.use_node[(layer, n, net)])
         # an aggregate literal per shape: any net using it
         self.any_node = {}
         for layer, nodes in (("li1", self.li1_nodes), ("met1", self.met1_nodes)):
@@ -251,53 +283,79 @@ class Router:
             m.Add(self.any_via[n] <= 1)
 
     # ---- connectivity ---------------------------------------------------------
-    def build_flow(self):
+    def build_trees(self):
+        """Each net's wires form a tree hanging from one root: every used node
+        but the root has exactly one parent arc, ranks grow along arcs (no
+        cycle), and a node that is no terminal's has a child (no stub).  Every
+        terminal's nodes are used, so each reaches the root."""
         m = self.m
-        for net, ts in self.terms.items():
-            k = len(ts) - 1
-            inflow = {}
-            def add(node_key, var, sign):
-                inflow.setdefault(node_key, []).append((var, sign))
+        nmax = len(self.li1_nodes) + len(self.met1_nodes)
+        for net in self.nets:
+            ts = self.terms.get(net, [])
+            parents = {}      # (layer, node) -> [arc literals into it]
+            children = {}
+            rank = {}
+            for layer, nodes in (("li1", self.li1_nodes), ("met1", self.met1_nodes)):
+                for n in nodes:
+                    rank[(layer, n)] = m.NewIntVar(0, nmax, "")
             arcs = []
             for e in self.edges:
                 layer, a, b = e
-                u = self.use_edge[(e, net)]
-                for s, d in ((a, b), (b, a)):
-                    f = m.NewIntVar(0, k, "")
-                    m.Add(f <= k * u)
-                    add((layer, d), f, 1)
-                    add((layer, s), f, -1)
+                fwd, bwd = m.NewBoolVar(""), m.NewBoolVar("")
+                m.Add(fwd + bwd == self.use_edge[(e, net)])
+                arcs += [((layer, a), (layer, b), fwd), ((layer, b), (layer, a), bwd)]
             for n in self.vias:
-                v = self.use_via[(n, net)]
-                for s, d in ((("li1", n), ("met1", n)), (("met1", n), ("li1", n))):
-                    f = m.NewIntVar(0, k, "")
-                    m.Add(f <= k * v)
-                    add(d, f, 1)
-                    add(s, f, -1)
-            # the root injects k units at its nodes; every other terminal absorbs one
-            root = ts[0]
-            root_nodes = self._term_nodes(root)
-            srcs = []
-            for node, lit in root_nodes:
-                s = m.NewIntVar(0, k, "")
-                m.Add(s <= k * self.use_node[("li1", node, net)])
-                if lit is not None:
-                    m.Add(s <= k * lit)
-                add(("li1", node), s, 1)
-                srcs.append(s)
-            m.Add(sum(srcs) == k)
-            for term in ts[1:]:
-                sinks = []
-                for node, lit in self._term_nodes(term):
-                    s = m.NewBoolVar("")
-                    m.AddImplication(s, self.use_node[("li1", node, net)])
+                up, down = m.NewBoolVar(""), m.NewBoolVar("")
+                m.Add(up + down == self.use_via[(n, net)])
+                arcs += [(("li1", n), ("met1", n), up), (("met1", n), ("li1", n), down)]
+            for src, dst, x in arcs:
+                parents.setdefault(dst, []).append(x)
+                children.setdefault(src, []).append(x)
+                m.Add(rank[dst] >= rank[src] + 1).OnlyEnforceIf(x)
+            # roots: the rail's nodes for a supply, else one node of the first terminal
+            roots = {}
+            if ts and ts[0]["kind"] == "rail":
+                for n in ts[0]["nodes"]:
+                    roots[("li1", n)] = None
+            elif ts:
+                cands = []
+                for n, lit in self._term_nodes(ts[0]):
+                    r = m.NewBoolVar("")
+                    m.AddImplication(r, self.use_node[("li1", n, net)])
                     if lit is not None:
-                        m.AddImplication(s, lit)
-                    add(("li1", node), s, -1)
-                    sinks.append(s)
-                m.AddExactlyOne(sinks)
-            for key, items in inflow.items():
-                m.Add(sum(v * s for v, s in items) == 0)
+                        m.AddImplication(r, lit)
+                    roots[("li1", n)] = r
+                    cands.append(r)
+                m.AddExactlyOne(cands)
+            terminal_nodes = set()
+            for term in ts:
+                for n, _ in self._term_nodes(term):
+                    terminal_nodes.add(("li1", n))
+                if term["kind"] == "pin":
+                    for (j, t), _ in term["opts"]:
+                        terminal_nodes.add(("li1", (j, t + 1)))
+            for key, r in rank.items():
+                layer, n = key
+                used = self.use_node[(layer, n, net)]
+                into = parents.get(key, [])
+                if key in roots:
+                    r_lit = roots[key]
+                    if r_lit is None:      # a rail node hangs from the rail
+                        m.Add(sum(into) == 0)
+                    else:
+                        m.Add(sum(into) == 0).OnlyEnforceIf(r_lit)
+                        m.Add(sum(into) == 1).OnlyEnforceIf([used, r_lit.Not()])
+                        m.Add(sum(into) == 0).OnlyEnforceIf(used.Not())
+                else:
+                    m.Add(sum(into) == used)
+                if key not in terminal_nodes:
+                    m.Add(sum(children.get(key, [])) >= 1).OnlyEnforceIf(used)
+            # a net with no terminals to join uses nothing outside its fixed nodes
+            if not ts:
+                for layer, nodes in (("li1", self.li1_nodes), ("met1", self.met1_nodes)):
+                    for n in nodes:
+                        if not (layer == "li1" and n in self.fixed_node):
+                            m.Add(self.use_node[(layer, n, net)] == 0)
 
     def _term_nodes(self, term):
         if term["kind"] in ("fixed", "rail"):
@@ -362,7 +420,23 @@ class Router:
                     self.rule_count[rule] = self.rule_count.get(rule, 0) + 1
 
     # ---- objective and result ---------------------------------------------------
-    def build_objective(self):
+    def build_bound(self):
+        """Routing is a satisfaction model under a stated wirelength bound:
+        the wires, vias and nodes of all nets, weighted by COST, stay within
+        WIRE_FACTOR times each net's half perimeter in grid steps, plus
+        TERMINAL_ALLOWANCE a terminal, plus what the stripes force."""
+        forced = sum(COST["li1"] + 2 for _ in self.forced_edges)
+        allowance = 0
+        for net, ts in self.terms.items():
+            pts = [n for term in ts for n, _ in self._term_nodes(term)]
+            if any(term["kind"] == "rail" for term in ts):
+                pts = [n for term in ts if term["kind"] != "rail" for n, _ in self._term_nodes(term)]
+                pts += [(pts[0][0], 0)] if pts else []
+            js = [j for j, _ in pts]
+            ts_ = [t for _, t in pts]
+            hp = (max(js) - min(js)) + (max(ts_) - min(ts_))
+            allowance += WIRE_FACTOR * (COST["li1"] + 1) * hp + TERMINAL_ALLOWANCE * len(ts)
+        self.bound = forced + allowance
         cost = []
         for (e, net), u in self.use_edge.items():
             cost.append(COST[e[0]] * u)
@@ -370,7 +444,7 @@ class Router:
             cost.append(COST["mcon"] * v)
         for (layer, n, net), u in self.use_node.items():
             cost.append(u)
-        self.m.Minimize(sum(cost))
+        self.m.Add(sum(cost) <= self.bound).WithName("wirelength bound")
 
     def result(self, solver):
         r = textfmt.Route(self.p.cell)
@@ -408,8 +482,8 @@ def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINIST
     rt.build_grid()
     rt.build_terminals()
     rt.build_vars()
-    rt.build_flow()
+    rt.build_trees()
     rt.build_rules()
-    rt.build_objective()
+    rt.build_bound()
     solver = solve(rt.m, placement.cell, "route", deterministic_limit)
     return rt.result(solver)

@@ -6,7 +6,7 @@ from ortools.sat.python import cp_model
 SEED = 1
 # Deterministic time units (CP-SAT's work count), not seconds.
 PLACE_DETERMINISTIC_LIMIT = 60.0
-ROUTE_DETERMINISTIC_LIMIT = 120.0
+ROUTE_DETERMINISTIC_LIMIT = 30.0
 
 
 class SolveError(Exception):

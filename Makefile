@@ -1,0 +1,48 @@
+# egmull: every cell's views from its CDL, one stage a target.
+#   make                         all cells' placement, route, GDS, .mag and LEF, and the site LEF
+#   make CELL=egmull__inv_1 gds  one cell up to one stage (place, route, gds, lef)
+#   make test                    the project's tests
+#   make signoff                 signoff run signoff/egmull.toml
+# The build solves afresh into build/; committed copies are compared by
+# signoff's [[rebuilt]].
+
+CELLS := egmull__inv_1 egmull__tap_1 egmull__fill_1
+PYTHON ?= python3
+EGMULL := $(PYTHON) -m egmull
+GENERATOR := $(wildcard egmull/*.py) egmull/magic_cell.tcl
+
+.PHONY: all views place route gds lef test signoff clean
+all: views
+
+views: build/tech/egmull_site.lef $(foreach c,$(CELLS),build/lef/$(c).lef)
+
+define CELL_RULES
+build/place/$(1).place: cells/$(1)/$(1).cdl $(GENERATOR)
+	$(EGMULL) place $(1)
+build/route/$(1).route: build/place/$(1).place
+	$(EGMULL) route $(1)
+build/gds/$(1).gds: build/route/$(1).route
+	$(EGMULL) gds $(1)
+build/lef/$(1).lef build/mag/$(1).mag &: build/gds/$(1).gds
+	$(EGMULL) mag $(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+ifdef CELL
+place: build/place/$(CELL).place
+route: build/route/$(CELL).route
+gds: build/gds/$(CELL).gds
+lef: build/lef/$(CELL).lef
+endif
+
+build/tech/egmull_site.lef: egmull/tech.py egmull/sitelef.py
+	$(EGMULL) site
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	signoff run signoff/egmull.toml
+
+clean:
+	rm -rf build
