@@ -71,6 +71,9 @@ def parse(text, path="<cdl>"):
     pragma_seen = False
     names = set()
     for lineno, raw in enumerate(text.splitlines(), 1):
+        if raw.lstrip().startswith("+"):
+            raise CdlError(f"{path}:{lineno}: continuation lines are not accepted; write each device on one line")
+    for lineno, raw in enumerate(text.splitlines(), 1):
         where = f"{path}:{lineno}"
         line = raw.strip()
         if not line:

@@ -33,10 +33,7 @@ def fingers(cell, fold=True):
     out = []
     for dev in cell.devices:
         wmax = tech.WN_MAX if dev.kind == "n" else tech.WP_MAX
-        nf = -(-dev.w // wmax)
-        if nf > 1 and not fold:
-            raise PlaceError(f"{cell.name}: place: {dev.name} W={dev.w} nm is wider than its row "
-                             f"({wmax} nm) and folding is off")
+        nf = -(-dev.w // wmax) if fold else 1
         if dev.w % nf or (dev.w // nf) % tech.GRID:
             raise PlaceError(f"{cell.name}: place: {dev.name} W={dev.w} nm does not split into "
                              f"{nf} fingers on the {tech.GRID} nm grid")
@@ -58,6 +55,10 @@ def build_model(cell, fings, max_cols):
     width = m.NewIntVar(max(cell.sites, 1), max_cols + 1, "sites")
     for f in fings:
         m.Add(width >= col[f.name] + f.span + 1).WithName(f"edge_diff_space_{f.name}")
+        wmax = tech.WN_MAX if f.kind == "n" else tech.WP_MAX
+        # a finger fits its diffusion row (unfolded, a wide device makes the model infeasible)
+        height = m.NewConstant(f.w)
+        m.Add(height <= wmax).WithName(f"row_height_{f.name}")
     adjs = []
     breaks = []
     for kind in ("n", "p"):

@@ -1,0 +1,75 @@
+import pytest
+
+from conftest import CASES, cdl_of
+from egmull import cdl, place, route, tech, textfmt
+from egmull.solve import SolveError
+
+
+@pytest.fixture(scope="module")
+def inv():
+    return cdl.read(cdl_of("egmull__inv_1"))
+
+
+def test_two_solves_give_equal_bytes(inv):
+    texts = []
+    for _ in range(2):
+        p = place.place(inv)
+        texts.append((textfmt.write_place(p), textfmt.write_route(route.route(p, inv.ports))))
+    assert texts[0] == texts[1]
+
+
+def test_solve_equals_committed_text(inv):
+    p = place.place(inv)
+    assert textfmt.write_place(p) == open(cdl_of("egmull__inv_1").replace(".cdl", ".place")).read()
+
+
+def test_place_count_limit_too_small_fails(inv):
+    with pytest.raises(SolveError, match=r"egmull__inv_1: place: solver status UNKNOWN"):
+        place.place(inv, deterministic_limit=1e-6)
+
+
+def test_route_count_limit_too_small_fails(inv):
+    p = place.place(inv)
+    with pytest.raises(SolveError, match=r"egmull__inv_1: route: solver status UNKNOWN"):
+        route.route(p, inv.ports, deterministic_limit=1e-6)
+
+
+def test_device_wider_than_its_row_with_folding_off_is_infeasible(inv):
+    with pytest.raises(SolveError, match=r"egmull__inv_1: place: solver status INFEASIBLE"):
+        place.place(inv, fold=False)
+
+
+@pytest.mark.parametrize("w, fingers", [(tech.WP_MAX, 1), (2 * tech.WP_MAX, 2), (2 * tech.WP_MAX + 10, 3)])
+def test_folding_at_the_row_height(w, fingers):
+    text = (".subckt egmull__x_1 A Y VPWR VGND VPB VNB\n"
+            "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15\n"
+            f"XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W={w / 1000} L=0.15\n.ends\n")
+    got = [f for f in place.fingers(cdl.parse(text)) if f.kind == "p"]
+    assert len(got) == fingers
+    assert all(f.w <= tech.WP_MAX for f in got)
+
+
+def test_uneven_fold_off_grid_fails():
+    text = (".subckt egmull__x_1 A Y VPWR VGND VPB VNB\n"
+            "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.875 L=0.15\n"
+            "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15\n.ends\n")
+    with pytest.raises(place.PlaceError, match="does not split into 2 fingers on the 5 nm grid"):
+        place.fingers(cdl.parse(text))
+
+
+def test_route_of_a_net_that_cannot_reach_its_pin_fails():
+    """tests/cases/boxed.place: an output whose only li1 is boxed in by two
+    supply stripes and a rail, with met1 taken away: the router must say so."""
+    p = textfmt.read_place(f"{CASES}/boxed.place")
+    rt = route.Router(p, p.ports)
+    rt.build_grid()
+    rt.met1_nodes, rt.vias, rt.any_via_nodes = [], [], set()
+    rt.edges = [e for e in rt.edges if e[0] == "li1"]
+    rt.build_terminals()
+    rt.build_vars()
+    rt.build_trees()
+    rt.build_rules()
+    rt.build_bound()
+    from egmull.solve import solve
+    with pytest.raises(SolveError, match="route: solver status INFEASIBLE"):
+        solve(rt.m, p.cell, "route", 30)
