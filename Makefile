@@ -1,5 +1,6 @@
 # egmull: every cell's views from its CDL, one stage a target.
-#   make                         all cells' placement, route, GDS, .mag and LEF, and the site LEF
+#   make                         installs the Python packages pyproject.toml names (if missing), then
+#                                every cell's placement, route, GDS, .mag and LEF, and the site LEF
 #   make CELL=egmull__inv_1 gds  one cell up to one stage (place, route, gds, lef)
 #   make test                    the project's tests
 #   make signoff                 signoff run signoff/egmull.toml
@@ -11,13 +12,17 @@ PYTHON ?= python3
 EGMULL := $(PYTHON) -m egmull
 GENERATOR := $(wildcard egmull/*.py) egmull/magic_cell.tcl
 
-.PHONY: all views place route gds lef test signoff clean
+.PHONY: all deps views place route gds lef test signoff clean
 all: views
+
+deps:
+	@$(PYTHON) -m egmull.deps >/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check ".[test]"
+	@$(PYTHON) -m egmull.deps
 
 views: build/tech/egmull_site.lef $(foreach c,$(CELLS),build/lef/$(c).lef)
 
 define CELL_RULES
-build/place/$(1).place: cells/$(1)/$(1).cdl $(GENERATOR)
+build/place/$(1).place: cells/$(1)/$(1).cdl $(GENERATOR) | deps
 	$(EGMULL) place $(1)
 build/route/$(1).route: build/place/$(1).place
 	$(EGMULL) route $(1)
@@ -35,10 +40,10 @@ gds: build/gds/$(CELL).gds
 lef: build/lef/$(CELL).lef
 endif
 
-build/tech/egmull_site.lef: egmull/tech.py egmull/sitelef.py
+build/tech/egmull_site.lef: egmull/tech.py egmull/sitelef.py | deps
 	$(EGMULL) site
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: views

@@ -19,10 +19,10 @@ BENCH = REPO / "benches" / "sizing_inv_1.sp"
 RUN_DIR = REPO / "build" / "run" / "sizing_inv_1"
 REPORT = REPO / "reports" / "inv_1-sizing.md"
 
-CHOSEN_WN, CHOSEN_WP = 0.60, 2.48
+CHOSEN_WN, CHOSEN_WP = 0.60, 1.6
 ROW_TPHL_1V8 = 100e-12  # specification sanity row: tphl <= 100 ps, 20 fF, 1.8 V, tt
 WN_LIST = (0.42, 0.5, 0.55, 0.6, 0.65)
-WP_LIST = (1.0, 1.24, 1.8, 2.48)
+WP_LIST = (1.0, 1.24, 1.6, 2.0, 2.48)
 # first quick run, 1.8 V, pfet 1.24 um: nfet W -> (tphl, tplh)
 EARLIER_1V8 = {0.55: (90.9e-12, 117.8e-12), 0.65: (79.3e-12, 118.2e-12)}
 
@@ -34,7 +34,7 @@ PLAIN_DECK = """\
 VPWR vpwr 0 {vdd}
 VA a 0 PULSE(0 {vdd} {tdel} 100p 100p {tpw} {tper})
 XMN y a 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn} L=0.15
-XMP y a vpwr vpwr sky130_fd_pr__pfet_01v8 W={wp} L=0.15
+XMP y a vpwr vpwr sky130_fd_pr__pfet_01v8 W={wpf} L=0.15 m={npf}
 CL y 0 20f
 .tran {tstep} {tstop} 0 {tmax}
 .meas tran tphl trig v(a) val={half} rise=1 targ v(y) val={half} fall=1
@@ -69,7 +69,8 @@ def prepare_run_dir(pdk):
     (RUN_DIR / ".spiceinit").write_text(spinit + "set num_threads=1\n")
     (RUN_DIR / "sizing_inv_1.sp").write_text(BENCH.read_text().replace("@PDK_ROOT@", pdk))
     for name, vdd, wn, wp, temp in PLAIN_RUNS:
-        deck = PLAIN_DECK.format(pdk=pdk, vdd=vdd, wn=wn, wp=wp, temp=temp,
+        npf = 2 if wp > 1.24 else 1
+        deck = PLAIN_DECK.format(pdk=pdk, vdd=vdd, wn=wn, wp=wp, wpf=round(wp / npf, 3), npf=npf, temp=temp,
                                  half=vdd / 2, **PLAIN_TIMING[vdd])
         (RUN_DIR / f"{name}.sp").write_text(deck)
 
@@ -178,9 +179,11 @@ def write_report(rows, order, plain, started, version):
          f"with {(ROW_TPHL_1V8 - rows[balanced][0]) * 1e12:.1f} ps left to the row. "
          "Closer balance within the row needs a pfet wider than the sweep covers."
          if abs(ratio05 - 1) > 0.2 else ""))
-    w("- Layout: the template's p row holds fingers up to 1.24 um, so a 2.48 um pfet folds "
-      "into two fingers and the cell is four sites (1.84 um) wide; a 1.24 um pfet fits one "
-      "finger and three sites but leaves the 0.5 V rise about 1.6 times the fall.")
+    w("- Layout: the template's p row holds fingers up to 1.24 um, so a pfet wider than that "
+      "folds into two fingers (the bench models them so, `m=2` of W/2) and the cell is four "
+      "sites (1.84 um) wide; the CDL writes the two fingers as two devices, so schematic "
+      "runs see what the layout has.  A pfet of 1.24 um fits one finger and three sites but "
+      "leaves the 0.5 V rise well behind the fall (see the table).")
     w("")
 
     w("## Cross-check: plain decks\n")

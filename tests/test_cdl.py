@@ -21,7 +21,7 @@ def test_every_cell_reads():
 def test_inv_1_port_order_and_devices():
     cell = cdl.read(cdl_of("egmull__inv_1"))
     assert cell.ports == ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]
-    assert [(d.kind, d.w, d.l) for d in cell.devices] == [("n", 600, 150), ("p", 2480, 150)]
+    assert [(d.kind, d.w, d.l) for d in cell.devices] == [("n", 600, 150), ("p", 800, 150), ("p", 800, 150)]
 
 
 def test_missing_file_names_it():

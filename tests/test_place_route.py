@@ -34,9 +34,12 @@ def test_route_count_limit_too_small_fails(inv):
         route.route(p, inv.ports, deterministic_limit=1e-6)
 
 
-def test_device_wider_than_its_row_with_folding_off_is_infeasible(inv):
-    with pytest.raises(SolveError, match=r"egmull__inv_1: place: solver status INFEASIBLE"):
-        place.place(inv, fold=False)
+def test_device_wider_than_its_row_with_folding_off_is_infeasible():
+    wide = cdl.read(f"{CASES}/egmull__wide_1.cdl")
+    with pytest.raises(SolveError, match=r"egmull__wide_1: place: solver status INFEASIBLE"):
+        place.place(wide, fold=False)
+    folded = place.place(wide)
+    assert len([f for f in folded.fingers if f.kind == "p"]) == 2
 
 
 @pytest.mark.parametrize("w, fingers", [(tech.WP_MAX, 1), (2 * tech.WP_MAX, 2), (2 * tech.WP_MAX + 10, 3)])
