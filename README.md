@@ -1,0 +1,58 @@
+# egmull
+
+A SKY130 library of asynchronous handshake cells (C-elements, a mutex,
+inverters, a buffer, tie, tap and fill cells) that work at a 0.5 V supply.
+Each cell comes from a hand-written CDL schematic; a Python generator places
+its transistors and routes it with OR-Tools CP-SAT on a 12-track template
+(`egmull/tech.py`), writes GDS with klayout.db, and one Magic batch saves the
+`.mag` and writes the LEF abstract.  The cell is then signed off by
+`signoff`, characterised from its extracted netlist, and used in a routed
+block.
+
+Built so far (step 1 of the plan): the template and site, the CDL reader,
+the placer and router, the emitters, and `egmull__inv_1`, `egmull__tap_1`,
+`egmull__fill_1`.  Everything not built or not met yet is a row of
+`signoff/pending`.
+
+## Set up and run, on a fresh machine
+
+    make        # installs the Python packages pyproject.toml names, if missing; builds every cell's views into build/
+    make test   # the project's tests (pytest)
+
+`make CELL=egmull__inv_1 gds` builds one cell up to one stage (`place`,
+`route`, `gds`, `lef`).  `.ci/run` does all of the above, runs `signoff`
+whole, and prints `signoff/pending`.
+
+## Sign-off
+
+`signoff` is a tool the project needs (it must be on PATH); it judges what
+the project built and builds nothing.  Run it as `make signoff` or
+`signoff run signoff/egmull.toml`.  Only a last line of `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that everything that fails stands in
+`signoff/pending` with its reason.  The specification's part,
+`signoff/egmull.limits.toml`, is a locked copy and is never edited here.
+
+## What it installs and what it needs
+
+- From PyPI (by `make`, as pyproject.toml pins them): `ortools==9.15.6755`,
+  `PyYAML`, `klayout` (the Python module) and, for the tests, `pytest`.
+- Expected on the machine: Magic, Netgen, ngspice and KLayout on PATH, the
+  sky130A kit under `$PDK_ROOT`, GNU Make, Python 3.11 or newer, and
+  `signoff`.  `.ci/run` checks for each and stops if one is missing.
+
+## Where things are
+
+| path | what |
+|---|---|
+| `egmull/tech.py` | the template: every geometry constant, with the design rule each comes from |
+| `egmull/cdl.py` | the strict CDL reader |
+| `egmull/place.py`, `egmull/route.py` | CP-SAT placement and routing |
+| `egmull/textfmt.py` | the `.place` and `.route` text formats |
+| `egmull/geometry.py`, `egmull/gds.py` | shapes and GDS |
+| `egmull/magic_cell.tcl`, `egmull/magic.py` | the Magic batch: `.mag` and LEF |
+| `cells/CELL/` | the CDL, and the committed placement and route text |
+| `lef/`, `tech/egmull_site.lef` | committed LEF (equal to build/ by signoff's `[[rebuilt]]`) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | SPICE benches and their runners |
+| `reports/` | sizing, unit costs, CI times, the design review table |
+| `tests/` | pytest; inputs in `tests/cases/`, planted faults in `tests/faults/` |
