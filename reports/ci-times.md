@@ -1,0 +1,60 @@
+# CI times and unit costs
+
+The budget is the architecture's, section "CI and budgets": all of `.ci/run`
+within 60 minutes on 2 cores, and a landing projected past 45 minutes cuts
+work first.  The first part below was measured in the step 1 session on
+2026-12-20 on an 8-core machine (shared; single figures carry noise); the
+runs are named beside each figure.  Below the line, every CI run appends its
+own stage times and signoff's time for each check (`.ci/run`, from
+`build/signoff/egmull/report.json` by `python3 -m egmull.citimes`).
+
+## Unit costs (step 1)
+
+| what | cost | run |
+|---|---|---|
+| place, one cell | 1.2 to 1.5 s (of which about 1 s is importing OR-Tools) | `python3 -m egmull place CELL`, inv_1, tap_1, fill_1 |
+| route, one cell | inv_1 4.4 to 4.6 s; tap_1 1.5 s; fill_1 1.3 s | `python3 -m egmull route CELL` |
+| GDS, one cell | 1.4 to 1.6 s | `python3 -m egmull gds CELL` |
+| Magic batch (.mag and LEF), one cell | 2.0 to 2.3 s | `python3 -m egmull mag CELL` |
+| `make` of all three cells, -j8 | 9 to 22 s | `make -j8` after `rm -rf build` |
+| ngspice model load, `.lib` of the combined library | 6.4 to 9.3 s a process (median 7.6 s), the same at each of the five corners | `python3 benches/unit_costs.py` (reports/unit-costs-ngspice.md) |
+| one transient in a loaded process | 26 ms at 0.5 V (TMAX 5 ns), 61 ms at 1.8 V | the same run |
+| signoff's own bench set-up (its continuous model includes) | one run of a one-cell probe deck at one corner: under 1 s | `signoff run` of a probe configuration with one spec row, in a scratch copy of the project |
+| samples side by side | yes: 30 mismatch samples of that probe took 4.6 s wall and 15.1 s CPU (3.3 at once on 8 cores); 6 samples 2.1 s wall, 4.4 s CPU | the same probe with `samples = 30` and `samples = 6` |
+| drc, KLayout deck, one cell | inv_1 4.9 s, fill_1 7.2 s (mostly the deck's fixed start) | `klayout -b -r sky130A_mr.drc` with signoff's options, threads 1, on build/gds/CELL.gds |
+| drc, Magic full rules, one cell | inv_1 1.9 s, fill_1 1.6 s | `magic -dnull`, `drc style drc(full)`, `drc check` on build/gds/CELL.gds |
+| signoff drc, three cells with taps, both tools | 6.0 to 9 s | `signoff run signoff/egmull.toml` |
+| signoff abutment | 21 side-by-side junctions in 7 rows: 8 to 11 s, about 0.45 s a junction with the fixed start included | the same run |
+| signoff logic | inv_1 at five corners with a stated step of 100 us: 2.6 to 3.1 s | the same run, and `--only logic` |
+| signoff lvs, pex, lef, original, rebuilt | 1.4 to 3 s each, for three cells | the same run |
+| signoff faults | one fault (li1_neighbour_spacing, rebuilding inv_1 only): 15.8 to 31 s | the same run, and `--only faults` |
+| pytest | 25 to 30 s (64 tests; solves inv_1 a few times) | `make test` |
+
+Not measured yet: routing a state-holding cell (c2_1 has about four times
+inv_1's devices; the router is a satisfaction model under a wirelength
+bound, and an optimisation of inv_1's route was not proved within 20
+deterministic units, so the route time of larger cells is the largest
+unknown), characterisation, the intents, margin, hold and mutex benches,
+and the block.
+
+## Projection to release 2 (13 cells), 2 cores
+
+| line | count | projection |
+|---|---|---|
+| install (pip, first run on a fresh machine) | once | 1 to 2 min |
+| place and route | 13 cells | 1 to 7 min (route of the larger cells unmeasured; each must stay under 60 s on one core) |
+| GDS, Magic, LEF | 13 cells | under 1 min |
+| drc | 13 cells in one batch | under 1 min |
+| abutment | 26 cell edges, 351 junctions (under the 500 cap) | 2 to 3 min at 0.45 s a junction |
+| lvs, pex, lef, original, rebuilt | 13 cells | under 1 min |
+| logic | 13 cells x 5 corners | 1 to 3 min (inv_1: 3 s; state-holding cells have more vectors) |
+| characterisation | 5 processes, one a corner | 10 min (the architecture's budget) |
+| intents | 5 runs | 2 min |
+| margin and hold | 4 cells x 8 plain runs + 60 samples | 8 min (samples run side by side) |
+| mutex rows | 5 plain + 30 samples | 4 min |
+| block place and route, routed drc and lvs | one block | 5 min + measured |
+| faults | 5, one cell and one item each | 2 to 3 min at 30 s each |
+| pytest | | 1 to 2 min |
+| **all of `.ci/run`** | | **38 to 50 min**: inside 60, but the top end passes the 45-minute line, so the route time of c2_1 must be measured first in step 2 |
+
+## CI runs
