@@ -54,11 +54,11 @@ def build_model(cell, fings, max_cols):
     flip = {f.name: m.NewBoolVar(f"flip_{f.name}") for f in fings}
     width = m.NewIntVar(max(cell.sites, 1), max_cols + 1, "sites")
     for f in fings:
-        m.Add(width >= col[f.name] + f.span + 1).WithName(f"edge_diff_space_{f.name}")
+        m.Add(width >= col[f.name] + f.span + 1).WithName(f"difftap.3 to the next cell: {f.name}")
         wmax = tech.WN_MAX if f.kind == "n" else tech.WP_MAX
         # a finger fits its diffusion row (unfolded, a wide device makes the model infeasible)
         height = m.NewConstant(f.w)
-        m.Add(height <= wmax).WithName(f"row_height_{f.name}")
+        m.Add(height <= wmax).WithName(f"row height (licon.14, difftap.9, n/psd.7): {f.name}")
     adjs = []
     breaks = []
     for kind in ("n", "p"):
@@ -75,7 +75,7 @@ def build_model(cell, fings, max_cols):
                     # a diffusion break leaves room for difftap.3 between the two diffusions
                     ct = m.Add(col[second.name] >= col[first.name] + first.span + tech.BREAK_COLUMNS)
                     ct.OnlyEnforceIf([order, adj.Not()])
-                    ct.WithName(f"difftap3_{first.name}_{second.name}")
+                    ct.WithName(f"difftap.3 diffusion break: {first.name} / {second.name}")
                     # a shared column carries one net
                     for f1 in (0, 1):
                         for f2 in (0, 1):

@@ -73,3 +73,12 @@ def test_pad_keeps_poly_space_to_the_next_column():
     assert route._gap(a, b)[0] < tech.POLY_SPACE      # same row: the router must stagger
     c = shapes.poly_pad(1150, 2210, 150)
     assert route._gap(a, c)[0] >= tech.POLY_SPACE     # other row: clear
+
+
+def test_fixed_bands_are_frozen():
+    """The band heights were proved by signoff's abutment check in step 1
+    and are frozen (architecture, section 2): every cell abuts every other."""
+    assert (tech.NWELL_Y0, tech.NWELL_Y1) == (2040, 4270)
+    assert (tech.NSDM_Y0, tech.IMPLANT_Y, tech.PSDM_Y1) == (-190, 2410, 4270)
+    assert (tech.LVTN_Y0, tech.LVTN_Y1) == (-190, 1700)
+    assert tech.WELL_OVERHANG == 190
