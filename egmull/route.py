@@ -17,7 +17,7 @@ returns for a solved model with no objective) is written.
 from ortools.sat.python import cp_model
 
 from . import columns, shapes, tech, textfmt
-from .solve import solve, ROUTE_DETERMINISTIC_LIMIT
+from .solve import solve, SolveError, ROUTE_DETERMINISTIC_LIMIT
 
 H = tech.HALF_COL
 SPACING = {
@@ -73,7 +73,8 @@ class _SpatialIndex:
 
 
 class Router:
-    def __init__(self, placement, cell_ports, drop_rules=()):
+    def __init__(self, placement, cell_ports, drop_rules=(), met1=True):
+        self.met1 = met1
         self.p = placement
         self.ports = cell_ports
         self.drop_rules = set(drop_rules)
@@ -86,7 +87,7 @@ class Router:
     def build_grid(self):
         self.cols = range(1, self.J)                 # not on the cell's edges
         self.li1_nodes = [(j, t) for j in self.cols for t in range(tech.NTRACKS)]
-        self.met1_nodes = [(j, t) for j in self.cols for t in tech.SIGNAL_TRACKS]
+        self.met1_nodes = [(j, t) for j in self.cols for t in tech.SIGNAL_TRACKS] if self.met1 else []
         e = []
         for j in self.cols:
             for t in range(tech.NTRACKS):
@@ -94,7 +95,7 @@ class Router:
                     e.append(("li1", (j, t), (j, t + 1)))
                 if j + 1 in self.cols and t in tech.SIGNAL_TRACKS:
                     e.append(("li1", (j, t), (j + 1, t)))
-                if t in tech.SIGNAL_TRACKS:
+                if t in tech.SIGNAL_TRACKS and self.met1:
                     if t + 1 in tech.SIGNAL_TRACKS:
                         e.append(("met1", (j, t), (j, t + 1)))
                     if j + 1 in self.cols:
@@ -478,12 +479,22 @@ class Router:
 
 
 def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINISTIC_LIMIT):
-    rt = Router(placement, ports, drop_rules)
-    rt.build_grid()
-    rt.build_terminals()
-    rt.build_vars()
-    rt.build_trees()
-    rt.build_rules()
-    rt.build_bound()
-    solver = solve(rt.m, placement.cell, "route", deterministic_limit)
-    return rt.result(solver)
+    """li1 alone first; only where that model is proved INFEASIBLE is met1
+    (which the LEF then blocks for the block's router) offered too.  Each of
+    the two solves must reach a decided status; anything else fails."""
+    for met1 in (False, True):
+        rt = Router(placement, ports, drop_rules, met1=met1)
+        rt.build_grid()
+        rt.build_terminals()
+        rt.build_vars()
+        rt.build_trees()
+        rt.build_rules()
+        rt.build_bound()
+        stage = "route" if met1 else "route (li1 only)"
+        try:
+            solver = solve(rt.m, placement.cell, stage, deterministic_limit)
+        except SolveError as e:
+            if not met1 and e.status == "INFEASIBLE":
+                continue
+            raise
+        return rt.result(solver)

@@ -10,7 +10,9 @@ ROUTE_DETERMINISTIC_LIMIT = 30.0
 
 
 class SolveError(Exception):
-    pass
+    def __init__(self, message, status=None):
+        super().__init__(message)
+        self.status = status
 
 
 def solve(model, cell, stage, deterministic_limit):
@@ -24,5 +26,5 @@ def solve(model, cell, stage, deterministic_limit):
     name = solver.StatusName(status)
     if status != cp_model.OPTIMAL:
         raise SolveError(f"{cell}: {stage}: solver status {name} "
-                         f"(deterministic limit {deterministic_limit}); only OPTIMAL is a result")
+                         f"(deterministic limit {deterministic_limit}); only OPTIMAL is a result", name)
     return solver

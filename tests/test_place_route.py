@@ -30,7 +30,7 @@ def test_place_count_limit_too_small_fails(inv):
 
 def test_route_count_limit_too_small_fails(inv):
     p = place.place(inv)
-    with pytest.raises(SolveError, match=r"egmull__inv_1: route: solver status UNKNOWN"):
+    with pytest.raises(SolveError, match=r"egmull__inv_1: route \(li1 only\): solver status UNKNOWN"):
         route.route(p, inv.ports, deterministic_limit=1e-6)
 
 
@@ -76,3 +76,16 @@ def test_route_of_a_net_that_cannot_reach_its_pin_fails():
     from egmull.solve import solve
     with pytest.raises(SolveError, match="route: solver status INFEASIBLE"):
         solve(rt.m, p.cell, "route", 30)
+
+
+def test_met1_only_where_li1_alone_is_proved_infeasible(inv):
+    tap = textfmt.read_place(cdl_of("egmull__tap_1").replace(".cdl", ".place"))
+    assert route.route(tap, ["VPWR", "VGND"]).met1 == []
+    p = textfmt.read_place(cdl_of("egmull__inv_1").replace(".cdl", ".place"))
+    rt = route.Router(p, inv.ports, met1=False)
+    for step in (rt.build_grid, rt.build_terminals, rt.build_vars, rt.build_trees, rt.build_rules, rt.build_bound):
+        step()
+    from egmull.solve import solve
+    with pytest.raises(SolveError, match="INFEASIBLE"):
+        solve(rt.m, p.cell, "route (li1 only)", 30)
+    assert route.route(p, inv.ports).met1
