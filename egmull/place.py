@@ -59,41 +59,56 @@ def build_model(cell, fings, max_cols):
         # a finger fits its diffusion row (unfolded, a wide device makes the model infeasible)
         height = m.NewConstant(f.w)
         m.Add(height <= wmax).WithName(f"row height (licon.14, difftap.9, n/psd.7): {f.name}")
-    adjs = []
     breaks = []
     for kind in ("n", "p"):
         row = [f for f in fings if f.kind == kind]
-        for a in range(len(row)):
-            for b in range(a + 1, len(row)):
-                fi, fj = row[a], row[b]
-                bij = m.NewBoolVar(f"before_{fi.name}_{fj.name}")
-                for first, second, order in ((fi, fj, bij), (fj, fi, bij.Not())):
-                    adj = m.NewBoolVar(f"adj_{first.name}_{second.name}")
-                    m.AddImplication(adj, order)
-                    # shared diffusion: the second starts where the first ends
-                    m.Add(col[second.name] == col[first.name] + first.span).OnlyEnforceIf(adj)
-                    # a diffusion break leaves room for difftap.3 between the two diffusions
-                    ct = m.Add(col[second.name] >= col[first.name] + first.span + tech.BREAK_COLUMNS)
-                    ct.OnlyEnforceIf([order, adj.Not()])
-                    ct.WithName(f"difftap.3 diffusion break: {first.name} / {second.name}")
-                    # a shared column carries one net
-                    for f1 in (0, 1):
-                        for f2 in (0, 1):
-                            right = first.s if f1 else first.d
-                            left = second.d if f2 else second.s
-                            if right != left:
-                                m.AddBoolOr([adj.Not(),
-                                             flip[first.name] if not f1 else flip[first.name].Not(),
-                                             flip[second.name] if not f2 else flip[second.name].Not()])
-                    adjs.append((kind, adj))
+        if not row:
+            continue
+        # the row's left-to-right order is a path through its fingers: a
+        # circuit through them and a start/end node 0
+        arcs = []
+        for i, fi in enumerate(row, 1):
+            arcs.append((0, i, m.NewBoolVar(f"first_{fi.name}")))
+            arcs.append((i, 0, m.NewBoolVar(f"last_{fi.name}")))
+        shared = []
+        for i, first in enumerate(row, 1):
+            for j, second in enumerate(row, 1):
+                if i == j:
+                    continue
+                nxt = m.NewBoolVar(f"next_{first.name}_{second.name}")
+                arcs.append((i, j, nxt))
+                adj = m.NewBoolVar(f"shared_{first.name}_{second.name}")
+                m.AddImplication(adj, nxt)
+                shared.append(adj)
+                # shared diffusion: the second starts where the first ends
+                m.Add(col[second.name] == col[first.name] + first.span).OnlyEnforceIf(adj)
+                # a diffusion break leaves room for difftap.3 between the two diffusions
+                ct = m.Add(col[second.name] >= col[first.name] + first.span + tech.BREAK_COLUMNS)
+                ct.OnlyEnforceIf([nxt, adj.Not()])
+                ct.WithName(f"difftap.3 diffusion break: {first.name} / {second.name}")
+                # a shared column carries one net
+                for f1 in (0, 1):
+                    for f2 in (0, 1):
+                        right = first.s if f1 else first.d
+                        left = second.d if f2 else second.s
+                        if right != left:
+                            m.AddBoolOr([adj.Not(),
+                                         flip[first.name] if not f1 else flip[first.name].Not(),
+                                         flip[second.name] if not f2 else flip[second.name].Not()])
                 # fingers of one device are interchangeable: keep them in name order
-                if fi.device == fj.device:
-                    m.Add(bij == 1)
-        nrow = len(row)
-        if nrow > 1:
-            brk = m.NewIntVar(0, nrow, f"breaks_{kind}")
-            m.Add(brk == (nrow - 1) - sum(a for k, a in adjs if k == kind))
-            breaks.append(brk)
+                if first.device == second.device and first.name > second.name:
+                    m.Add(nxt == 0)
+        m.AddCircuit(arcs)
+        # fingers of one device in name order along the row
+        same = {}
+        for f in row:
+            same.setdefault(f.device, []).append(f)
+        for fs in same.values():
+            for f1, f2 in zip(fs, fs[1:]):
+                m.Add(col[f2.name] > col[f1.name])
+        brk = m.NewIntVar(0, len(row), f"breaks_{kind}")
+        m.Add(brk == (len(row) - 1) - sum(shared))
+        breaks.append(brk)
     aligned = []
     nrow = [f for f in fings if f.kind == "n"]
     prow = [f for f in fings if f.kind == "p"]

@@ -10,9 +10,8 @@ Connectivity is a flow from one terminal of each net to every other.  The
 design rules are named constraints: any two shapes of a layer closer than
 its spacing rule are used together only where a third shape of that layer
 fills the gap between them (one polygon then, with no notch).  The model
-has no objective: it is a satisfaction model under a stated wirelength
-bound (build_bound), and only a decided result (OPTIMAL, which CP-SAT
-returns for a solved model with no objective) is written.
+minimises the weighted count of wires and vias (COST), and only a proved
+OPTIMAL result is written.
 """
 from ortools.sat.python import cp_model
 
@@ -28,8 +27,7 @@ SPACING = {
     "poly": ("poly.2", tech.POLY_SPACE, True),
 }
 COST = {"li1": 2, "met1": 3, "mcon": 4}
-WIRE_FACTOR = 1
-TERMINAL_ALLOWANCE = 4
+WINDOW_MARGIN = 1
 
 
 class RouteError(Exception):
@@ -199,20 +197,54 @@ class Router:
         self.fixed_node[node] = net
 
     # ---- variables ----------------------------------------------------------
+    def build_windows(self, margin):
+        """Each net routes within its terminals' columns widened by margin
+        (None: the whole cell); a node held by another net is not its own."""
+        self.window = {}
+        for net in self.nets:
+            js = [j for (j, t), other in self.fixed_node.items() if other == net]
+            for term in self.terms.get(net, []):
+                if term["kind"] == "choice":
+                    js += [j for (j, t), _ in term["opts"]]
+            if margin is None or not js:
+                self.window[net] = (min(self.cols), max(self.cols))
+            else:
+                self.window[net] = (max(min(self.cols), min(js) - margin), min(max(self.cols), max(js) + margin))
+
+    def allowed(self, layer, n, net):
+        j, t = n
+        lo, hi = self.window[net]
+        if not lo <= j <= hi:
+            return False
+        if layer == "li1":
+            if self.fixed_node.get(n, net) != net:
+                return False
+            for rail, nodes in self.rail_nodes.items():
+                if rail != net and t == nodes[0][1]:
+                    return False
+        return True
+
     def build_vars(self):
         m = self.m
+        self.false = m.NewBoolVar("false")
+        m.Add(self.false == 0)
         self.use_node = {}   # (layer, node, net) -> var
         self.use_edge = {}   # (edge, net)
         self.use_via = {}    # (node, net)
         for net in self.nets:
+            ok = lambda layer, n: self.allowed(layer, n, net)
             for n in self.li1_nodes:
-                self.use_node[("li1", n, net)] = m.NewBoolVar("")
+                self.use_node[("li1", n, net)] = m.NewBoolVar("") if ok("li1", n) else self.false
             for n in self.met1_nodes:
-                self.use_node[("met1", n, net)] = m.NewBoolVar("")
+                self.use_node[("met1", n, net)] = m.NewBoolVar("") if ok("met1", n) else self.false
             for e in self.edges:
-                self.use_edge[(e, net)] = m.NewBoolVar("")
+                layer, a, b = e
+                self.use_edge[(e, net)] = m.NewBoolVar("") if ok(layer, a) and ok(layer, b) else self.false
             for n in self.vias:
-                self.use_via[(n, net)] = m.NewBoolVar("")
+                self.use_via[(n, net)] = m.NewBoolVar("") if ok("li1", n) and ok("met1", n) else self.false
+        for j, t, net, lit in self.pin_lits:
+            if not (self.allowed("li1", (j, t), net) and self.allowed("li1", (j, t + 1), net)):
+                m.Add(lit == 0)
         # a node carries one net
         for layer, nodes in (("li1", self.li1_nodes), ("met1", self.met1_nodes)):
             for n in nodes:
@@ -284,79 +316,44 @@ class Router:
             m.Add(self.any_via[n] <= 1)
 
     # ---- connectivity ---------------------------------------------------------
-    def build_trees(self):
-        """Each net's wires form a tree hanging from one root: every used node
-        but the root has exactly one parent arc, ranks grow along arcs (no
-        cycle), and a node that is no terminal's has a child (no stub).  Every
-        terminal's nodes are used, so each reaches the root."""
+    def build_flows(self):
+        """Multi-commodity flow: one unit from the net's first terminal to each
+        of its other terminals, over the arcs of the wires and vias the net
+        uses.  Its linear relaxation is the directed cut bound of a Steiner
+        tree, which lets CP-SAT prove the least wiring."""
         m = self.m
-        nmax = len(self.li1_nodes) + len(self.met1_nodes)
-        for net in self.nets:
-            ts = self.terms.get(net, [])
-            parents = {}      # (layer, node) -> [arc literals into it]
-            children = {}
-            rank = {}
-            for layer, nodes in (("li1", self.li1_nodes), ("met1", self.met1_nodes)):
-                for n in nodes:
-                    rank[(layer, n)] = m.NewIntVar(0, nmax, "")
+        for net, ts in self.terms.items():
             arcs = []
             for e in self.edges:
+                u = self.use_edge[(e, net)]
+                if u is self.false:
+                    continue
                 layer, a, b = e
-                fwd, bwd = m.NewBoolVar(""), m.NewBoolVar("")
-                m.Add(fwd + bwd == self.use_edge[(e, net)])
-                arcs += [((layer, a), (layer, b), fwd), ((layer, b), (layer, a), bwd)]
+                arcs += [((layer, a), (layer, b), u), ((layer, b), (layer, a), u)]
             for n in self.vias:
-                up, down = m.NewBoolVar(""), m.NewBoolVar("")
-                m.Add(up + down == self.use_via[(n, net)])
-                arcs += [(("li1", n), ("met1", n), up), (("met1", n), ("li1", n), down)]
-            for src, dst, x in arcs:
-                parents.setdefault(dst, []).append(x)
-                children.setdefault(src, []).append(x)
-                m.Add(rank[dst] >= rank[src] + 1).OnlyEnforceIf(x)
-            # roots: the rail's nodes for a supply, else one node of the first terminal
-            roots = {}
-            if ts and ts[0]["kind"] == "rail":
-                for n in ts[0]["nodes"]:
-                    roots[("li1", n)] = None
-            elif ts:
-                cands = []
-                for n, lit in self._term_nodes(ts[0]):
-                    r = m.NewBoolVar("")
-                    m.AddImplication(r, self.use_node[("li1", n, net)])
-                    if lit is not None:
-                        m.AddImplication(r, lit)
-                    roots[("li1", n)] = r
-                    cands.append(r)
-                m.AddExactlyOne(cands)
-            terminal_nodes = set()
-            for term in ts:
-                for n, _ in self._term_nodes(term):
-                    terminal_nodes.add(("li1", n))
-                if term["kind"] == "pin":
-                    for (j, t), _ in term["opts"]:
-                        terminal_nodes.add(("li1", (j, t + 1)))
-            for key, r in rank.items():
-                layer, n = key
-                used = self.use_node[(layer, n, net)]
-                into = parents.get(key, [])
-                if key in roots:
-                    r_lit = roots[key]
-                    if r_lit is None:      # a rail node hangs from the rail
-                        m.Add(sum(into) == 0)
-                    else:
-                        m.Add(sum(into) == 0).OnlyEnforceIf(r_lit)
-                        m.Add(sum(into) == 1).OnlyEnforceIf([used, r_lit.Not()])
-                        m.Add(sum(into) == 0).OnlyEnforceIf(used.Not())
-                else:
-                    m.Add(sum(into) == used)
-                if key not in terminal_nodes:
-                    m.Add(sum(children.get(key, [])) >= 1).OnlyEnforceIf(used)
-            # a net with no terminals to join uses nothing outside its fixed nodes
-            if not ts:
-                for layer, nodes in (("li1", self.li1_nodes), ("met1", self.met1_nodes)):
-                    for n in nodes:
-                        if not (layer == "li1" and n in self.fixed_node):
-                            m.Add(self.use_node[(layer, n, net)] == 0)
+                v = self.use_via[(n, net)]
+                if v is self.false:
+                    continue
+                arcs += [(("li1", n), ("met1", n), v), (("met1", n), ("li1", n), v)]
+            for term in ts[1:]:
+                balance = {}
+                for src, dst, use in arcs:
+                    f = m.NewBoolVar("")
+                    m.AddImplication(f, use)
+                    balance.setdefault(dst, []).append((f, 1))
+                    balance.setdefault(src, []).append((f, -1))
+                for end, sign in ((ts[0], 1), (term, -1)):
+                    ends = []
+                    for n, lit in self._term_nodes(end):
+                        x = m.NewBoolVar("")
+                        m.AddImplication(x, self.use_node[("li1", n, net)])
+                        if lit is not None:
+                            m.AddImplication(x, lit)
+                        balance.setdefault(("li1", n), []).append((x, sign))
+                        ends.append(x)
+                    m.AddExactlyOne(ends)
+                for items in balance.values():
+                    m.Add(sum(v * sg for v, sg in items) == 0)
 
     def _term_nodes(self, term):
         if term["kind"] in ("fixed", "rail"):
@@ -421,31 +418,10 @@ class Router:
                     self.rule_count[rule] = self.rule_count.get(rule, 0) + 1
 
     # ---- objective and result ---------------------------------------------------
-    def build_bound(self):
-        """Routing is a satisfaction model under a stated wirelength bound:
-        the wires, vias and nodes of all nets, weighted by COST, stay within
-        WIRE_FACTOR times each net's half perimeter in grid steps, plus
-        TERMINAL_ALLOWANCE a terminal, plus what the stripes force."""
-        forced = sum(COST["li1"] + 2 for _ in self.forced_edges)
-        allowance = 0
-        for net, ts in self.terms.items():
-            pts = [n for term in ts for n, _ in self._term_nodes(term)]
-            if any(term["kind"] == "rail" for term in ts):
-                pts = [n for term in ts if term["kind"] != "rail" for n, _ in self._term_nodes(term)]
-                pts += [(pts[0][0], 0)] if pts else []
-            js = [j for j, _ in pts]
-            ts_ = [t for _, t in pts]
-            hp = (max(js) - min(js)) + (max(ts_) - min(ts_))
-            allowance += WIRE_FACTOR * (COST["li1"] + 1) * hp + TERMINAL_ALLOWANCE * len(ts)
-        self.bound = forced + allowance
-        cost = []
-        for (e, net), u in self.use_edge.items():
-            cost.append(COST[e[0]] * u)
-        for (n, net), v in self.use_via.items():
-            cost.append(COST["mcon"] * v)
-        for (layer, n, net), u in self.use_node.items():
-            cost.append(u)
-        self.m.Add(sum(cost) <= self.bound).WithName("wirelength bound")
+    def build_objective(self):
+        cost = [COST[e[0]] * u for (e, net), u in self.use_edge.items() if u is not self.false]
+        cost += [COST["mcon"] * v for (n, net), v in self.use_via.items() if v is not self.false]
+        self.m.Minimize(sum(cost))
 
     def result(self, solver):
         r = textfmt.Route(self.p.cell)
@@ -479,22 +455,27 @@ class Router:
 
 
 def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINISTIC_LIMIT):
-    """li1 alone first; only where that model is proved INFEASIBLE is met1
-    (which the LEF then blocks for the block's router) offered too.  Each of
-    the two solves must reach a decided status; anything else fails."""
-    for met1 in (False, True):
+    """In stages, each tried only where the one before is proved INFEASIBLE:
+    li1 alone, with each net kept within WINDOW_MARGIN columns of its
+    terminals; then met1 too (which the LEF then blocks for the block's
+    router); then the whole cell.  Every solve must reach a decided status;
+    anything else fails the build."""
+    stages = ((False, WINDOW_MARGIN), (True, WINDOW_MARGIN), (True, None))
+    for k, (met1, margin) in enumerate(stages):
         rt = Router(placement, ports, drop_rules, met1=met1)
         rt.build_grid()
         rt.build_terminals()
+        rt.build_windows(margin)
         rt.build_vars()
-        rt.build_trees()
+        rt.build_flows()
         rt.build_rules()
-        rt.build_bound()
-        stage = "route" if met1 else "route (li1 only)"
+        rt.build_objective()
+        stage = "route (" + ("li1 and met1" if met1 else "li1 only") + \
+                (f", nets within {margin} columns of their terminals)" if margin is not None else ", whole cell)")
         try:
-            solver = solve(rt.m, placement.cell, stage, deterministic_limit)
+            solver = solve(rt.m, placement.cell, stage, deterministic_limit, linearization=2)
         except SolveError as e:
-            if not met1 and e.status == "INFEASIBLE":
+            if e.status == "INFEASIBLE" and k + 1 < len(stages):
                 continue
             raise
         return rt.result(solver)

@@ -6,7 +6,7 @@ from ortools.sat.python import cp_model
 SEED = 1
 # Deterministic time units (CP-SAT's work count), not seconds.
 PLACE_DETERMINISTIC_LIMIT = 60.0
-ROUTE_DETERMINISTIC_LIMIT = 30.0
+ROUTE_DETERMINISTIC_LIMIT = 60.0
 
 
 class SolveError(Exception):
@@ -15,13 +15,15 @@ class SolveError(Exception):
         self.status = status
 
 
-def solve(model, cell, stage, deterministic_limit):
+def solve(model, cell, stage, deterministic_limit, linearization=1):
     solver = cp_model.CpSolver()
     p = solver.parameters
     p.num_workers = 1
     p.random_seed = SEED
     p.max_deterministic_time = float(deterministic_limit)
     p.log_search_progress = False
+    # level 2 puts the flow constraints' linear relaxation to work (the router's bound)
+    p.linearization_level = linearization
     status = solver.Solve(model)
     name = solver.StatusName(status)
     if status != cp_model.OPTIMAL:

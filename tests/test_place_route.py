@@ -30,7 +30,7 @@ def test_place_count_limit_too_small_fails(inv):
 
 def test_route_count_limit_too_small_fails(inv):
     p = place.place(inv)
-    with pytest.raises(SolveError, match=r"egmull__inv_1: route \(li1 only\): solver status UNKNOWN"):
+    with pytest.raises(SolveError, match=r"egmull__inv_1: route \(li1 only, .*\): solver status UNKNOWN"):
         route.route(p, inv.ports, deterministic_limit=1e-6)
 
 
@@ -65,17 +65,17 @@ def test_route_of_a_net_that_cannot_reach_its_pin_fails():
     supply stripes and a rail, with met1 taken away: the router must say so."""
     p = textfmt.read_place(f"{CASES}/boxed.place")
     rt = route.Router(p, p.ports)
+    rt.met1 = False
     rt.build_grid()
-    rt.met1_nodes, rt.vias, rt.any_via_nodes = [], [], set()
-    rt.edges = [e for e in rt.edges if e[0] == "li1"]
     rt.build_terminals()
+    rt.build_windows(None)
     rt.build_vars()
-    rt.build_trees()
+    rt.build_flows()
     rt.build_rules()
-    rt.build_bound()
+    rt.build_objective()
     from egmull.solve import solve
     with pytest.raises(SolveError, match="route: solver status INFEASIBLE"):
-        solve(rt.m, p.cell, "route", 30)
+        solve(rt.m, p.cell, "route", 30, linearization=2)
 
 
 def test_met1_only_where_li1_alone_is_proved_infeasible(inv):
@@ -83,9 +83,23 @@ def test_met1_only_where_li1_alone_is_proved_infeasible(inv):
     assert route.route(tap, ["VPWR", "VGND"]).met1 == []
     p = textfmt.read_place(cdl_of("egmull__inv_1").replace(".cdl", ".place"))
     rt = route.Router(p, inv.ports, met1=False)
-    for step in (rt.build_grid, rt.build_terminals, rt.build_vars, rt.build_trees, rt.build_rules, rt.build_bound):
+    for step in (rt.build_grid, rt.build_terminals, lambda: rt.build_windows(None), rt.build_vars,
+                 rt.build_flows, rt.build_rules, rt.build_objective):
         step()
     from egmull.solve import solve
     with pytest.raises(SolveError, match="INFEASIBLE"):
-        solve(rt.m, p.cell, "route (li1 only)", 30)
+        solve(rt.m, p.cell, "route (li1 only)", 30, linearization=2)
     assert route.route(p, inv.ports).met1
+
+
+def test_a_stack_shaped_case_places_without_breaks():
+    """Two stacks, an inverter and a two-column keeper abut in one chain per
+    row: seven sites, no diffusion break (a finger between two others is
+    no break)."""
+    cell = cdl.read(f"{CASES}/egmull__celcase_1.cdl")
+    p = place.place(cell)
+    assert p.width == 7 * tech.SITE_W
+    for kind in ("n", "p"):
+        row = sorted((f for f in p.fingers if f.kind == kind), key=lambda f: f.x0)
+        for a, b in zip(row, row[1:]):
+            assert b.x0 == a.x1 and a.right == b.left
