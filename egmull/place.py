@@ -118,9 +118,57 @@ def build_model(cell, fings, max_cols):
                 al = m.NewBoolVar(f"align_{fn.name}_{fp.name}")
                 m.Add(col[fn.name] == col[fp.name]).OnlyEnforceIf(al)
                 aligned.append(al)
+    _pad_rows(m, fings, col, max_cols)
     big_w = 1000 * (len(fings) + 1) ** 2
     m.Minimize(big_w * width - (len(fings) + 1) * sum(aligned) + sum(breaks))
     return m, col, flip, width
+
+
+def _pad_rows(m, fings, col, max_cols):
+    """Gate contacts of one-column gates on neighbouring columns are 0.19 um
+    apart on one pad row (poly.2 asks 0.21), so such columns alternate
+    between the n and the p pad row.  An n-only column takes the n row, a
+    p-only column the p row; an n and a p gate of one column share a net
+    (one poly line, one pad)."""
+    short = [f for f in fings if f.span == 1]
+    at = {}
+    for f in short:
+        for k in range(1, max_cols + 1):
+            b = m.NewBoolVar(f"at_{f.name}_{k}")
+            m.Add(col[f.name] == k).OnlyEnforceIf(b)
+            m.Add(col[f.name] != k).OnlyEnforceIf(b.Not())
+            at[(f.name, k)] = b
+    for fn in (f for f in short if f.kind == "n"):
+        for fp in (f for f in short if f.kind == "p"):
+            if fn.g != fp.g:
+                m.Add(col[fn.name] != col[fp.name]).WithName(f"poly.2 split gate column: {fn.name} / {fp.name}")
+    prow = {}
+    for k in range(1, max_cols + 1):
+        has_n = [at[(f.name, k)] for f in short if f.kind == "n"]
+        has_p = [at[(f.name, k)] for f in short if f.kind == "p"]
+        row = m.NewBoolVar(f"pad_row_p_{k}")        # true: the p row
+        n_here, p_here = m.NewBoolVar(""), m.NewBoolVar("")
+        if has_n:
+            m.AddMaxEquality(n_here, has_n)
+        else:
+            m.Add(n_here == 0)
+        if has_p:
+            m.AddMaxEquality(p_here, has_p)
+        else:
+            m.Add(p_here == 0)
+        # n only: n row; p only: p row
+        m.AddBoolOr([p_here, n_here.Not(), row.Not()])
+        m.AddBoolOr([n_here, p_here.Not(), row])
+        prow[k] = (row, n_here, p_here)
+    for k in range(1, max_cols):
+        r1, n1, p1 = prow[k]
+        r2, n2, p2 = prow[k + 1]
+        used1, used2 = m.NewBoolVar(""), m.NewBoolVar("")
+        m.AddMaxEquality(used1, [n1, p1])
+        m.AddMaxEquality(used2, [n2, p2])
+        ct = m.Add(r1 != r2)
+        ct.OnlyEnforceIf([used1, used2])
+        ct.WithName(f"poly.2 pad rows alternate: columns {k} / {k + 1}")
 
 
 def place(cell, fold=True, deterministic_limit=PLACE_DETERMINISTIC_LIMIT):

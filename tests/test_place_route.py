@@ -30,7 +30,7 @@ def test_place_count_limit_too_small_fails(inv):
 
 def test_route_count_limit_too_small_fails(inv):
     p = place.place(inv)
-    with pytest.raises(SolveError, match=r"egmull__inv_1: route \(li1 only, .*\): solver status UNKNOWN"):
+    with pytest.raises(SolveError, match=r"egmull__inv_1: route \(.*\): solver status UNKNOWN"):
         route.route(p, inv.ports, deterministic_limit=1e-6)
 
 
@@ -94,11 +94,17 @@ def test_met1_only_where_li1_alone_is_proved_infeasible(inv):
 
 def test_a_stack_shaped_case_places_without_breaks():
     """Two stacks, an inverter and a two-column keeper abut in one chain per
-    row: seven sites, no diffusion break (a finger between two others is
-    no break)."""
+    row with no diffusion break (a finger between two others is no break).
+    Seven sites would need an n and a p gate of two nets on one column, whose
+    two pads leave no pad row for the next column (poly.2): eight sites."""
     cell = cdl.read(f"{CASES}/egmull__celcase_1.cdl")
     p = place.place(cell)
-    assert p.width == 7 * tech.SITE_W
+    assert p.width == 8 * tech.SITE_W
+    gates = {}
+    for f in p.fingers:
+        if f.x1 - f.x0 == tech.SITE_W:
+            gates.setdefault(f.xg, set()).add(f.gate)
+    assert all(len(nets) == 1 for nets in gates.values())
     for kind in ("n", "p"):
         row = sorted((f for f in p.fingers if f.kind == kind), key=lambda f: f.x0)
         for a, b in zip(row, row[1:]):
