@@ -82,6 +82,10 @@ def build_model(cell, fings, max_cols):
                 shared.append(adj)
                 # shared diffusion: the second starts where the first ends
                 m.Add(col[second.name] == col[first.name] + first.span).OnlyEnforceIf(adj)
+                if first.w != second.w:
+                    # the wider finger's diffusion would end at the shared column,
+                    # 0.155 um past its gate (poly.7 asks 0.25)
+                    m.Add(adj == 0).WithName(f"poly.7 unequal widths share no column: {first.name} / {second.name}")
                 # a diffusion break leaves room for difftap.3 between the two diffusions
                 ct = m.Add(col[second.name] >= col[first.name] + first.span + tech.BREAK_COLUMNS)
                 ct.OnlyEnforceIf([nxt, adj.Not()])

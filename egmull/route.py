@@ -28,6 +28,7 @@ SPACING = {
 }
 COST = {"li1": 2, "met1": 3, "mcon": 4}
 WINDOW_MARGIN = 1
+REROUTE_ROUNDS = 2
 
 
 class RouteError(Exception):
@@ -418,6 +419,40 @@ class Router:
                     self.rule_count[rule] = self.rule_count.get(rule, 0) + 1
 
     # ---- objective and result ---------------------------------------------------
+    def variables(self):
+        """Every routing choice, by variable index: the wires, vias and nodes
+        of each net, and the pad and pin choices."""
+        out = {}
+        for net in self.nets:
+            for i in self.net_variables(net):
+                out[i] = self._by_index[i]
+        return out
+
+    def net_variables(self, net):
+        if not hasattr(self, "_by_index"):
+            self._by_index = {}
+        idx = set()
+        items = [v for (layer, n, nn), v in self.use_node.items() if nn == net]
+        items += [v for (e, nn), v in self.use_edge.items() if nn == net]
+        items += [v for (n, nn), v in self.use_via.items() if nn == net]
+        items += [lit for x, y, nn, lit in self.pad_lits if nn == net]
+        items += [lit for j, t, nn, lit in self.pin_lits if nn == net]
+        for v in items:
+            if v is not self.false:
+                idx.add(v.Index())
+                self._by_index[v.Index()] = v
+        return idx
+
+    def net_costs(self, net):
+        out = {}
+        for (e, nn), u in self.use_edge.items():
+            if nn == net and u is not self.false:
+                out[u.Index()] = COST[e[0]]
+        for (n, nn), v in self.use_via.items():
+            if nn == net and v is not self.false:
+                out[v.Index()] = COST["mcon"]
+        return out
+
     def build_objective(self):
         cost = [COST[e[0]] * u for (e, net), u in self.use_edge.items() if u is not self.false]
         cost += [COST["mcon"] * v for (n, net), v in self.use_via.items() if v is not self.false]
@@ -455,10 +490,13 @@ class Router:
 
 
 def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINISTIC_LIMIT):
-    """In stages, each tried only where the one before is proved INFEASIBLE:
-    li1 alone, with each net kept within WINDOW_MARGIN columns of its
-    terminals; then met1 too (which the LEF then blocks for the block's
-    router); then the whole cell.  Every solve must reach a decided status;
+    """First a route of all nets at once, as a satisfaction model, in stages
+    each tried only where the one before is proved INFEASIBLE: li1 alone
+    with each net kept within WINDOW_MARGIN columns of its terminals; then
+    met1 too (which the LEF then blocks for the block's router); then the
+    whole cell.  Then REROUTE_ROUNDS rounds in which each net in turn, the
+    others held where they are, is routed again at its least weighted wiring
+    (COST), proved OPTIMAL.  Every solve must reach a decided status;
     anything else fails the build."""
     stages = ((False, WINDOW_MARGIN), (True, WINDOW_MARGIN), (True, None))
     for k, (met1, margin) in enumerate(stages):
@@ -469,13 +507,39 @@ def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINIST
         rt.build_vars()
         rt.build_flows()
         rt.build_rules()
-        rt.build_objective()
         stage = "route (" + ("li1 and met1" if met1 else "li1 only") + \
                 (f", nets within {margin} columns of their terminals)" if margin is not None else ", whole cell)")
         try:
-            solver = solve(rt.m, placement.cell, stage, deterministic_limit, linearization=2)
+            solver = solve(rt.m, placement.cell, stage, deterministic_limit)
         except SolveError as e:
             if e.status == "INFEASIBLE" and k + 1 < len(stages):
                 continue
             raise
-        return rt.result(solver)
+        break
+    values = {i: solver.Value(v) for i, v in rt.variables().items()}
+    for rnd in range(REROUTE_ROUNDS):
+        for net in sorted(rt.terms):
+            m = rt.m.clone()
+            mine = rt.net_variables(net)
+            for i, value in values.items():
+                if i not in mine:
+                    m.Add(m.get_bool_var_from_proto_index(i) == value)
+                else:
+                    m.AddHint(m.get_bool_var_from_proto_index(i), value)
+            m.Minimize(sum(w * m.get_bool_var_from_proto_index(i) for i, w in rt.net_costs(net).items()))
+            solver = solve(m, placement.cell, f"{stage}, net {net} again, round {rnd + 1}",
+                           deterministic_limit, linearization=2)
+            for i in mine:
+                values[i] = solver.Value(m.get_bool_var_from_proto_index(i))
+    values[rt.false.Index()] = 0
+    return rt.result(_Values(values))
+
+
+class _Values:
+    """A solver's Value() over a dictionary of variable indices."""
+
+    def __init__(self, values):
+        self.values = values
+
+    def Value(self, var):
+        return self.values[var.Index()]

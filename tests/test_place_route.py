@@ -92,20 +92,24 @@ def test_met1_only_where_li1_alone_is_proved_infeasible(inv):
     assert route.route(p, inv.ports).met1
 
 
-def test_a_stack_shaped_case_places_without_breaks():
-    """Two stacks, an inverter and a two-column keeper abut in one chain per
-    row with no diffusion break (a finger between two others is no break).
-    Seven sites would need an n and a p gate of two nets on one column, whose
-    two pads leave no pad row for the next column (poly.2): eight sites."""
+def test_a_stack_shaped_case_shares_columns_only_between_equal_widths():
+    """Two stacks and an inverter abut in one chain per row; the narrow
+    two-column keeper stands apart after a break, since a wider finger's
+    diffusion ending at a shared column would sit 0.155 um past its gate
+    (poly.7 asks 0.25).  No column holds one-column gates of two nets
+    (their two pads would leave no pad row for the next column)."""
     cell = cdl.read(f"{CASES}/egmull__celcase_1.cdl")
     p = place.place(cell)
-    assert p.width == 8 * tech.SITE_W
+    assert p.width == 10 * tech.SITE_W
+    for kind in ("n", "p"):
+        row = sorted((f for f in p.fingers if f.kind == kind), key=lambda f: f.x0)
+        for a, b in zip(row, row[1:]):
+            if b.x0 == a.x1:
+                assert a.y1 - a.y0 == b.y1 - b.y0 and a.right == b.left
+            else:
+                assert b.x0 - a.x1 >= tech.BREAK_COLUMNS * tech.SITE_W
     gates = {}
     for f in p.fingers:
         if f.x1 - f.x0 == tech.SITE_W:
             gates.setdefault(f.xg, set()).add(f.gate)
     assert all(len(nets) == 1 for nets in gates.values())
-    for kind in ("n", "p"):
-        row = sorted((f for f in p.fingers if f.kind == kind), key=lambda f: f.x0)
-        for a, b in zip(row, row[1:]):
-            assert b.x0 == a.x1 and a.right == b.left
