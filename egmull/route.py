@@ -323,7 +323,9 @@ class Router:
         uses.  Its linear relaxation is the directed cut bound of a Steiner
         tree, which lets CP-SAT prove the least wiring."""
         m = self.m
+        self.flow_vars = {}
         for net, ts in self.terms.items():
+            mine = self.flow_vars.setdefault(net, [])
             arcs = []
             for e in self.edges:
                 u = self.use_edge[(e, net)]
@@ -340,6 +342,7 @@ class Router:
                 balance = {}
                 for src, dst, use in arcs:
                     f = m.NewBoolVar("")
+                    mine.append(f)
                     m.AddImplication(f, use)
                     balance.setdefault(dst, []).append((f, 1))
                     balance.setdefault(src, []).append((f, -1))
@@ -347,6 +350,7 @@ class Router:
                     ends = []
                     for n, lit in self._term_nodes(end):
                         x = m.NewBoolVar("")
+                        mine.append(x)
                         m.AddImplication(x, self.use_node[("li1", n, net)])
                         if lit is not None:
                             m.AddImplication(x, lit)
@@ -420,8 +424,8 @@ class Router:
 
     # ---- objective and result ---------------------------------------------------
     def variables(self):
-        """Every routing choice, by variable index: the wires, vias and nodes
-        of each net, and the pad and pin choices."""
+        """Every variable of the routing, by index: the wires, vias and nodes
+        of each net, its pad and pin choices and its flows."""
         out = {}
         for net in self.nets:
             for i in self.net_variables(net):
@@ -437,6 +441,7 @@ class Router:
         items += [v for (n, nn), v in self.use_via.items() if nn == net]
         items += [lit for x, y, nn, lit in self.pad_lits if nn == net]
         items += [lit for j, t, nn, lit in self.pin_lits if nn == net]
+        items += self.flow_vars.get(net, [])
         for v in items:
             if v is not self.false:
                 idx.add(v.Index())
@@ -510,7 +515,8 @@ def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINIST
         stage = "route (" + ("li1 and met1" if met1 else "li1 only") + \
                 (f", nets within {margin} columns of their terminals)" if margin is not None else ", whole cell)")
         try:
-            solver = solve(rt.m, placement.cell, stage, deterministic_limit)
+            # a pure search (no linear relaxation) finds the first route soonest
+            solver = solve(rt.m, placement.cell, stage, deterministic_limit, linearization=0)
         except SolveError as e:
             if e.status == "INFEASIBLE" and k + 1 < len(stages):
                 continue

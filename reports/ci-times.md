@@ -13,7 +13,7 @@ own stage times and signoff's time for each check (`.ci/run`, from
 | what | cost | run |
 |---|---|---|
 | place, one cell | 1.2 to 1.5 s (of which about 1 s is importing OR-Tools) | `python3 -m egmull place CELL`, inv_1, tap_1, fill_1 |
-| route, one cell | inv_1 4.4 to 4.6 s; tap_1 1.5 s; fill_1 1.3 s | `python3 -m egmull route CELL` |
+| route, one cell | inv_1 4.1 to 4.4 s; tap_1 1.2 to 1.6 s; fill_1 1.3 s | `python3 -m egmull route CELL` (the router as committed: a joint route, then each net again at its proved least wiring) |
 | GDS, one cell | 1.4 to 1.6 s | `python3 -m egmull gds CELL` |
 | Magic batch (.mag and LEF), one cell | 2.0 to 2.3 s | `python3 -m egmull mag CELL` |
 | `make` of all three cells, -j8 | 9 to 22 s | `make -j8` after `rm -rf build` |
@@ -30,19 +30,27 @@ own stage times and signoff's time for each check (`.ci/run`, from
 | signoff faults | one fault (li1_neighbour_spacing, rebuilding inv_1 only): 15.8 to 31 s | the same run, and `--only faults` |
 | pytest | 25 to 30 s (64 tests; solves inv_1 a few times) | `make test` |
 
-Not measured yet: routing a state-holding cell (c2_1 has about four times
-inv_1's devices; the router is a satisfaction model under a wirelength
-bound, and an optimisation of inv_1's route was not proved within 20
-deterministic units, so the route time of larger cells is the largest
-unknown), characterisation, the intents, margin, hold and mutex benches,
-and the block.
+Routing a larger cell, measured on the C-element-shaped solver case
+`tests/cases/egmull__celcase_1.cdl` (eight transistors, a two-column
+keeper; placed in 10 sites): li1 alone proved INFEASIBLE in 0.4 s; the
+joint route with met1 took 15.5 s (4.9 deterministic units, with no linear
+relaxation; the default relaxation had found nothing after 8 minutes);
+routing nets A, B, VGND and VPWR again at their least wiring took about 1 s
+each, but net X (four terminals) was still FEASIBLE, not proved, at 60
+deterministic units (220 to 310 s).  So the router as it stands would fail
+the build of a C-element; this is the open line `unbuilt:study:router_scaling`
+of `signoff/pending`.  Run: a script calling `egmull.route.route` on that
+case with each solve's time printed, 2026-12-20.
+
+Not measured yet: characterisation, the intents, margin, hold and mutex
+benches, and the block.
 
 ## Projection to release 2 (13 cells), 2 cores
 
 | line | count | projection |
 |---|---|---|
 | install (pip, first run on a fresh machine) | once | 1 to 2 min |
-| place and route | 13 cells | 1 to 7 min (route of the larger cells unmeasured; each must stay under 60 s on one core) |
+| place and route | 13 cells | 1 to 7 min if each cell routes within 60 s on one core; not met yet for a C-element (see above) |
 | GDS, Magic, LEF | 13 cells | under 1 min |
 | drc | 13 cells in one batch | under 1 min |
 | abutment | 26 cell edges, 351 junctions (under the 500 cap) | 2 to 3 min at 0.45 s a junction |
@@ -55,6 +63,6 @@ and the block.
 | block place and route, routed drc and lvs | one block | 5 min + measured |
 | faults | 5, one cell and one item each | 2 to 3 min at 30 s each |
 | pytest | | 1 to 2 min |
-| **all of `.ci/run`** | | **38 to 50 min**: inside 60, but the top end passes the 45-minute line, so the route time of c2_1 must be measured first in step 2 |
+| **all of `.ci/run`** | | **38 to 50 min**: inside 60, but the top end passes the 45-minute line, and the router must first meet its per-cell line on a C-element (step 2) |
 
 ## CI runs
