@@ -12,7 +12,9 @@ block.
 Built so far (step 1 of the plan): the template and site, the CDL reader,
 the placer and router, the emitters, and `egmull__inv_1`, `egmull__tap_1`,
 `egmull__fill_1`.  Everything not built or not met yet is a row of
-`signoff/pending`.
+`signoff/pending`; among them, the router does not yet route a C-element
+within its count limit (`unbuilt:study:router_scaling`, measured in
+`reports/ci-times.md`).
 
 ## Set up and run, on a fresh machine
 
