@@ -39,7 +39,7 @@ routing nets A, B, VGND and VPWR again at their least wiring took about 1 s
 each, but net X (four terminals) was still FEASIBLE, not proved, at 60
 deterministic units (220 to 310 s); allowed a stated relative gap of 0.35
 (CP-SAT's relative_gap_limit) it was proved within it (132 against a bound
-of 95) in 59 s.  So the router as it stands would fail
+of 95) in 59 s, and at 0.2 (121 against 99) in 110 s.  So the router as it stands would fail
 the build of a C-element; this is the open line `unbuilt:study:router_scaling`
 of `signoff/pending`.  Run: a script calling `egmull.route.route` on that
 case with each solve's time printed, 2026-12-20.
