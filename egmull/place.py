@@ -2,7 +2,8 @@
 flips, shared source/drain columns and diffusion breaks.
 
 Objective, in order: cell width, then gates whose n and p fingers share a
-column (one poly line, one contact), then diffusion breaks.
+column (one poly line, one contact), then diffusion breaks, then shared
+columns that carry a supply (so that signals sit at the rows' ends).
 """
 from dataclasses import dataclass
 
@@ -60,6 +61,7 @@ def build_model(cell, fings, max_cols):
         height = m.NewConstant(f.w)
         m.Add(height <= wmax).WithName(f"row height (licon.14, difftap.9, n/psd.7): {f.name}")
     breaks = []
+    supply_shared = []
     for kind in ("n", "p"):
         row = [f for f in fings if f.kind == kind]
         if not row:
@@ -95,10 +97,17 @@ def build_model(cell, fings, max_cols):
                     for f2 in (0, 1):
                         right = first.s if f1 else first.d
                         left = second.d if f2 else second.s
+                        lits = [flip[first.name] if not f1 else flip[first.name].Not(),
+                                flip[second.name] if not f2 else flip[second.name].Not()]
                         if right != left:
-                            m.AddBoolOr([adj.Not(),
-                                         flip[first.name] if not f1 else flip[first.name].Not(),
-                                         flip[second.name] if not f2 else flip[second.name].Not()])
+                            m.AddBoolOr([adj.Not()] + lits)
+                        elif right in ("VPWR", "VGND"):
+                            # a supply shared between two fingers: the signals go to the row's ends
+                            sup = m.NewBoolVar(f"supply_shared_{first.name}_{second.name}_{f1}{f2}")
+                            m.AddImplication(sup, adj)
+                            m.AddBoolOr([sup.Not(), lits[0].Not()])
+                            m.AddBoolOr([sup.Not(), lits[1].Not()])
+                            supply_shared.append(sup)
                 # fingers of one device are interchangeable: keep them in name order
                 if first.device == second.device and first.name > second.name:
                     m.Add(nxt == 0)
@@ -123,8 +132,9 @@ def build_model(cell, fings, max_cols):
                 m.Add(col[fn.name] == col[fp.name]).OnlyEnforceIf(al)
                 aligned.append(al)
     _pad_rows(m, fings, col, max_cols)
-    big_w = 1000 * (len(fings) + 1) ** 2
-    m.Minimize(big_w * width - (len(fings) + 1) * sum(aligned) + sum(breaks))
+    # in order: width, aligned gates, breaks, supplies shared in the row
+    n = len(fings) + 1
+    m.Minimize(n ** 3 * 8 * width - n ** 2 * 4 * sum(aligned) + n * 2 * sum(breaks) - sum(supply_shared))
     return m, col, flip, width
 
 
