@@ -29,6 +29,7 @@ SPACING = {
 COST = {"li1": 2, "met1": 3, "mcon": 4}
 WINDOW_MARGIN = 1
 REROUTE_ROUNDS = 2
+REROUTE_MAX_TERMINALS = 5    # a net of more terminals keeps its joint route (see reports/ci-times.md)
 
 
 class RouteError(Exception):
@@ -317,48 +318,131 @@ class Router:
             m.Add(self.any_via[n] <= 1)
 
     # ---- connectivity ---------------------------------------------------------
-    def build_flows(self):
-        """Multi-commodity flow: one unit from the net's first terminal to each
-        of its other terminals, over the arcs of the wires and vias the net
-        uses.  Its linear relaxation is the directed cut bound of a Steiner
-        tree, which lets CP-SAT prove the least wiring."""
+    def build_trees(self):
+        """Each net's wires form a tree hanging from one root: every used node
+        but the root has exactly one parent arc, ranks grow along arcs (no
+        cycle, so no metal ring round a small hole, m1.7), and a node that is
+        no terminal's has a child (no stub, so no lone mcon pad, m1.6).
+        Every terminal's nodes are used, so each reaches the root."""
         m = self.m
-        self.flow_vars = {}
-        for net, ts in self.terms.items():
-            mine = self.flow_vars.setdefault(net, [])
+        self.aux = {}
+        for net in self.nets:
+            aux = self.aux.setdefault(net, [])
+            ts = self.terms.get(net, [])
+            parents, children, rank = {}, {}, {}
+            allowed = [(layer, n) for (layer, n, nn), v in self.use_node.items() if nn == net and v is not self.false]
+            for key in allowed:
+                rank[key] = m.NewIntVar(0, len(allowed), "")
+                aux.append(rank[key])
             arcs = []
             for e in self.edges:
                 u = self.use_edge[(e, net)]
                 if u is self.false:
                     continue
                 layer, a, b = e
-                arcs += [((layer, a), (layer, b), u), ((layer, b), (layer, a), u)]
+                fwd, bwd = m.NewBoolVar(""), m.NewBoolVar("")
+                m.Add(fwd + bwd == u)
+                arcs += [((layer, a), (layer, b), fwd), ((layer, b), (layer, a), bwd)]
             for n in self.vias:
                 v = self.use_via[(n, net)]
                 if v is self.false:
                     continue
-                arcs += [(("li1", n), ("met1", n), v), (("met1", n), ("li1", n), v)]
-            for term in ts[1:]:
-                balance = {}
-                for src, dst, use in arcs:
-                    f = m.NewBoolVar("")
-                    mine.append(f)
-                    m.AddImplication(f, use)
-                    balance.setdefault(dst, []).append((f, 1))
-                    balance.setdefault(src, []).append((f, -1))
-                for end, sign in ((ts[0], 1), (term, -1)):
-                    ends = []
-                    for n, lit in self._term_nodes(end):
-                        x = m.NewBoolVar("")
-                        mine.append(x)
-                        m.AddImplication(x, self.use_node[("li1", n, net)])
-                        if lit is not None:
-                            m.AddImplication(x, lit)
-                        balance.setdefault(("li1", n), []).append((x, sign))
-                        ends.append(x)
-                    m.AddExactlyOne(ends)
-                for items in balance.values():
-                    m.Add(sum(v * sg for v, sg in items) == 0)
+                up, down = m.NewBoolVar(""), m.NewBoolVar("")
+                m.Add(up + down == v)
+                arcs += [(("li1", n), ("met1", n), up), (("met1", n), ("li1", n), down)]
+            for src, dst, x in arcs:
+                aux.append(x)
+                parents.setdefault(dst, []).append(x)
+                children.setdefault(src, []).append(x)
+                m.Add(rank[dst] >= rank[src] + 1).OnlyEnforceIf(x)
+            # roots: the rail's nodes for a supply, else one node of the first terminal
+            roots = {}
+            if ts and ts[0]["kind"] == "rail":
+                for n in ts[0]["nodes"]:
+                    roots[("li1", n)] = None
+            elif ts:
+                cands = []
+                for n, lit in self._term_nodes(ts[0]):
+                    r = m.NewBoolVar("")
+                    aux.append(r)
+                    m.AddImplication(r, self.use_node[("li1", n, net)])
+                    if lit is not None:
+                        m.AddImplication(r, lit)
+                    roots[("li1", n)] = r
+                    cands.append(r)
+                m.AddExactlyOne(cands)
+            # a node may end a branch only where a terminal stands: always on a
+            # stripe or the rail, and on a pad or pin place only when chosen
+            terminal_nodes, ends_if = set(), {}
+            for term in ts:
+                if term["kind"] in ("fixed", "rail"):
+                    terminal_nodes.update(("li1", n) for n in term["nodes"])
+                else:
+                    for (j, t), lit in term["opts"]:
+                        ends_if.setdefault(("li1", (j, t)), []).append(lit)
+                        if term["kind"] == "pin":
+                            ends_if.setdefault(("li1", (j, t + 1)), []).append(lit)
+            for key in allowed:
+                layer, n = key
+                used = self.use_node[(layer, n, net)]
+                into = parents.get(key, [])
+                if key in roots:
+                    r_lit = roots[key]
+                    if r_lit is None:      # a rail node hangs from the rail
+                        m.Add(sum(into) == 0)
+                    else:
+                        m.Add(sum(into) == 0).OnlyEnforceIf(r_lit)
+                        m.Add(sum(into) == 1).OnlyEnforceIf([used, r_lit.Not()])
+                        m.Add(sum(into) == 0).OnlyEnforceIf(used.Not())
+                else:
+                    m.Add(sum(into) == used)
+                if key not in terminal_nodes:
+                    chosen = ends_if.get(key, [])
+                    m.Add(sum(children.get(key, [])) >= 1).OnlyEnforceIf([used] + [c.Not() for c in chosen])
+            if not ts:
+                for key in allowed:
+                    layer, n = key
+                    if not (layer == "li1" and n in self.fixed_node):
+                        m.Add(self.use_node[(layer, n, net)] == 0)
+
+    def add_flows(self, m, net, var):
+        """Multi-commodity flow for one net, into model m (var maps a variable
+        of the router's model to m's): one unit from the net's first terminal
+        to each of its other terminals over the arcs of the wires and vias it
+        uses.  Its linear relaxation is the directed cut bound of a Steiner
+        tree, which lets CP-SAT prove the net's least wiring."""
+        ts = self.terms[net]
+        arcs = []
+        for e in self.edges:
+            u = self.use_edge[(e, net)]
+            if u is self.false:
+                continue
+            layer, a, b = e
+            arcs += [((layer, a), (layer, b), var(u)), ((layer, b), (layer, a), var(u))]
+        for n in self.vias:
+            v = self.use_via[(n, net)]
+            if v is self.false:
+                continue
+            arcs += [(("li1", n), ("met1", n), var(v)), (("met1", n), ("li1", n), var(v))]
+        for term in ts[1:]:
+            balance = {}
+            for src, dst, use in arcs:
+                f = m.NewBoolVar("")
+                m.AddImplication(f, use)
+                balance.setdefault(dst, []).append((f, 1))
+                balance.setdefault(src, []).append((f, -1))
+            for end, sign in ((ts[0], 1), (term, -1)):
+                ends = []
+                for n, lit in self._term_nodes(end):
+                    x = m.NewBoolVar("")
+                    m.AddImplication(x, var(self.use_node[("li1", n, net)]))
+                    if lit is not None:
+                        m.AddImplication(x, var(lit))
+                    balance.setdefault(("li1", n), []).append((x, sign))
+                    ends.append(x)
+                m.AddExactlyOne(ends)
+            for items in balance.values():
+                m.Add(sum(v * sg for v, sg in items) == 0)
 
     def _term_nodes(self, term):
         if term["kind"] in ("fixed", "rail"):
@@ -441,7 +525,7 @@ class Router:
         items += [v for (n, nn), v in self.use_via.items() if nn == net]
         items += [lit for x, y, nn, lit in self.pad_lits if nn == net]
         items += [lit for j, t, nn, lit in self.pin_lits if nn == net]
-        items += self.flow_vars.get(net, [])
+        items += self.aux.get(net, [])
         for v in items:
             if v is not self.false:
                 idx.add(v.Index())
@@ -499,9 +583,9 @@ def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINIST
     each tried only where the one before is proved INFEASIBLE: li1 alone
     with each net kept within WINDOW_MARGIN columns of its terminals; then
     met1 too (which the LEF then blocks for the block's router); then the
-    whole cell.  Then REROUTE_ROUNDS rounds in which each net in turn, the
-    others held where they are, is routed again at its least weighted wiring
-    (COST), proved OPTIMAL.  Every solve must reach a decided status;
+    whole cell.  Then REROUTE_ROUNDS rounds in which each net of at most
+    REROUTE_MAX_TERMINALS terminals in turn, the others held where they are,
+    is routed again at its least weighted wiring (COST), proved OPTIMAL.  Every solve must reach a decided status;
     anything else fails the build."""
     stages = ((False, WINDOW_MARGIN), (True, WINDOW_MARGIN), (True, None))
     for k, (met1, margin) in enumerate(stages):
@@ -510,7 +594,7 @@ def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINIST
         rt.build_terminals()
         rt.build_windows(margin)
         rt.build_vars()
-        rt.build_flows()
+        rt.build_trees()
         rt.build_rules()
         stage = "route (" + ("li1 and met1" if met1 else "li1 only") + \
                 (f", nets within {margin} columns of their terminals)" if margin is not None else ", whole cell)")
@@ -524,19 +608,21 @@ def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINIST
         break
     values = {i: solver.Value(v) for i, v in rt.variables().items()}
     for rnd in range(REROUTE_ROUNDS):
-        for net in sorted(rt.terms):
+        for net in sorted(n for n, ts in rt.terms.items() if len(ts) <= REROUTE_MAX_TERMINALS):
             m = rt.m.clone()
+            var = lambda v, m=m: m.get_bool_var_from_proto_index(v.Index())
             mine = rt.net_variables(net)
             for i, value in values.items():
-                if i not in mine:
-                    m.Add(m.get_bool_var_from_proto_index(i) == value)
+                if i in mine:
+                    m.AddHint(m.get_int_var_from_proto_index(i), value)
                 else:
-                    m.AddHint(m.get_bool_var_from_proto_index(i), value)
+                    m.Add(m.get_int_var_from_proto_index(i) == value)
+            rt.add_flows(m, net, var)
             m.Minimize(sum(w * m.get_bool_var_from_proto_index(i) for i, w in rt.net_costs(net).items()))
             solver = solve(m, placement.cell, f"{stage}, net {net} again, round {rnd + 1}",
                            deterministic_limit, linearization=2)
             for i in mine:
-                values[i] = solver.Value(m.get_bool_var_from_proto_index(i))
+                values[i] = solver.Value(m.get_int_var_from_proto_index(i))
     values[rt.false.Index()] = 0
     return rt.result(_Values(values))
 

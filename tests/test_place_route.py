@@ -70,7 +70,7 @@ def test_route_of_a_net_that_cannot_reach_its_pin_fails():
     rt.build_terminals()
     rt.build_windows(None)
     rt.build_vars()
-    rt.build_flows()
+    rt.build_trees()
     rt.build_rules()
     rt.build_objective()
     from egmull.solve import solve
@@ -84,7 +84,7 @@ def test_met1_only_where_li1_alone_is_proved_infeasible(inv):
     p = textfmt.read_place(cdl_of("egmull__inv_1").replace(".cdl", ".place"))
     rt = route.Router(p, inv.ports, met1=False)
     for step in (rt.build_grid, rt.build_terminals, lambda: rt.build_windows(None), rt.build_vars,
-                 rt.build_flows, rt.build_rules, rt.build_objective):
+                 rt.build_trees, rt.build_rules):
         step()
     from egmull.solve import solve
     with pytest.raises(SolveError, match="INFEASIBLE"):

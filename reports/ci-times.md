@@ -13,7 +13,7 @@ own stage times and signoff's time for each check (`.ci/run`, from
 | what | cost | run |
 |---|---|---|
 | place, one cell | 1.2 to 1.5 s (of which about 1 s is importing OR-Tools) | `python3 -m egmull place CELL`, inv_1, tap_1, fill_1 |
-| route, one cell | inv_1 4.1 to 4.4 s; tap_1 1.2 to 1.6 s; fill_1 1.3 s | `python3 -m egmull route CELL` (the router as committed: a joint route, then each net again at its proved least wiring) |
+| route, one cell | inv_1 4 to 10 s; tap_1 1.2 to 1.6 s; fill_1 1.3 s | `python3 -m egmull route CELL` (the router as committed: a joint route as trees, then each net again at its proved least wiring) |
 | GDS, one cell | 1.4 to 1.6 s | `python3 -m egmull gds CELL` |
 | Magic batch (.mag and LEF), one cell | 2.0 to 2.3 s | `python3 -m egmull mag CELL` |
 | `make` of all three cells, -j8 | 9 to 22 s | `make -j8` after `rm -rf build` |
@@ -32,17 +32,18 @@ own stage times and signoff's time for each check (`.ci/run`, from
 
 Routing a larger cell, measured on the C-element-shaped solver case
 `tests/cases/egmull__celcase_1.cdl` (eight transistors, a two-column
-keeper; placed in 10 sites): li1 alone proved INFEASIBLE in 0.4 s; the
-joint route with met1 took 15.5 s (4.9 deterministic units, with no linear
-relaxation; the default relaxation had found nothing after 8 minutes);
-routing nets A, B, VGND and VPWR again at their least wiring took about 1 s
-each, but net X (four terminals) was still FEASIBLE, not proved, at 60
-deterministic units (220 to 310 s); allowed a stated relative gap of 0.35
-(CP-SAT's relative_gap_limit) it was proved within it (132 against a bound
-of 95) in 59 s, and at 0.2 (121 against 99) in 110 s.  So the router as it stands would fail
-the build of a C-element; this is the open line `unbuilt:study:router_scaling`
-of `signoff/pending`.  Run: a script calling `egmull.route.route` on that
-case with each solve's time printed, 2026-12-20.
+keeper; placed in 10 sites), 2026-12-20, by a script calling
+`egmull.route.route` with each solve's time printed, on the 8-core machine
+while other runs shared it:
+
+| router | result |
+|---|---|
+| one optimisation of all nets (multi-commodity flow, linear relaxation level 2) | no proved optimum after 15 minutes |
+| a joint route (flows, no objective), then each net again at its least wiring | joint route 15.5 s; net X (four terminals then) not proved at 60 deterministic units (220 to 310 s); with a stated relative gap of 0.35 proved in 59 s, of 0.2 in 110 s |
+| as committed: a joint route as trees (no cycle, no stub; no linear relaxation), then each net of at most five terminals again at its least wiring | li1 alone INFEASIBLE in 0.9 s; joint route 44 to 54 s; nets A, B, VGND, VPWR, Y again in 0.2 to 6 s each; 60 s in all. The six-terminal net X keeps its joint route. signoff's drc, lvs, lef and abutment pass on it in a scratch configuration. |
+
+So a C-element routes, at the edge of the 60 s line, with one net
+unoptimised: `unbuilt:study:router_scaling` in `signoff/pending`.
 
 Not measured yet: characterisation, the intents, margin, hold and mutex
 benches, and the block.
@@ -52,7 +53,7 @@ benches, and the block.
 | line | count | projection |
 |---|---|---|
 | install (pip, first run on a fresh machine) | once | 1 to 2 min |
-| place and route | 13 cells | 1 to 7 min if each cell routes within 60 s on one core; not met yet for a C-element (see above) |
+| place and route | 13 cells | 2 to 10 min (a C-element-shaped case: 60 s; see above) |
 | GDS, Magic, LEF | 13 cells | under 1 min |
 | drc | 13 cells in one batch | under 1 min |
 | abutment | 26 cell edges, 351 junctions (under the 500 cap) | 2 to 3 min at 0.45 s a junction |

@@ -18,7 +18,7 @@ answered yet names the step that will answer it and the rows of
 | DR8 | Spec benches would cost about 30 CPU-minutes nobody planned. | One intents deck for all cells (step 3); margin and hold benches with each supply search in one process (step 2); their lines in `reports/ci-times.md`. | Nothing built yet: steps 2 and 3. Pending: `unbuilt:spec:inv_1_tphl_1v8`, `unbuilt:spec:c2_1_keeper_vmin`, `unbuilt:spec:c2_1_keeper_vmin_mismatch`, `unbuilt:spec:c2_1_hold`. |
 | DR9 | Faults built with `make` rebuild everything. | A Make target per cell and stage; the one fault builds `make CELL=egmull__inv_1 gds`; the time of `signoff run --only faults` in `reports/ci-times.md`. | Answered here for the one fault; each later fault comes with its cell (`unbuilt:fault:*`). |
 | DR10 | "The rest of signoff run" is no budget; abutment grows with the square of the cell count. | `reports/ci-times.md`: each stage's time, the unit costs, and the projection to release 2's 13 cells. | Answered here. |
-| DR11 | Step 1 as first planned was too big. | The scope of step 1: template, generator, inv_1, tap_1, fill_1; c2_1 is step 2. The router first finds a route of all nets at once (a satisfaction model over a multi-commodity flow), then routes each net again, the others held, at its least weighted wiring, proved OPTIMAL; only decided statuses are accepted (a proved INFEASIBLE only moves on to the next stage: li1 alone, then met1, then the whole cell). inv_1 routes in about 4 s on one core (`python3 -m egmull route egmull__inv_1`). A C-element-shaped solver case (`tests/cases/egmull__celcase_1.cdl`, 10 sites) measured the router on a larger cell: the joint route took 16 s, but routing its four-terminal net X again at its least wiring was not proved within 60 deterministic units; see `reports/ci-times.md`. | Answered here for step 1. The route time of the state-holding cells is not met yet: `unbuilt:study:router_scaling`. |
+| DR11 | Step 1 as first planned was too big. | The scope of step 1: template, generator, inv_1, tap_1, fill_1; c2_1 is step 2. The router first finds a route of all nets at once as trees (a satisfaction model: no cycle, no stub), then routes each net of at most five terminals again, the others held, at its least weighted wiring over a multi-commodity flow, proved OPTIMAL; only decided statuses are accepted (a proved INFEASIBLE only moves on to the next stage: li1 alone, then met1, then the whole cell). inv_1 routes in 4 to 10 s on one core. A C-element-shaped solver case (`tests/cases/egmull__celcase_1.cdl`, 10 sites) routes in about 60 s and passes signoff's drc, lvs, lef and abutment in a scratch configuration; see `reports/ci-times.md`. | Answered here for step 1; the C-element's route time sits at the 60 s line and one of its nets stays unoptimised: `unbuilt:study:router_scaling`. |
 
 A case from a second review of the plan, on the mutex handover, is
 described in "egmull: cases from a second review of the plan".
