@@ -6,12 +6,13 @@ signal tracks; an mcon joins them at a node.  The placement fixes the
 licon stripes of the source/drain columns; the router chooses the pad row of
 each gate, the pin stretch of each signal port, and the wires.
 
-Connectivity is a flow from one terminal of each net to every other.  The
-design rules are named constraints: any two shapes of a layer closer than
-its spacing rule are used together only where a third shape of that layer
-fills the gap between them (one polygon then, with no notch).  The model
-minimises the weighted count of wires and vias (COST), and only a proved
-OPTIMAL result is written.
+Each net's wires form a tree from one of its terminals to all the others
+(build_trees); the design rules are named constraints: any two shapes of a
+layer closer than its spacing rule are used together only where a third
+shape of that layer fills the gap between them (one polygon then, with no
+notch).  route() first finds all nets at once, then routes each net again
+at its least weighted wiring (add_flows gives the bound that proves it);
+only decided statuses are accepted.
 """
 from ortools.sat.python import cp_model
 
@@ -579,14 +580,15 @@ class Router:
 
 
 def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINISTIC_LIMIT):
-    """First a route of all nets at once, as a satisfaction model, in stages
-    each tried only where the one before is proved INFEASIBLE: li1 alone
-    with each net kept within WINDOW_MARGIN columns of its terminals; then
-    met1 too (which the LEF then blocks for the block's router); then the
-    whole cell.  Then REROUTE_ROUNDS rounds in which each net of at most
+    """First a route of all nets at once as trees, a satisfaction model, in
+    stages each tried only where the one before is proved INFEASIBLE: li1
+    alone with each net kept within WINDOW_MARGIN columns of its terminals;
+    then met1 too (which the LEF then blocks for the block's router); then
+    the whole cell.  Then REROUTE_ROUNDS rounds in which each net of at most
     REROUTE_MAX_TERMINALS terminals in turn, the others held where they are,
-    is routed again at its least weighted wiring (COST), proved OPTIMAL.  Every solve must reach a decided status;
-    anything else fails the build."""
+    is routed again at its least weighted wiring (COST), proved OPTIMAL; a
+    net of more terminals keeps its first route.  Every solve must reach a
+    decided status; anything else fails the build."""
     stages = ((False, WINDOW_MARGIN), (True, WINDOW_MARGIN), (True, None))
     for k, (met1, margin) in enumerate(stages):
         rt = Router(placement, ports, drop_rules, met1=met1)
