@@ -336,21 +336,10 @@ class Router:
                 rank[key] = m.NewIntVar(0, len(allowed), "")
                 aux.append(rank[key])
             arcs = []
-            for e in self.edges:
-                u = self.use_edge[(e, net)]
-                if u is self.false:
-                    continue
-                layer, a, b = e
+            for a, b, use in self._links(net):
                 fwd, bwd = m.NewBoolVar(""), m.NewBoolVar("")
-                m.Add(fwd + bwd == u)
-                arcs += [((layer, a), (layer, b), fwd), ((layer, b), (layer, a), bwd)]
-            for n in self.vias:
-                v = self.use_via[(n, net)]
-                if v is self.false:
-                    continue
-                up, down = m.NewBoolVar(""), m.NewBoolVar("")
-                m.Add(up + down == v)
-                arcs += [(("li1", n), ("met1", n), up), (("met1", n), ("li1", n), down)]
+                m.Add(fwd + bwd == use)
+                arcs += [(a, b, fwd), (b, a, bwd)]
             for src, dst, x in arcs:
                 aux.append(x)
                 parents.setdefault(dst, []).append(x)
@@ -406,6 +395,18 @@ class Router:
                     if not (layer == "li1" and n in self.fixed_node):
                         m.Add(self.use_node[(layer, n, net)] == 0)
 
+    def _links(self, net):
+        """(one end, other end, use) for each wire and via the net may use."""
+        for e in self.edges:
+            u = self.use_edge[(e, net)]
+            if u is not self.false:
+                layer, a, b = e
+                yield (layer, a), (layer, b), u
+        for n in self.vias:
+            v = self.use_via[(n, net)]
+            if v is not self.false:
+                yield ("li1", n), ("met1", n), v
+
     def add_flows(self, m, net, var):
         """Multi-commodity flow for one net, into model m (var maps a variable
         of the router's model to m's): one unit from the net's first terminal
@@ -414,17 +415,8 @@ class Router:
         tree, which lets CP-SAT prove the net's least wiring."""
         ts = self.terms[net]
         arcs = []
-        for e in self.edges:
-            u = self.use_edge[(e, net)]
-            if u is self.false:
-                continue
-            layer, a, b = e
-            arcs += [((layer, a), (layer, b), var(u)), ((layer, b), (layer, a), var(u))]
-        for n in self.vias:
-            v = self.use_via[(n, net)]
-            if v is self.false:
-                continue
-            arcs += [(("li1", n), ("met1", n), var(v)), (("met1", n), ("li1", n), var(v))]
+        for a, b, use in self._links(net):
+            arcs += [(a, b, var(use)), (b, a, var(use))]
         for term in ts[1:]:
             balance = {}
             for src, dst, use in arcs:
