@@ -571,7 +571,8 @@ class Router:
         return r
 
 
-def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINISTIC_LIMIT):
+def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINISTIC_LIMIT,
+          reroute_rounds=REROUTE_ROUNDS):
     """First a route of all nets at once as trees, a satisfaction model, in
     stages each tried only where the one before is proved INFEASIBLE: li1
     alone with each net kept within WINDOW_MARGIN columns of its terminals;
@@ -601,7 +602,7 @@ def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINIST
             raise
         break
     values = {i: solver.Value(v) for i, v in rt.variables().items()}
-    for rnd in range(REROUTE_ROUNDS):
+    for rnd in range(reroute_rounds):
         for net in sorted(n for n, ts in rt.terms.items() if len(ts) <= REROUTE_MAX_TERMINALS):
             m = rt.m.clone()
             var = lambda v, m=m: m.get_bool_var_from_proto_index(v.Index())

@@ -11,7 +11,7 @@ answered yet names the step that will answer it and the rows of
 | DR1 | A keeper made weak only by length and stacking cannot lose every fight at sf, -40 C and win every hold at fs, 125 C. | The keeper study of c2_1 at schematic level over the four 0.5 V corners; the margin and hold rows. | Step 2. Pending: `unbuilt:study:keeper_c2_1`, `unbuilt:spec:c2_1_hold`, `unbuilt:spec:c2_1_keeper_vmin`, `egmull:spec:c2_1_keeper_vmin`, `egmull:spec:c2_1_hold` and the rows of the later state-holding cells. |
 | DR2 | Without Liberty the logic check waits 6 ns a vector; at the skewed corners a cell takes microseconds. | Liberty at five corners (step 3). Meanwhile `signoff run --only logic`: inv_1 passes at all five corners with `step_ns = 100000` in `signoff/egmull.toml`, set there from a hand calculation of the slowest edge (rise at sf, -40 C: 20 fF x 0.25 V / 0.32 nA = 16 us for inv_1's 1.6 um pfet). Its time is in `reports/ci-times.md`. | inv_1 passes with the stated step; the per-corner step from Liberty is step 3. Pending: `egmull:liberty`, `egmull:arcs`, `unbuilt:study:liberty`. |
 | DR3 | A .mag written straight from the geometry loses the implant bands, has no FIXED_BBOX, takes its pin order from the labels and has no VPB/VNB labels. | klayout.db writes the GDS (`egmull/gds.py`, `egmull/geometry.py`) with whole implant and lvtn bands, areaid.standardc, VPB/VNB on the n-well and p-well pin purposes; one Magic batch (`egmull/magic_cell.tcl`: `gds maskhints yes`, `gds read`, `readspice` of the CDL, FIXED_BBOX, `LEFsite egmull_site`) saves build/mag and writes build/lef. `tests/test_lef.py`: SIZE in whole sites, PIN order equal to the subcircuit's, site LEF equal to `egmull/tech.py`. signoff's lef and lvs checks pass for inv_1, tap_1 and fill_1. | Answered here. |
-| DR4 | The planted spacing fault caught nothing: a self-check stopped the build, or the dropped rule was one the grid already enforces. | The generator has no design-rule check of its own. `[[fault]]` `li1_neighbour_spacing` (`tests/faults/li1_neighbour_spacing.patch`, build `make CELL=egmull__inv_1 gds`, fails `drc:egmull__inv_1`) drops the router's li.3 rule between li1 on neighbouring columns, 0.06 um apart on the grid: a gap, not a merge. signoff's faults check reports it caught by `drc:egmull__inv_1/li.3` (KLayout and Magic). `tests/test_fault_spacing.py`: inv_1's route text changes under the patch. | Answered here; the rule binds in inv_1, so the fault came with step 1, not step 2. The met1 variant (mcon pads on adjacent tracks) is not built. |
+| DR4 | The planted spacing fault caught nothing: a self-check stopped the build, or the dropped rule was one the grid already enforces. | The generator has no design-rule check of its own. `[[fault]]` `li1_neighbour_spacing` (`tests/faults/li1_neighbour_spacing.patch`, build `make CELL=egmull__inv_1 gds`, fails `drc:egmull__inv_1`) drops the router's li.3 rule between li1 on neighbouring columns, 0.06 um apart on the grid: a gap, not a merge. signoff's faults check reports it caught by `drc:egmull__inv_1/li.3` (KLayout and Magic). `tests/test_fault_spacing.py`: inv_1's route text changes under the patch (its first, joint route, compared with the clean router's; the whole route under the patch takes about 80 s, which the faults check pays). | Answered here; the rule binds in inv_1, so the fault came with step 1, not step 2. The met1 variant (mcon pads on adjacent tracks) is not built. |
 | DR5 | Files were named by the short name while signoff fills in the full one; tie_1 was given a stated bench though it has logic. | Every file, top cell, subcircuit, MACRO and Verilog module is `egmull__NAME`; `signoff run` finds every view. tie_1's logic item. | Names answered here. tie_1 is step 5; pending `unbuilt:cell:tie_1`. |
 | DR6 | A locked row "every offset grants exactly one" fails a correct mutex near its balance point. | The lock carries no such row; the mutex sweep's double-grant rows and the filter fault. | The row is absent from the lock. The sweep is step 6; pending `unbuilt:study:mutex_sweep`, `unbuilt:spec:mutex2_1_no_double_grant`, `unbuilt:fault:mutex2_1_filter_removed`. |
 | DR7 | The solver wrote its committed files, so `[[rebuilt]]` compared the text with itself; OR-Tools was unpinned. | The build solves into build/ every time and the emitters read build/; `[[rebuilt]]` compares the committed `cells/*/*.place`, `cells/*/*.route` and `lef/*.lef` with build/; ortools pinned to 9.15.6755 in `pyproject.toml`; `tests/test_place_route.py` solves twice and compares the bytes. | Answered here. |
