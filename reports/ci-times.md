@@ -27,8 +27,8 @@ own stage times and signoff's time for each check (`.ci/run`, from
 | signoff abutment | 21 side-by-side junctions in 7 rows: 8 to 11 s, about 0.45 s a junction with the fixed start included | the same run |
 | signoff logic | inv_1 at five corners with a stated step of 100 us: 2.6 to 3.1 s | the same run, and `--only logic` |
 | signoff lvs, pex, lef, original, rebuilt | 1.4 to 3 s each, for three cells | the same run |
-| signoff faults | one fault (li1_neighbour_spacing, rebuilding inv_1 only): 15.8 to 31 s | the same run, and `--only faults` |
-| pytest | 25 to 30 s (64 tests; solves inv_1 a few times) | `make test` |
+| signoff faults | one fault (li1_neighbour_spacing, rebuilding inv_1 only): 15 to 31 s with the earlier routers, 90 s with the committed one (its re-route of inv_1's output under the patch takes about 72 s) | the same run, and `--only faults` |
+| pytest | 40 s (75 tests; solves inv_1 a few times) | `make test` |
 
 Routing a larger cell, measured on the C-element-shaped solver case
 `tests/cases/egmull__celcase_1.cdl` (eight transistors, a two-column
@@ -64,7 +64,7 @@ benches, and the block.
 | margin and hold | 4 cells x 8 plain runs + 60 samples | 8 min (samples run side by side) |
 | mutex rows | 5 plain + 30 samples | 4 min |
 | block place and route, routed drc and lvs | one block | 5 min + measured |
-| faults | 5, one cell and one item each | 2 to 3 min at 30 s each |
+| faults | 5, one cell and one item each | 3 to 8 min at 30 to 90 s each |
 | pytest | | 1 to 2 min |
 | **all of `.ci/run`** | | **38 to 50 min**: inside 60, but the top end passes the 45-minute line, and the router must first meet its per-cell line on a C-element (step 2) |
 
