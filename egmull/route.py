@@ -255,7 +255,6 @@ class Router:
         for n, net in self.fixed_node.items():
             for other in self.nets:
                 m.Add(self.use_node[("li1", n, other)] == (1 if other == net else 0))
-        self.forced = set(self.forced_edges)
         for (e, net) in self.forced_edges:
             m.Add(self.use_edge[(e, net)] == 1)
         # rail tracks carry their rail's net only
@@ -534,11 +533,6 @@ class Router:
             if nn == net and v is not self.false:
                 out[v.Index()] = COST["mcon"]
         return out
-
-    def build_objective(self):
-        cost = [COST[e[0]] * u for (e, net), u in self.use_edge.items() if u is not self.false]
-        cost += [COST["mcon"] * v for (n, net), v in self.use_via.items() if v is not self.false]
-        self.m.Minimize(sum(cost))
 
     def result(self, solver):
         r = textfmt.Route(self.p.cell)

@@ -72,7 +72,6 @@ def test_route_of_a_net_that_cannot_reach_its_pin_fails():
     rt.build_vars()
     rt.build_trees()
     rt.build_rules()
-    rt.build_objective()
     from egmull.solve import solve
     with pytest.raises(SolveError, match="route: solver status INFEASIBLE"):
         solve(rt.m, p.cell, "route", 30, linearization=2)
