@@ -44,23 +44,19 @@ def test_unknown_device():
         parse("XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.6 L=0.15\n" + PFET)
 
 
-@pytest.mark.parametrize("w, ok", [("0.42", True), ("0.415", False)])
-def test_least_w(w, ok):
-    body = f"XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W={w} L=0.15\n" + PFET
+@pytest.mark.parametrize("w, l, ok, why", [
+    ("0.42", "0.15", True, ""),
+    ("0.415", "0.15", False, "below the template's least W"),
+    ("0.6", "0.15", True, ""),
+    ("0.6", "0.145", False, "below the template's least L"),
+])
+def test_least_w_and_l(w, l, ok, why):
+    body = f"XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W={w} L={l}\n" + PFET
     if ok:
-        assert parse(body).devices[0].w == 420
+        dev = parse(body).devices[0]
+        assert (dev.w, dev.l) == (round(float(w) * 1000), round(float(l) * 1000))
     else:
-        with pytest.raises(cdl.CdlError, match="below the template's least W"):
-            parse(body)
-
-
-@pytest.mark.parametrize("l, ok", [("0.15", True), ("0.145", False)])
-def test_least_l(l, ok):
-    body = f"XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.6 L={l}\n" + PFET
-    if ok:
-        assert parse(body).devices[0].l == 150
-    else:
-        with pytest.raises(cdl.CdlError, match="below the template's least L"):
+        with pytest.raises(cdl.CdlError, match=why):
             parse(body)
 
 
