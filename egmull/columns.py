@@ -2,7 +2,7 @@
 the gate columns with the pad rows each may use."""
 from dataclasses import dataclass
 
-from . import shapes, tech
+from . import tech
 
 
 @dataclass(frozen=True)

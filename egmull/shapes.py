@@ -48,16 +48,6 @@ def li1_pad(x, y):
     return licon_stripe_li1(x, y, y)
 
 
-def licon_tracks(y0, y1):
-    """Tracks whose licon fits inside diffusion [y0, y1] (licon.5a)."""
-    out = []
-    for t in range(tech.NTRACKS):
-        y = tech.track_y(t)
-        if y - tech.CONTACT // 2 >= y0 + tech.DIFF_LICON_ENC and y + tech.CONTACT // 2 <= y1 - tech.DIFF_LICON_ENC:
-            out.append(t)
-    return out
-
-
 def rail_li1(width, y):
     h = tech.RAIL_LI1_W // 2
     return (0, y - h, width, y + h)
