@@ -7,7 +7,7 @@
 # The build solves afresh into build/; committed copies are compared by
 # signoff's [[rebuilt]].
 
-CELLS := egmull__inv_1 egmull__tap_1 egmull__fill_1
+CELLS := egmull__inv_1 egmull__c2_1 egmull__tap_1 egmull__fill_1
 PYTHON ?= python3
 EGMULL := $(PYTHON) -m egmull
 GENERATOR := $(wildcard egmull/*.py) egmull/magic_cell.tcl

@@ -10,7 +10,7 @@ import argparse
 import os
 import sys
 
-from . import cdl, gds, geometry, magic, place, route, sitelef, textfmt
+from . import cdl, gds, geometry, magic, place, route, sitelef, solve, textfmt
 from .solve import SolveError
 
 
@@ -57,4 +57,7 @@ def main(argv=None):
             route.RouteError, magic.MagicError, ValueError) as e:
         print(f"egmull {args.stage}: {e}", file=sys.stderr)
         return 1
+    finally:
+        if solve.RECORDS:
+            _write(os.path.join("build", "run", args.cell, f"{args.stage}.solves"), solve.log_text())
     return 0

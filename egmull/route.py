@@ -31,6 +31,7 @@ COST = {"li1": 2, "met1": 3, "mcon": 4}
 WINDOW_MARGIN = 1
 REROUTE_ROUNDS = 2
 REROUTE_MAX_TERMINALS = 5    # a net of more terminals keeps its joint route (see reports/ci-times.md)
+REROUTE_REACH = 1            # a net routed again keeps within this many columns and tracks of its route
 
 
 class RouteError(Exception):
@@ -524,6 +525,19 @@ class Router:
                 self._by_index[v.Index()] = v
         return idx
 
+    def out_of_reach(self, net, values, reach):
+        """Indices of the net's node variables farther than reach columns or
+        tracks from every node that it uses in values."""
+        used = [n for (layer, n, nn), v in self.use_node.items()
+                if nn == net and v is not self.false and values.get(v.Index())]
+        out = []
+        for (layer, n, nn), v in self.use_node.items():
+            if nn != net or v is self.false:
+                continue
+            if all(abs(n[0] - u[0]) > reach or abs(n[1] - u[1]) > reach for u in used):
+                out.append(v.Index())
+        return out
+
     def net_costs(self, net):
         out = {}
         for (e, nn), u in self.use_edge.items():
@@ -566,7 +580,7 @@ class Router:
 
 
 def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINISTIC_LIMIT,
-          reroute_rounds=REROUTE_ROUNDS):
+          reroute_rounds=REROUTE_ROUNDS, reach=REROUTE_REACH, max_terminals=REROUTE_MAX_TERMINALS):
     """First a route of all nets at once as trees, a satisfaction model, in
     stages each tried only where the one before is proved INFEASIBLE: li1
     alone with each net kept within WINDOW_MARGIN columns of its terminals;
@@ -597,10 +611,12 @@ def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINIST
         break
     values = {i: solver.Value(v) for i, v in rt.variables().items()}
     for rnd in range(reroute_rounds):
-        for net in sorted(n for n, ts in rt.terms.items() if len(ts) <= REROUTE_MAX_TERMINALS):
+        for net in sorted(n for n, ts in rt.terms.items() if len(ts) <= max_terminals):
             m = rt.m.clone()
             var = lambda v, m=m: m.get_bool_var_from_proto_index(v.Index())
             mine = rt.net_variables(net)
+            for i in rt.out_of_reach(net, values, reach):
+                m.Add(m.get_int_var_from_proto_index(i) == 0)
             for i, value in values.items():
                 if i in mine:
                     m.AddHint(m.get_int_var_from_proto_index(i), value)

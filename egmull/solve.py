@@ -9,6 +9,10 @@ PLACE_DETERMINISTIC_LIMIT = 60.0
 ROUTE_DETERMINISTIC_LIMIT = 60.0
 
 
+# every solve of this process: (cell, stage, status, deterministic time, limit)
+RECORDS = []
+
+
 class SolveError(Exception):
     def __init__(self, message, status=None):
         super().__init__(message)
@@ -26,7 +30,13 @@ def solve(model, cell, stage, deterministic_limit, linearization=1):
     p.linearization_level = linearization
     status = solver.Solve(model)
     name = solver.StatusName(status)
+    RECORDS.append((cell, stage, name, solver.deterministic_time, float(deterministic_limit)))
     if status != cp_model.OPTIMAL:
         raise SolveError(f"{cell}: {stage}: solver status {name} "
                          f"(deterministic limit {deterministic_limit}); only OPTIMAL is a result", name)
     return solver
+
+
+def log_text():
+    return "".join(f"{cell}\t{stage}\t{status}\t{time:.3f}\t{limit:.1f}\n"
+                   for cell, stage, status, time, limit in RECORDS)

@@ -51,7 +51,9 @@ POLY_LICON_ENC = 50          # licon.8
 POLY_LICON_END = 80          # licon.8a: one of two adjacent sides
 DIFF_LICON_ENC = 40          # licon.5a
 DIFF_LICON_END = 60          # licon.5c: one of two adjacent sides
-LICON_GATE_SPACE = 50        # licon.11a, inside areaid.sc
+# licon.11a allows 0.050 inside areaid.sc, but Magic's full rules apply
+# licon.11 (0.055) to every device, and sign-off runs both decks.
+LICON_GATE_SPACE = 55        # licon.11
 DIFF_SPACE = 270             # difftap.3
 NPC_ENC = 100                # licon.15: npc enclosure of poly licon
 TAP_LICON_END = 125          # licon.7 (0.12) on the tap's ends; 0.17 x 0.42 meets Magic's least tap area (0.07011)
@@ -83,11 +85,11 @@ POLY_PAD_HALF_X = CONTACT // 2 + POLY_LICON_ENC      # 135
 POLY_PAD_HALF_Y = CONTACT // 2 + POLY_LICON_END      # 165
 
 # S/D columns and gates: gate k of a device sits on x = 230 + 460 c; its
-# S/D contacts on x = 460 c.  Contacted pitch 0.17 + 2 x 0.05 + 0.15 = 0.37
-# (licon.1, licon.11a, poly.1a) fits the 0.46 site.
+# S/D contacts on x = 460 c.  Contacted pitch 0.17 + 2 x 0.055 + 0.15 = 0.43
+# (licon.1, licon.11, poly.1a) fits the 0.46 site.
 SD_DIFF_EXT = CONTACT // 2 + DIFF_LICON_END          # 145: diffusion past an end contact's centre
 BREAK_COLUMNS = 2            # free columns between two diffusions (2 x 145 + 270 <= 460 x 2)
-GATE_L_MAX_ONE_COLUMN = SITE_W - CONTACT - 2 * LICON_GATE_SPACE   # 190
+GATE_L_MAX_ONE_COLUMN = SITE_W - CONTACT - 2 * LICON_GATE_SPACE   # 180
 
 
 def gate_columns(l_nm):

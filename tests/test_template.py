@@ -11,7 +11,7 @@ def test_row_heights_fit_the_cell():
     assert tech.CELL_H == 12 * tech.TRACK_PITCH
 
 
-@pytest.mark.parametrize("l, cols", [(150, 1), (190, 1), (195, 2), (650, 2), (655, 3)])
+@pytest.mark.parametrize("l, cols", [(150, 1), (180, 1), (185, 2), (640, 2), (645, 3)])
 def test_gate_columns_at_the_limit(l, cols):
     assert tech.gate_columns(l) == cols
 

@@ -1,0 +1,113 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES
+from egmull import benchpost
+from egmull.benchpost import BenchLogError
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def margin(name):
+    with open(case(name)) as f:
+        search, steps = benchpost.read_margin(f.read(), name)
+    return benchpost.vmin(search, steps, name)
+
+
+def step(rise=2e-5, fall=2e-5, droop=0.4):
+    return {"vdd_mv": 450, "rise_s": rise, "fall_s": fall,
+            "droop1a_pct": droop, "droop1b_pct": 0.1, "droop0a_pct": 0.1, "droop0b_pct": 0.1}
+
+
+# STEP DECISIONS
+
+@pytest.mark.parametrize("rise, fall, switched", [
+    (2e-5, 2e-5, True), (1e-3, 1e-3, True), (None, 2e-5, False), (2e-5, None, False),
+    (-0.000999, 2e-5, False), (2e-5, -1e-9, False), (1.0001e-3, 2e-5, False), (2e-5, 1.2e-3, False)])
+def test_switch_needs_both_edges_after_trigger_and_in_time(rise, fall, switched):
+    assert benchpost.switches(step(rise, fall), 1e-3) is switched
+
+
+@pytest.mark.parametrize("droop, works", [(9.99, True), (10.0, True), (10.01, False), (93.5, False)])
+def test_a_switching_step_with_a_droop_past_the_limit_does_not_work(droop, works):
+    assert benchpost.switches(step(droop=droop), 1e-3)
+    assert benchpost.works(step(droop=droop), 1e-3) is works
+
+
+# MARGIN LOGS
+
+def test_run_ends_exactly_at_a_step_and_a_later_working_step_is_ignored():
+    assert margin("margin_ends_at_step.txt") == (450, False)
+
+
+def test_run_ending_one_step_lower():
+    assert margin("margin_ends_below_step.txt") == (440, False)
+
+
+def test_output_collapsing_before_its_trigger_is_no_switch():
+    assert margin("margin_collapse.txt") == (460, False)
+
+
+def test_droop_just_under_limit_works_and_just_over_fails():
+    assert margin("margin_droop.txt") == (470, False)
+
+
+def test_floor_reached_prints_the_floor_and_a_note():
+    lines = benchpost.run("margin", Path(case("margin_floor.txt")))
+    assert lines[0] == "vmin_mv = 420"
+    assert lines[1].startswith("note: ") and "upper bound" in lines[1]
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("margin_never_switches.txt", "no working supply, the first step at 480 mV: no switch"),
+    ("margin_no_step.txt", "no step"),
+    ("margin_cut_short.txt", "3 of 7 steps"),
+    ("margin_garbled.txt", "garbled bench line: margin_step vdd_mv=470"),
+    ("hold_worst_first.txt", "no margin_search line")])
+def test_undecided_margin_logs_fail(name, reason):
+    with pytest.raises(BenchLogError, match=reason):
+        margin(name)
+
+
+# HOLD LOGS
+
+@pytest.mark.parametrize("name", ["hold_worst_first.txt", "hold_worst_last.txt"])
+def test_hold_reports_the_worst_case_in_either_order(name):
+    assert benchpost.run("hold", Path(case(name))) == ["worst_droop_pct = 7.3"]
+
+
+def test_lost_level_gives_a_large_figure():
+    assert benchpost.run("hold", Path(case("hold_keeper_cut.txt"))) == ["worst_droop_pct = 98.99"]
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("hold_garbled.txt", "garbled bench line: hold_case vdd_mv=500 level=1 high=a droop_pct=nan"),
+    ("hold_cut_short.txt", "no hold_end line"),
+    ("margin_floor.txt", "no held case")])
+def test_undecided_hold_logs_fail(name, reason):
+    with open(case(name)) as f:
+        with pytest.raises(BenchLogError, match=reason):
+            benchpost.read_hold(f.read(), name)
+
+
+# COMMAND LINE
+
+@pytest.mark.parametrize("mode, name", [("margin", "missing.txt"), ("hold", "missing.txt"),
+                                        ("margin", "margin_garbled.txt"), ("hold", "hold_garbled.txt")])
+def test_command_fails_naming_the_log(mode, name, capsys):
+    assert benchpost.main([mode, case(name)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert case(name) in captured.err
+
+
+def test_command_reads_run_log_in_signoff_dir(tmp_path, monkeypatch, capsys):
+    with open(case("margin_droop.txt")) as f:
+        (tmp_path / "run.log").write_text(f.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["margin"]) == 0
+    assert capsys.readouterr().out == "vmin_mv = 470\n"
