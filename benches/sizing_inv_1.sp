@@ -6,6 +6,7 @@
 
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25
+.options gmin=1e-15
 
 .param vsup=1.8 wn=0.60 wp=1.24
 * input pulse timing; the 0.5 V runs switch to the microsecond set

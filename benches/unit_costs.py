@@ -36,6 +36,7 @@ CORNERS = (
 INVERTER = """\
 .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
 .temp {temp}
+.options gmin=1e-15
 .param vsup={vdd} tdel=2n tpw=20n tper=45n
 VPWR vpwr 0 {{vsup}}
 VA a 0 PULSE(0 {{vsup}} {{tdel}} 100p 100p {{tpw}} {{tper}})
