@@ -82,8 +82,9 @@ while index lt steps
 
 * TMAX is a hundredth of tswitch.  A crossing is interpolated between points
 * at most 10 us apart, so only an edge within 1 % of the limit can be
-* misjudged, and 6 ms of run take under a thousand points.  A fast edge can
-* read a few microseconds off, which decides nothing here.
+* misjudged, and 6 ms of run take under a thousand points.  An edge of a few
+* TMAX reads well off (c2_1's 38 us fall at sf, 0.5 V reads 22 us), so the
+* delays printed here decide the switch and nothing else.
   tran 10n $&t_stop 0 10u
 
   let vstep = v(vpwr)[0]

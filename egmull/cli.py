@@ -1,11 +1,3 @@
-"""egmull STAGE CELL: one stage of one cell, reading build/ and writing build/.
-
-  place   cells/CELL/CELL.cdl            -> build/place/CELL.place
-  route   build/place/CELL.place + CDL   -> build/route/CELL.route
-  gds     build/place + build/route      -> build/gds/CELL.gds
-  mag     build/gds/CELL.gds + CDL       -> build/mag/CELL.mag, build/lef/CELL.lef (Magic)
-  site                                   -> build/tech/egmull_site.lef
-"""
 import argparse
 import os
 import sys
@@ -25,7 +17,10 @@ def _write(path, text):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="egmull")
+    ap = argparse.ArgumentParser(
+        prog="egmull",
+        description="One stage of one cell, reading build/ and writing build/: place (CDL to .place), "
+                    "route (.place to .route), gds, mag (Magic: .mag and LEF), site (the site LEF).")
     ap.add_argument("stage", choices=["place", "route", "gds", "mag", "site"])
     ap.add_argument("cell", nargs="?")
     args = ap.parse_args(argv)

@@ -1,19 +1,3 @@
-"""CP-SAT routing of one cell on the template's grid.
-
-The grid: columns x = 230 j (the cell's edges excluded) and tracks
-y = 170 + 340 t.  li1 has nodes on every column and track; met1 on the
-signal tracks; an mcon joins them at a node.  The placement fixes the
-licon stripes of the source/drain columns; the router chooses the pad row of
-each gate, the pin stretch of each signal port, and the wires.
-
-Each net's wires form a tree from one of its terminals to all the others
-(build_trees); the design rules are named constraints: any two shapes of a
-layer closer than its spacing rule are used together only where a third
-shape of that layer fills the gap between them (one polygon then, with no
-notch).  route() first finds all nets at once, then routes each net again
-at its least weighted wiring (add_flows gives the bound that proves it);
-only decided statuses are accepted.
-"""
 from ortools.sat.python import cp_model
 
 from . import columns, shapes, tech, textfmt
@@ -75,6 +59,15 @@ class _SpatialIndex:
 
 
 class Router:
+    """One cell's routing model.  Columns x = 230 j (the cell's edges
+    excluded) and tracks y = 170 + 340 t carry li1 nodes, the signal tracks
+    met1 nodes, and an mcon joins the two at a node.  The placement fixes
+    the licon stripes; the model chooses each gate's pad row, each signal
+    port's pin stretch and the wires.  Each design rule is a named
+    constraint: two shapes of a layer closer than its spacing are used
+    together only where a third shape of that layer fills the gap (one
+    polygon then, with no notch)."""
+
     def __init__(self, placement, cell_ports, drop_rules=(), met1=True):
         self.met1 = met1
         self.p = placement
@@ -587,9 +580,10 @@ def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINIST
     then met1 too (which the LEF then blocks for the block's router); then
     the whole cell.  Then REROUTE_ROUNDS rounds in which each net of at most
     REROUTE_MAX_TERMINALS terminals in turn, the others held where they are,
-    is routed again at its least weighted wiring (COST), proved OPTIMAL; a
-    net of more terminals keeps its first route.  Every solve must reach a
-    decided status; anything else fails the build."""
+    is routed again at its least weighted wiring (COST), proved OPTIMAL,
+    among the routes that keep within `reach` columns and tracks of the one
+    it has; a net of more terminals keeps its first route.  Every solve must
+    reach a decided status; anything else fails the build."""
     stages = ((False, WINDOW_MARGIN), (True, WINDOW_MARGIN), (True, None))
     for k, (met1, margin) in enumerate(stages):
         rt = Router(placement, ports, drop_rules, met1=met1)

@@ -1,6 +1,3 @@
-"""Running a CP-SAT model the same way everywhere: one worker, a fixed seed,
-a limit by deterministic time (a count, never seconds), and only a decided
-status counts."""
 from ortools.sat.python import cp_model
 
 SEED = 1
@@ -20,6 +17,9 @@ class SolveError(Exception):
 
 
 def solve(model, cell, stage, deterministic_limit, linearization=1):
+    """One worker, a fixed seed and a limit by deterministic time, so the
+    same model gives the same answer on any machine; only OPTIMAL is a
+    result."""
     solver = cp_model.CpSolver()
     p = solver.parameters
     p.num_workers = 1

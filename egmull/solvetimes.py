@@ -1,7 +1,3 @@
-"""python3 -m egmull.solvetimes [-j N]: place and route every cell of cells/
-and every CDL case of tests/cases/ (and the draws in DRAWS), each in its own
-process on one core, and print each CP-SAT solve's deterministic time
-against its limit as markdown for reports/ci-times.md."""
 import argparse
 import glob
 import multiprocessing
@@ -11,6 +7,8 @@ import sys
 # a dropped spacing rule on a case, as a drawn fault would leave the model
 DRAWS = [("tests/cases/egmull__mutexcase_1.cdl", ("poly.2",))]
 HALF = 0.5
+BEGIN = "<!-- solver times: written by python3 -m egmull.solvetimes -->"
+END = "<!-- end of solver times -->"
 
 
 def run_one(job):
@@ -75,13 +73,32 @@ def jobs():
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m egmull.solvetimes")
+    ap = argparse.ArgumentParser(
+        prog="python3 -m egmull.solvetimes",
+        description="Place and route every cell and every CDL case of tests/cases, one process each, "
+                    "and print each CP-SAT solve's deterministic time against its limit as markdown.")
     ap.add_argument("-j", type=int, default=1)
+    ap.add_argument("--into", help="replace the marked section of this markdown file")
     args = ap.parse_args(argv)
     with multiprocessing.Pool(args.j) as pool:
         results = pool.map(run_one, jobs(), chunksize=1)
-    print("\n".join(table(results) + [""] + solves(results)))
+    text = "\n".join(table(results) + [""] + solves(results))
+    if args.into:
+        replace_section(args.into, text)
+    else:
+        print(text)
     return 0
+
+
+def replace_section(path, body):
+    with open(path) as f:
+        text = f.read()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise SystemExit(f"{path}: needs one '{BEGIN}' line and one '{END}' line after it")
+    head, rest = text.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    with open(path, "w") as f:
+        f.write(f"{head}{BEGIN}\n{body}\n{END}{tail}")
 
 
 if __name__ == "__main__":

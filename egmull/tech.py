@@ -1,12 +1,5 @@
-"""The egmull template: every geometry constant of the library, in nm.
-
-Nothing else in the project holds a geometry constant; the solver, the
-emitters, the site LEF and the block flow read this module.
-
-Rules are cited from "SkyWater SKY130 PDK documentation: Design rules",
-section "Periphery rules" (rule names as the kit spells them).
-"""
-
+# Every geometry constant of the library, in nm; rules are cited from
+# "SkyWater SKY130 PDK documentation: Design rules", section "Periphery rules".
 TEMPLATE_VERSION = "egmull-template-1"
 KIT = "sky130A"
 GRID = 5                     # manufacturing grid, nm

@@ -38,3 +38,17 @@ def test_mutex_shaped_case_routes_within_half_its_limits():
     for _, stage, status, time, limit in solve.RECORDS:
         assert status in ("OPTIMAL", "INFEASIBLE"), stage
         assert time <= solvetimes.HALF * limit, stage
+
+
+def test_section_is_replaced_between_its_markers(tmp_path):
+    page = tmp_path / "times.md"
+    page.write_text(f"# times\n{solvetimes.BEGIN}\nold\n{solvetimes.END}\ntail\n")
+    solvetimes.replace_section(str(page), "new")
+    assert page.read_text() == f"# times\n{solvetimes.BEGIN}\nnew\n{solvetimes.END}\ntail\n"
+
+
+def test_page_without_markers_fails(tmp_path):
+    page = tmp_path / "times.md"
+    page.write_text(f"# times\n{solvetimes.END}\n{solvetimes.BEGIN}\n")
+    with pytest.raises(SystemExit, match="needs one"):
+        solvetimes.replace_section(str(page), "new")
