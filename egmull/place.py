@@ -127,7 +127,7 @@ def build_model(cell, fings, max_cols):
     prow = [f for f in fings if f.kind == "p"]
     for fn in nrow:
         for fp in prow:
-            if fn.g == fp.g and fn.span == fp.span:
+            if fn.g == fp.g and fn.span == fp.span and fn.l == fp.l:
                 al = m.NewBoolVar(f"align_{fn.name}_{fp.name}")
                 m.Add(col[fn.name] == col[fp.name]).OnlyEnforceIf(al)
                 aligned.append(al)
@@ -156,6 +156,9 @@ def _pad_rows(m, fings, col, max_cols):
         for fp in (f for f in short if f.kind == "p"):
             if fn.g != fp.g:
                 m.Add(col[fn.name] != col[fp.name]).WithName(f"poly.2 split gate column: {fn.name} / {fp.name}")
+            elif fn.l != fp.l:
+                # one poly line has one length
+                m.Add(col[fn.name] != col[fp.name]).WithName(f"gates of two lengths: {fn.name} / {fp.name}")
     prow = {}
     for k in range(1, max_cols + 1):
         has_n = [at[(f.name, k)] for f in short if f.kind == "n"]

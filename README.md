@@ -9,12 +9,15 @@ its transistors and routes it with OR-Tools CP-SAT on a 12-track template
 `signoff`, characterised from its extracted netlist, and used in a routed
 block.
 
-Built so far (step 1 of the plan): the template and site, the CDL reader,
-the placer and router, the emitters, and `egmull__inv_1`, `egmull__tap_1`,
-`egmull__fill_1`.  Everything not built or not met yet is a row of
-`signoff/pending`; among them, the router does not yet route a C-element
-within its count limit (`unbuilt:study:router_scaling`, measured in
-`reports/ci-times.md`).
+Built so far: the template and site, the CDL reader, the placer and
+router, the emitters, `egmull__inv_1`, `egmull__tap_1`, `egmull__fill_1`
+and the C-element `egmull__c2_1`.  c2_1 is the symmetric static form (each
+keeper leg is cut by its input devices, so no edge fights a keeper), chosen
+by the keeper study in `reports/keeper-c2_1.md`.  Its stated minimum supply
+is 0.40 V: on the extracted netlist it switches both ways within 1 ms and
+holds both levels within 10 % of the rail for 1 ms at every 0.5 V corner
+down to 0.40 V, and fails at 0.39 V (sf, -40 C and fs, 125 C).  Everything
+not built or not met yet is a row of `signoff/pending`.
 
 ## Set up and run, on a fresh machine
 
@@ -55,6 +58,8 @@ signed off; `SIGNOFF OPEN` means that everything that fails stands in
 | `cells/CELL/` | the CDL, and the committed placement and route text |
 | `lef/`, `tech/egmull_site.lef` | committed LEF (equal to build/ by signoff's `[[rebuilt]]`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `benches/` | SPICE benches and their runners |
-| `reports/` | sizing, unit costs, CI times, the design review table |
+| `benches/` | SPICE benches and their runners; `margin_c2_1.sp` and `hold_c2_1.sp` serve the keeper rows, with `egmull/benchpost.py` deciding each step |
+| `benches/keeper/` | the keeper study's three forms of c2_1, its delay deck and its signoff configuration |
+| `reports/` | sizing, the keeper study, unit costs, CI times and solver times (`python3 -m egmull.solvetimes`) |
+| `doc/design_review.rst` | the design review table |
 | `tests/` | pytest; inputs in `tests/cases/`, planted faults in `tests/faults/` |

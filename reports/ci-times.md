@@ -42,11 +42,152 @@ while other runs shared it:
 | a joint route (flows, no objective), then each net again at its least wiring | joint route 15.5 s; net X (four terminals then) not proved at 60 deterministic units (220 to 310 s); with a stated relative gap of 0.35 proved in 59 s, of 0.2 in 110 s |
 | as committed: a joint route as trees (no cycle, no stub; no linear relaxation), then each net of at most five terminals again at its least wiring | li1 alone INFEASIBLE in 0.9 s; joint route 44 to 54 s; nets A, B, VGND, VPWR, Y again in 0.2 to 6 s each; 60 s in all. The six-terminal net X keeps its joint route. signoff's drc, lvs, lef and abutment pass on it in a scratch configuration. |
 
-So a C-element routes, at the edge of the 60 s line, with one net
-unoptimised: `unbuilt:study:router_scaling` in `signoff/pending`.
+In step 2 the rounds that route each net again were the slow part: on a
+12-transistor mutex-shaped case (`tests/cases/egmull__mutexcase_1.cdl`) net o1
+took 27.7 of its 60 units, and with the router's poly.2 rule dropped net o2
+ended FEASIBLE at the limit, a failed build.  A net routed again now keeps
+within one column and one track of the route it has (`REROUTE_REACH` in
+`egmull/route.py`), so each such solve proves the least wiring of a small
+neighbourhood rather than of the whole cell.  With a reach of two columns
+o2 still ran to the limit in one run; with one, the largest share of any
+solve of any cell or case is 19 % (below).  The same change moved inv_1's
+output strap from track 8 to track 10 and its pin; signoff's layout checks
+pass on the new route.
 
-Not measured yet: characterisation, the intents, margin, hold and mutex
-benches, and the block.
+Routing c2_1 (13 transistors, 9 sites): 2.55 of 60 units for its joint route,
+and `make -j4` of all four cells took 19 s on the 8-core machine.
+
+The margin and hold benches, measured by `signoff run signoff/egmull.toml
+--only spec` on the extracted c2_1 on the 8-core machine: 16 plain runs (the
+locked rows and c2_1's own rows at 0.40 and 0.39 V) and 60 mismatch samples
+took 34 s wall and 3 min 52 s of CPU, about 3 s of CPU a run.  On 2 cores
+that is about 2 minutes, inside the 8-minute line.
+
+### Solver times
+
+Written by `python3 -m egmull.solvetimes -j 3 --into reports/ci-times.md`
+(every cell and every CDL case of `tests/cases`, and the case with a dropped
+rule); run 2026-12-20 on the 8-core machine.  A share over half of the limit
+or an undecided status is flagged.
+
+<!-- solver times: written by python3 -m egmull.solvetimes -->
+| case | dropped rule | solves | largest share (stage) | deterministic time / limit | status | flag |
+|---|---|---|---|---|---|---|
+| egmull__c2_1 | - | 19 | 4% (route (li1 and met1, nets within 1 columns of their terminals)) | 2.55 / 60 | OPTIMAL |  |
+| egmull__fill_1 | - | 2 | 0% (place) | 0.00 / 60 | OPTIMAL |  |
+| egmull__inv_1 | - | 11 | 2% (route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1) | 0.92 / 60 | OPTIMAL |  |
+| egmull__tap_1 | - | 6 | 0% (route (li1 only, nets within 1 columns of their terminals)) | 0.00 / 60 | OPTIMAL |  |
+| egmull__celcase_1 | - | 13 | 19% (route (li1 and met1, nets within 1 columns of their terminals)) | 11.67 / 60 | OPTIMAL |  |
+| egmull__mutexcase_1 | - | 19 | 12% (route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 1) | 6.90 / 60 | OPTIMAL |  |
+| egmull__wide_1 | - | 11 | 1% (route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1) | 0.52 / 60 | OPTIMAL |  |
+| egmull__mutexcase_1 | poly.2 | 19 | 4% (route (li1 and met1, nets within 1 columns of their terminals)) | 2.43 / 60 | OPTIMAL |  |
+
+| case | dropped rule | stage | status | deterministic time / limit | share |
+|---|---|---|---|---|---|
+| egmull__c2_1 | - | place | OPTIMAL | 0.50 / 60 | 1% |
+| egmull__c2_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 2.55 / 60 | 4% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net B again, round 1 | OPTIMAL | 0.02 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.04 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net nkeep again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net pkeep again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net state again, round 1 | OPTIMAL | 0.12 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net B again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.04 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net nkeep again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net pkeep again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net state again, round 2 | OPTIMAL | 0.05 / 60 | 0% |
+| egmull__fill_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__fill_1 | - | route (li1 only, nets within 1 columns of their terminals) | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 0.18 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 1 | OPTIMAL | 0.03 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.92 / 60 | 2% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.11 / 60 | 0% |
+| egmull__tap_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals) | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | place | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.20 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 11.67 / 60 | 19% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net B again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1 | OPTIMAL | 1.08 / 60 | 2% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net B again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.08 / 60 | 0% |
+| egmull__mutexcase_1 | - | place | OPTIMAL | 0.15 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.01 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 1.69 / 60 | 3% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net G1 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net G2 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net R1 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net R2 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net o1 again, round 1 | OPTIMAL | 0.27 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 1 | OPTIMAL | 6.90 / 60 | 12% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net G1 again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net G2 again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net R1 again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net R2 again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net o1 again, round 2 | OPTIMAL | 0.37 / 60 | 1% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 2 | OPTIMAL | 0.22 / 60 | 0% |
+| egmull__wide_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 0.20 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.52 / 60 | 1% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.06 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | place | OPTIMAL | 0.15 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.02 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 2.43 / 60 | 4% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net G1 again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net G2 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net R1 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net R2 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net o1 again, round 1 | OPTIMAL | 0.46 / 60 | 1% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 1 | OPTIMAL | 1.28 / 60 | 2% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net G1 again, round 2 | OPTIMAL | 0.02 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net G2 again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net R1 again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net R2 again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net o1 again, round 2 | OPTIMAL | 0.13 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 2 | OPTIMAL | 0.15 / 60 | 0% |
+<!-- end of solver times -->
+
+Not measured yet: characterisation, the intents and mutex benches, and the
+block.
 
 ## Projection to release 2 (13 cells), 2 cores
 
