@@ -1,12 +1,3 @@
-# egmull: every cell's views from its CDL, one stage a target.
-#   make                         installs the Python packages pyproject.toml names (if missing), then
-#                                every cell's placement, route, GDS, .mag and LEF, and the site LEF
-#   make CELL=egmull__inv_1 gds  one cell up to one stage (place, route, gds, lef)
-#   make test                    the project's tests
-#   make signoff                 signoff run signoff/egmull.toml
-# The build solves afresh into build/; committed copies are compared by
-# signoff's [[rebuilt]].
-
 CELLS := egmull__inv_1 egmull__c2_1 egmull__tap_1 egmull__fill_1
 PYTHON ?= python3
 EGMULL := $(PYTHON) -m egmull

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Run the egmull__inv_1 sizing sweep and write reports/inv_1-sizing.md.
-
-The sweep (benches/sizing_inv_1.sp) runs in one ngspice process with one
-thread.  Next to it, plain decks without alterparam and with a finer TMAX
-re-simulate the chosen size, as an independent check of the sweep figures.
-All decks run in build/run/sizing_inv_1/ with $PDK_ROOT filled in there.
-"""
 import datetime
 import os
 import re
@@ -230,6 +223,13 @@ def write_report(rows, order, plain, started, version):
 
 
 def main():
+    """Run the egmull__inv_1 sizing sweep and write reports/inv_1-sizing.md.
+
+    The sweep (benches/sizing_inv_1.sp) runs in one ngspice process with one
+    thread.  Next to it, plain decks without alterparam and with a finer TMAX
+    re-simulate the chosen size, as an independent check of the sweep figures.
+    All decks run in build/run/sizing_inv_1/ with $PDK_ROOT filled in there.
+    """
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not Path(pdk, "sky130A").is_dir():
         sys.exit("PDK_ROOT must point at a tree holding sky130A")

@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Measure ngspice unit costs for the egmull benches; write reports/unit-costs-ngspice.md.
-
-1. Model load: wall time of `ngspice -b` on an `.op` of one inverter, one
-   process, one thread, at the five corners of the specification.
-2. The same at tt, two processes started together.
-3. One transient of the inverter inside an already-loaded process, TMAX
-   scaled to the supply, timed between `shell date` marks in .control.
-Decks run in build/run/unit_costs/ with $PDK_ROOT filled in there.
-"""
 import datetime
 import os
 import re
@@ -251,6 +242,15 @@ def write_report(loads, pair, pair_span, steps, points, load_in_tran, tran_wall,
 
 
 def main():
+    """Measure ngspice unit costs for the egmull benches; write reports/unit-costs-ngspice.md.
+
+    1. Model load: wall time of `ngspice -b` on an `.op` of one inverter, one
+       process, one thread, at the five corners of the specification.
+    2. The same at tt, two processes started together.
+    3. One transient of the inverter inside an already-loaded process, TMAX
+       scaled to the supply, timed between `shell date` marks in .control.
+    Decks run in build/run/unit_costs/ with $PDK_ROOT filled in there.
+    """
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not Path(pdk, "sky130A").is_dir():
         sys.exit("PDK_ROOT must point at a tree holding sky130A")

@@ -1,10 +1,3 @@
-"""CP-SAT placement: the order of the fingers in each diffusion row, their
-flips, shared source/drain columns and diffusion breaks.
-
-Objective, in order: cell width, then gates whose n and p fingers share a
-column (one poly line, one contact), then diffusion breaks, then shared
-columns that carry a supply (so that signals sit at the rows' ends).
-"""
 from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
@@ -189,6 +182,13 @@ def _pad_rows(m, fings, col, max_cols):
 
 
 def place(cell, fold=True, deterministic_limit=PLACE_DETERMINISTIC_LIMIT):
+    """CP-SAT placement: the order of the fingers in each diffusion row, their
+    flips, shared source/drain columns and diffusion breaks.
+
+    Objective, in order: cell width, then gates whose n and p fingers share a
+    column (one poly line, one contact), then diffusion breaks, then shared
+    columns that carry a supply (so that signals sit at the rows' ends).
+    """
     fings = fingers(cell, fold)
     max_cols = sum(f.span + tech.BREAK_COLUMNS for f in fings) + 1
     m, col, flip, width = build_model(cell, fings, max_cols)

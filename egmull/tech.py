@@ -1,5 +1,3 @@
-# Every geometry constant of the library, in nm; rules are cited from
-# "SkyWater SKY130 PDK documentation: Design rules", section "Periphery rules".
 TEMPLATE_VERSION = "egmull-template-1"
 KIT = "sky130A"
 GRID = 5                     # manufacturing grid, nm
@@ -26,7 +24,9 @@ SIGNAL_TRACKS = range(1, NTRACKS - 1)
 RAIL_MET1_W = 480            # met1 rail, centred on the cell edge
 RAIL_LI1_W = 170             # li1 under the rail (li.1)
 
-# ---- layer widths, spacings, enclosures (Periphery rules) -------------
+# ---- layer widths, spacings, enclosures ----------------------------------
+# Geometry in nm.  Rules as named in "SkyWater SKY130 PDK documentation:
+# Design rules", section "Periphery rules".
 LI1_W = 170                  # li.1
 LI1_SPACE = 170              # li.3
 LI1_LICON_END = 80           # li.5: enclosure of licon by one of two adjacent li1 sides
