@@ -90,8 +90,8 @@ project does and the test or run that covers it.
      - ``tests/test_benchpost.py`` (an output that collapses before its
        trigger, a step that switches but droops past 10 %). signoff's spec
        check on the extracted c2_1: the rows at 0.40 V pass, and at 0.39 V
-       fs, 125 C loses the held 1 (96.0 % droop in the hold bench) while
-       sf, -40 C is still 14.6 % short of the rail, so the rows 10 mV below
+       fs, 125 C loses the held 1 (98.0 % droop in the hold bench) while
+       sf, -40 C is still 13.9 % short of the rail, so the rows 10 mV below
        fail and stay listed in ``signoff/pending``.
    * - DR13
      - One TMAX for a whole slow corner puts sf, -40 C delays 8 to 22 % off,

@@ -577,14 +577,15 @@ def route(placement, ports, drop_rules=(), deterministic_limit=ROUTE_DETERMINIST
     """First a route of all nets at once as trees, a satisfaction model, in
     stages each tried only where the one before is proved INFEASIBLE: li1
     alone with each net kept within WINDOW_MARGIN columns of its terminals;
-    then met1 too (which the LEF then blocks for the block's router); then
-    the whole cell.  Then REROUTE_ROUNDS rounds in which each net of at most
+    then met1 too (which the LEF then blocks for the block's router), with
+    each net first kept within its terminals' own columns and then within
+    WINDOW_MARGIN of them; then the whole cell.  Then REROUTE_ROUNDS rounds in which each net of at most
     REROUTE_MAX_TERMINALS terminals in turn, the others held where they are,
     is routed again at its least weighted wiring (COST), proved OPTIMAL,
     among the routes that keep within `reach` columns and tracks of the one
     it has; a net of more terminals keeps its first route.  Every solve must
     reach a decided status; anything else fails the build."""
-    stages = ((False, WINDOW_MARGIN), (True, WINDOW_MARGIN), (True, None))
+    stages = ((False, WINDOW_MARGIN), (True, 0), (True, WINDOW_MARGIN), (True, None))
     for k, (met1, margin) in enumerate(stages):
         rt = Router(placement, ports, drop_rules, met1=met1)
         rt.build_grid()

@@ -49,13 +49,24 @@ ended FEASIBLE at the limit, a failed build.  A net routed again now keeps
 within one column and one track of the route it has (`REROUTE_REACH` in
 `egmull/route.py`), so each such solve proves the least wiring of a small
 neighbourhood rather than of the whole cell.  With a reach of two columns
-o2 still ran to the limit in one run; with one, the largest share of any
-solve of any cell or case is 19 % (below).  The same change moved inv_1's
-output strap from track 8 to track 10 and its pin; signoff's layout checks
-pass on the new route.
+o2 still ran to the limit in one run; with one, the mutex-shaped case's
+largest solve takes 6.9 of 60 units.
 
-Routing c2_1 (13 transistors, 9 sites): 2.55 of 60 units for its joint route,
-and `make -j4` of all four cells took 19 s on the 8-core machine.
+The joint route of all nets was the other slow part.  A static C-element is
+close to what one CP-SAT worker decides quickly: on c2_1 under the keeper-cut
+fault the joint route (li1 and met1, each net within one column of its
+terminals) took 31.5 of 60 units with the fixed seed, and over eight seeds at
+a limit of 15 units only two decided (5.6 and 10.6 units), so a portfolio of
+seeds would not have helped.  The router now tries each net within its
+terminals' own columns first and widens to one column only where that is
+proved INFEASIBLE.  That took the fault's build to 6.0 units; c2_1 takes 8.8,
+and the mutex-shaped case, whose narrow stage is proved INFEASIBLE in under
+0.01 units, routes as before.  With both changes the largest share of any
+solve of any cell or case is 15 % (below).  They moved inv_1's output strap
+and pin; signoff's layout checks pass on the new route.
+
+Routing c2_1 (13 transistors, 9 sites) and the other three cells with
+`make -j4` took about 20 s on the 8-core machine.
 
 The margin and hold benches, measured by `signoff run signoff/egmull.toml
 --only spec` on the extracted c2_1 on the 8-core machine: 16 plain runs (the
@@ -73,49 +84,49 @@ or an undecided status is flagged.
 <!-- solver times: written by python3 -m egmull.solvetimes -->
 | case | dropped rule | solves | largest share (stage) | deterministic time / limit | status | flag |
 |---|---|---|---|---|---|---|
-| egmull__c2_1 | - | 19 | 4% (route (li1 and met1, nets within 1 columns of their terminals)) | 2.55 / 60 | OPTIMAL |  |
+| egmull__c2_1 | - | 19 | 15% (route (li1 and met1, nets within 0 columns of their terminals)) | 8.82 / 60 | OPTIMAL |  |
 | egmull__fill_1 | - | 2 | 0% (place) | 0.00 / 60 | OPTIMAL |  |
-| egmull__inv_1 | - | 11 | 2% (route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1) | 0.92 / 60 | OPTIMAL |  |
+| egmull__inv_1 | - | 11 | 0% (route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 1) | 0.23 / 60 | OPTIMAL |  |
 | egmull__tap_1 | - | 6 | 0% (route (li1 only, nets within 1 columns of their terminals)) | 0.00 / 60 | OPTIMAL |  |
-| egmull__celcase_1 | - | 13 | 19% (route (li1 and met1, nets within 1 columns of their terminals)) | 11.67 / 60 | OPTIMAL |  |
-| egmull__mutexcase_1 | - | 19 | 12% (route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 1) | 6.90 / 60 | OPTIMAL |  |
-| egmull__wide_1 | - | 11 | 1% (route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1) | 0.52 / 60 | OPTIMAL |  |
-| egmull__mutexcase_1 | poly.2 | 19 | 4% (route (li1 and met1, nets within 1 columns of their terminals)) | 2.43 / 60 | OPTIMAL |  |
+| egmull__celcase_1 | - | 13 | 3% (route (li1 and met1, nets within 0 columns of their terminals)) | 1.83 / 60 | OPTIMAL |  |
+| egmull__mutexcase_1 | - | 20 | 12% (route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 1) | 6.90 / 60 | OPTIMAL |  |
+| egmull__wide_1 | - | 11 | 0% (route (li1 and met1, nets within 0 columns of their terminals)) | 0.08 / 60 | OPTIMAL |  |
+| egmull__mutexcase_1 | poly.2 | 20 | 4% (route (li1 and met1, nets within 1 columns of their terminals)) | 2.43 / 60 | OPTIMAL |  |
 
 | case | dropped rule | stage | status | deterministic time / limit | share |
 |---|---|---|---|---|---|
-| egmull__c2_1 | - | place | OPTIMAL | 0.50 / 60 | 1% |
+| egmull__c2_1 | - | place | OPTIMAL | 0.44 / 60 | 1% |
 | egmull__c2_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 2.55 / 60 | 4% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net B again, round 1 | OPTIMAL | 0.02 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.04 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net nkeep again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net pkeep again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net state again, round 1 | OPTIMAL | 0.12 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net B again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.04 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net nkeep again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net pkeep again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
-| egmull__c2_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net state again, round 2 | OPTIMAL | 0.05 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 8.82 / 60 | 15% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net B again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.04 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net nkeep again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net pkeep again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net state again, round 1 | OPTIMAL | 0.07 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net B again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.03 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net nkeep again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net pkeep again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net state again, round 2 | OPTIMAL | 0.02 / 60 | 0% |
 | egmull__fill_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__fill_1 | - | route (li1 only, nets within 1 columns of their terminals) | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__inv_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__inv_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
-| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 0.18 / 60 | 0% |
-| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 1 | OPTIMAL | 0.03 / 60 | 0% |
-| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.92 / 60 | 2% |
-| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
-| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__inv_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.11 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 0.06 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.23 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.11 / 60 | 0% |
 | egmull__tap_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals) | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
@@ -124,19 +135,20 @@ or an undecided status is flagged.
 | egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__celcase_1 | - | place | OPTIMAL | 0.01 / 60 | 0% |
 | egmull__celcase_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.20 / 60 | 0% |
-| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 11.67 / 60 | 19% |
-| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net B again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1 | OPTIMAL | 1.08 / 60 | 2% |
-| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net B again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
-| egmull__celcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.08 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 1.83 / 60 | 3% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net B again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.89 / 60 | 1% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net B again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.12 / 60 | 0% |
 | egmull__mutexcase_1 | - | place | OPTIMAL | 0.15 / 60 | 0% |
 | egmull__mutexcase_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.01 / 60 | 0% |
+| egmull__mutexcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
 | egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 1.69 / 60 | 3% |
 | egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net G1 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net G2 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
@@ -156,17 +168,18 @@ or an undecided status is flagged.
 | egmull__mutexcase_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 2 | OPTIMAL | 0.22 / 60 | 0% |
 | egmull__wide_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__wide_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
-| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 0.20 / 60 | 0% |
-| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.52 / 60 | 1% |
-| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net A again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
-| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__wide_1 | - | route (li1 and met1, nets within 1 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.06 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 0.08 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.07 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.02 / 60 | 0% |
 | egmull__mutexcase_1 | poly.2 | place | OPTIMAL | 0.15 / 60 | 0% |
 | egmull__mutexcase_1 | poly.2 | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.02 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 0 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
 | egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 2.43 / 60 | 4% |
 | egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net G1 again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
 | egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net G2 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
