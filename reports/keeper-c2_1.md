@@ -86,6 +86,27 @@ At the cold corners the hold figure is the glitch at the input swap, not
 leakage. A copy of the sf hold deck that also reads Y at the end of each
 hold gave 499.974 mV for the held 1, against a worst point of 0.86 %.
 
+## The cell after extraction
+
+The same benches, run by `signoff run signoff/egmull.toml` on the netlist
+that `signoff extract` gives for the generated layout (9 sites, 16.9 um2,
+7.2 fF of wiring), on the 8-core machine at commit "Router: each net first
+within its terminals' own columns":
+
+| corner | vmin_mv | worst droop at 0.5 V | vmin_mv over 30 samples |
+|---|---|---|---|
+| tt 25 C | 200 (floor) | 1.41 % | not run |
+| ss -40 C | 360 | 1.21 % | not run |
+| sf -40 C | 400 | 1.39 % | 380 to 440 |
+| fs 125 C | 400 | 2.31 % | 390 to 430 |
+
+We state c2_1's minimum supply as 0.40 V, the largest nominal `vmin_mv` over
+the four corners. At 0.40 V every corner switches and the worst held level
+is 5.7 % from its rail (fs, 125 C). At 0.39 V sf, -40 C is still 13.9 % short
+of the rail when its hold starts and fs, 125 C loses the held 1 (98 %), as
+on the schematic. The mismatch worst, 440 mV at sf, leaves 10 mV to the
+locked limit, against 30 mV on the schematic.
+
 ## How the sizes were reached
 
 We started from the review's 12-transistor form with all W = 1.0 and
