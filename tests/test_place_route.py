@@ -112,3 +112,30 @@ def test_a_stack_shaped_case_shares_columns_only_between_equal_widths():
         if f.x1 - f.x0 == tech.SITE_W:
             gates.setdefault(f.xg, set()).add(f.gate)
     assert all(len(nets) == 1 for nets in gates.values())
+
+
+def test_gates_of_two_lengths_never_share_a_column():
+    """An n and a p finger of one gate net but of two lengths, each one
+    column wide: one poly line has one length, so they stand apart."""
+    text = (".subckt egmull__x_1 A Y VPWR VGND VPB VNB\n"
+            "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15\n"
+            "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.18\n.ends\n")
+    cell = cdl.parse(text)
+    assert {tech.gate_columns(d.l) for d in cell.devices} == {1}
+    p = place.place(cell)
+    n, pf = sorted(p.fingers, key=lambda f: f.kind)
+    assert n.x0 != pf.x0
+
+
+def test_reroute_reach_keeps_nodes_one_step_away():
+    p = textfmt.read_place(cdl_of("egmull__inv_1").replace(".cdl", ".place"))
+    rt = route.Router(p, p.ports)
+    for step in (rt.build_grid, rt.build_terminals, lambda: rt.build_windows(None), rt.build_vars):
+        step()
+    used = rt.use_node[("li1", (3, 5), "Y")]
+    values = {used.Index(): 1}
+    out = set(rt.out_of_reach("Y", values, 1))
+    for node, far in (((3, 5), False), ((4, 6), False), ((2, 4), False), ((5, 5), True), ((3, 7), True)):
+        v = rt.use_node[("li1", node, "Y")]
+        assert v is not rt.false, node
+        assert (v.Index() in out) is far, node

@@ -28,7 +28,9 @@ own stage times and signoff's time for each check (`.ci/run`, from
 | signoff logic | inv_1 at five corners with a stated step of 100 us: 2.6 to 3.1 s | the same run, and `--only logic` |
 | signoff lvs, pex, lef, original, rebuilt | 1.4 to 3 s each, for three cells | the same run |
 | signoff faults | one fault (li1_neighbour_spacing, rebuilding inv_1 only): 15 to 31 s with the earlier routers, 90 s with the committed one (its re-route of inv_1's output under the patch takes about 72 s) | the same run, and `--only faults` |
+| signoff faults, step 2 | two faults (li1_neighbour_spacing rebuilding inv_1, c2_1_keeper_cut rebuilding c2_1 and running the hold row at four corners): 36 to 40 s | `signoff run signoff/egmull.toml`, and the clean-clone CI run of 2026-12-20 23:25 |
 | pytest | 40 s (75 tests; solves inv_1 a few times) | `make test` |
+| pytest, step 2 | 52 to 75 s (128 tests; the mutex-shaped case routed once, 42 s, and c2_1 under the keeper-cut patch, 23 s) | `make test`, and the same CI run |
 
 Routing a larger cell, measured on the C-element-shaped solver case
 `tests/cases/egmull__celcase_1.cdl` (eight transistors, a two-column
