@@ -16,8 +16,10 @@ keeper leg is cut by its input devices, so no edge fights a keeper), chosen
 by the keeper study in `reports/keeper-c2_1.md`.  Its stated minimum supply
 is 0.40 V: on the extracted netlist it switches both ways within 1 ms and
 holds both levels within 10 % of the rail for 1 ms at every 0.5 V corner
-down to 0.40 V, and fails at 0.39 V (sf, -40 C and fs, 125 C).  Everything
-not built or not met yet is a row of `signoff/pending`.
+down to 0.40 V, and fails at 0.39 V (sf, -40 C and fs, 125 C), as
+signoff's rows `c2_1_own_vmin`, `c2_1_own_hold` and the two rows below them
+show in every `.ci/run`.  Everything not built or not met yet is a row of
+`signoff/pending`.
 
 ## Set up and run, on a fresh machine
 
