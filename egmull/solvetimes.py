@@ -2,26 +2,48 @@ import argparse
 import glob
 import multiprocessing
 import os
+import shutil
+import subprocess
 import sys
 
-# a dropped spacing rule on a case, as a drawn fault would leave the model
-DRAWS = [("tests/cases/egmull__mutexcase_1.cdl", ("poly.2",))]
+# a dropped spacing rule on a case, as a drawn fault would leave the model,
+# and the cells that a planted fault builds again under its patch
+DRAWS = [("tests/cases/egmull__mutexcase_1.cdl", ("poly.2",), None)]
+PATCHED = [("cells/egmull__c2_1/egmull__c2_1.cdl", (), "tests/faults/c2_1_keeper_cut.patch")]
+RUN_DIR = os.path.join("build", "run", "solvetimes")
 HALF = 0.5
 BEGIN = "<!-- solver times: written by python3 -m egmull.solvetimes -->"
 END = "<!-- end of solver times -->"
 
 
+def patched_copy(path, patch):
+    """The CDL at path as the patch leaves it, in a copy under RUN_DIR."""
+    name = os.path.basename(patch).removesuffix(".patch")
+    top = os.path.join(RUN_DIR, name)
+    shutil.rmtree(top, ignore_errors=True)
+    os.makedirs(os.path.join(top, os.path.dirname(path)))
+    shutil.copy(path, os.path.join(top, path))
+    subprocess.run(["patch", "-p1", "-s", "-i", os.path.abspath(patch)], cwd=top, check=True)
+    return os.path.join(top, path)
+
+
+def change(drop, patch):
+    if patch:
+        return "patch " + os.path.basename(patch).removesuffix(".patch")
+    return ", ".join(f"{rule} dropped" for rule in drop) or "-"
+
+
 def run_one(job):
-    path, drop = job
+    path, drop, patch = job
     from . import cdl, place, route, solve
     solve.RECORDS.clear()
-    cell = cdl.read(path)
+    cell = cdl.read(patched_copy(path, patch) if patch else path)
     error = ""
     try:
         route.route(place.place(cell), cell.ports, drop_rules=drop)
     except (solve.SolveError, route.RouteError, place.PlaceError) as e:
         error = str(e)
-    return path, drop, list(solve.RECORDS), error
+    return path, change(drop, patch), list(solve.RECORDS), error
 
 
 def flag(time, limit, status):
@@ -40,26 +62,26 @@ def worst(records):
 
 
 def table(results):
-    out = ["| case | dropped rule | solves | largest share (stage) | deterministic time / limit | status | flag |",
+    out = ["| case | change | solves | largest share (stage) | deterministic time / limit | status | flag |",
            "|---|---|---|---|---|---|---|"]
-    for path, drop, records, error in results:
+    for path, changed, records, error in results:
         name = os.path.basename(path).removesuffix(".cdl")
         cell, stage, status, time, limit = worst(records)
         last = records[-1]
         if error:
             cell, stage, status, time, limit = last
-        out.append(f"| {name} | {', '.join(drop) or '-'} | {len(records)} | {time / limit:.0%} ({stage}) "
+        out.append(f"| {name} | {changed} | {len(records)} | {time / limit:.0%} ({stage}) "
                    f"| {time:.2f} / {limit:.0f} | {status} | {flag(time, limit, status)} |")
     return out
 
 
 def solves(results):
-    out = ["| case | dropped rule | stage | status | deterministic time / limit | share |",
+    out = ["| case | change | stage | status | deterministic time / limit | share |",
            "|---|---|---|---|---|---|"]
-    for path, drop, records, error in results:
+    for path, changed, records, error in results:
         name = os.path.basename(path).removesuffix(".cdl")
         for cell, stage, status, time, limit in records:
-            out.append(f"| {name} | {', '.join(drop) or '-'} | {stage} | {status} | {time:.2f} / {limit:.0f} "
+            out.append(f"| {name} | {changed} | {stage} | {status} | {time:.2f} / {limit:.0f} "
                        f"| {time / limit:.0%} |")
     return out
 
@@ -69,7 +91,7 @@ def jobs():
     cases = sorted(glob.glob("tests/cases/egmull__*.cdl"))
     if not cells:
         raise SystemExit("solvetimes: no cells/*/*.cdl (run from the project's root)")
-    return [(p, ()) for p in cells + cases] + DRAWS
+    return [(p, (), None) for p in cells + cases] + DRAWS + PATCHED
 
 
 def main(argv=None):

@@ -52,3 +52,18 @@ def test_page_without_markers_fails(tmp_path):
     page.write_text(f"# times\n{solvetimes.END}\n{solvetimes.BEGIN}\n")
     with pytest.raises(SystemExit, match="needs one"):
         solvetimes.replace_section(str(page), "new")
+
+
+def test_change_names_the_rule_or_the_patch():
+    assert solvetimes.change((), None) == "-"
+    assert solvetimes.change(("poly.2",), None) == "poly.2 dropped"
+    assert solvetimes.change((), "tests/faults/c2_1_keeper_cut.patch") == "patch c2_1_keeper_cut"
+
+
+def test_patched_cases_are_read_under_their_patch(tmp_path, monkeypatch):
+    from conftest import ROOT
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(solvetimes, "RUN_DIR", str(tmp_path))
+    for path, _, patch in solvetimes.PATCHED:
+        text = open(solvetimes.patched_copy(path, patch)).read()
+        assert text != open(path).read()

@@ -1,4 +1,3 @@
-"""The template's own limits and the choices its code makes."""
 import pytest
 
 from egmull import columns, route, shapes, tech, textfmt

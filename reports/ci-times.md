@@ -79,12 +79,13 @@ that is about 2 minutes, inside the 8-minute line.
 ### Solver times
 
 Written by `python3 -m egmull.solvetimes -j 3 --into reports/ci-times.md`
-(every cell and every CDL case of `tests/cases`, and the case with a dropped
-rule); run 2026-12-20 on the 8-core machine.  A share over half of the limit
+(every cell and every CDL case of `tests/cases`, the mutex-shaped case with
+the router's poly.2 rule dropped, and c2_1 as its keeper-cut fault builds
+it); run 2026-12-20 on the 8-core machine.  A share over half of the limit
 or an undecided status is flagged.
 
 <!-- solver times: written by python3 -m egmull.solvetimes -->
-| case | dropped rule | solves | largest share (stage) | deterministic time / limit | status | flag |
+| case | change | solves | largest share (stage) | deterministic time / limit | status | flag |
 |---|---|---|---|---|---|---|
 | egmull__c2_1 | - | 19 | 15% (route (li1 and met1, nets within 0 columns of their terminals)) | 8.82 / 60 | OPTIMAL |  |
 | egmull__fill_1 | - | 2 | 0% (place) | 0.00 / 60 | OPTIMAL |  |
@@ -93,9 +94,10 @@ or an undecided status is flagged.
 | egmull__celcase_1 | - | 13 | 3% (route (li1 and met1, nets within 0 columns of their terminals)) | 1.83 / 60 | OPTIMAL |  |
 | egmull__mutexcase_1 | - | 20 | 12% (route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 1) | 6.90 / 60 | OPTIMAL |  |
 | egmull__wide_1 | - | 11 | 0% (route (li1 and met1, nets within 0 columns of their terminals)) | 0.08 / 60 | OPTIMAL |  |
-| egmull__mutexcase_1 | poly.2 | 20 | 4% (route (li1 and met1, nets within 1 columns of their terminals)) | 2.43 / 60 | OPTIMAL |  |
+| egmull__mutexcase_1 | poly.2 dropped | 20 | 4% (route (li1 and met1, nets within 1 columns of their terminals)) | 2.43 / 60 | OPTIMAL |  |
+| egmull__c2_1 | patch c2_1_keeper_cut | 21 | 10% (route (li1 and met1, nets within 0 columns of their terminals)) | 6.02 / 60 | OPTIMAL |  |
 
-| case | dropped rule | stage | status | deterministic time / limit | share |
+| case | change | stage | status | deterministic time / limit | share |
 |---|---|---|---|---|---|
 | egmull__c2_1 | - | place | OPTIMAL | 0.44 / 60 | 1% |
 | egmull__c2_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
@@ -179,26 +181,47 @@ or an undecided status is flagged.
 | egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__wide_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.02 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | place | OPTIMAL | 0.15 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.02 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 0 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 2.43 / 60 | 4% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net G1 again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net G2 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net R1 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net R2 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net o1 again, round 1 | OPTIMAL | 0.46 / 60 | 1% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 1 | OPTIMAL | 1.28 / 60 | 2% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net G1 again, round 2 | OPTIMAL | 0.02 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net G2 again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net R1 again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net R2 again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net o1 again, round 2 | OPTIMAL | 0.13 / 60 | 0% |
-| egmull__mutexcase_1 | poly.2 | route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 2 | OPTIMAL | 0.15 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | place | OPTIMAL | 0.15 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.02 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 0 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals) | OPTIMAL | 2.43 / 60 | 4% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net G1 again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net G2 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net R1 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net R2 again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net o1 again, round 1 | OPTIMAL | 0.46 / 60 | 1% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 1 | OPTIMAL | 1.28 / 60 | 2% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net G1 again, round 2 | OPTIMAL | 0.02 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net G2 again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net R1 again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net R2 again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net o1 again, round 2 | OPTIMAL | 0.13 / 60 | 0% |
+| egmull__mutexcase_1 | poly.2 dropped | route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 2 | OPTIMAL | 0.15 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | place | OPTIMAL | 0.86 / 60 | 1% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.02 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 6.02 / 60 | 10% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net B again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.04 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net keepcut again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net nkeep again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net pkeep again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net state again, round 1 | OPTIMAL | 0.03 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net B again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.04 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net keepcut again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net nkeep again, round 2 | OPTIMAL | 0.02 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net pkeep again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net state again, round 2 | OPTIMAL | 0.02 / 60 | 0% |
 <!-- end of solver times -->
 
 Not measured yet: characterisation, the intents and mutex benches, and the
