@@ -1,10 +1,11 @@
 CELLS := egmull__inv_1 egmull__c2_1 egmull__tap_1 egmull__fill_1
 PYTHON ?= python3
 EGMULL := $(PYTHON) -m egmull
-GENERATOR := $(wildcard egmull/*.py) egmull/magic_cell.tcl
+GENERATOR := $(addprefix egmull/,__init__.py __main__.py cdl.py cli.py columns.py gds.py geometry.py \
+	magic.py place.py route.py shapes.py sitelef.py solve.py tech.py textfmt.py magic_cell.tcl)
 
-.PHONY: all deps views place route gds lef test signoff clean
-all: views
+.PHONY: all deps views place route gds lef block tokens test signoff clean
+all: views block
 
 deps:
 	@$(PYTHON) -m egmull.deps >/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check ".[test]"
@@ -33,6 +34,33 @@ endif
 
 build/tech/egmull_site.lef: egmull/tech.py egmull/sitelef.py | deps
 	$(EGMULL) site
+
+block: build/block/pipeline.odb build/block/pipeline.gds
+
+build/block/pipeline.odb build/block/pipeline.def &: $(wildcard block/*.v) block/flow.tcl tech/egmull_site.lef $(foreach c,$(CELLS),build/lef/$(c).lef)
+	@mkdir -p build/run/block
+	openroad -exit -no_init -threads 2 block/flow.tcl > build/run/block/flow.log 2>&1 || { tail -n 5 build/run/block/flow.log; exit 1; }
+build/block/pipeline.gds: build/block/pipeline.def block/stream.py $(foreach c,$(CELLS),build/gds/$(c).gds)
+	$(PYTHON) block/stream.py > build/run/block/stream.log
+	@cat build/run/block/stream.log
+
+# EXTRACTED NETLISTS
+# The cells' netlists are signoff's own, as every figure of a cell uses; the
+# block is extracted by Magic with its wiring capacitance.
+define EXTRACT_RULES
+build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
+	signoff extract signoff/egmull.toml $(1)
+endef
+$(foreach c,egmull__inv_1 egmull__c2_1,$(eval $(call EXTRACT_RULES,$(c))))
+
+build/block/pipeline.spice: build/block/pipeline.gds block/extract.tcl
+	@mkdir -p build/run/block
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc block/extract.tcl \
+		> build/run/block/extract.log 2>&1 || { tail -n 5 build/run/block/extract.log; exit 1; }
+
+# TOKENS THROUGH THE BLOCK
+tokens: build/block/pipeline.spice build/extracted/egmull__inv_1.spice build/extracted/egmull__c2_1.spice
+	$(PYTHON) -m egmull.tokens -j 3
 
 test: deps
 	$(PYTHON) -m pytest -q tests

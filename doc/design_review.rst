@@ -1,112 +1,237 @@
-===================================================
-egmull: cases from a second review of the plan
-===================================================
+===========================
+egmull: design review table
+===========================
 
-A second review of the plan ("Cases from a second review of the plan") gave
-one case. This page states it, checks its hand arithmetic and records what
-the project does about it. Nothing was simulated for this case.
-
-Case 1: the mutex rows never test the handover
-==============================================
-
-**Where.** "egmull: architecture", section 1 (mutex2_1: cross-coupled latch
-and metastability filter) and section 6 (the mutex offset sweep; locked row
-``mutex2_1_no_double_grant``).
-
-**Gap.** The locked rows sweep only the offset between two arriving
-requests. None of them releases the winner's request while the other
-request waits, which is where a plain latch and filter can raise both
-grants at once. A bench without that handover reports 0 double grants for a
-mutex that gives them.
-
-**Failing case.** fs, 125 C, 0.5 V; W = 1 um and 20 fF on each grant. Both
-requests are high and G1 is high. Request 1 falls:
-
-- latch node 1 rises quickly; G1 falls through the slow nfet_01v8_lvt
-  (220 nA, "egmull: architecture", section 2):
-  20 fF x 0.25 V / 220 nA = 22.7 ns to half the supply;
-- latch node 2 (about 4 fF) falls through two series nfets in about 9 ns
-  (taking the pair as half of one device's current:
-  4 fF x 0.25 V / 110 nA = 9.1 ns);
-- the fast pfet_01v8 then lifts G2 in about 3 ns more (at full gate drive,
-  3590 nA, it would take 20 fF x 0.25 V / 3590 nA = 1.4 ns; the case allows
-  for its gate still moving).
-
-So G2 passes half the supply at about 12 ns while G1 stays above it until
-about 23 ns: both grants are high for about 11 ns.
-
-The figures are hand arithmetic from the operating-point currents of
-section 2 of the plan; no transient of a mutex was run.
-
-**Fix.** In the mutex sweep, also drop the winner's request while the other
-request waits, with the heavier load on the falling grant, and count the
-overlaps. In the circuit, let each grant rise only after the other grant
-has fallen.
-
-**State.** mutex2_1 is not built yet (release 2, step 6 of "egmull:
-architecture", section 11). Until it is, the rule stands in the mutex's
-description below, and ``signoff/pending`` carries the case as
-``unbuilt:spec:mutex2_1_handover``. The locked rows are the specification's
-and stay as they are; the handover row is the project's own.
-
-mutex2_1: handover rule
------------------------
-
-- The mutex2_1 bench includes a handover case: release the winner's request
-  while the other request waits, with a heavier load on the falling grant,
-  and count the times both grants stand above half the supply. The row
-  passes only at a count of 0.
-- The circuit gates each grant on the other grant having fallen.
-
-Findings DR12 to DR14 of the architecture review
-=================================================
-
-"egmull: design review of the architecture", section "Review of steps 2 to
-4", gave three findings on the margin, characterisation and simulator
-settings. Each row names the failing case, how much it matters, what the
-project does and the test or run that covers it.
+This is the project's one design-review table. It holds the findings DR1 to
+DR14 of "egmull: design review of the architecture" (DR1 to DR11 from its
+first table, DR12 to DR14 from its section "Review of steps 2 to 4"), the
+case H1 from "Cases from a second review of the plan", and any later
+finding. Each row gives the failing case, how much it matters, what we do
+about it and the test or run that covers it, as the tree stands after step 2
+of "egmull: architecture", section 11. Where a finding is not answered yet,
+the last column names the row of ``signoff/pending`` that carries it. A
+later finding takes the next number (DR15 on) and a row at the end of the
+table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 10 30 24
+   :widths: 6 26 12 28 28
 
    * - Id
      - Failing case
      - Severity
      - Fix or reason for none
      - Test or run that covers it
+   * - DR1
+     - c2_1 with a keeper made weak only by length and stacking stalls or
+       loses its state. At sf, -40 C, 0.5 V a two-pfet_01v8 stack (W = 1)
+       gives 0.058 nA, while an nfet_01v8_lvt keeper of W = 0.42 gives
+       151 nA at L = 0.15, 53 nA at L = 4 and 12.8 nA at L = 20. At fs,
+       125 C the keeper must beat 14.9 nA through one off pfet (the review's
+       ngspice operating points).
+     - High. A state-holding cell would stall at sf or lose its state at fs.
+     - Each state-holding cell gets a keeper study at schematic level before
+       its layout, over the ratioed, conditional and tracking forms, and
+       ships the form that meets the locked rows. For c2_1 the ratioed form
+       never switches at ss and sf and needs 460 mV at fs, so the
+       conditional form ships. Hold rows stand in the lock beside the
+       margin rows.
+     - ``reports/keeper-c2_1.md``, and signoff's spec check on the extracted
+       c2_1 (``signoff run signoff/egmull.toml``): ``c2_1_keeper_vmin``
+       400 mV, ``c2_1_keeper_vmin_mismatch`` 440 mV, ``c2_1_hold`` 2.3 %.
+       The later cells are carried by ``unbuilt:study:keeper_c2r_1``,
+       ``unbuilt:study:keeper_c3_1`` and ``unbuilt:study:keeper_c2p_1``,
+       with their rows ``egmull:spec:c2r_1_keeper_vmin``,
+       ``egmull:spec:c2r_1_hold`` and the same two of c3_1 and c2p_1.
+   * - DR2
+     - Without Liberty the logic check waits 6 ns a vector, while at
+       sf_n40C_0v50 and fs_125C_0v50 a cell takes 10 to 35 us, so every
+       cell fails there.
+     - High. The logic check would fail every cell at the two skews.
+     - Liberty at all five corners gives each corner its own step, and the
+       logic check's cost is measured with it (step 4 of "egmull:
+       architecture", section 11). Until then each cell states its step from
+       a hand calculation of its slowest edge, the rise at sf, -40 C. For
+       inv_1 that is 20 fF x 0.25 V / 0.32 nA = 16 us through its 1.6 um
+       pfet, and the stated step is 100 us.
+     - ``signoff run signoff/egmull.toml --only logic``: inv_1 (step
+       100 us) and c2_1 (step 500 us) pass at all five corners. inv_1's
+       time is in ``reports/ci-times.md``. Liberty is carried by
+       ``egmull:liberty``, ``egmull:arcs`` and ``unbuilt:study:liberty``.
+   * - DR3
+     - A .mag written straight from the geometry loses the fixed implant
+       bands (Magic regrows them round each device), has no FIXED_BBOX
+       (Magic's LEF gave SIZE 1.760 BY 3.200, no whole number of sites) and
+       takes its PIN order from the labels instead of the subcircuit. VPB
+       and VNB had no label.
+     - High. Cells would not abut or sit on the site grid, and the LEF and
+       LVS would not match the CDL's ports.
+     - klayout.db writes the GDS (``egmull/gds.py``, ``egmull/geometry.py``)
+       with whole implant and lvtn bands, areaid.standardc, and VPB and VNB
+       labelled on the n-well and p-well pin layers. One Magic batch
+       (``egmull/magic_cell.tcl``) reads it with ``gds maskhints yes``,
+       reads the CDL with ``readspice``, sets FIXED_BBOX and
+       ``LEFsite egmull_site``, saves build/mag and writes build/lef.
+     - ``tests/test_lef.py`` (SIZE in whole sites, PIN order equal to the
+       subcircuit's, site LEF equal to ``egmull/tech.py``). signoff's lef
+       and lvs checks, port order included, pass for inv_1, c2_1, tap_1 and
+       fill_1.
+   * - DR4
+     - The planted spacing fault catches nothing. A self-check in the
+       generator stops the patched build ("a crash is no catch"), and a
+       dropped rule that the track grid already enforces changes nothing.
+     - Medium. The faults check would not show that drc sees a spacing
+       error.
+     - The generator has no design-rule check of its own. The fault
+       ``li1_neighbour_spacing`` drops the router's li.3 rule between li1 on
+       neighbouring columns, which the grid puts 0.06 um apart, so a breach
+       leaves a gap and not a merge. The rule binds in inv_1, so the fault
+       came with step 1 and rebuilds inv_1 only. The met1 variant (mcon pads
+       on adjacent tracks) is not built.
+     - signoff's faults check with ``tests/faults/li1_neighbour_spacing.patch``:
+       caught by ``drc:egmull__inv_1/li.3`` in both KLayout and Magic.
+       ``tests/test_fault_spacing.py``: inv_1's joint route changes under
+       the patch.
+   * - DR5
+     - signoff fills ``layout = "build/gds/{cell}.gds"`` with the full name
+       (egmull__inv_1) while the plan named files by the short one. tie_1
+       was given a stated bench although it has logic, and only cells with
+       no logic may take one.
+     - Medium. signoff would find no view, and tie_1's outputs would escape
+       the logic check.
+     - Every file, top cell, subcircuit, MACRO, Liberty cell and Verilog
+       module is named egmull__NAME. tie_1 gets a Verilog model and Liberty
+       functions.
+     - ``signoff run signoff/egmull.toml`` finds every view of the four
+       cells built. tie_1 and its logic item are carried by
+       ``unbuilt:cell:tie_1``.
+   * - DR6
+     - A locked row "every offset grants exactly one" fails a correct mutex.
+       Near the balance point a metastable latch can take longer than any
+       window (an estimate of 150 us at ss, -40 C), and mismatch moves the
+       balance point by more than a step.
+     - Medium. A correct mutex2_1 could never be signed off.
+     - The row is not in the lock. The double-grant rows stay, resolution
+       time is a recorded stretch row, and a lone request's grant is left to
+       the logic check.
+     - ``signoff/egmull.limits.toml`` carries no such row. The sweep, its
+       rows and the filter fault are carried by
+       ``unbuilt:study:mutex_sweep``,
+       ``unbuilt:spec:mutex2_1_no_double_grant``,
+       ``unbuilt:spec:mutex2_1_no_double_grant_mismatch``,
+       ``unbuilt:spec:mutex2_1_resolve_time`` and
+       ``unbuilt:fault:mutex2_1_filter_removed``.
+   * - DR7
+     - The solver wrote into its committed files, so a clean clone's
+       ``make`` might never solve and ``[[rebuilt]]`` compared the text with
+       itself. An unpinned OR-Tools can return another solution of equal
+       cost.
+     - Medium. The committed placement, route and LEF would never be
+       checked against a fresh build.
+     - The build always solves into build/ and the emitters read build/.
+       ``[[rebuilt]]`` compares the committed ``cells/*/*.place``,
+       ``cells/*/*.route`` and ``lef/*.lef`` with build/. ortools is pinned
+       to 9.15.6755 in pyproject.toml.
+     - signoff's rebuilt check passes for the four cells.
+       ``tests/test_place_route.py`` solves inv_1 twice and compares the
+       bytes, and compares the solve with the committed text.
+   * - DR8
+     - The spec benches cost about 30 CPU-minutes nobody planned. An intents
+       bench a cell at five corners is 60 runs, the keeper row at 4 corners
+       x 30 samples is 120 runs, and each run loads models for 5 to 11 s.
+     - Medium. CI would overrun its budget at release 2.
+     - One intents deck for all cells (5 runs). c2_1's samples run only at
+       the two skews (60 runs), with plain runs elsewhere. Each supply search
+       runs in one ngspice process with ``alterparam``
+       (``benches/margin_c2_1.sp``).
+     - ``reports/ci-times.md``: the margin and hold benches on the extracted
+       c2_1 (16 plain runs and 60 samples) took 34 s wall and 3 min 52 s of
+       CPU in ``signoff run signoff/egmull.toml --only spec``, about
+       2 minutes on 2 cores against the 8-minute line. The intents deck is
+       carried by ``unbuilt:spec:inv_1_tphl_1v8`` and
+       ``egmull:spec:inv_1_tphl_1v8``.
+   * - DR9
+     - Faults with ``build = "make"`` re-solve, re-characterise and re-route
+       everything, about 50 CPU-minutes.
+     - Medium. CI would overrun its budget.
+     - A Make target per cell and stage. Each fault rebuilds one cell and
+       names one item. ``li1_neighbour_spacing`` builds
+       ``make CELL=egmull__inv_1 gds`` and ``c2_1_keeper_cut`` builds
+       ``make CELL=egmull__c2_1 lef``.
+     - ``reports/ci-times.md``: signoff's faults check takes 36 to 40 s for
+       both faults (``signoff run signoff/egmull.toml`` and the clean-clone
+       CI run of 2026-12-20 23:25). Later faults come with their cells,
+       carried by ``unbuilt:fault:c2p_1_plus_swapped`` and
+       ``unbuilt:fault:mutex2_1_filter_removed``.
+   * - DR10
+     - "signoff run: the rest" is no budget. Abutment grows with the square
+       of the cell count and reaches the 500-junction cap near 12 cells.
+     - Medium. CI time would grow unseen, and abutment could reach its cap.
+     - A budget line for every check (count x unit cost, projected to
+       release 2), unit costs measured in step 1, characterisation one
+       process a corner. A landing projected past 45 minutes cuts work
+       first.
+     - ``reports/ci-times.md``: unit costs and the projection to release 2's
+       13 cells (351 abutment junctions, all of ``.ci/run`` in 38 to
+       50 minutes). ``.ci/run`` appends each run's stage and check times to
+       it. Not measured yet: characterisation (``unbuilt:study:liberty``),
+       the intents deck (``unbuilt:spec:inv_1_tphl_1v8``), the mutex rows
+       (``unbuilt:study:mutex_sweep``) and the block
+       (``unbuilt:block:muller_pipeline``).
+   * - DR11
+     - The first step (template, generator, four cells with c2_1's stacks
+       and keeper) does not fit in three hours of flow runs.
+     - Low. Step 1 would not land in one issue.
+     - Step 1 was the template, site, generator, inv_1, tap_1 and fill_1
+       with the layout checks in CI, and c2_1 followed in step 2 after its
+       keeper study. The router (``egmull/route.py``) first finds a route of
+       all nets at once as trees, a satisfaction model. It then routes each
+       net of at most five terminals again at its least weighted wiring,
+       proved OPTIMAL, and a net of more terminals keeps its first route.
+       Only decided statuses are accepted, and a proved INFEASIBLE only
+       moves on to the next stage (li1 alone, then met1, then the whole
+       cell).
+     - The solver times in ``reports/ci-times.md``
+       (``python3 -m egmull.solvetimes``): every cell and case of
+       ``tests/cases`` ends OPTIMAL, with its largest solve at 15 % of the
+       limit (c2_1, 8.8 of 60 units). ``tests/test_solvetimes.py`` holds the
+       mutex-shaped case within half its limits. The C-element-shaped case
+       (``tests/cases/egmull__celcase_1.cdl``) passed signoff's drc, lvs,
+       lef and abutment in a scratch configuration.
    * - DR12
-     - A minimum supply found by switching alone is no working supply. A
-       static C-element switched at 0.36 V but lost its held 1 at fs, 125 C
-       below 0.42 V, and a plain trig/targ pair read -0.999 ms where Y fell
-       before its input moved.
-     - High: the stated supply would be about 60 mV too low.
-     - The margin bench runs the hold at every supply step. A step works only
-       if both edges of Y come after their triggers within 1 ms and both held
-       levels stay within 10 % of the rail for 1 ms (``egmull/benchpost.py``).
-       The stated supply is the largest ``vmin_mv`` over the four 0.5 V
-       corners, 0.40 V for c2_1, and is held by the rows ``c2_1_own_vmin``
-       and ``c2_1_own_hold`` in ``signoff/egmull.toml``.
+     - A minimum supply found by switching alone is no working supply. The
+       review's static C-element switched down to 0.36 V but lost its held 1
+       at fs, 125 C below 0.42 V, and a plain trig/targ pair read -0.999 ms
+       where Y fell before its input moved.
+     - High. The stated supply would be about 60 mV too low.
+     - The margin bench runs the hold at every supply step. A step works
+       only if both edges of Y come after their triggers within 1 ms and
+       both held levels stay within 10 % of the rail for 1 ms
+       (``egmull/benchpost.py``). The stated supply is the largest
+       ``vmin_mv`` over the four 0.5 V corners, 0.40 V for c2_1, held by the
+       rows ``c2_1_own_vmin`` and ``c2_1_own_hold``.
      - ``tests/test_benchpost.py`` (an output that collapses before its
        trigger, a step that switches but droops past 10 %). signoff's spec
-       check on the extracted c2_1: the rows at 0.40 V pass, and at 0.39 V
-       fs, 125 C loses the held 1 (98.0 % droop in the hold bench) while
+       check on the extracted c2_1: the rows at 0.40 V pass. At 0.39 V
+       fs, 125 C loses the held 1 (98.0 % droop in the hold bench) and
        sf, -40 C is still 13.9 % short of the rail, so the rows 10 mV below
-       fail and stay listed in ``signoff/pending``.
+       fail as listed misses, ``egmull:spec:c2_1_own_vmin_below`` and
+       ``egmull:spec:c2_1_own_hold_below``.
    * - DR13
      - One TMAX for a whole slow corner puts sf, -40 C delays 8 to 22 % off,
        past the arcs check's 5 %.
-     - High for Liberty, none for the margin rows.
-     - Characterisation sets STOP and TMAX per table point (step 4 of the
-       plan). The margin bench uses TMAX = 10 us only to decide whether an
-       edge comes within 1 ms, and its comment says that its delays decide
-       nothing else (c2_1's 38 us fall at sf reads 22 us there). The delays
-       of the keeper study come from ``benches/keeper/delay_c2_1.sp``, with
-       TMAX at a 25th of the fastest edge.
-     - Not covered yet: the characteriser's test at a tenth of its TMAX
-       comes with Liberty (``unbuilt:study:liberty``). For the margin rows,
-       the keeper study ran the sf and fs searches again at TMAX = 1 us and
-       got the same ``vmin_mv`` (``reports/keeper-c2_1.md``).
+     - High for Liberty delays, none for the margin rows.
+     - Characterisation sets STOP and TMAX per table point ("egmull:
+       architecture", section 5). The margin bench uses TMAX = 10 us only to
+       decide whether an edge comes within 1 ms, and its comment says that
+       its delays decide nothing else (c2_1's 38 us fall at sf reads 22 us
+       there). The keeper study takes its delays from
+       ``benches/keeper/delay_c2_1.sp``, with TMAX at a 25th of the fastest
+       edge.
+     - For the margin rows, the keeper study ran the sf and fs searches
+       again at TMAX = 1 us and got the same ``vmin_mv``
+       (``reports/keeper-c2_1.md``). The characteriser's test at a tenth of
+       its TMAX comes with Liberty, carried by ``unbuilt:study:liberty``.
    * - DR14
      - ngspice's default gmin of 1e-12 S puts 0.5 pA on every
        reverse-biased junction, 50 times inv_1's leakage at ss, -40 C,
@@ -114,9 +239,62 @@ project does and the test or run that covers it.
      - High for the hold rows and for Liberty leakage.
      - gmin = 1e-15 S in ``[spice] options`` of ``signoff/egmull.toml`` and
        of the keeper study's configuration, and ``.options gmin=1e-15`` in
-       every deck of ours (``benches/``). ``option gmin`` inside
-       ``.control`` has no effect, so no deck sets it there.
+       every deck of ours. ``option gmin`` inside ``.control`` has no
+       effect, so no deck sets it there.
      - ``tests/test_gmin.py``: both signoff configurations state it, and
-       every deck under ``benches/`` and every deck that our scripts write
-       carries it outside ``.control``. The leakage check of Liberty at
-       tt, 25 C against the devices' off current comes with step 4.
+       every deck under ``benches/`` and every deck our scripts write carries
+       it outside ``.control``. The hand check of leakage at tt, 25 C
+       against the devices' off current comes with Liberty (step 4 of
+       "egmull: architecture", section 11), carried by
+       ``unbuilt:study:liberty``.
+   * - H1
+     - The mutex rows never test the handover. At fs, 125 C, 0.5 V, with
+       both requests high and G1 granted, request 1 falls, and both grants
+       stand above half the supply for about 11 ns (hand arithmetic below).
+       The locked rows sweep only the offset between two arriving requests,
+       so they report 0 double grants for this mutex.
+     - High. A mutex that gives two grants would pass sign-off.
+     - The mutex sweep also drops the winner's request while the other
+       request waits, with the heavier load on the falling grant, and counts
+       the overlaps. The circuit raises each grant only after the other has
+       fallen. The locked rows stay as they are, and the handover row is the
+       project's own (rule below).
+     - Not built, as mutex2_1 is step 6. Carried by
+       ``unbuilt:spec:mutex2_1_handover``.
+
+H1: the mutex rows never test the handover
+==========================================
+
+This is case 1 of "Cases from a second review of the plan". It concerns
+mutex2_1, the cross-coupled latch and metastability filter of "egmull:
+architecture", section 1, and its offset sweep with the locked row
+``mutex2_1_no_double_grant`` (section 6). None of the locked rows releases
+the winner's request while the other request waits, which is where a plain
+latch and filter can raise both grants at once.
+
+We take fs, 125 C, 0.5 V, with W = 1 um and 20 fF on each grant. Both
+requests are high and G1 is high when request 1 falls:
+
+- Latch node 1 rises quickly. G1 falls through the slow nfet_01v8_lvt
+  (220 nA, "egmull: architecture", section 2), taking
+  20 fF x 0.25 V / 220 nA = 22.7 ns to half the supply.
+- Latch node 2 (about 4 fF) falls through two series nfets in about 9 ns,
+  taking the pair as half of one device's current
+  (4 fF x 0.25 V / 110 nA = 9.1 ns).
+- The fast pfet_01v8 then lifts G2 in about 3 ns more. At full gate drive
+  (3590 nA) it would take 20 fF x 0.25 V / 3590 nA = 1.4 ns, and the case
+  allows for its gate still moving.
+
+G2 therefore passes half the supply at about 12 ns while G1 stays above it
+until about 23 ns, so both grants are high for about 11 ns. These figures
+are hand arithmetic from the operating-point currents of section 2 of the
+plan. No transient of a mutex was run.
+
+mutex2_1: handover rule
+-----------------------
+
+- The mutex2_1 bench includes a handover case. It releases the winner's
+  request while the other request waits, with a heavier load on the falling
+  grant, and counts the times both grants stand above half the supply. The
+  row passes only at a count of 0.
+- The circuit gates each grant on the other grant having fallen.

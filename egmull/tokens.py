@@ -1,0 +1,340 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import handshake
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLIST = os.path.join("build", "block", "pipeline.spice")
+RUNS = os.path.join("build", "run", "block", "tokens")
+DECK = os.path.join("benches", "tokens_pipeline.sp")
+ESTIMATE_DECK = os.path.join("benches", "tokens_estimate.sp")
+ENVIRONMENT = [os.path.join("benches", "tokens_cosim.v"),
+               os.path.join("block", "handshake_env.v"),
+               os.path.join("block", "bundled_data.v")]
+PENDING = os.path.join("signoff", "pending")
+MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+TOP = "egmull_pipeline"
+
+# BENCH SETTINGS
+TOKENS = 12                     # the environment's default sequence
+STALL_AT = 4
+FIRST_RISE, LAST_RISE = 6, 12   # output requests that time the cycle
+ESTIMATE_BAND = (0.75, 1.33)    # measured cycle over the hand estimate
+
+# One C-element stage in the pipeline's own load, as measured by
+# benches/tokens_estimate.sp on the extracted cells (tt 296 ns, ss 27 us
+# rise).  Every time of a corner's run is a multiple of it.
+STAGE_NS = {
+    "tt_025C_0v50": 300.0,
+    "ss_n40C_0v50": 30000.0,
+}
+
+
+class TokensError(Exception):
+    pass
+
+
+# CORNERS
+
+def corner_parts(name):
+    match = re.fullmatch(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)", name)
+    if not match:
+        raise TokensError(f"corner {name!r} is not of the form tt_025C_0v50")
+    process, minus, degrees, volts, hundredths = match.groups()
+    temp = -int(degrees) if minus else int(degrees)
+    return process, temp, int(volts) + int(hundredths) / 100
+
+
+def times(corner):
+    if corner not in STAGE_NS:
+        raise TokensError(f"no stage delay stated for corner {corner}")
+    stage = STAGE_NS[corner]
+    return {
+        "step_ns": stage / 100,         # the environment's response
+        "stall_ns": 30 * stage,         # long enough to fill the pipeline
+        "tstop": 200 * stage * 1e-9,
+        "tmax": stage / 30 * 1e-9,
+    }
+
+
+# EXTRACTED BLOCK
+
+def subcircuits(text):
+    """Each .subckt of a netlist: its ports and its instance lines."""
+    circuits, current = {}, None
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = circuits.setdefault(words[1], {"ports": words[2:], "instances": []})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            current["instances"].append((words[0], nets[:-1], nets[-1]))
+    return circuits
+
+
+def stage_nets(text):
+    """The top's ports and the outputs of its four C-elements, found by
+    following the chain from in_req."""
+    circuits = subcircuits(text)
+    if TOP not in circuits:
+        raise TokensError(f"no subcircuit {TOP} in the extracted block")
+    top = circuits[TOP]
+    for port in ("in_req", "in_ack", "out_req", "out_ack"):
+        if port not in top["ports"]:
+            raise TokensError(f"{TOP} has no port {port}: {top['ports']}")
+    stages = []
+    for name, nets, cell in top["instances"]:
+        if cell != "egmull__c2_1":
+            continue
+        if cell not in circuits:
+            raise TokensError(f"{TOP} uses {cell}, which the netlist does not define")
+        pins = dict(zip(circuits[cell]["ports"], nets))
+        stages.append((name, pins))
+    if len(stages) != 4:
+        raise TokensError(f"{TOP} has {len(stages)} C-elements, not 4")
+    chain, net = [], "in_req"
+    for _ in range(4):
+        found = [pins for _, pins in stages if pins.get("A") == net]
+        if len(found) != 1:
+            raise TokensError(f"{len(found)} C-elements take {net} on A")
+        net = found[0]["Y"]
+        chain.append(net)
+    if chain[0] != "in_ack" or chain[3] != "out_req":
+        raise TokensError(f"the chain from in_req ends {chain}, not in_ack ... out_req")
+    return top["ports"], chain
+
+
+# DECKS
+
+def setup_text(corner, netlist):
+    process, temp, vdd = corner_parts(corner)
+    with open(netlist) as f:
+        ports, chain = stage_nets(f.read())
+    settings = times(corner)
+    connect = {"in_req": "in_req", "in_ack": "in_ack", "out_req": "out_req", "out_ack": "out_ack",
+               "VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpwr", "VNB": "vgnd"}
+    missing = [port for port in ports if port not in connect]
+    if missing:
+        raise TokensError(f"{TOP} has ports the bench does not drive: {missing}")
+    plusargs = f"+step_ns={settings['step_ns']:g} +stall_ns={settings['stall_ns']:g}"
+    return "\n".join([
+        f"* {corner}",
+        f".lib {os.path.expandvars(MODELS)} {process}",
+        f".temp {temp}",
+        f".param vdd={vdd:g}",
+        f".csparam vhalf={vdd / 2:g}",
+        f".csparam tstop={settings['tstop']:g}",
+        f".csparam tmax={settings['tmax']:g}",
+        f".csparam tstep={settings['tmax']:g}",
+        f".csparam first_rise={FIRST_RISE}",
+        f".csparam last_rise={LAST_RISE}",
+        f".include {os.path.join(ROOT, netlist)}",
+        f"XDUT {' '.join(connect[port] for port in ports)} {TOP}",
+        # c2_1 has no reset, so the run starts from an empty pipeline
+        f".ic v(in_ack)=0 v(xdut.{chain[1]})=0 v(xdut.{chain[2]})=0 v(out_req)=0",
+        f"Estage2 stage2 0 xdut.{chain[1]} 0 1",
+        f"Estage3 stage3 0 xdut.{chain[2]} 0 1",
+        f'.model tokens_env d_cosim simulation="ivlng" sim_args=["environment.vvp" "{plusargs.split()[0]}" "{plusargs.split()[1]}"]',
+        "",
+    ])
+
+
+def prepare(corner, netlist, folder):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "setup.sp"), "w") as f:
+        f.write(setup_text(corner, netlist))
+    with open(os.path.join(ROOT, DECK)) as f:
+        deck = f.read()
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write(deck)
+    sources = [os.path.join(ROOT, path) for path in ENVIRONMENT]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "environment.vvp", *sources],
+                              cwd=folder, capture_output=True, text=True)
+    if compiled.returncode:
+        raise TokensError(f"iverilog failed for {corner}: {compiled.stderr.strip()}")
+
+
+def simulate(folder, deck="run.sp"):
+    """One ngspice process on one thread.  The environment's trace lines
+    reach the log that ngspice writes."""
+    with open(os.path.join(folder, "console.txt"), "w") as console:
+        subprocess.run(["ngspice", "-b", "-o", "run.log", deck], cwd=folder,
+                       stdout=console, stderr=subprocess.STDOUT)
+
+
+# LOGS
+
+def read_log(text, tokens=TOKENS, log="run.log"):
+    """Handshakes completed, the cycle time and the failures of one run."""
+    if not re.search(r"^ngspice-\d+ done", text, re.M):
+        raise TokensError(f"{log}: ngspice did not finish the run")
+    try:
+        trace = handshake.parse(text.splitlines())
+    except handshake.TraceError as error:
+        raise TokensError(f"{log}: {error}") from None
+    failures = handshake.check(trace, tokens)
+    received = sum(1 for kind, _, _ in trace if kind == "recv")
+    if received < tokens:
+        failures.append(f"{received} of {tokens} handshakes completed")
+
+    cycle = None
+    lines = [line.strip() for line in text.splitlines() if line.startswith("tokens_cycle")]
+    if len(lines) != 1:
+        raise TokensError(f"{log}: {len(lines)} tokens_cycle lines, not one")
+    match = re.fullmatch(r"tokens_cycle cycle_ns=(\S*)", lines[0])
+    if not match:
+        raise TokensError(f"{log}: garbled line: {lines[0]}")
+    measured = re.search(r"^cycle_span\s*=\s*\S+", text, re.M)
+    if match.group(1) and measured:
+        try:
+            cycle = float(match.group(1))
+        except ValueError:
+            raise TokensError(f"{log}: garbled line: {lines[0]}") from None
+        if not math.isfinite(cycle) or cycle <= 0:
+            raise TokensError(f"{log}: cycle time {match.group(1)} is no time")
+    else:
+        failures.append("no cycle time: the measure cycle_span did not complete")
+    return {"handshakes": received, "cycle_ns": cycle, "failures": failures}
+
+
+def read_estimate(text, log="estimate.log"):
+    """The four stage delays of the estimate deck, in ns."""
+    values = {}
+    for name in ("c_rise", "c_fall", "i_rise", "i_fall"):
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if len(found) != 1:
+            raise TokensError(f"{log}: measure {name} missing")
+        try:
+            values[name] = float(found[0]) * 1e9
+        except ValueError:
+            raise TokensError(f"{log}: measure {name} garbled: {found[0]}") from None
+        if not values[name] > 0:
+            raise TokensError(f"{log}: measure {name} is {found[0]}, no delay")
+    return values
+
+
+def estimate(delays):
+    """The cycle of a four-phase Muller pipeline's inner stages: a stage and
+    its successor both rise, the acknowledge falls, both fall, the acknowledge
+    rises."""
+    return 2 * (delays["c_rise"] + delays["c_fall"]) + delays["i_rise"] + delays["i_fall"]
+
+
+# PENDING ROWS
+
+def listed(corner, pending=PENDING):
+    key = f"block:tokens:{corner}"
+    with open(pending) as f:
+        return any(line.split()[:1] == [key] for line in f)
+
+
+def verdicts(results, pending=PENDING):
+    """Each corner's line, and whether the whole stands: a failing corner
+    must be listed, and a listed corner must still fail."""
+    lines, ok = [], True
+    for corner, result in results.items():
+        failed = bool(result["failures"])
+        if failed and listed(corner, pending):
+            state = "listed miss"
+        elif failed:
+            state, ok = "FAIL", False
+        elif listed(corner, pending):
+            state, ok = "passes, but block:tokens:" + corner + " is still listed", False
+        else:
+            state = "pass"
+        cycle = "none" if result["cycle_ns"] is None else f"{result['cycle_ns']:.4g} ns"
+        spent = f", ngspice {result['seconds']:.1f} s" if "seconds" in result else ""
+        lines.append(f"{corner}: {result['handshakes']} of {TOKENS} handshakes, cycle {cycle}, {state}{spent}")
+        lines.extend(f"  {failure}" for failure in result["failures"])
+    return lines, ok
+
+
+# COMMAND
+
+def run_corner(corner, netlist):
+    folder = os.path.join(RUNS, corner)
+    prepare(corner, netlist, folder)
+    start = time.monotonic()
+    simulate(folder)
+    seconds = time.monotonic() - start
+    with open(os.path.join(folder, "run.log")) as f:
+        result = read_log(f.read(), log=os.path.join(folder, "run.log"))
+    result["seconds"] = seconds
+    return result
+
+
+def run_estimate():
+    folder = os.path.join(RUNS, "estimate")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write("\n".join([
+            "* stage delays for the hand estimate, tt_025C_0v50",
+            f".lib {os.path.expandvars(MODELS)} tt",
+            ".temp 25",
+            f".include {os.path.join(ROOT, 'build', 'extracted', 'egmull__c2_1.spice')}",
+            f".include {os.path.join(ROOT, 'build', 'extracted', 'egmull__inv_1.spice')}",
+            f".include {os.path.join(ROOT, ESTIMATE_DECK)}",
+            ".end", ""]))
+    simulate(folder)
+    with open(os.path.join(folder, "run.log")) as f:
+        return read_estimate(f.read(), log=os.path.join(folder, "run.log"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m egmull.tokens")
+    parser.add_argument("--corner", action="append", default=[])
+    parser.add_argument("-j", "--jobs", type=int, default=1)
+    parser.add_argument("--netlist", default=NETLIST)
+    parser.add_argument("--report", default=os.path.join("build", "block", "tokens.txt"))
+    args = parser.parse_args(argv)
+    corners = args.corner or list(STAGE_NS)
+    try:
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            jobs = {corner: pool.submit(run_corner, corner, args.netlist) for corner in corners}
+            rough = pool.submit(run_estimate)
+            results = {corner: job.result() for corner, job in jobs.items()}
+            delays = rough.result()
+    except (TokensError, OSError) as error:
+        print(f"tokens: {error}", file=sys.stderr)
+        return 1
+    lines, ok = verdicts(results)
+    hand = estimate(delays)
+    lines.append("hand estimate at tt_025C_0v50: 2 x (%.4g + %.4g) + %.4g + %.4g = %.4g ns"
+                 % (delays["c_rise"], delays["c_fall"], delays["i_rise"], delays["i_fall"], hand))
+    typical = results.get("tt_025C_0v50")
+    if typical is not None:
+        if typical["cycle_ns"] is None:
+            lines.append("no cycle at tt_025C_0v50 to hold against the estimate")
+            ok = False
+        else:
+            ratio = typical["cycle_ns"] / hand
+            inside = ESTIMATE_BAND[0] <= ratio <= ESTIMATE_BAND[1]
+            lines.append(f"measured over estimated: {ratio:.3f} ({'inside' if inside else 'OUTSIDE'} "
+                         f"{ESTIMATE_BAND[0]} to {ESTIMATE_BAND[1]})")
+            ok = ok and inside
+    os.makedirs(os.path.dirname(args.report), exist_ok=True)
+    with open(args.report, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+import os
+
+import pytest
+
+from conftest import CASES
+from egmull import tokens
+from egmull.tokens import TokensError
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+# RUN LOGS
+
+def test_clean_log_passes():
+    result = tokens.read_log(case("tokens_clean.txt"))
+    assert result["failures"] == []
+    assert result["handshakes"] == 12
+    assert result["cycle_ns"] == pytest.approx(1415.79)
+
+
+def test_fewer_handshakes_fail():
+    result = tokens.read_log(case("tokens_short.txt"))
+    assert result["handshakes"] == 9
+    assert "9 of 12 handshakes completed" in result["failures"]
+    assert any("no end line" in failure for failure in result["failures"])
+
+
+def test_missing_measure_fails():
+    result = tokens.read_log(case("tokens_no_measure.txt"))
+    assert result["cycle_ns"] is None
+    assert result["failures"] == ["no cycle time: the measure cycle_span did not complete"]
+
+
+def test_garbled_trace_line_raises():
+    with pytest.raises(TokensError, match="garbled trace line"):
+        tokens.read_log(case("tokens_garbled.txt"))
+
+
+def test_unfinished_log_raises():
+    with pytest.raises(TokensError, match="did not finish"):
+        tokens.read_log(case("tokens_unfinished.txt"))
+
+
+def test_garbled_cycle_line_raises():
+    text = case("tokens_clean.txt").replace("tokens_cycle cycle_ns=1415.79", "tokens_cycle cycle_ns=14o8")
+    with pytest.raises(TokensError, match="garbled line"):
+        tokens.read_log(text)
+
+
+def test_two_cycle_lines_raise():
+    text = case("tokens_clean.txt").replace("tokens_cycle cycle_ns=1415.79",
+                                            "tokens_cycle cycle_ns=1415.79\ntokens_cycle cycle_ns=1.0")
+    with pytest.raises(TokensError, match="2 tokens_cycle lines"):
+        tokens.read_log(text)
+
+
+def test_one_more_token_than_run_fails():
+    result = tokens.read_log(case("tokens_clean.txt"), tokens=13)
+    assert "12 of 13 handshakes completed" in result["failures"]
+
+
+# HAND ESTIMATE
+
+ESTIMATE = """c_rise              =  2.956407e-07 targ=  8.2e-07 trig=  5.2e-07
+c_fall              =  2.950436e-07 targ=  5.9e-06 trig=  5.6e-06
+i_fall              =  1.419230e-07 targ=  9.6e-07 trig=  8.2e-07
+i_rise              =  5.993360e-08 targ=  5.9e-06 trig=  5.9e-06
+"""
+
+
+def test_estimate_formula_by_hand():
+    delays = tokens.read_estimate(ESTIMATE)
+    # 2 x (295.64 + 295.04) + 59.93 + 141.92 ns
+    assert tokens.estimate(delays) == pytest.approx(1383.23, abs=0.01)
+
+
+def test_estimate_swapped_edges_give_the_same_cycle():
+    swapped = ESTIMATE.replace("c_rise", "c_tmp").replace("c_fall", "c_rise").replace("c_tmp", "c_fall")
+    assert tokens.estimate(tokens.read_estimate(swapped)) == pytest.approx(
+        tokens.estimate(tokens.read_estimate(ESTIMATE)))
+
+
+def test_estimate_missing_measure_raises():
+    with pytest.raises(TokensError, match="i_rise missing"):
+        tokens.read_estimate(ESTIMATE.replace("i_rise", "i_late"))
+
+
+def test_estimate_negative_delay_raises():
+    with pytest.raises(TokensError, match="no delay"):
+        tokens.read_estimate(ESTIMATE.replace("1.419230e-07", "-1.419230e-07"))
+
+
+# PENDING ROWS
+
+def result(failures, cycle=1400.0):
+    return {"handshakes": 12, "cycle_ns": cycle, "failures": failures}
+
+
+def test_verdicts_listed_and_unlisted(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("block:tokens:ss_n40C_0v50   a listed miss\n")
+    lines, ok = tokens.verdicts({"ss_n40C_0v50": result(["7 of 12 handshakes completed"])}, str(pending))
+    assert ok and "listed miss" in lines[0]
+    lines, ok = tokens.verdicts({"tt_025C_0v50": result(["7 of 12 handshakes completed"])}, str(pending))
+    assert not ok and "FAIL" in lines[0]
+    lines, ok = tokens.verdicts({"ss_n40C_0v50": result([])}, str(pending))
+    assert not ok and "still listed" in lines[0]
+    lines, ok = tokens.verdicts({"tt_025C_0v50": result([])}, str(pending))
+    assert ok and lines[0].endswith("pass")
+
+
+def test_missing_pending_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        tokens.verdicts({"tt_025C_0v50": result([])}, str(tmp_path / "none"))
+
+
+# CORNERS AND THE EXTRACTED BLOCK
+
+def test_corner_names():
+    assert tokens.corner_parts("ss_n40C_0v50") == ("ss", -40, 0.5)
+    assert tokens.corner_parts("tt_025C_1v80") == ("tt", 25, 1.8)
+    with pytest.raises(TokensError):
+        tokens.corner_parts("nokit_tt")
+    with pytest.raises(TokensError, match="no stage delay"):
+        tokens.times("fs_125C_0v50")
+
+
+BLOCK = """* a block as Magic writes it
+.subckt egmull__c2_1 A B Y VGND VPWR VPB VNB a_1#
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends
+.subckt egmull__inv_1 A Y VGND VPWR VPB VNB
+.ends
+.subckt egmull_pipeline in_ack in_req out_ack out_req VGND VPWR
+Xc3 in_req c3/B in_ack VGND VPWR VPWR VGND c3/a_1# egmull__c2_1
+Xc0 c1/Y c0/B out_req VGND VPWR VPWR VGND c0/a_1#
++ egmull__c2_1
+Xc1 c2/Y c1/B c1/Y VGND VPWR VPWR VGND c1/a_1# egmull__c2_1
+Xc2 in_ack c2/B c2/Y VGND VPWR VPWR VGND c2/a_1# egmull__c2_1
+Xi0 out_ack c0/B VGND VPWR VPWR VGND egmull__inv_1
+C0 c2/Y VGND 1.2f
+.ends
+"""
+
+
+def test_stage_nets_follow_the_chain():
+    ports, chain = tokens.stage_nets(BLOCK)
+    assert ports == ["in_ack", "in_req", "out_ack", "out_req", "VGND", "VPWR"]
+    assert chain == ["in_ack", "c2/Y", "c1/Y", "out_req"]
+
+
+def test_stage_nets_broken_chain_fails():
+    broken = BLOCK.replace("Xc1 c2/Y", "Xc1 c9/Y")
+    with pytest.raises(TokensError, match="0 C-elements take c2/Y"):
+        tokens.stage_nets(broken)
+
+
+def test_stage_nets_missing_port_fails():
+    with pytest.raises(TokensError, match="no port out_ack"):
+        tokens.stage_nets(BLOCK.replace("in_ack in_req out_ack out_req VGND", "in_ack in_req out_req VGND"))
+
+
+def test_stage_nets_wrong_top_fails():
+    with pytest.raises(TokensError, match="no subcircuit egmull_pipeline"):
+        tokens.stage_nets(BLOCK.replace("egmull_pipeline", "other_block"))
