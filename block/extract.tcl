@@ -1,6 +1,3 @@
-# Extract the routed block with wiring capacitance, keeping the cells as subcircuits.
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc block/extract.tcl
-
 set root [pwd]
 set run $root/build/run/block/extract
 file mkdir $run

@@ -7,7 +7,7 @@ DR14 of "egmull: design review of the architecture" (DR1 to DR11 from its
 first table, DR12 to DR14 from its section "Review of steps 2 to 4"), the
 case H1 from "Cases from a second review of the plan", and any later
 finding. Each row gives the failing case, how much it matters, what we do
-about it and the test or run that covers it, as the tree stands after step 2
+about it and the test or run that covers it, as the tree stands after step 3
 of "egmull: architecture", section 11. Where a finding is not answered yet,
 the last column names the row of ``signoff/pending`` that carries it. A
 later finding takes the next number (DR15 on) and a row at the end of the
@@ -176,8 +176,9 @@ table.
        50 minutes). ``.ci/run`` appends each run's stage and check times to
        it. Not measured yet: characterisation (``unbuilt:study:liberty``),
        the intents deck (``unbuilt:spec:inv_1_tphl_1v8``), the mutex rows
-       (``unbuilt:study:mutex_sweep``) and the block
-       (``unbuilt:block:muller_pipeline``).
+       (``unbuilt:study:mutex_sweep``). The block's flow, stream, routed
+       check and transistor-level runs are measured in step 3 (section
+       "The block" of ``reports/ci-times.md``).
    * - DR11
      - The first step (template, generator, four cells with c2_1's stacks
        and keeper) does not fit in three hours of flow runs.
@@ -261,6 +262,50 @@ table.
        project's own (rule below).
      - Not built, as mutex2_1 is step 6. Carried by
        ``unbuilt:spec:mutex2_1_handover``.
+
+   * - DR15
+     - ``tapcell -distance 14`` on the block's 15.64 um rows gave rows 0, 2
+       and 3 one tap each and row 1 none, because tapcell puts a tap in a
+       row only every second distance, offset from row to row. Row 1's
+       wells were tapped only through the rows it shares them with, at most
+       13.8 um away.
+     - Low. Latch-up distance was still met, but a larger block built the
+       same way could leave a row untapped beyond 15 um.
+     - ``block/flow.tcl`` runs tapcell at a distance of 7 um, so that every
+       row gets a tap (six taps in four rows), with no cell more than
+       13.8 um from a tap in its own row.
+     - ``make block``: the DEF has a tap in each row, and signoff's routed
+       check passes (``signoff run signoff/egmull.toml``, 92 instances,
+       64 devices in LVS).
+   * - DR16
+     - In the first transistor-level run the environment read each node at
+       a single level, half the supply. Its request switches in 100 ps, and
+       the kick through the cell's coupling capacitance pulled the slow
+       acknowledge back under the level, so the environment saw in_ack rise
+       twice, printed "in_ack rose while in_req is low" three times and
+       received the wrong data.
+     - Medium for the bench. Tokens would be reported lost or garbled that
+       the block carries correctly.
+     - The co-simulated environment reads every node at 30 % and at 70 % of
+       the supply and sees a change only once the far level is crossed
+       (``benches/tokens_cosim.v``). With it no protocol error is seen at
+       tt or ss.
+     - ``make tokens``: both corners pass with 12 of 12 handshakes and no
+       error line (section "Tokens at transistor level" of
+       ``reports/block.md``).
+   * - DR17
+     - The handshake testbench passes two miswired pipelines, with ack1
+       taking r3 in place of r2 or ack2 taking r4 in place of r3. Each
+       still carries every token in order and holds two during the stall.
+     - Low. Each is still a working four-phase FIFO, so no user would see a
+       lost token.
+     - None in the bench, which judges the token flow and not the wiring.
+       The netlist that the block is built from is held to the routed
+       layout by the routed check's LVS. A miswiring that loses tokens
+       (ack3 taking its own stage r3) fails the checker.
+     - ``tests/test_handshake.py`` (the ack3 patch). The two passing
+       wirings were probed on copies of ``block/pipeline.v`` and are not
+       kept as tests.
 
 H1: the mutex rows never test the handover
 ==========================================

@@ -230,6 +230,14 @@ def read_estimate(text, log="estimate.log"):
     return values
 
 
+def against_estimate(cycle_ns, estimate_ns):
+    """The measured cycle over the estimate, and whether it lies in the band."""
+    if not (cycle_ns > 0 and estimate_ns > 0):
+        raise TokensError(f"cannot compare a cycle of {cycle_ns} ns with an estimate of {estimate_ns} ns")
+    ratio = cycle_ns / estimate_ns
+    return ratio, ESTIMATE_BAND[0] <= ratio <= ESTIMATE_BAND[1]
+
+
 def estimate(delays):
     """The cycle of a four-phase Muller pipeline's inner stages: a stage and
     its successor both rise, the acknowledge falls, both fall, the acknowledge
@@ -314,7 +322,11 @@ def main(argv=None):
     except (TokensError, OSError) as error:
         print(f"tokens: {error}", file=sys.stderr)
         return 1
-    lines, ok = verdicts(results)
+    try:
+        lines, ok = verdicts(results)
+    except OSError as error:
+        print(f"tokens: {error}", file=sys.stderr)
+        return 1
     hand = estimate(delays)
     lines.append("hand estimate at tt_025C_0v50: 2 x (%.4g + %.4g) + %.4g + %.4g = %.4g ns"
                  % (delays["c_rise"], delays["c_fall"], delays["i_rise"], delays["i_fall"], hand))
@@ -324,8 +336,7 @@ def main(argv=None):
             lines.append("no cycle at tt_025C_0v50 to hold against the estimate")
             ok = False
         else:
-            ratio = typical["cycle_ns"] / hand
-            inside = ESTIMATE_BAND[0] <= ratio <= ESTIMATE_BAND[1]
+            ratio, inside = against_estimate(typical["cycle_ns"], hand)
             lines.append(f"measured over estimated: {ratio:.3f} ({'inside' if inside else 'OUTSIDE'} "
                          f"{ESTIMATE_BAND[0]} to {ESTIMATE_BAND[1]})")
             ok = ok and inside

@@ -83,6 +83,22 @@ def test_estimate_swapped_edges_give_the_same_cycle():
         tokens.estimate(tokens.read_estimate(ESTIMATE)))
 
 
+@pytest.mark.parametrize("cycle, inside", [(749.0, False), (751.0, True), (1329.0, True), (1331.0, False)])
+def test_estimate_band_edges(cycle, inside):
+    ratio, ok = tokens.against_estimate(cycle, 1000.0)
+    assert ratio == pytest.approx(cycle / 1000.0) and ok is inside
+
+
+def test_estimate_half_and_double_fail():
+    assert not tokens.against_estimate(500.0, 1000.0)[1]
+    assert not tokens.against_estimate(2000.0, 1000.0)[1]
+
+
+def test_estimate_of_no_time_raises():
+    with pytest.raises(TokensError):
+        tokens.against_estimate(1400.0, 0.0)
+
+
 def test_estimate_missing_measure_raises():
     with pytest.raises(TokensError, match="i_rise missing"):
         tokens.read_estimate(ESTIMATE.replace("i_rise", "i_late"))

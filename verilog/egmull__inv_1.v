@@ -1,5 +1,4 @@
-// egmull__inv_1: functional model (a hand-written stand-in until step 3
-// generates the models from Liberty).
+// Inverter model, written by hand until the models are generated from Liberty.
 `timescale 1ns / 1ps
 module egmull__inv_1 (A, Y, VPWR, VGND, VPB, VNB);
   input A;

@@ -18,17 +18,26 @@ is 0.40 V: on the extracted netlist it switches both ways within 1 ms and
 holds both levels within 10 % of the rail for 1 ms at every 0.5 V corner
 down to 0.40 V, and fails at 0.39 V (sf, -40 C and fs, 125 C), as
 signoff's rows `c2_1_own_vmin`, `c2_1_own_hold` and the two rows below them
-show in every `.ci/run`.  Everything not built or not met yet is a row of
-`signoff/pending`.
+show in every `.ci/run`.
+
+The cells are proved in a routed block, a four-stage Muller pipeline of
+c2_1 and inv_1 (`block/pipeline.v`), placed and routed by OpenROAD from LEF
+alone and held to DRC and LVS by signoff's routed check.  A handshake
+testbench runs tokens through it on the cells' Verilog models in Icarus, and
+the same environment, co-simulated in ngspice, runs them through the routed
+block as Magic extracts it at tt and ss, 0.5 V (`reports/block.md`).
+Everything not built or not met yet is a row of `signoff/pending`.
 
 ## Set up and run, on a fresh machine
 
-    make        # installs the Python packages pyproject.toml names, if missing; builds every cell's views into build/
-    make test   # the project's tests (pytest)
+    make        # installs the Python packages pyproject.toml names, if missing; builds every cell's views and the block into build/
+    make tokens # extracts the routed block and runs tokens through it in ngspice at tt and ss, 0.5 V
+    make test   # the project's tests (pytest), the handshake testbench among them
 
 `make CELL=egmull__inv_1 gds` builds one cell up to one stage (`place`,
-`route`, `gds`, `lef`).  `.ci/run` does all of the above, runs `signoff`
-whole, and prints `signoff/pending`.
+`route`, `gds`, `lef`), and `make block` places and routes the block
+(build/block/pipeline.odb and .gds).  `.ci/run` does all of the above, runs
+`signoff` whole, and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -43,7 +52,8 @@ signed off; `SIGNOFF OPEN` means that everything that fails stands in
 
 - From PyPI (by `make`, as pyproject.toml pins them): `ortools==9.15.6755`,
   `PyYAML`, `klayout` (the Python module) and, for the tests, `pytest`.
-- Expected on the machine: Magic, Netgen, ngspice and KLayout on PATH, the
+- Expected on the machine: Magic, Netgen, ngspice (with its d_cosim library
+  for Icarus, ivlng), KLayout, OpenROAD and Icarus Verilog on PATH, the
   sky130A kit under `$PDK_ROOT`, GNU Make, Python 3.11 or newer, and
   `signoff`.  `.ci/run` checks for each and stops if one is missing.
 
@@ -62,6 +72,9 @@ signed off; `SIGNOFF OPEN` means that everything that fails stands in
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `benches/` | SPICE benches and their runners; `margin_c2_1.sp` and `hold_c2_1.sp` serve the keeper rows, with `egmull/benchpost.py` deciding each step |
 | `benches/keeper/` | the keeper study's three forms of c2_1, its delay deck and its signoff configuration |
-| `reports/` | sizing, the keeper study, unit costs, CI times and solver times (`python3 -m egmull.solvetimes`) |
+| `reports/` | sizing, the keeper study, the block, unit costs, CI times and solver times (`python3 -m egmull.solvetimes`) |
+| `block/` | the block's netlist, OpenROAD flow, GDS stream, Magic extraction, and the handshake testbench with its environment and data latches |
+| `benches/tokens_*` | tokens through the extracted block in ngspice (`python3 -m egmull.tokens`, run by `make tokens`), and the stage delays of its hand estimate |
+| `egmull/handshake.py` | the checker of the handshake traces |
 | `doc/design_review.rst` | the design review table |
 | `tests/` | pytest; inputs in `tests/cases/`, planted faults in `tests/faults/` |

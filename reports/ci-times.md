@@ -224,8 +224,28 @@ or an undecided status is flagged.
 | egmull__c2_1 | patch c2_1_keeper_cut | route (li1 and met1, nets within 0 columns of their terminals), net state again, round 2 | OPTIMAL | 0.02 / 60 | 0% |
 <!-- end of solver times -->
 
-Not measured yet: characterisation, the intents and mutex benches, and the
-block.
+## The block (step 3)
+
+Measured on the 8-core machine, 2026-12-20, with at most two threads for
+OpenROAD and one for each ngspice process:
+
+| what | cost | run |
+|---|---|---|
+| OpenROAD flow (floorplan to detailed route, 92 instances) | 2.1 to 2.2 s | `make block` (build/run/block/flow.log), three runs |
+| GDS stream with klayout.db | 0.4 s | the same |
+| signoff routed (DRC with both tools, LVS of 64 devices) | 6 to 7 s | `signoff run signoff/egmull.toml --only routed`, and 7.0 s in the clean-clone CI run of 2026-12-21 00:00 |
+| Magic extraction of the routed block, and signoff's extraction of inv_1 and c2_1 | 2 s and 3 s | `make tokens` |
+| tokens at tt_025C_0v50, one ngspice process | 17 s (12 handshakes, 26 us simulated) | `make tokens` |
+| tokens at ss_n40C_0v50, one ngspice process | 17 s (12 handshakes, 2.6 ms simulated) | the same |
+| stage delays for the hand estimate, one ngspice process | about 8 s | the same |
+| all of `make tokens`, three processes at once | 18 to 21 s | the same, and the CI run |
+| the Icarus handshake testbench in pytest | under 1 s a run | `make test` |
+
+Model loading dominates each ngspice run, as in step 1. On 2 cores the three
+processes of `make tokens` take about 30 s, and the whole block, routed
+check included, about 45 s.
+
+Not measured yet: characterisation and the intents and mutex benches.
 
 ## Projection to release 2 (13 cells), 2 cores
 
@@ -242,9 +262,9 @@ block.
 | intents | 5 runs | 2 min |
 | margin and hold | 4 cells x 8 plain runs + 60 samples | 8 min (samples run side by side) |
 | mutex rows | 5 plain + 30 samples | 4 min |
-| block place and route, routed drc and lvs | one block | 5 min + measured |
+| block place and route, routed drc and lvs, tokens at tt and ss | one block of about 40 cells | 1 to 2 min (4-stage pipeline of 8 logic cells: 3 s to build, 7 s routed check, 21 s tokens on 8 cores; the 4-phase pipeline of release 2 has about five times the cells and longer transistor-level runs) |
 | faults | 5, one cell and one item each | 3 to 8 min at 30 to 90 s each |
 | pytest | | 1 to 2 min |
-| **all of `.ci/run`** | | **38 to 50 min**: inside 60, but the top end passes the 45-minute line, and the router must first meet its per-cell line on a C-element (step 2) |
+| **all of `.ci/run`** | | **35 to 47 min** (38 to 50 before the block line was measured): inside 60, but the top end passes the 45-minute line. The clean-clone CI run of step 3 took 233 s on 8 cores. |
 
 ## CI runs
