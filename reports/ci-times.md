@@ -4,9 +4,12 @@ The budget is the architecture's, section "CI and budgets": all of `.ci/run`
 within 60 minutes on 2 cores, and a landing projected past 45 minutes cuts
 work first.  The first part below was measured in the step 1 session on
 2026-12-20 on an 8-core machine (shared; single figures carry noise); the
-runs are named beside each figure.  Below the line, every CI run appends its
-own stage times and signoff's time for each check (`.ci/run`, from
-`build/signoff/egmull/report.json` by `python3 -m egmull.citimes`).
+runs are named beside each figure.  Every CI run prints its own stage times
+and signoff's time for each check (`.ci/run`, from
+`build/signoff/egmull/report.json` by `python3 -m egmull.citimes`) and
+appends them to this file in its own checkout.  That checkout is not
+committed, so the runs listed under "CI runs" are the ones copied here from
+their logs.
 
 ## Unit costs (step 1)
 
@@ -268,3 +271,15 @@ Not measured yet: characterisation and the intents and mutex benches.
 | **all of `.ci/run`** | | **35 to 47 min** (38 to 50 before the block line was measured): inside 60, but the top end passes the 45-minute line. The clean-clone CI run of step 3 took 233 s on 8 cores. |
 
 ## CI runs
+
+Step 3, the clean-clone run of commit c80ddc0 (`git clone` and
+`HOME=$(mktemp -d) CI=true bash .ci/run`), 2026-12-21 00:00, 8 cores:
+
+- deps: 1 s
+- make: 40 s
+- block: 3 s
+- signoff: 92 s (drc 7.4 s, abutment 13.4 s, lvs 1.4 s, pex 1.5 s, lef 2.5 s,
+  original 1.3 s, routed 7.0 s, logic 8.1 s, spec 47.8 s, rebuilt 1.6 s,
+  faults 43.4 s)
+- tokens: 21 s
+- test: 76 s
