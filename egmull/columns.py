@@ -1,5 +1,3 @@
-"""What a placement fixes: the source/drain columns with their licons, and
-the gate columns with the pad rows each may use."""
 from dataclasses import dataclass
 
 from . import tech

@@ -1,5 +1,3 @@
-"""Runs egmull/magic_cell.tcl in Magic with the kit's set-up: the .mag and
-the LEF abstract of one cell."""
 import os
 import subprocess
 

@@ -1,5 +1,3 @@
-"""Rectangles of the template's fixed parts, shared by the router (which
-must keep clear of them) and the emitter (which draws them)."""
 from . import tech
 
 H = tech.HALF_COL

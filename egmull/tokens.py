@@ -128,12 +128,12 @@ def setup_text(corner, netlist):
     with open(netlist) as f:
         ports, chain = stage_nets(f.read())
     settings = times(corner)
+    step, stall = settings["step_ns"], settings["stall_ns"]
     connect = {"in_req": "in_req", "in_ack": "in_ack", "out_req": "out_req", "out_ack": "out_ack",
                "VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpwr", "VNB": "vgnd"}
     missing = [port for port in ports if port not in connect]
     if missing:
         raise TokensError(f"{TOP} has ports the bench does not drive: {missing}")
-    plusargs = f"+step_ns={settings['step_ns']:g} +stall_ns={settings['stall_ns']:g}"
     return "\n".join([
         f"* {corner}",
         f".lib {os.path.expandvars(MODELS)} {process}",
@@ -151,7 +151,8 @@ def setup_text(corner, netlist):
         f".ic v(in_ack)=0 v(xdut.{chain[1]})=0 v(xdut.{chain[2]})=0 v(out_req)=0",
         f"Estage2 stage2 0 xdut.{chain[1]} 0 1",
         f"Estage3 stage3 0 xdut.{chain[2]} 0 1",
-        f'.model tokens_env d_cosim simulation="ivlng" sim_args=["environment.vvp" "{plusargs.split()[0]}" "{plusargs.split()[1]}"]',
+        f'.model tokens_env d_cosim simulation="ivlng" '
+        f'sim_args=["environment.vvp" "+step_ns={step:g}" "+stall_ns={stall:g}"]',
         "",
     ])
 

@@ -1,8 +1,3 @@
-"""The planted spacing fault binds in egmull__inv_1: under the patch the
-router's route of that cell changes.  To stay within the test budget this
-compares the first, joint route (reroute_rounds=0) of the patched and the
-clean router; signoff's faults check builds the whole route under the patch
-and finds the li.3 breach in its drc."""
 import os
 import shutil
 import subprocess
@@ -25,6 +20,9 @@ def test_patch_says_it_is_a_deliberate_test_bug():
     assert open(PATCH).readline().startswith("Deliberate test bug")
 
 
+# Only the first, joint route is compared (reroute_rounds=0), to stay within
+# the test budget.  signoff's faults check builds the whole route under the
+# patch and finds the li.3 breach in its drc.
 def _joint_route(tree):
     cdl = os.path.join(ROOT, "cells", CELL, f"{CELL}.cdl")
     place = os.path.join(ROOT, "cells", CELL, f"{CELL}.place")

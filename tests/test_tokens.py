@@ -168,17 +168,10 @@ def test_stage_nets_follow_the_chain():
     assert chain == ["in_ack", "c2/Y", "c1/Y", "out_req"]
 
 
-def test_stage_nets_broken_chain_fails():
-    broken = BLOCK.replace("Xc1 c2/Y", "Xc1 c9/Y")
-    with pytest.raises(TokensError, match="0 C-elements take c2/Y"):
-        tokens.stage_nets(broken)
-
-
-def test_stage_nets_missing_port_fails():
-    with pytest.raises(TokensError, match="no port out_ack"):
-        tokens.stage_nets(BLOCK.replace("in_ack in_req out_ack out_req VGND", "in_ack in_req out_req VGND"))
-
-
-def test_stage_nets_wrong_top_fails():
-    with pytest.raises(TokensError, match="no subcircuit egmull_pipeline"):
-        tokens.stage_nets(BLOCK.replace("egmull_pipeline", "other_block"))
+@pytest.mark.parametrize("old, new, message", [
+    ("Xc1 c2/Y", "Xc1 c9/Y", "0 C-elements take c2/Y"),
+    ("in_ack in_req out_ack out_req VGND", "in_ack in_req out_req VGND", "no port out_ack"),
+    ("egmull_pipeline", "other_block", "no subcircuit egmull_pipeline")])
+def test_stage_nets_broken_block_fails(old, new, message):
+    with pytest.raises(TokensError, match=message):
+        tokens.stage_nets(BLOCK.replace(old, new))

@@ -1,4 +1,4 @@
-// Inverter model, written by hand until the models are generated from Liberty.
+// Functional inverter model, kept until the models are generated from Liberty.
 `timescale 1ns / 1ps
 module egmull__inv_1 (A, Y, VPWR, VGND, VPB, VNB);
   input A;
