@@ -4,8 +4,12 @@ EGMULL := $(PYTHON) -m egmull
 GENERATOR := $(addprefix egmull/,__init__.py __main__.py cdl.py cli.py columns.py gds.py geometry.py \
 	magic.py place.py route.py shapes.py sitelef.py solve.py tech.py textfmt.py magic_cell.tcl)
 
-.PHONY: all deps views place route gds lef block tokens test signoff clean
-all: views block
+LOGIC_CELLS := egmull__inv_1 egmull__c2_1
+CORNERS := tt_025C_0v50 ss_n40C_0v50 tt_025C_1v80 sf_n40C_0v50 fs_125C_0v50
+CHARACTERISER := $(addprefix egmull/,char.py logic.py liberty.py cdl.py)
+
+.PHONY: all deps views place route gds lef lib verilog intent block tokens test signoff clean
+all: views lib verilog block
 
 deps:
 	@$(PYTHON) -m egmull.deps >/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check ".[test]"
@@ -51,7 +55,23 @@ define EXTRACT_RULES
 build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
 	signoff extract signoff/egmull.toml $(1)
 endef
-$(foreach c,egmull__inv_1 egmull__c2_1,$(eval $(call EXTRACT_RULES,$(c))))
+$(foreach c,$(LOGIC_CELLS),$(eval $(call EXTRACT_RULES,$(c))))
+
+# LIBERTY AND MODELS
+# One ngspice process a corner, so `make -j` runs the corners side by side.
+lib: $(foreach c,$(CORNERS),build/lib/egmull__$(c).lib)
+
+build/lib/egmull__%.lib: $(foreach c,$(LOGIC_CELLS),build/extracted/$(c).spice) $(CHARACTERISER) \
+		signoff/egmull.limits.toml $(foreach c,$(CELLS),build/lef/$(c).lef) | deps
+	$(EGMULL) char --corner $*
+
+verilog: $(foreach c,$(LOGIC_CELLS),build/verilog/$(c).v)
+
+$(foreach c,$(LOGIC_CELLS),build/verilog/$(c).v) &: build/lib/egmull__tt_025C_0v50.lib egmull/verilog.py egmull/logic.py egmull/liberty.py
+	$(EGMULL) verilog
+
+intent: | deps
+	$(EGMULL) intent
 
 build/block/pipeline.spice: build/block/pipeline.gds block/extract.tcl
 	@mkdir -p build/run/block

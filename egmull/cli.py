@@ -16,11 +16,21 @@ def _write(path, text):
         f.write(text)
 
 
+# Stages with their own arguments
+MODULES = {"char": "char", "verilog": "verilog", "intent": "intent"}
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in MODULES:
+        import importlib
+        module = importlib.import_module(f"egmull.{MODULES[argv[0]]}")
+        return module.main(argv[1:])
     ap = argparse.ArgumentParser(
         prog="egmull",
         description="One stage of one cell, reading build/ and writing build/: place (CDL to .place), "
-                    "route (.place to .route), gds, mag (Magic: .mag and LEF), site (the site LEF).")
+                    "route (.place to .route), gds, mag (Magic: .mag and LEF), site (the site LEF); "
+                    "char, verilog and intent take their own arguments (egmull char -h).")
     ap.add_argument("stage", choices=["place", "route", "gds", "mag", "site"])
     ap.add_argument("cell", nargs="?")
     args = ap.parse_args(argv)

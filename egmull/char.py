@@ -1,0 +1,551 @@
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+from . import cdl, logic
+
+LIMITS = "signoff/egmull.limits.toml"
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+GMIN = 1e-15
+
+# TABLE INDICES
+# Input transitions are 20-80 % times, so a straight ramp spans 1/0.6 of one.
+# Each corner has a scale for rising and one for falling input edges, near
+# the cells' own output transitions into 20 fF there, because at 0.5 V the
+# two edges lie up to three decades apart.  At sf, -40 C an ideal falling
+# edge gives inv_1 a 70 ns fall, but every falling edge in a circuit there
+# follows a pfet's rise of tens of microseconds (c2_1 falls in 10 us), so
+# the falling scale is 2 us.
+# Loads are the same at every corner: a cell drives the same wires at each.
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+TRANSITION_STEPS = (0.2, 0.5, 1.0, 2.0, 5.0)
+LOADS_FF = (1.0, 3.0, 8.0, 20.0, 50.0)
+SCALES_NS = {                     # (rising inputs, falling inputs)
+    "tt_025C_1v80": (0.1, 0.1),
+    "tt_025C_0v50": (150.0, 120.0),
+    "ss_n40C_0v50": (15000.0, 8000.0),
+    "sf_n40C_0v50": (40000.0, 2000.0),
+    "fs_125C_0v50": (30.0, 140.0),
+}
+WAIT_SCALES = 400                 # longest wait for an edge, in the corner's slower scale
+
+# TMAX is a twentieth of the smallest of the input transition, the output
+# transition and the delay, read from a first run with a coarse step.  A
+# delay under a quarter of the output transition counts as that quarter,
+# because with a slow input it can pass through zero.  The first run's
+# figures are estimates, so the second takes a further margin of 1.5.
+TMAX_SHARE = 20
+TMAX_MARGIN = 1.5
+COARSE_STEPS = 500
+
+# Pin capacitance is read at the middle point of each table.
+
+
+class CharError(Exception):
+    pass
+
+
+# CORNERS
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def scales(self):
+        if self.name not in SCALES_NS:
+            raise CharError(f"{self.name}: no transition scale is stated for this corner")
+        return tuple(value * 1e-9 for value in SCALES_NS[self.name])
+
+    def transitions(self, edge, steps=TRANSITION_STEPS):
+        scale = self.scales[0 if edge == "rise" else 1]
+        return tuple(step * scale for step in steps)
+
+    @property
+    def wait(self):
+        return WAIT_SCALES * max(self.scales)
+
+
+def corners(path=LIMITS):
+    with open(path, "rb") as f:
+        data = tomllib.load(f)
+    return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in data.get("corner", [])]
+
+
+def corner(name, path=LIMITS):
+    for item in corners(path):
+        if item.name == name:
+            return item
+    raise CharError(f"{name}: no such corner in {path}")
+
+
+# CELLS UNDER TEST
+@dataclass
+class Subject:
+    """A cell wired for characterisation: its netlist, ports and logic."""
+    cell: str
+    netlist: str
+    ports: tuple
+    logic: logic.Logic
+    tied: dict = field(default_factory=dict)      # port -> pin it is wired to (a fed-back output)
+    tag: str = ""
+
+    def net(self, port):
+        port = self.tied.get(port, port)
+        if port in ("VPWR", "VPB"):
+            return f"{self.tag}_vdd"
+        if port in ("VGND", "VNB"):
+            return "0"
+        return f"{self.tag}_{port.lower()}"
+
+
+def subckt_ports(path, cell):
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise CharError(f"{cell}: cannot read its netlist {path}: {e.strerror}")
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise CharError(f"{cell}: {path} holds no subcircuit {cell}")
+    return tuple(match.group(1).split())
+
+
+def own_subject(cell, netlist=None, schematic=None, tag="c"):
+    netlist = netlist or f"build/extracted/{cell}.spice"
+    schematic = schematic or os.path.join("cells", cell, f"{cell}.cdl")
+    ports = subckt_ports(netlist, cell)
+    expected = tuple(cdl.read(schematic).ports)
+    if ports != expected:
+        raise CharError(f"{cell}: {netlist} has ports {' '.join(ports)}, "
+                        f"but the schematic's order is {' '.join(expected)}")
+    return Subject(cell, netlist, ports, logic.logic(cell), tag=tag)
+
+
+# POINTS
+@dataclass
+class Point:
+    index: int
+    subject: Subject
+    arc: logic.Arc
+    transition: float             # 20-80 % time of the input edge, s
+    load: float                   # F
+    grid: tuple                   # (transition index, load index)
+
+    def label(self):
+        return (f"{self.subject.cell} {self.arc.name()} transition {self.transition:.4g} s "
+                f"load {self.load:.4g} F")
+
+
+def points(subject, corner_, steps=TRANSITION_STEPS, loads_ff=LOADS_FF):
+    result = []
+    for arc in logic.arcs(subject.logic):
+        for i, transition in enumerate(corner_.transitions(arc.pin_edge, steps)):
+            for j, load in enumerate(loads_ff):
+                result.append(Point(0, subject, arc, transition, load * 1e-15, (i, j)))
+    return result
+
+
+# DECK
+def number(value):
+    return f"{value:.6g}"
+
+
+def harness(subject, load=20e-15):
+    tag = subject.tag
+    lines = [f"* {subject.cell}",
+             f"V{tag}_vdd {tag}_vdd 0 {{vdd}}"]
+    for pin in subject.logic.inputs:
+        p = f"{tag}_{pin.lower()}"
+        lines.append(f".param {p}_b=0 {p}_a=0")
+        lines.append(f"V{p} {p} 0 PWL(0 {{{p}_b}} {{{tag}_t0}} {{{p}_b}} {{{tag}_t0 + {tag}_ramp}} {{{p}_a}})")
+    out = f"{tag}_{subject.logic.output.lower()}"
+    lines.append(f".param {tag}_t0=1e-9 {tag}_ramp=1e-9 {tag}_cl={number(load)} {tag}_q=0")
+    nets = " ".join(subject.net(port) for port in subject.ports)
+    lines.append(f"X{tag} {nets} {subject.cell}")
+    lines.append(f"C{tag}_load {out} 0 {{{tag}_cl}}")
+    lines.append(f".nodeset v({out})={{{tag}_q*vdd}}")
+    saves = [f"v({tag}_{pin.lower()})" for pin in subject.logic.inputs]
+    saves += [f"v({out})", f"i(V{tag}_vdd)"] + [f"i(V{tag}_{pin.lower()})" for pin in subject.logic.inputs]
+    lines.append(".save " + " ".join(saves))
+    return lines
+
+
+def alter_lines(subject, vector_before, vector_after, state, vdd, t0=None, ramp=None, load=None):
+    tag = subject.tag
+    lines = []
+    for pin in subject.logic.inputs:
+        p = f"{tag}_{pin.lower()}"
+        lines.append(f"alterparam {p}_b={number(vector_before[pin] * vdd)}")
+        lines.append(f"alterparam {p}_a={number(vector_after[pin] * vdd)}")
+    lines.append(f"alterparam {tag}_q={state}")
+    if t0 is not None:
+        lines.append(f"alterparam {tag}_t0={number(t0)}")
+        lines.append(f"alterparam {tag}_ramp={number(ramp)}")
+        lines.append(f"alterparam {tag}_cl={number(load)}")
+    lines.append("reset")
+    return lines
+
+
+def edge_word(edge):
+    return "rise" if edge == "rise" else "fall"
+
+
+def point_lines(point, corner_):
+    subject, arc = point.subject, point.arc
+    tag, vdd = subject.tag, corner_.vdd
+    ramp = point.transition / (SLEW_HIGH - SLEW_LOW)
+    t0 = max(ramp, 1e-12)
+    stop1 = t0 + ramp + corner_.wait
+    tmax1 = stop1 / COARSE_STEPS
+    pin = f"v({tag}_{arc.pin.lower()})"
+    out = f"v({tag}_{subject.logic.output.lower()})"
+    pedge, oedge = edge_word(arc.pin_edge), edge_word(arc.output_edge)
+    low, high = (SLEW_LOW, SLEW_HIGH) if oedge == "rise" else (SLEW_HIGH, SLEW_LOW)
+    before = arc.before
+    after = arc.after
+    state = arc.state if arc.state is not None else logic.output(subject.logic, before)
+    lines = [f"* point {point.index}: {point.label()}", "unset tmv stv d1v s1v"]
+    lines += alter_lines(subject, before, after, state, vdd, t0, ramp, point.load)
+    delay = f"trig {pin} val={number(vdd / 2)} {pedge}=1 targ {out} val={number(vdd / 2)} {oedge}=1"
+    slew = (f"trig {out} val={number(low * vdd)} td={number(t0)} {oedge}=1 "
+            f"targ {out} val={number(high * vdd)} td={number(t0)} {oedge}=1")
+    lines += [
+        f"tran {number(tmax1)} {number(stop1)} 0 {number(tmax1)}",
+        f"meas tran d1 {delay}",
+        f"meas tran s1 {slew}",
+        "let ad = abs(d1)",
+        "let qs = s1/4",
+        "let de = (ad + qs + abs(ad - qs))/2",
+        f"let tr = {number(point.transition)}",
+        "let m1 = (tr + de - abs(tr - de))/2",
+        "let m2 = (m1 + s1 - abs(m1 - s1))/2",
+        f"let tm = m2/{TMAX_SHARE}/{TMAX_MARGIN}",
+        f"let st = {number(t0 + ramp)} + (d1 + abs(d1))/2 + 6*s1",
+        "set tmv = $&tm",
+        "set stv = $&st",
+        "set d1v = $&d1",
+        "set s1v = $&s1",
+        "tran $tmv $stv 0 $tmv",
+    ]
+    measures = [
+        f"meas tran d {delay}",
+        f"meas tran s {slew}",
+        f"meas tran q integ i(V{tag}_vdd)",
+        f"meas tran qin integ i(V{tag}_{arc.pin.lower()})",
+        f"let iv = i(V{tag}_vdd)",
+        "let ia = iv[0]",
+    ]
+    # A third run where the second's own figures ask for a finer step
+    lines += measures
+    lines += [
+        f"let tr = {number(point.transition)}",
+        "let ad = abs(d)",
+        "let qs = s/4",
+        "let de = (ad + qs + abs(ad - qs))/2",
+        "let m1 = (tr + de - abs(tr - de))/2",
+        "let m2 = (m1 + s - abs(m1 - s))/2",
+        f"let tn = m2/{TMAX_SHARE}",
+        "let tu = $tmv",
+        "if tu > tn",
+        f"let tm = tn/{TMAX_MARGIN}",
+        "set tmv = $&tm",
+        "tran $tmv $stv 0 $tmv",
+    ] + measures + [
+        "end",
+        f'echo "point {point.index} d=$&d s=$&s q=$&q qin=$&qin ia=$&ia '
+        'tm=$tmv st=$stv d1=$d1v s1=$s1v"',
+        "destroy all",
+    ]
+    return lines
+
+
+def fixed_point_lines(point, corner_, tmax, stop):
+    """One run with a stated TMAX and STOP, to check a point's own."""
+    subject, arc = point.subject, point.arc
+    tag, vdd = subject.tag, corner_.vdd
+    ramp = point.transition / (SLEW_HIGH - SLEW_LOW)
+    t0 = max(ramp, 1e-12)
+    pin = f"v({tag}_{arc.pin.lower()})"
+    out = f"v({tag}_{subject.logic.output.lower()})"
+    pedge, oedge = edge_word(arc.pin_edge), edge_word(arc.output_edge)
+    low, high = (SLEW_LOW, SLEW_HIGH) if oedge == "rise" else (SLEW_HIGH, SLEW_LOW)
+    state = arc.state if arc.state is not None else logic.output(subject.logic, arc.before)
+    lines = [f"* point {point.index}: {point.label()}, TMAX {tmax:.4g} s"]
+    lines += alter_lines(subject, arc.before, arc.after, state, vdd, t0, ramp, point.load)
+    lines += [
+        f"tran {number(tmax)} {number(stop)} 0 {number(tmax)}",
+        f"meas tran d trig {pin} val={number(vdd / 2)} {pedge}=1 targ {out} val={number(vdd / 2)} {oedge}=1",
+        f"meas tran s trig {out} val={number(low * vdd)} td={number(t0)} {oedge}=1 "
+        f"targ {out} val={number(high * vdd)} td={number(t0)} {oedge}=1",
+        f'echo "fixed {point.index} d=$&d s=$&s"',
+        "destroy all",
+    ]
+    return lines
+
+
+def leakage_lines(index, subject, vector, state, vdd):
+    tag = subject.tag
+    lines = [f"* leakage {index}: {subject.cell} {vector} state {state}"]
+    lines += alter_lines(subject, vector, vector, state, vdd)
+    lines += ["op",
+              f"let il = i(V{tag}_vdd)",
+              f"let vo = v({tag}_{subject.logic.output.lower()})",
+              f'echo "leakage {index} i=$&il v=$&vo"',
+              "destroy all"]
+    return lines
+
+
+def deck(subjects, corner_, point_list, leakages, root, fixed=None):
+    lines = [f"egmull characterisation at {corner_.name}",
+             f".lib {os.path.join(root, MODELS)} {corner_.process}",
+             f".temp {number(corner_.temp)}",
+             f".param vdd={number(corner_.vdd)}",
+             f".options gmin={GMIN:g}"]
+    for subject in subjects:
+        lines.append(f".include {os.path.abspath(subject.netlist)}")
+    for subject in subjects:
+        lines += harness(subject)
+    lines += [".control", "set num_threads=1"]
+    for point in point_list:
+        if fixed:
+            lines += fixed_point_lines(point, corner_, *fixed[point.index])
+        else:
+            lines += point_lines(point, corner_)
+    for index, (subject, vector, state) in enumerate(leakages):
+        lines += leakage_lines(index, subject, vector, state, corner_.vdd)
+    lines += ['echo "done"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# LOG
+POINT_FIELDS = ("d", "s", "q", "qin", "ia", "tm", "st", "d1", "s1")
+LEAKAGE_FIELDS = ("i", "v")
+
+
+def parse_fields(line, names, what):
+    words = line.split()[2:]
+    pairs = [word.split("=", 1) for word in words]
+    keys = [pair[0] for pair in pairs]
+    if keys != list(names) or any(len(pair) != 2 for pair in pairs):
+        raise CharError(f"{what}: garbled line '{line.strip()}'")
+    values = {}
+    for key, text in pairs:
+        if not text:
+            raise CharError(f"{what}: the measure {key} is missing (ngspice did not measure it)")
+        try:
+            value = float(text)
+        except ValueError:
+            raise CharError(f"{what}: the measure {key} reads '{text}'")
+        if not math.isfinite(value):
+            raise CharError(f"{what}: the measure {key} reads '{text}'")
+        values[key] = value
+    return values
+
+
+def read_log(text, corner_name, point_list, leakages):
+    """Each point's and leakage state's figures, or CharError naming the first that is missing."""
+    found_points, found_leakage = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] in ("point", "leakage"):
+            if not words[1].isdigit():
+                raise CharError(f"{corner_name}: garbled line '{line.strip()}'")
+            index = int(words[1])
+            if words[0] == "point":
+                if index >= len(point_list):
+                    raise CharError(f"{corner_name}: the log names point {index}, which the deck has not")
+                what = f"{corner_name} point {index} ({point_list[index].label()})"
+                found_points[index] = parse_fields(line, POINT_FIELDS, what)
+            else:
+                if index >= len(leakages):
+                    raise CharError(f"{corner_name}: the log names leakage state {index}, which the deck has not")
+                subject, vector, state = leakages[index]
+                what = f"{corner_name} leakage {index} ({subject.cell} {vector} state {state})"
+                found_leakage[index] = parse_fields(line, LEAKAGE_FIELDS, what)
+    for point in point_list:
+        if point.index not in found_points:
+            raise CharError(f"{corner_name} point {point.index} ({point.label()}): no result in the log")
+    for index, (subject, vector, state) in enumerate(leakages):
+        if index not in found_leakage:
+            raise CharError(f"{corner_name} leakage {index} ({subject.cell} {vector} state {state}): "
+                            "no result in the log")
+    if not re.search(r"^done\s*$", text, re.MULTILINE):
+        raise CharError(f"{corner_name}: the log ends before the deck's last line")
+    return found_points, found_leakage
+
+
+def tmax_needed(transition, delay, slew):
+    expected = max(abs(delay), slew / 4)
+    return min(transition, expected, slew) / TMAX_SHARE
+
+
+# RESULTS
+def check_point(point, values, corner_name):
+    what = f"{corner_name} point {point.index} ({point.label()})"
+    if values["s"] <= 0:
+        raise CharError(f"{what}: output transition {values['s']:g} s is not positive")
+    need = tmax_needed(point.transition, values["d"], values["s"])
+    if values["tm"] > need * 1.0001:
+        raise CharError(f"{what}: TMAX {values['tm']:.4g} s exceeds {need:.4g} s, a twentieth of "
+                        "the smallest of the input transition, the delay and the output transition")
+    return values
+
+
+def energy(point, values, vdd, leak_before, leak_after):
+    """Internal energy of the edge: the supply's, less leakage and the load's CV^2 when it charges it.
+
+    The leakage of the state before the edge counts until the input is half
+    way, and that of the state after from then on.
+    """
+    ramp = point.transition / (SLEW_HIGH - SLEW_LOW)
+    t0 = max(ramp, 1e-12)
+    supplied = -(values["q"] - values["ia"] * t0) * vdd
+    halfway = t0 + ramp / 2
+    result = supplied - leak_before * (halfway - t0) - leak_after * (values["st"] - halfway)
+    if point.arc.output_edge == "rise":
+        result -= point.load * vdd * vdd
+    return result
+
+
+def run_deck(text, corner_, run_dir):
+    """One ngspice process on one thread; the log's text."""
+    os.makedirs(run_dir, exist_ok=True)
+    deck_path = os.path.join(run_dir, "char.sp")
+    log_path = os.path.join(run_dir, "char.log")
+    with open(deck_path, "w") as f:
+        f.write(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        proc = subprocess.run(["ngspice", "-b", "char.sp"], cwd=run_dir, stdout=log,
+                              stderr=subprocess.STDOUT, env=env)
+    log_text = open(log_path, errors="replace").read()
+    if proc.returncode != 0:
+        raise CharError(f"{corner_.name}: ngspice exited with {proc.returncode}; see {log_path}")
+    return log_text
+
+
+def characterise(subjects, corner_, run_dir, root=None, log_text=None, steps=TRANSITION_STEPS,
+                 loads_ff=LOADS_FF):
+    """Run one corner's deck (or read log_text) and return the tables of every subject."""
+    root = root or os.environ.get("PDK_ROOT", "")
+    point_list = []
+    for subject in subjects:
+        point_list += points(subject, corner_, steps, loads_ff)
+    for index, point in enumerate(point_list):
+        point.index = index
+    leakages = [(subject, vector, state) for subject in subjects
+                for vector, state in logic.stable_states(subject.logic)]
+    if log_text is None:
+        log_text = run_deck(deck(subjects, corner_, point_list, leakages, root), corner_, run_dir)
+    found_points, found_leakage = read_log(log_text, corner_.name, point_list, leakages)
+    return tables(subjects, corner_, point_list, found_points, leakages, found_leakage, steps, loads_ff)
+
+
+def tables(subjects, corner_, point_list, found_points, leakages, found_leakage, steps=TRANSITION_STEPS,
+           loads_ff=LOADS_FF):
+    result = {"corner": corner_.name, "process": corner_.process, "vdd": corner_.vdd,
+              "temp": corner_.temp, "loads": [load * 1e-15 for load in loads_ff],
+              "transitions": {edge: list(corner_.transitions(edge, steps)) for edge in ("rise", "fall")},
+              "cells": {}}
+    middle = (len(steps) // 2, len(loads_ff) // 2)
+    for subject in subjects:
+        cell = {"arcs": [], "leakage": [], "capacitance": {}}
+        leak = {}
+        for index, (owner, vector, state) in enumerate(leakages):
+            if owner is not subject:
+                continue
+            values = found_leakage[index]
+            level = values["v"] > corner_.vdd / 2
+            if level != bool(state):
+                raise CharError(f"{corner_.name} leakage {index} ({subject.cell} {vector} state {state}): "
+                                f"the output settled at {values['v']:.4g} V")
+            power = -values["i"] * corner_.vdd
+            cell["leakage"].append({"vector": vector, "state": state, "power": power})
+            leak[(tuple(sorted(vector.items())), state)] = power
+        groups = {}
+        for point in point_list:
+            if point.subject is not subject:
+                continue
+            values = check_point(point, found_points[point.index], corner_.name)
+            key = (point.arc.pin, point.arc.when, point.arc.output_edge)
+            groups.setdefault(key, {}).setdefault(point.grid, []).append((point, values))
+        for (pin, when, output_edge), grid in sorted(groups.items()):
+            size = (len(steps), len(loads_ff))
+            delay = [[0.0] * size[1] for _ in range(size[0])]
+            slew = [[0.0] * size[1] for _ in range(size[0])]
+            power = [[0.0] * size[1] for _ in range(size[0])]
+            pin_edge = None
+            for (i, j), measured in grid.items():
+                chosen, _ = logic.slowest([((point, values), values["d"]) for point, values in measured])
+                point, values = chosen
+                pin_edge = point.arc.pin_edge
+                delay[i][j] = values["d"]
+                slew[i][j] = values["s"]
+                arc = point.arc
+                state_before = arc.state if arc.state is not None else logic.output(subject.logic, arc.before)
+                state_after = 1 if arc.output_edge == "rise" else 0
+                try:
+                    leak_before = leak[(tuple(sorted(arc.before.items())), state_before)]
+                    leak_after = leak[(tuple(sorted(arc.after.items())), state_after)]
+                except KeyError as e:
+                    raise CharError(f"{corner_.name}: {subject.cell} has no leakage state {e}")
+                power[i][j] = energy(point, values, corner_.vdd, leak_before, leak_after)
+                if (i, j) == middle:
+                    charge = abs(values["qin"])     # the input is still before t0
+                    cell["capacitance"].setdefault(pin, {})[pin_edge] = charge / corner_.vdd
+            cell["arcs"].append({"pin": pin, "when": when, "pin_edge": pin_edge, "output_edge": output_edge,
+                                 "transitions": list(corner_.transitions(pin_edge, steps)),
+                                 "delay": delay, "slew": slew, "energy": power})
+        result["cells"][subject.cell] = cell
+    return result
+
+
+# COMMAND
+def run_corner(corner_, cells, build, reread=False):
+    subjects = [own_subject(cell, tag=f"c{number}") for number, cell in enumerate(cells)]
+    run_dir = os.path.join(build, "run", "char", corner_.name)
+    log_text = open(os.path.join(run_dir, "char.log"), errors="replace").read() if reread else None
+    start = time.monotonic()
+    data = characterise(subjects, corner_, run_dir, log_text=log_text)
+    data["seconds"] = round(time.monotonic() - start, 1)
+    path = os.path.join(build, "char", f"{corner_.name}.json")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        json.dump(data, f, indent=1, sort_keys=True)
+    return path
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(prog="egmull char",
+                                 description="Characterise the extracted cells at each corner into build/char and build/lib.")
+    ap.add_argument("--corner", action="append", help="one corner (default: every corner of the limits)")
+    ap.add_argument("--cell", action="append", help="one cell (default: every cell with logic)")
+    ap.add_argument("-j", "--jobs", type=int, default=1)
+    ap.add_argument("--build", default="build")
+    ap.add_argument("--reread", action="store_true", help="read the last run's logs again instead of simulating")
+    args = ap.parse_args(argv)
+    from . import liberty
+    try:
+        chosen = corners()
+        if args.corner:
+            chosen = [corner(name) for name in args.corner]
+        cells = args.cell or list(logic.CELLS)
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            paths = list(pool.map(lambda c: run_corner(c, cells, args.build, args.reread), chosen))
+        for path in paths:
+            liberty.write_from_json(path, os.path.join(args.build, "lib"))
+    except (CharError, logic.LogicError, cdl.CdlError, liberty.LibertyError) as e:
+        print(f"egmull char: {e}", file=sys.stderr)
+        return 1
+    return 0

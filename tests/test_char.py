@@ -1,0 +1,156 @@
+import os
+
+import pytest
+
+from conftest import CASES, ROOT
+from egmull import char, logic
+
+CLEAN = os.path.join(CASES, "char_clean.log")
+SMALL = dict(steps=(1.0,), loads_ff=(20.0,))
+TT = char.Corner("tt_025C_0v50", "tt", 0.5, 25.0)
+SF = char.Corner("sf_n40C_0v50", "sf", 0.5, -40.0)
+
+
+def inv_subject():
+    return char.Subject("egmull__inv_1", "unused.spice", ("A", "Y", "VPWR", "VGND", "VPB", "VNB"),
+                        logic.logic("egmull__inv_1"), tag="c0")
+
+
+def read_case(name):
+    return open(os.path.join(CASES, name)).read()
+
+
+# LOG READING
+def test_clean_log_gives_tables():
+    data = char.characterise([inv_subject()], TT, "unused", log_text=read_case("char_clean.log"), **SMALL)
+    cell = data["cells"]["egmull__inv_1"]
+    edges = {arc["output_edge"]: arc for arc in cell["arcs"]}
+    assert edges["fall"]["delay"] == [[1.2e-07]]
+    assert edges["rise"]["slew"] == [[7e-08]]
+    assert {item["state"] for item in cell["leakage"]} == {0, 1}
+
+
+@pytest.mark.parametrize("case, words", [
+    ("char_missing_measure.log", "the measure q is missing"),
+    ("char_garbled.log", "garbled line"),
+    ("char_trailing.log", "garbled line"),
+])
+def test_broken_log_names_cell_corner_and_point(case, words):
+    with pytest.raises(char.CharError) as error:
+        char.characterise([inv_subject()], TT, "unused", log_text=read_case(case), **SMALL)
+    message = str(error.value)
+    assert words in message
+    assert "tt_025C_0v50 point" in message and "egmull__inv_1" in message
+
+
+def test_log_without_a_point_fails():
+    text = "\n".join(line for line in read_case("char_clean.log").splitlines() if not line.startswith("point 1"))
+    with pytest.raises(char.CharError, match="point 1 .*no result"):
+        char.characterise([inv_subject()], TT, "unused", log_text=text, **SMALL)
+
+
+def test_log_cut_short_fails():
+    text = read_case("char_clean.log").replace("done\n", "")
+    with pytest.raises(char.CharError, match="ends before"):
+        char.characterise([inv_subject()], TT, "unused", log_text=text, **SMALL)
+
+
+def test_leakage_state_that_flipped_fails():
+    text = read_case("char_clean.log").replace("leakage 0 i=-3.1E-13 v=0.5", "leakage 0 i=-3.1E-13 v=0.2")
+    with pytest.raises(char.CharError, match="leakage 0 .*settled at 0.2"):
+        char.characterise([inv_subject()], TT, "unused", log_text=text, **SMALL)
+
+
+# TMAX RULE
+def test_tmax_just_inside_and_just_past_its_limit():
+    point = char.points(inv_subject(), TT, **SMALL)[0]
+    need = char.tmax_needed(point.transition, 1.2e-7, 6e-8)
+    assert need == pytest.approx(6e-8 / 20)
+    values = dict(d=1.2e-7, s=6e-8, tm=need * 0.999)
+    char.check_point(point, values, TT.name)
+    values["tm"] = need * 1.01
+    with pytest.raises(char.CharError, match="TMAX"):
+        char.check_point(point, values, TT.name)
+
+
+def test_tmax_takes_the_smallest_of_the_three():
+    assert char.tmax_needed(1e-9, 5e-9, 5e-9) == pytest.approx(1e-9 / 20)
+    assert char.tmax_needed(5e-9, 1e-9, 5e-9) == pytest.approx(5e-9 / 4 / 20)
+    assert char.tmax_needed(5e-9, 4e-9, 2e-9) == pytest.approx(2e-9 / 20)
+    assert char.tmax_needed(5e-9, -4e-9, 8e-9) == pytest.approx(4e-9 / 20)
+
+
+# SLOWEST SIDE STATE
+MAJ3 = logic.Logic(inputs=("A", "B", "C"), output="Y", function="A&B|A&C|B&C")
+
+
+@pytest.mark.parametrize("first, second", [(3e-9, 5e-9), (5e-9, 3e-9)])
+def test_slowest_side_state_is_kept(first, second):
+    subject = char.Subject("maj3", "unused.spice", ("A", "B", "C", "Y", "VPWR", "VGND", "VPB", "VNB"), MAJ3,
+                           tag="c0")
+    point_list = char.points(subject, TT, **SMALL)
+    for index, point in enumerate(point_list):
+        point.index = index
+    leakages = [(subject, vector, state) for vector, state in logic.stable_states(MAJ3)]
+    found = {}
+    for point in point_list:
+        pair = [arc for arc in point_list if arc.arc.pin == point.arc.pin
+                and arc.arc.output_edge == point.arc.output_edge]
+        delay = first if point is pair[0] else second
+        found[point.index] = dict(d=delay, s=delay, q=0.0, qin=1e-15, ia=0.0, tm=1e-12, st=1e-8, d1=delay, s1=delay)
+    leak = {index: dict(i=-1e-12, v=0.5 if state else 0.0) for index, (_, _, state) in enumerate(leakages)}
+    data = char.tables([subject], TT, point_list, found, leakages, leak, **SMALL)
+    arcs = data["cells"]["maj3"]["arcs"]
+    assert {arc["when"] for arc in arcs if arc["pin"] == "A"} == {"(!B&C)|(B&!C)"}
+    assert all(arc["delay"] == [[5e-9]] for arc in arcs)
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(logic.LogicError):
+        logic.slowest([])
+
+
+# NETLIST PORTS
+def test_netlist_with_the_wrong_port_order_fails():
+    netlist = os.path.join(CASES, "char_wrong_order.spice")
+    with pytest.raises(char.CharError, match="ports Y A VPWR.*schematic's order is A Y VPWR"):
+        char.own_subject("egmull__inv_1", netlist=netlist,
+                         schematic=os.path.join(ROOT, "cells", "egmull__inv_1", "egmull__inv_1.cdl"))
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(char.CharError, match="cannot read its netlist"):
+        char.own_subject("egmull__inv_1", netlist=os.path.join(CASES, "no_such.spice"))
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(char.CharError, match="nokit_025C_0v50: no such corner"):
+        char.corner("nokit_025C_0v50", os.path.join(ROOT, char.LIMITS))
+    with pytest.raises(char.CharError, match="no transition scale"):
+        char.Corner("nokit_025C_0v50", "tt", 0.5, 25.0).scales
+
+
+# A SLOW POINT AT A TENTH OF ITS TMAX
+def test_slow_point_agrees_at_a_tenth_of_its_tmax(tmp_path):
+    netlist = os.path.join(ROOT, "build", "extracted", "egmull__inv_1.spice")
+    assert os.path.exists(netlist), "build/extracted/egmull__inv_1.spice is built by make"
+    subject = char.own_subject("egmull__inv_1", netlist=netlist,
+                               schematic=os.path.join(ROOT, "cells", "egmull__inv_1", "egmull__inv_1.cdl"))
+    slowest_input = (char.TRANSITION_STEPS[-1],)
+    point_list = [point for point in char.points(subject, SF, slowest_input, (20.0,))
+                  if point.arc.pin_edge == "rise"]
+    assert len(point_list) == 1
+    point = point_list[0]
+    leakages = [(subject, vector, state) for vector, state in logic.stable_states(subject.logic)]
+    first = char.run_deck(char.deck([subject], SF, point_list, leakages, os.environ["PDK_ROOT"]), SF,
+                          str(tmp_path / "own"))
+    values = char.read_log(first, SF.name, point_list, leakages)[0][0]
+    char.check_point(point, values, SF.name)
+    fine = {0: (values["tm"] / 10, values["st"])}
+    second = char.run_deck(char.deck([subject], SF, point_list, [], os.environ["PDK_ROOT"], fixed=fine), SF,
+                           str(tmp_path / "fine"))
+    line = [line for line in second.splitlines() if line.startswith("fixed 0")]
+    assert len(line) == 1, second[-2000:]
+    again = char.parse_fields(line[0], ("d", "s"), "fixed run")
+    assert again["d"] == pytest.approx(values["d"], rel=0.01)
+    assert again["s"] == pytest.approx(values["s"], rel=0.01)
