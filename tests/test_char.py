@@ -5,7 +5,7 @@ import pytest
 from conftest import CASES, ROOT
 from egmull import char, logic
 
-CLEAN = os.path.join(CASES, "char_clean.log")
+CLEAN = os.path.join(CASES, "char_clean.txt")
 SMALL = dict(steps=(1.0,), loads_ff=(20.0,))
 TT = char.Corner("tt_025C_0v50", "tt", 0.5, 25.0)
 SF = char.Corner("sf_n40C_0v50", "sf", 0.5, -40.0)
@@ -22,7 +22,7 @@ def read_case(name):
 
 # LOG READING
 def test_clean_log_gives_tables():
-    data = char.characterise([inv_subject()], TT, "unused", log_text=read_case("char_clean.log"), **SMALL)
+    data = char.characterise([inv_subject()], TT, "unused", log_text=read_case("char_clean.txt"), **SMALL)
     cell = data["cells"]["egmull__inv_1"]
     edges = {arc["output_edge"]: arc for arc in cell["arcs"]}
     assert edges["fall"]["delay"] == [[1.2e-07]]
@@ -31,9 +31,9 @@ def test_clean_log_gives_tables():
 
 
 @pytest.mark.parametrize("case, words", [
-    ("char_missing_measure.log", "the measure q is missing"),
-    ("char_garbled.log", "garbled line"),
-    ("char_trailing.log", "garbled line"),
+    ("char_missing_measure.txt", "the measure q is missing"),
+    ("char_garbled.txt", "garbled line"),
+    ("char_trailing.txt", "garbled line"),
 ])
 def test_broken_log_names_cell_corner_and_point(case, words):
     with pytest.raises(char.CharError) as error:
@@ -44,19 +44,19 @@ def test_broken_log_names_cell_corner_and_point(case, words):
 
 
 def test_log_without_a_point_fails():
-    text = "\n".join(line for line in read_case("char_clean.log").splitlines() if not line.startswith("point 1"))
+    text = "\n".join(line for line in read_case("char_clean.txt").splitlines() if not line.startswith("point 1"))
     with pytest.raises(char.CharError, match="point 1 .*no result"):
         char.characterise([inv_subject()], TT, "unused", log_text=text, **SMALL)
 
 
 def test_log_cut_short_fails():
-    text = read_case("char_clean.log").replace("done\n", "")
+    text = read_case("char_clean.txt").replace("done\n", "")
     with pytest.raises(char.CharError, match="ends before"):
         char.characterise([inv_subject()], TT, "unused", log_text=text, **SMALL)
 
 
 def test_leakage_state_that_flipped_fails():
-    text = read_case("char_clean.log").replace("leakage 0 i=-3.1E-13 v=0.5", "leakage 0 i=-3.1E-13 v=0.2")
+    text = read_case("char_clean.txt").replace("leakage 0 i=-3.1E-13 v=0.5", "leakage 0 i=-3.1E-13 v=0.2")
     with pytest.raises(char.CharError, match="leakage 0 .*settled at 0.2"):
         char.characterise([inv_subject()], TT, "unused", log_text=text, **SMALL)
 
