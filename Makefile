@@ -8,7 +8,7 @@ LOGIC_CELLS := egmull__inv_1 egmull__c2_1
 CORNERS := tt_025C_0v50 ss_n40C_0v50 tt_025C_1v80 sf_n40C_0v50 fs_125C_0v50
 CHARACTERISER := $(addprefix egmull/,char.py logic.py liberty.py cdl.py)
 
-.PHONY: all deps views place route gds lef lib verilog intent block tokens test signoff clean
+.PHONY: all deps views place route gds lef lib verilog intent kit block tokens test signoff clean
 all: views lib verilog block
 
 deps:
@@ -73,6 +73,16 @@ $(foreach c,$(LOGIC_CELLS),build/verilog/$(c).v) &: build/lib/egmull__tt_025C_0v
 intent: | deps
 	$(EGMULL) intent
 
+# KIT COMPARISON
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1
+KIT_NETLISTS := $(foreach c,$(KIT_CELLS),build/extracted/$(c).spice)
+
+$(KIT_NETLISTS) &:
+	signoff extract signoff/egmull.toml $(KIT_CELLS)
+
+kit: $(KIT_NETLISTS) $(foreach c,$(LOGIC_CELLS),build/extracted/$(c).spice build/lef/$(c).lef) | deps
+	$(PYTHON) -m egmull.kitcmp
+
 build/block/pipeline.spice: build/block/pipeline.gds block/extract.tcl
 	@mkdir -p build/run/block
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc block/extract.tcl \
@@ -82,7 +92,7 @@ build/block/pipeline.spice: build/block/pipeline.gds block/extract.tcl
 tokens: build/block/pipeline.spice build/extracted/egmull__inv_1.spice build/extracted/egmull__c2_1.spice
 	$(PYTHON) -m egmull.tokens -j 3
 
-test: deps
+test: deps $(KIT_NETLISTS) $(foreach c,$(LOGIC_CELLS),build/extracted/$(c).spice)
 	$(PYTHON) -m pytest -q tests
 
 signoff: views

@@ -271,51 +271,52 @@ def parse(text):
     stream = list(tokens(text))
     position = 0
 
-    def group_body(group):
+    def take():
         nonlocal position
+        if position >= len(stream):
+            raise LibertyError("the Liberty text stops inside a statement")
+        position += 1
+        return stream[position - 1]
+
+    def peek():
+        return stream[position] if position < len(stream) else None
+
+    def group_body(group):
         while True:
-            if position >= len(stream):
-                raise LibertyError(f"group {group.kind} is not closed")
-            token = stream[position]
-            if token == "}":
-                position += 1
+            name = take()
+            if name == "}":
                 return group
-            name = token
-            position += 1
-            if position >= len(stream):
-                raise LibertyError(f"the text ends after '{name}'")
-            if stream[position] == ":":
-                group.attributes[name] = unquote(stream[position + 1])
-                position += 2
-                if position < len(stream) and stream[position] == ";":
-                    position += 1
-            elif stream[position] == "(":
-                position += 1
+            token = take()
+            if token == ":":
+                group.attributes[name] = unquote(take())
+                if peek() == ";":
+                    take()
+            elif token == "(":
                 arguments = []
-                while stream[position] != ")":
-                    if stream[position] != ",":
-                        arguments.append(unquote(stream[position]))
-                    position += 1
-                position += 1
-                if position < len(stream) and stream[position] == "{":
-                    position += 1
+                while (word := take()) != ")":
+                    if word != ",":
+                        arguments.append(unquote(word))
+                if peek() == "{":
+                    take()
                     group.groups.append(group_body(Group(name, arguments)))
                 else:
                     group.complex.setdefault(name, []).append(arguments)
-                    if position < len(stream) and stream[position] == ";":
-                        position += 1
+                    if peek() == ";":
+                        take()
             else:
-                raise LibertyError(f"unexpected '{stream[position]}' after '{name}'")
+                raise LibertyError(f"unexpected '{token}' after '{name}'")
 
-    if len(stream) < 4 or stream[0] != "library" or stream[1] != "(":
+    if take() != "library" or take() != "(":
         raise LibertyError("the text is no Liberty library")
-    position = 2
     names = []
-    while stream[position] != ")":
-        names.append(unquote(stream[position]))
-        position += 1
-    position += 2
-    return group_body(Group("library", names))
+    while (word := take()) != ")":
+        names.append(unquote(word))
+    if take() != "{":
+        raise LibertyError("the library's name is not followed by its body")
+    library = group_body(Group("library", names))
+    if position != len(stream):
+        raise LibertyError(f"text follows the library's closing brace: '{stream[position]}'")
+    return library
 
 
 def numbers(text):
@@ -326,6 +327,9 @@ def numbers(text):
 
 
 def read_table(group):
+    for name in ("index_1", "index_2", "values"):
+        if name not in group.complex:
+            raise LibertyError(f"table {group.kind} has no {name}")
     index_1 = numbers(group.complex["index_1"][0][0])
     index_2 = numbers(group.complex["index_2"][0][0])
     rows = [numbers(text) for text in group.complex["values"][0]]

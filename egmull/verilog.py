@@ -176,10 +176,6 @@ def udp_rows(cell_logic):
 
 
 # TEXT
-def number(value):
-    return liberty.value(value)
-
-
 def udp_text(cell, cell_logic):
     pins = cell_logic.inputs
     out = cell_logic.output
@@ -218,7 +214,8 @@ def model_text(library, cell, path):
         lines.append(f"  assign {out} = {expression(cell_logic.function)};")
     lines.append(f"  specify  // Liberty table point ({TRANSITION_INDEX}, {LOAD_INDEX}), load {LOAD_PF:g} pF")
     for pin in pins:
-        lines.append(f"    ({pin} => {out}) = ({number(delays[pin, 'rise'])}, {number(delays[pin, 'fall'])});")
+        rise, fall = (liberty.value(delays[pin, edge]) for edge in EDGES)
+        lines.append(f"    ({pin} => {out}) = ({rise}, {fall});")
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)
 

@@ -43,3 +43,20 @@ def test_lookup_outside_the_indices_fails(transition, load, message):
     rows = [[1.0] * len(LOADS) for _ in TRANSITIONS]
     with pytest.raises(LibertyError, match=message):
         liberty.lookup((TRANSITIONS, LOADS, rows), transition, load)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("library (x) { a : 1; b (", "stops inside a statement"),
+    ("library (x) { a : ", "stops inside a statement"),
+    ("library (x) { a : 1; } trailing }", "follows the library's closing brace"),
+    ("library (x) a : 1; }", "not followed by its body"),
+    ('library (x) { t ("tmpl") { index_1 ("1, 2"); values ("1, 2"); } }', None),
+])
+def test_broken_liberty_text_fails(text, words):
+    if words is None:
+        table = liberty.parse(text).one("t")
+        with pytest.raises(liberty.LibertyError, match="has no index_2"):
+            liberty.read_table(table)
+        return
+    with pytest.raises(liberty.LibertyError, match=words):
+        liberty.parse(text)

@@ -156,7 +156,8 @@ def test_udp_rows_with_x_follow_every_resolution(tmp_path):
 
     code, out = generate(tmp_path)
     assert code == 0
-    rows = re.findall(r"^\s+([01x]) ([01x]) : ([01?]) : ([01x-]);$", (out / "egmull__c2_1.v").read_text(), re.MULTILINE)
+    text = (out / "egmull__c2_1.v").read_text()
+    rows = re.findall(r"^\s+([01x]) ([01x]) : ([01?]) : ([01x-]);$", text, re.MULTILINE)
     unknown = [row for row in rows if "x" in row[:2]]
     assert len(unknown) == 9
     covered = set()
