@@ -7,7 +7,7 @@ DR14 of "egmull: design review of the architecture" (DR1 to DR11 from its
 first table, DR12 to DR14 from its section "Review of steps 2 to 4"), the
 case H1 from "Cases from a second review of the plan", and any later
 finding. Each row gives the failing case, how much it matters, what we do
-about it and the test or run that covers it, as the tree stands after step 3
+about it and the test or run that covers it, as the tree stands after step 4
 of "egmull: architecture", section 11. Where a finding is not answered yet,
 the last column names the row of ``signoff/pending`` that carries it. A
 later finding takes the next number (DR15 on) and a row at the end of the
@@ -231,8 +231,11 @@ table.
        edge.
      - For the margin rows, the keeper study ran the sf and fs searches
        again at TMAX = 1 us and got the same ``vmin_mv``
-       (``reports/keeper-c2_1.md``). The characteriser's test at a tenth of
-       its TMAX comes with Liberty, carried by ``unbuilt:study:liberty``.
+       (``reports/keeper-c2_1.md``). For Liberty,
+       ``tests/test_char.py::test_slow_point_agrees_at_a_tenth_of_its_tmax``
+       runs inv_1's fall at sf, -40 C with a 200 us input into 20 fF again
+       at a tenth of its TMAX (34.12 us against 34.11 us), and signoff's arcs
+       check passes every table at all five corners.
    * - DR14
      - ngspice's default gmin of 1e-12 S puts 0.5 pA on every
        reverse-biased junction, 50 times inv_1's leakage at ss, -40 C,
@@ -244,10 +247,10 @@ table.
        effect, so no deck sets it there.
      - ``tests/test_gmin.py``: both signoff configurations state it, and
        every deck under ``benches/`` and every deck our scripts write carries
-       it outside ``.control``. The hand check of leakage at tt, 25 C
-       against the devices' off current comes with Liberty (step 4 of
-       "egmull: architecture", section 11), carried by
-       ``unbuilt:study:liberty``.
+       it outside ``.control``. ``tests/test_charcheck.py`` holds inv_1's
+       Liberty leakage at tt_025C_0v50 to the devices' off current, and
+       signoff's arcs check compares three leakage states of each cell at
+       every corner with its own operating point.
    * - H1
      - The mutex rows never test the handover. At fs, 125 C, 0.5 V, with
        both requests high and G1 granted, request 1 falls, and both grants
@@ -306,6 +309,33 @@ table.
      - ``tests/test_handshake.py`` (the ack3 patch). The two passing
        wirings were probed on copies of ``block/pipeline.v`` and are not
        kept as tests.
+   * - DR18
+     - The characteriser's energy disagreed with signoff's arcs check at
+       fs, 125 C: inv_1's rise plus fall energy at a 28 ns input and 1 fF
+       read 0.619 fJ in Liberty against 0.0697 fJ in signoff's ngspice run.
+       The leakage of each state was taken to switch when the output
+       crossed half the supply. With 13.4 nW through the off pfets at that
+       corner and delays of tens of nanoseconds, the difference of the two
+       conventions (0.55 fJ) outweighs the edge's own energy.
+     - Medium. Energy tables at the hot corner were wrong by a factor of 9,
+       and timing was not affected.
+     - The leakage of the state before the edge counts until the input is
+       half way, and that of the state after from then on
+       (``egmull/char.py``, ``energy``).
+     - signoff's arcs check (energy of each pin at every corner, within a
+       factor of 1.35) passes in ``signoff run signoff/egmull.toml``.
+       ``tests/test_char.py::test_energy_switches_leakage_at_the_input_half_way``.
+   * - DR19
+     - With a falling-input scale of 70 ns at sf, -40 C (inv_1's own fall
+       from an ideal edge), the TMAX rule gave inv_1's rise arcs, whose
+       output takes up to 50 us, about 0.8 million steps a point, and the
+       corner ran past 5 minutes, past the characterisation budget.
+     - Medium. The CI budget, and no table would have been wrong.
+     - Falling inputs at sf are scaled to 2 us, because every falling edge
+       in a circuit there follows a pfet's rise of tens of microseconds
+       (c2_1 falls in about 10 us). The corner now takes about 70 s.
+     - ``reports/liberty.md`` (run times), and signoff's arcs check at
+       sf_n40C_0v50.
 
 H1: the mutex rows never test the handover
 ==========================================

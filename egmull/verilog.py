@@ -26,15 +26,10 @@ def read_library(path):
             text = f.read()
     except OSError as e:
         raise VerilogError(f"cannot read {path}: {e.strerror}")
-
-    # The reader raises IndexError, not LibertyError, when the text stops
-    # inside an attribute or an argument list, so that case is caught here.
     try:
         return liberty.parse(text)
     except liberty.LibertyError as e:
         raise VerilogError(f"{path}: {e}")
-    except IndexError:
-        raise VerilogError(f"{path}: the Liberty text stops inside a statement")
 
 
 def cell_group(library, cell, path):
@@ -103,8 +98,6 @@ def arc_table(timings, cell, pin, when, edge):
         raise VerilogError(f"{what}: the timing group has {len(tables)} such tables")
     try:
         return liberty.read_table(tables[0]), what
-    except KeyError as e:
-        raise VerilogError(f"{what}: the table lacks {e.args[0]}")
     except liberty.LibertyError as e:
         raise VerilogError(f"{what}: {e}")
 

@@ -154,3 +154,19 @@ def test_slow_point_agrees_at_a_tenth_of_its_tmax(tmp_path):
     again = char.parse_fields(line[0], ("d", "s"), "fixed run")
     assert again["d"] == pytest.approx(values["d"], rel=0.01)
     assert again["s"] == pytest.approx(values["s"], rel=0.01)
+
+
+# ENERGY
+def test_energy_switches_leakage_at_the_input_half_way():
+    point = char.points(inv_subject(), TT, **SMALL)[1]
+    assert point.arc.output_edge == "rise"
+    ramp = point.transition / (char.SLEW_HIGH - char.SLEW_LOW)
+    t0, stop, vdd = ramp, 1e-6, 0.5
+    before, after, internal = 2e-9, 5e-9, 1e-16
+    halfway = t0 + ramp / 2
+    charge = -(before / vdd * t0 + before / vdd * (halfway - t0) + after / vdd * (stop - halfway)
+               + point.load * vdd + internal / vdd)
+    values = dict(q=charge, ia=-before / vdd, d=3e-7, st=stop)
+    assert char.energy(point, values, vdd, before, after) == pytest.approx(internal, rel=1e-6)
+    swapped = char.energy(point, values, vdd, after, before)
+    assert abs(swapped - internal) > 1e-16

@@ -20,6 +20,14 @@ down to 0.40 V, and fails at 0.39 V (sf, -40 C and fs, 125 C), as
 signoff's rows `c2_1_own_vmin`, `c2_1_own_hold` and the two rows below them
 show in every `.ci/run`.
 
+Each logic cell is characterised from its extracted netlist at the five
+corners of the specification into `lib/egmull__CORNER.lib` (c2_1 as a
+`statetable` with a `when` on each arc), and its Verilog model in `verilog/`
+takes its `specify` delays from the typical 0.5 V tables
+(`reports/liberty.md`).  `reports/kit-comparison.md` sets inv_1 and c2_1
+beside the kit's inv_1 and maj3_1 (with its output fed back, a C-element) at
+1.8 V and 0.5 V.
+
 The cells are proved in a routed block, a four-stage Muller pipeline of
 c2_1 and inv_1 (`block/pipeline.v`), placed and routed by OpenROAD from LEF
 alone and held to DRC and LVS by signoff's routed check.  A handshake
@@ -30,7 +38,10 @@ Everything not built or not met yet is a row of `signoff/pending`.
 
 ## Set up and run, on a fresh machine
 
-    make        # installs the Python packages pyproject.toml names, if missing; builds every cell's views and the block into build/
+    make        # installs the Python packages pyproject.toml names, if missing; builds every cell's views, Liberty, Verilog models and the block into build/
+    make lib    # characterises the extracted cells at the five corners (one ngspice process a corner; make -j runs them side by side)
+    make intent # writes benches/intents.sp from the cells' intent files
+    make kit    # extracts the kit's inv_1 and maj3_1 and writes reports/kit-comparison.md
     make tokens # extracts the routed block and runs tokens through it in ngspice at tt and ss, 0.5 V
     make test   # the project's tests (pytest), the handshake testbench among them
 
@@ -70,6 +81,10 @@ signed off; `SIGNOFF OPEN` means that everything that fails stands in
 | `cells/CELL/` | the CDL, and the committed placement and route text |
 | `lef/`, `tech/egmull_site.lef` | committed LEF (equal to build/ by signoff's `[[rebuilt]]`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `egmull/char.py`, `egmull/liberty.py`, `egmull/logic.py` | the characteriser, the Liberty writer and reader, and each cell's logic and arcs |
+| `egmull/verilog.py`, `egmull/intent.py` | `egmull verilog` (models with `specify` from Liberty) and `egmull intent` (`benches/intents.sp` from `cells/CELL/CELL.intent.yaml`) |
+| `egmull/kitcmp.py`, `egmull/charcheck.py` | the kit comparison, and the second simulations and hand checks of its figures |
+| `lib/`, `verilog/` | committed Liberty and models (generated; equal to build/ by signoff's `[[rebuilt]]`) |
 | `benches/` | SPICE benches and their runners; `margin_c2_1.sp` and `hold_c2_1.sp` serve the keeper rows, with `egmull/benchpost.py` deciding each step |
 | `benches/keeper/` | the keeper study's three forms of c2_1, its delay deck and its signoff configuration |
 | `reports/` | sizing, the keeper study, the block, unit costs, CI times and solver times (`python3 -m egmull.solvetimes`) |
