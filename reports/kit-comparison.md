@@ -9,7 +9,8 @@ transition scale of that edge, and the load is 20 fF. Delays are taken at half t
 and slews from 20 to 80 %. Energy is the supplies' energy for one output edge, less leakage
 and, on a rising edge, the load's CV^2. Leakage is the mean over the cell's stable states.
 sky130_fd_sc_hd__maj3_1 is wired with its output X fed back to C, which makes it a
-C-element. Where an edge takes two side states, the slower is reported.
+C-element. Each figure is the larger over the cell's inputs (A or B), and where an
+input moves the output in more than one side state, the slowest is taken.
 
 ## tt_025C_1v80
 
