@@ -243,8 +243,11 @@ table.
      - High for the hold rows and for Liberty leakage.
      - gmin = 1e-15 S in ``[spice] options`` of ``signoff/egmull.toml`` and
        of the keeper study's configuration, and ``.options gmin=1e-15`` in
-       every deck of ours. ``option gmin`` inside ``.control`` has no
-       effect, so no deck sets it there.
+       every deck of ours, in the netlist so that the operating point and
+       every analysis use it. (``option gmin`` inside ``.control`` does take
+       effect in ngspice 45, for the analyses after it: a reverse-biased
+       diode at 0.5 V read 0.56 fA, then 500 fA after ``option
+       gmin=1e-12``.)
      - ``tests/test_gmin.py``: both signoff configurations state it, and
        every deck under ``benches/`` and every deck our scripts write carries
        it outside ``.control``. ``tests/test_charcheck.py`` holds inv_1's
@@ -336,6 +339,25 @@ table.
        (c2_1 falls in about 10 us). The corner now takes about 70 s.
      - ``reports/liberty.md`` (run times), and signoff's arcs check at
        sf_n40C_0v50.
+   * - DR20
+     - With the junction areas of the extracted cells, gmin = 1e-15 S still
+       carries most of the leakage at ss, -40 C, 0.5 V. inv_1 with its
+       input low leaks 0.296 fW at 1e-15 against 0.046 fW at 1e-18 (6.4
+       times), and 0.970 against 0.470 fW with it high (2.1 times); the
+       kit's inv_1 reads 50 to 70 times its own. At tt, 25 C our 1e-15 adds
+       under 0.2 % to inv_1. DR14's "50 times at ss" holds only for bare
+       devices without junction geometry; with it the default gmin reads
+       1,000 to 5,500 times.
+     - Low. The Liberty leakage at ss_n40C_0v50 (femtowatts) and the ss
+       hold droop are pessimistic, never optimistic, and signoff's arcs
+       check compares leakage at this same gmin.
+     - None in this step. A lower gmin for every run is a change of the
+       architecture (section 4) and needs its own review, because the
+       margin and hold searches and the characteriser must still converge
+       at 1e-18 S at all five corners.
+     - ``python3 -m egmull.charcheck`` prints the figures at 1e-18, 1e-15
+       and 1e-12 S (``tests/test_charcheck.py``). Carried by the row
+       ``liberty:gmin_at_ss`` of ``signoff/pending``.
 
 H1: the mutex rows never test the handover
 ==========================================

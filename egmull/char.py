@@ -329,6 +329,7 @@ def deck(subjects, corner_, point_list, leakages, root, fixed=None):
 
 
 # LOG
+ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 POINT_FIELDS = ("d", "s", "q", "qin", "ia", "tm", "st", "d1", "s1")
 LEAKAGE_FIELDS = ("i", "v")
 
@@ -356,8 +357,19 @@ def parse_fields(line, names, what):
 def read_log(text, corner_name, point_list, leakages):
     """Each point's and leakage state's figures, or CharError naming the first that is missing."""
     found_points, found_leakage = {}, {}
+    stopped = False
     for line in text.splitlines():
         words = line.split()
+        # ngspice exits with 0 after a transient stops on a too small step,
+        # and the next point line may still carry figures of the cut run.
+        if ABORTED.search(line):
+            stopped = True
+            continue
+        if stopped and len(words) >= 2 and words[0] in ("point", "leakage") and words[1].isdigit():
+            index = int(words[1])
+            label = point_list[index].label() if words[0] == "point" and index < len(point_list) else words[0]
+            raise CharError(f"{corner_name} {words[0]} {index} ({label}): a transient stopped early "
+                            "(timestep too small)")
         if len(words) >= 2 and words[0] in ("point", "leakage"):
             if not words[1].isdigit():
                 raise CharError(f"{corner_name}: garbled line '{line.strip()}'")

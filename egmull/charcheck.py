@@ -8,14 +8,16 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from . import char, kitcmp
+from . import cdl, char, kitcmp, logic
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 GMIN = 1e-15
 DEFAULT_GMIN = 1e-12              # ngspice's own, read only for the recorded figures
+DEVICE_GMIN = 1e-18               # the devices' own leakage, for the recorded figures
 LOAD = 20e-15
 RAMP_SHARE = 0.6                  # 20-80 % time of a straight ramp over its length
 RUN_DIR = os.path.join("build", "run", "charcheck")
+MARK = "charcheck"                # first word of every result line of the log
 
 OWN_INV = "egmull__inv_1"
 KIT_INV = "sky130_fd_sc_hd__inv_1"
@@ -25,14 +27,15 @@ HIGH = "tt_025C_1v80"
 COLD = "ss_n40C_0v50"
 
 # TOLERANCES
-# Leakage: the extracted cell adds junction area and the on device's own
-# leakage to the bare off devices; both stay well under a quarter at tt, 0.5 V.
+# Leakage: the bare off devices leave out the cell's on devices and wiring,
+# which move the figure by under 0.2 % at tt, 0.5 V. A cell's two states lie
+# 11 to 50 times apart, so 10 % still catches a swapped state.
 # Energy: a share of the figure, with a floor of a thousandth of the load's
-# CV^2 because an inverter's energy for a falling output is near zero (at
-# 0.5 V about 0.02 fJ, at 1.8 V about -1 fJ). The floor (5e-18 J at 0.5 V,
-# 6.5e-17 J at 1.8 V) is below half of every such figure, so a doubled or
-# negated figure still fails.
-LEAKAGE_SHARE = 0.25
+# CV^2 because an inverter's energy for a falling output is near zero (about
+# -0.017 and 0.022 fJ at 0.5 V, -1.25 fJ at 1.8 V). The floor (0.005 fJ at
+# 0.5 V, 0.065 fJ at 1.8 V) is under a third of each of those, so a doubled
+# or negated figure still fails.
+LEAKAGE_SHARE = 0.10
 ENERGY_SHARE = 0.05
 ENERGY_FLOOR = 1e-3
 DELAY_SHARE = 0.02
@@ -43,14 +46,17 @@ CURRENT_SETTLED = 0.05            # supply current at a window's end against the
 # WINDOWS
 # Each edge of the independent transient has its own window, from the start
 # of its input ramp to the next edge. kit inv_1 rises in about 5 us at
-# 0.5 V, so its windows are ten times longer than ours.
-WINDOWS = {                       # (corner, cell): (lead, window), s
-    (LOW, OWN_INV): (1e-6, 4e-6),
-    (LOW, KIT_INV): (2e-6, 40e-6),
-    (HIGH, OWN_INV): (1e-9, 3e-9),
-    (HIGH, KIT_MAJ): (1e-9, 2e-9),
+# 0.5 V, so its windows are ten times longer than ours. Each cell has its own
+# transient with a TMAX of at most a thirtieth of its input ramps.
+# maj3_1's windows are 10 ns because its inner stack nodes keep charge from
+# the edge before, which makes an edge up to 1.3 % faster after 2 ns and
+# 0.9 % after 10 ns than from the settled start the characteriser takes.
+WINDOWS = {                       # (corner, cell): (lead, window, TMAX), s
+    (LOW, OWN_INV): (1e-6, 4e-6, 1e-9),
+    (LOW, KIT_INV): (2e-6, 40e-6, 4e-9),
+    (HIGH, OWN_INV): (1e-9, 3e-9, 1e-12),
+    (HIGH, KIT_MAJ): (1e-9, 10e-9, 5e-12),
 }
-TMAX = {LOW: 1e-9, HIGH: 1e-12}
 
 # Each independent deck and what it holds: leakage of bare devices, the
 # energy transient of each inverter, the fed-back maj3_1's delays.
@@ -93,12 +99,10 @@ def agrees(characteriser, independent, tolerance):
 class Device:
     kind: str                     # n or p
     model: str
-    drain: str
-    gate: str
-    source: str
-    body: str
+    terminals: tuple              # drain, gate, source, body
     width: float                  # um
     length: float                 # um
+    junctions: str = ""           # ad, as, pd and ps as the netlist gives them
 
 
 def subcircuit(path, cell):
@@ -121,13 +125,15 @@ def devices(path, cell):
         if not words or words[0][0] not in "XxMm":
             continue
         if len(words) < 8 or ("nfet" not in words[5]) == ("pfet" not in words[5]):
-            raise CheckError(f"{cell}: {path} has a device line I cannot read: '{line.strip()}'")
+            raise CheckError(f"{cell}: {path} has a device line that cannot be read: '{line.strip()}'")
         params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
         try:
             width, length = float(params["w"]), float(params["l"])
         except (KeyError, ValueError):
             raise CheckError(f"{cell}: {path} gives no W and L in '{line.strip()}'")
-        found.append(Device("n" if "nfet" in words[5] else "p", words[5], *words[1:5], width, length))
+        junctions = " ".join(f"{key}={params[key]}" for key in ("ad", "as", "pd", "ps") if key in params)
+        found.append(Device("n" if "nfet" in words[5] else "p", words[5], tuple(words[1:5]),
+                            width, length, junctions))
     if not found:
         raise CheckError(f"{cell}: {path} has no transistors")
     return found
@@ -137,11 +143,23 @@ def netlist(root, cell):
     return os.path.join(root, "build", "extracted", f"{cell}.spice")
 
 
-def schematic_devices(root, cell):
-    """Our cells' devices come from the schematic, the kit's from its extracted netlist."""
+def extracted_devices(root, cell):
+    """Devices with their drain and source junctions, which the models need.
+
+    The kit's model wrappers read zero drain area and perimeter as a default
+    junction far larger than a laid-out one (kit inv_1's hvt pfet then leaks
+    five times its own figure), so the bare devices take the extracted
+    geometry. Our cells' sizes must still be the schematic's.
+    """
+    found = devices(netlist(root, cell), cell)
     if cell.startswith("egmull__"):
-        return devices(os.path.join(root, "cells", cell, f"{cell}.cdl"), cell)
-    return devices(netlist(root, cell), cell)
+        schematic = os.path.join(root, "cells", cell, f"{cell}.cdl")
+        drawn = sorted((device.kind, device.model, device.width, device.length)
+                       for device in devices(schematic, cell))
+        built = sorted((device.kind, device.model, device.width, device.length) for device in found)
+        if drawn != built:
+            raise CheckError(f"{cell}: the extracted devices {built} are not the schematic's {drawn}")
+    return found
 
 
 # DECK
@@ -188,24 +206,27 @@ def instance(tag, cell, ports, tied=None):
     return f"X{tag} {' '.join(nets)} {cell}"
 
 
-def bare_lines(tag, cell, cell_devices, level, vdd):
-    """The devices that are off with the input at this level, each across the supply."""
+def bare_lines(tag, cell, cell_devices, output, level, vdd):
+    """The devices that are off with the input at this level, every node held at its own level.
+
+    Every node at the supply is the one source, so its current is the state's
+    leakage.
+    """
+    levels = {"A": level, output: 1 - level, "VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
     off = [device for device in cell_devices if (device.kind == "n") == (level == 0)]
-    if any(device.gate != "A" for device in cell_devices) or not off:
+    if any(device.terminals[1] != "A" or set(device.terminals) - set(levels) for device in cell_devices):
         raise CheckError(f"{cell}: the leakage check takes an inverter with every gate on A")
     lines = [f"* {cell}, input {'high' if level else 'low'}", f"V{tag} {tag} 0 {number(vdd)}"]
     for index, device in enumerate(off):
-        size = f"W={number(device.width)} L={number(device.length)}"
-        if device.kind == "n":
-            lines.append(f"X{tag}_{index} {tag} 0 0 0 {device.model} {size}")
-        else:
-            lines.append(f"X{tag}_{index} 0 {tag} {tag} {tag} {device.model} {size}")
+        nets = " ".join(tag if levels[node] else "0" for node in device.terminals)
+        lines.append(f"X{tag}_{index} {nets} {device.model} W={number(device.width)} "
+                     f"L={number(device.length)} {device.junctions}".rstrip())
     return lines, len(off)
 
 
 def energy_lines(tag, cell, corner):
     """Input rises after the lead and falls a window later, each edge in its own window."""
-    lead, window = WINDOWS[(corner.name, cell)]
+    lead, window, _ = WINDOWS[(corner.name, cell)]
     up, down = ramps(corner)
     vdd = corner.vdd
     ends = (lead, lead + window, lead + 2 * window)
@@ -220,26 +241,26 @@ def energy_lines(tag, cell, corner):
     control = []
     for supply, name in zip(supplies, ("p", "b")):
         control += [
-            f"meas tran q{name}f integ {supply} from={number(ends[0])} to={number(ends[1])}",
-            f"meas tran q{name}r integ {supply} from={number(ends[1])} to={number(ends[2])}",
-            f"meas tran i{name}l avg {supply} from={number(ends[0] / 2)} to={number(ends[0])}",
-            f"meas tran i{name}h avg {supply} from={number(ends[1] - window / 10)} to={number(ends[1])}",
-            f"meas tran i{name}e avg {supply} from={number(ends[2] - window / 10)} to={number(ends[2])}",
+            f"meas tran {tag}q{name}f integ {supply} from={number(ends[0])} to={number(ends[1])}",
+            f"meas tran {tag}q{name}r integ {supply} from={number(ends[1])} to={number(ends[2])}",
+            f"meas tran {tag}i{name}l avg {supply} from={number(ends[0] / 2)} to={number(ends[0])}",
+            f"meas tran {tag}i{name}h avg {supply} from={number(ends[1] - window / 10)} to={number(ends[1])}",
+            f"meas tran {tag}i{name}e avg {supply} from={number(ends[2] - window / 10)} to={number(ends[2])}",
         ]
     control += [
-        f"meas tran tf when v({tag}_y)={number(vdd / 2)} fall=1",
-        f"meas tran tr when v({tag}_y)={number(vdd / 2)} rise=1",
-        f"meas tran yf find v({tag}_y) at={number(ends[1])}",
-        f"meas tran yr find v({tag}_y) at={number(ends[2])}",
+        f"meas tran {tag}tf when v({tag}_y)={number(vdd / 2)} fall=1",
+        f"meas tran {tag}tr when v({tag}_y)={number(vdd / 2)} rise=1",
+        f"meas tran {tag}yf find v({tag}_y) at={number(ends[1])}",
+        f"meas tran {tag}yr find v({tag}_y) at={number(ends[2])}",
     ]
     keys = ("qpf", "qbf", "qpr", "qbr", "ipl", "ibl", "iph", "ibh", "ipe", "ibe", "tf", "tr", "yf", "yr")
-    control.append(f'echo "energy {tag} ' + " ".join(f"{key}=$&{key}" for key in keys) + '"')
+    control.append(f'echo "{MARK} energy {tag} ' + " ".join(f"{key}=$&{tag}{key}" for key in keys) + '"')
     return netlist_lines, control, keys, ends
 
 
 def delay_lines(tag, cell, corner):
     """maj3_1 with C on X through the sequence, X measured at half the supply."""
-    lead, window = WINDOWS[(corner.name, cell)]
+    lead, window, _ = WINDOWS[(corner.name, cell)]
     up, down = ramps(corner)
     vdd = corner.vdd
     starts = [lead + index * window for index in range(len(MAJ_SEQUENCE))]
@@ -253,22 +274,27 @@ def delay_lines(tag, cell, corner):
     half = number(vdd / 2)
     a, b, x = f"v({tag}_a)", f"v({tag}_b)", f"v({tag}_x)"
     control = [
-        f"meas tran ar trig {a} val={half} rise=1 targ {x} val={half} rise=1",
-        f"meas tran af trig {a} val={half} fall=1 targ {x} val={half} fall=1",
-        f"meas tran br trig {b} val={half} rise=2 targ {x} val={half} rise=2",
-        f"meas tran bf trig {b} val={half} fall=2 targ {x} val={half} fall=2",
+        f"meas tran {tag}ar trig {a} val={half} rise=1 targ {x} val={half} rise=1",
+        f"meas tran {tag}af trig {a} val={half} fall=1 targ {x} val={half} fall=1",
+        f"meas tran {tag}br trig {b} val={half} rise=2 targ {x} val={half} rise=2",
+        f"meas tran {tag}bf trig {b} val={half} fall=2 targ {x} val={half} fall=2",
     ]
     keys = ["ar", "af", "br", "bf"]
     for index, start in enumerate(starts):
-        control.append(f"meas tran x{index} find {x} at={number(start + window)}")
+        control.append(f"meas tran {tag}x{index} find {x} at={number(start + window)}")
         keys.append(f"x{index}")
-    control.append(f'echo "delay {tag} ' + " ".join(f"{key}=$&{key}" for key in keys) + '"')
+    control.append(f'echo "{MARK} delay {tag} ' + " ".join(f"{key}=$&{tag}{key}" for key in keys) + '"')
     return netlist_lines, control, tuple(keys), starts[-1] + window
+
+
+def transient(corner_name, cell, stop):
+    tmax = WINDOWS[(corner_name, cell)][2]
+    return f"tran {number(tmax)} {number(stop)} 0 {number(tmax)}"
 
 
 def saves(deck):
     names = []
-    for (kind, tag), (cell, _) in deck.records.items():
+    for kind, tag in deck.records:
         if kind == "bare":
             names.append(f"i(V{tag})")
         elif kind == "energy":
@@ -290,50 +316,55 @@ def independent_deck(corner_name, root=".", pdk_root=None):
 
     # BARE DEVICES
     junctions = {}
-    for number_, cell in enumerate(plan["bare"]):
-        cell_devices = schematic_devices(root, cell)
+    for index, cell in enumerate(plan["bare"]):
+        cell_devices = extracted_devices(root, cell)
+        output = subcircuit(netlist(root, cell), cell)[0]
+        output = [port for port in output if port not in ("A", "VPWR", "VPB", "VGND", "VNB")]
+        if len(output) != 1:
+            raise CheckError(f"{cell}: the leakage check takes a cell with one input A and one output")
         for level in (0, 1):
-            tag = f"l{number_}{level}"
-            lines, count = bare_lines(tag, cell, cell_devices, level, vdd)
+            tag = f"l{index}{level}"
+            lines, count = bare_lines(tag, cell, cell_devices, output[0], level, vdd)
             circuit += lines
             junctions[tag] = count
             deck.records[("bare", tag)] = (cell, ("i",))
             deck.records[("default", tag)] = (cell, ("i",))
-            deck.facts[("bare", tag)] = {"level": level, "junctions": count}
+            deck.records[("device", tag)] = (cell, ("i",))
+            deck.facts[("bare", tag)] = {"cell": cell, "level": level, "junctions": count}
     if junctions:
         control.append("op")
         for tag in junctions:
-            control += [f"let {tag}i = i(V{tag})", f'echo "bare {tag} i=$&{tag}i"']
+            control += [f"let {tag}i = i(V{tag})", f'echo "{MARK} bare {tag} i=$&{tag}i"']
 
-    # TRANSIENT
-    stop, measures = 0.0, []
-    for number_, cell in enumerate(plan["energy"]):
-        tag = f"e{number_}"
+    # TRANSIENTS
+    for index, cell in enumerate(plan["energy"]):
+        tag = f"e{index}"
         lines, meas, keys, ends = energy_lines(tag, cell, corner)
         ports = subcircuit(netlist(root, cell), cell)[0]
         circuit += lines + [instance(tag, cell, ports)]
-        measures += meas
+        control += [transient(corner_name, cell, ends[-1])] + meas
         deck.records[("energy", tag)] = (cell, keys)
-        deck.facts[("energy", tag)] = {"ends": ends}
-        stop = max(stop, ends[-1])
-    for number_, cell in enumerate(plan["delay"]):
-        tag = f"m{number_}"
+        up, down = ramps(corner)
+        deck.facts[("energy", tag)] = {"cell": cell, "ends": ends,
+                                       "halfway": (ends[0] + up / 2, ends[1] + down / 2)}
+    for index, cell in enumerate(plan["delay"]):
+        tag = f"m{index}"
         lines, meas, keys, end = delay_lines(tag, cell, corner)
         ports = subcircuit(netlist(root, cell), cell)[0]
         circuit += lines + [instance(tag, cell, ports, {"C": "X"})]
-        measures += meas
+        control += [transient(corner_name, cell, end)] + meas
         deck.records[("delay", tag)] = (cell, keys)
-        stop = max(stop, end)
-    if stop:
-        tmax = TMAX[corner_name]
-        control += [f"tran {number(tmax)} {number(stop)} 0 {number(tmax)}"] + measures
+        deck.facts[("delay", tag)] = {"cell": cell}
 
-    # DEFAULT GMIN
-    # Changed last, because it holds for every later analysis of the process.
+    # OTHER GMIN VALUES
+    # Set inside .control after every judged analysis, because such an option
+    # holds for the rest of the process. gmin_figures checks that the default
+    # took effect, because the design review (DR14) saw none from it there.
     if junctions:
-        control += [f"option gmin={DEFAULT_GMIN:g}", "op"]
-        for tag in junctions:
-            control += [f"let {tag}d = i(V{tag})", f'echo "default {tag} i=$&{tag}d"']
+        for kind, value in (("default", DEFAULT_GMIN), ("device", DEVICE_GMIN)):
+            control += [f"option gmin={value:g}", "op"]
+            for tag in junctions:
+                control += [f"let {tag}{kind[0]} = i(V{tag})", f'echo "{MARK} {kind} {tag} i=$&{tag}{kind[0]}"']
 
     lines = [f"egmull charcheck at {corner.name}",
              f".lib {os.path.join(pdk_root, MODELS)} {corner.process}",
@@ -364,19 +395,27 @@ def run_ngspice(text, run_dir, what, program="ngspice"):
     return open(log_path, errors="replace").read()
 
 
+def aborted(text, what):
+    # ngspice exits with 0 when a transient stops on a too small step.
+    if re.search(r"simulation\(s\) aborted|timestep too small", text, re.IGNORECASE):
+        raise CheckError(f"{what}: the transient stopped early (timestep too small)")
+
+
 def read_log(text, deck):
     """Each record's values, or CheckError naming its cell and corner."""
+    cells = sorted({cell for cell, _ in deck.records.values()})
+    aborted(text, f"{', '.join(cells)} at {deck.corner.name}")
     found = {}
     for line in text.splitlines():
         words = line.split()
-        if len(words) < 2 or words[0] not in ("bare", "default", "energy", "delay"):
+        if not words or words[0] != MARK:
             continue
-        key = (words[0], words[1])
+        key = tuple(words[1:3])
         if key not in deck.records:
             raise CheckError(f"{deck.corner.name}: the log has a line the deck does not write: '{line.strip()}'")
         cell, names = deck.records[key]
-        what = f"{cell} at {deck.corner.name} ({words[0]} {words[1]})"
-        pairs = [word.split("=", 1) for word in words[2:]]
+        what = f"{cell} at {deck.corner.name} ({' '.join(key)})"
+        pairs = [word.split("=", 1) for word in words[3:]]
         if [pair[0] for pair in pairs] != list(names) or any(len(pair) != 2 for pair in pairs):
             raise CheckError(f"{what}: garbled line '{line.strip()}'")
         values = {}
@@ -407,7 +446,7 @@ def subject(root, cell, tag):
     return kitcmp.kit_subject(cell, tied, tag, os.path.join(root, "build"))
 
 
-def characterised(corner_name, root=".", log_text=None):
+def characteriser_run(corner_name, root=".", log_text=None):
     """The characteriser at the comparison's point: kitcmp's figures and each state's leakage."""
     corner = char.corner(corner_name, os.path.join(root, char.LIMITS))
     subjects = [subject(root, cell, f"s{index}") for index, cell in enumerate(CHARACTERISED[corner_name])]
@@ -424,7 +463,7 @@ def characterised(corner_name, root=".", log_text=None):
     return result
 
 
-def independent(corner_name, root=".", log_text=None):
+def independent_run(corner_name, root=".", log_text=None):
     deck = independent_deck(corner_name, root)
     if log_text is None:
         cells = sorted({cell for cell, _ in deck.records.values()})
@@ -444,14 +483,194 @@ def run_all(root=".", jobs=2):
     """Every run, the slowest first, jobs processes at a time."""
     if not os.environ.get("PDK_ROOT"):
         raise CheckError("PDK_ROOT is not set")
-    tasks = [(characterised, LOW), (independent, LOW), (characterised, HIGH), (independent, HIGH),
-             (independent, COLD)]
+    tasks = [(characteriser_run, LOW), (independent_run, LOW), (characteriser_run, HIGH),
+             (independent_run, HIGH), (independent_run, COLD)]
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = [(function, name, pool.submit(function, name, root)) for function, name in tasks]
         results = [(function, name, future.result()) for function, name, future in futures]
     runs = Runs({}, {})
     for function, name, result in results:
-        (runs.characterised if function is characterised else runs.independent)[name] = result
+        (runs.characterised if function is characteriser_run else runs.independent)[name] = result
     runs.seconds = time.monotonic() - start
     return runs
+
+
+# FIGURES
+def record(deck, values, kind, cell, **wanted):
+    for (record_kind, tag), facts in deck.facts.items():
+        if record_kind == kind and facts["cell"] == cell and all(facts[k] == v for k, v in wanted.items()):
+            return tag, facts, values[(kind, tag)]
+    raise CheckError(f"{cell} at {deck.corner.name}: the deck has no {kind} record {wanted}")
+
+
+def level_word(level):
+    return "high" if level else "low"
+
+
+def leakage_check(runs, cell, level):
+    deck, values = runs.independent[LOW]
+    _, _, measured = record(deck, values, "bare", cell, level=level)
+    independent = -measured["i"] * deck.corner.vdd
+    characteriser = runs.characterised[LOW][cell]["leakage"][level]
+    return Check(f"{cell} leakage at {LOW}, input {level_word(level)}: the off devices' .op",
+                 characteriser, independent, LEAKAGE_SHARE * abs(independent), "pW")
+
+
+def edge_energy(deck, values, cell, edge):
+    """Supply energy of one output edge over its own window, less leakage and the load's CV^2."""
+    _, facts, v = record(deck, values, "energy", cell)
+    vdd = deck.corner.vdd
+    start, middle, end = facts["ends"]
+    what = f"{cell} at {deck.corner.name}"
+
+    def power(pwr, pb):
+        return -(v[pwr] + v[pb]) * vdd
+
+    low_before, high, low_after = power("ipl", "ibl"), power("iph", "ibh"), power("ipe", "ibe")
+
+    # SETTLING
+    if abs(v["yf"]) > SETTLED * vdd or abs(v["yr"] - vdd) > SETTLED * vdd:
+        raise CheckError(f"{what}: the output is {v['yf']:.4g} V and {v['yr']:.4g} V at the ends of its "
+                         "windows, not settled")
+    if abs(low_after - low_before) > CURRENT_SETTLED * abs(low_before):
+        raise CheckError(f"{what}: the supply current at the end differs from the start "
+                         f"({low_after:.4g} W against {low_before:.4g} W)")
+    if not (start < v["tf"] < middle < v["tr"] < end):
+        raise CheckError(f"{what}: the output crosses half the supply at {v['tf']:.4g} s and {v['tr']:.4g} s, "
+                         f"outside its windows {start:.4g} to {middle:.4g} to {end:.4g} s")
+
+    # ENERGY
+    # Leakage is the state before the edge until the input is half way and
+    # the state after from then on, the project's convention for internal
+    # energy (design review DR18).
+    rising_input, falling_input = facts["halfway"]
+    if edge == "fall":
+        supplied = -(v["qpf"] + v["qbf"]) * vdd
+        return supplied - low_before * (rising_input - start) - high * (middle - rising_input)
+    supplied = -(v["qpr"] + v["qbr"]) * vdd
+    return supplied - high * (falling_input - middle) - low_after * (end - falling_input) - LOAD * vdd * vdd
+
+
+def energy_check(runs, corner_name, cell, edge):
+    deck, values = runs.independent[corner_name]
+    independent = edge_energy(deck, values, cell, edge)
+    characteriser = runs.characterised[corner_name][cell]["figures"][f"energy_{edge}"]
+    vdd = deck.corner.vdd
+    tolerance = max(ENERGY_SHARE * abs(independent), ENERGY_FLOOR * LOAD * vdd * vdd)
+    return Check(f"{cell} energy of a {'rising' if edge == 'rise' else 'falling'} output at {corner_name}: "
+                 "a pulse transient", characteriser, independent, tolerance, "fJ")
+
+
+def majority_delay(deck, values, edge):
+    _, _, v = record(deck, values, "delay", KIT_MAJ)
+    vdd = deck.corner.vdd
+    for index, level in enumerate(MAJ_LEVELS):
+        if abs(v[f"x{index}"] - level * vdd) > 0.1 * vdd:
+            pin, step = MAJ_SEQUENCE[index]
+            raise CheckError(f"{KIT_MAJ} at {deck.corner.name}: X is {v[f'x{index}']:.4g} V after {pin} "
+                             f"went {level_word(step)}, not {level_word(level)}")
+    arcs = (v["ar"], v["br"]) if edge == "rise" else (v["af"], v["bf"])
+    if min(arcs) <= 0:
+        raise CheckError(f"{KIT_MAJ} at {deck.corner.name}: a {edge} delay of {min(arcs):.4g} s is not positive")
+    return max(arcs)
+
+
+def delay_check(runs, edge):
+    deck, values = runs.independent[HIGH]
+    independent = majority_delay(deck, values, edge)
+    characteriser = runs.characterised[HIGH][KIT_MAJ]["figures"][f"delay_{edge}"]
+    return Check(f"{KIT_MAJ} (C on X) {edge} delay at {HIGH}: the slower of the A and B arcs of a sequence",
+                 characteriser, independent, DELAY_SHARE * independent, "ps")
+
+
+def checks(runs):
+    result = [leakage_check(runs, cell, level) for cell in (OWN_INV, KIT_INV) for level in (0, 1)]
+    result += [energy_check(runs, LOW, cell, edge) for cell in (OWN_INV, KIT_INV) for edge in ("rise", "fall")]
+    result += [energy_check(runs, HIGH, OWN_INV, edge) for edge in ("rise", "fall")]
+    result += [delay_check(runs, edge) for edge in ("rise", "fall")]
+    return result
+
+
+@dataclass
+class GminFigure:
+    corner: str
+    cell: str
+    level: int
+    device: float                 # W at a gmin too small to count
+    stated: float                 # W at our decks' gmin
+    default: float                # W at ngspice's default gmin
+
+
+def gmin_figures(runs):
+    """The bare devices' leakage at three gmin values, recorded and not judged.
+
+    The default gmin must add its own conductance times the supply on each
+    reverse-biased drain junction, which shows that the option took effect.
+    """
+    result = []
+    for corner_name in (LOW, COLD):
+        deck, values = runs.independent[corner_name]
+        vdd = deck.corner.vdd
+        for (kind, tag), facts in deck.facts.items():
+            if kind != "bare":
+                continue
+            stated, default, device = (-values[(name, tag)]["i"] * vdd for name in ("bare", "default", "device"))
+            added = facts["junctions"] * (DEFAULT_GMIN - GMIN) * vdd * vdd
+            if abs(default - stated - added) > GMIN_SHARE * added:
+                raise CheckError(f"{facts['cell']} at {corner_name}: the default gmin added "
+                                 f"{default - stated:.4g} W, not {added:.4g} W")
+            if device <= 0:
+                raise CheckError(f"{facts['cell']} at {corner_name}: leakage of {device:.4g} W at gmin "
+                                 f"{DEVICE_GMIN:g} is not positive")
+            result.append(GminFigure(corner_name, facts["cell"], facts["level"], device, stated, default))
+    return result
+
+
+# REPORT
+UNITS = {"pW": 1e-12, "fJ": 1e-15, "ps": 1e-12}
+
+
+def table(check_list):
+    lines = ["| check | characteriser | independent | tolerance | unit | agrees |",
+             "|---|---|---|---|---|---|"]
+    for check in check_list:
+        scale = UNITS[check.unit]
+        lines.append(f"| {check.description} | {check.characteriser / scale:.5g} | "
+                     f"{check.independent / scale:.5g} | {check.tolerance / scale:.3g} | {check.unit} | "
+                     f"{'yes' if check.passed else 'NO'} |")
+    return lines
+
+
+def gmin_table(figures):
+    lines = [f"| corner | cell | input | leakage fW, gmin {DEVICE_GMIN:g} | gmin {GMIN:g} | "
+             f"gmin {DEFAULT_GMIN:g} (default) | default over {DEVICE_GMIN:g} |",
+             "|---|---|---|---|---|---|---|"]
+    for figure in figures:
+        lines.append(f"| {figure.corner} | {figure.cell} | {level_word(figure.level)} | "
+                     f"{figure.device / 1e-15:.4g} | {figure.stated / 1e-15:.4g} | {figure.default / 1e-15:.4g} | "
+                     f"{figure.default / figure.device:.3g} |")
+    return lines
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m egmull.charcheck",
+                                 description="Compare the kit comparison's figures with hand calculations "
+                                             "and second simulations.")
+    ap.add_argument("-j", "--jobs", type=int, default=min(5, os.cpu_count() or 1))
+    args = ap.parse_args(argv)
+    try:
+        runs = run_all(".", args.jobs)
+        check_list = checks(runs)
+        figures = gmin_figures(runs)
+    except (CheckError, char.CharError, kitcmp.CompareError, cdl.CdlError, logic.LogicError, OSError) as e:
+        print(f"egmull.charcheck: {e}", file=sys.stderr)
+        return 1
+    lines = table(check_list) + ["", "Bare off devices at three gmin values (recorded, not judged):", ""]
+    lines += gmin_table(figures) + ["", f"Runs: {runs.seconds:.1f} s with {args.jobs} processes at a time."]
+    print("\n".join(lines))
+    return 0 if all(check.passed for check in check_list) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

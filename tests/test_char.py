@@ -170,3 +170,11 @@ def test_energy_switches_leakage_at_the_input_half_way():
     assert char.energy(point, values, vdd, before, after) == pytest.approx(internal, rel=1e-6)
     swapped = char.energy(point, values, vdd, after, before)
     assert abs(swapped - internal) > 1e-16
+
+
+def test_log_with_a_stopped_transient_fails():
+    text = read_case("char_clean.txt").replace(
+        "point 1 ", 'doAnalyses: TRAN:  Timestep too small; time = 1e-07, timestep = 1e-25: trouble with node "y"\n'
+        "tran simulation(s) aborted\npoint 1 ")
+    with pytest.raises(char.CharError, match="tt_025C_0v50 point 1 .*egmull__inv_1.*stopped early"):
+        char.characterise([inv_subject()], TT, "unused", log_text=text, **SMALL)

@@ -79,6 +79,48 @@ sharp bends within 5 %, pin capacitance, three leakage states and energy
 within a factor of 1.35, at all five corners).  The logic check takes each
 corner's step from the tables and passes 21 of 21 items in 10 s.
 
+## Checks of the figures
+
+signoff's arcs check simulates our own tables again.  The kit comparison's
+figures (`reports/kit-comparison.md`) come from the same characteriser on
+the kit's cells, which signoff does not judge, so each kind is compared once
+with a second simulation of its own deck and windows (`python3 -m
+egmull.charcheck`, held by `tests/test_charcheck.py`; run 2026-12-21 on the
+8-core machine).  Leakage is compared with an operating point of the bare
+off devices, which carry the extracted junction areas, and energy with a
+pulse transient that integrates each edge over its own window.
+
+| check | characteriser | independent | tolerance | unit | agrees |
+|---|---|---|---|---|---|
+| egmull__inv_1 leakage at tt_025C_0v50, input low: the off devices' .op | 0.16079 | 0.16079 | 0.0161 | pW | yes |
+| egmull__inv_1 leakage at tt_025C_0v50, input high: the off devices' .op | 8.1504 | 8.1506 | 0.815 | pW | yes |
+| sky130_fd_sc_hd__inv_1 leakage at tt_025C_0v50, input low: the off devices' .op | 0.01279 | 0.012784 | 0.00128 | pW | yes |
+| sky130_fd_sc_hd__inv_1 leakage at tt_025C_0v50, input high: the off devices' .op | 0.0011545 | 0.0011562 | 0.000116 | pW | yes |
+| egmull__inv_1 energy of a rising output at tt_025C_0v50: a pulse transient | 0.69303 | 0.69436 | 0.0347 | fJ | yes |
+| egmull__inv_1 energy of a falling output at tt_025C_0v50: a pulse transient | -0.017031 | -0.016785 | 0.005 | fJ | yes |
+| sky130_fd_sc_hd__inv_1 energy of a rising output at tt_025C_0v50: a pulse transient | 0.44189 | 0.44158 | 0.0221 | fJ | yes |
+| sky130_fd_sc_hd__inv_1 energy of a falling output at tt_025C_0v50: a pulse transient | 0.022277 | 0.022298 | 0.005 | fJ | yes |
+| egmull__inv_1 energy of a rising output at tt_025C_1v80: a pulse transient | 10.787 | 10.791 | 0.54 | fJ | yes |
+| egmull__inv_1 energy of a falling output at tt_025C_1v80: a pulse transient | -1.2507 | -1.2516 | 0.0648 | fJ | yes |
+| sky130_fd_sc_hd__maj3_1 (C on X) rise delay at tt_025C_1v80: the slower of the A and B arcs of a sequence | 330.27 | 328.9 | 6.58 | ps | yes |
+| sky130_fd_sc_hd__maj3_1 (C on X) fall delay at tt_025C_1v80: the slower of the A and B arcs of a sequence | 487.88 | 483.33 | 9.67 | ps | yes |
+
+The bare off devices at three values of gmin show what the simulator adds
+(recorded, not judged).  At ss_n40C_0v50 our gmin of 1e-15 S still carries
+most of the leakage, so the Liberty leakage there is pessimistic (design
+review DR20, a listed row of `signoff/pending`).
+
+| corner | cell | input | leakage fW, gmin 1e-18 | gmin 1e-15 | gmin 1e-12 (default) | default over 1e-18 |
+|---|---|---|---|---|---|---|
+| tt_025C_0v50 | egmull__inv_1 | low | 160.5 | 160.8 | 410.5 | 2.56 |
+| tt_025C_0v50 | egmull__inv_1 | high | 8150 | 8151 | 8650 | 1.06 |
+| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | low | 12.54 | 12.78 | 262.5 | 20.9 |
+| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | high | 0.9055 | 1.156 | 250.9 | 277 |
+| ss_n40C_0v50 | egmull__inv_1 | low | 0.04554 | 0.2956 | 250 | 5.49e+03 |
+| ss_n40C_0v50 | egmull__inv_1 | high | 0.4701 | 0.9697 | 500.5 | 1.06e+03 |
+| ss_n40C_0v50 | sky130_fd_sc_hd__inv_1 | low | 0.005204 | 0.2546 | 250 | 4.8e+04 |
+| ss_n40C_0v50 | sky130_fd_sc_hd__inv_1 | high | 0.003469 | 0.2533 | 250 | 7.21e+04 |
+
 ## Cost
 
 One process a corner, 150 transient points and 8 operating points each.
