@@ -47,8 +47,6 @@ TMAX_SHARE = 20
 TMAX_MARGIN = 1.5
 COARSE_STEPS = 500
 
-# Pin capacitance is read at the middle point of each table.
-
 
 class CharError(Exception):
     pass
@@ -197,10 +195,6 @@ def alter_lines(subject, vector_before, vector_after, state, vdd, t0=None, ramp=
     return lines
 
 
-def edge_word(edge):
-    return "rise" if edge == "rise" else "fall"
-
-
 def point_lines(point, corner_):
     subject, arc = point.subject, point.arc
     tag, vdd = subject.tag, corner_.vdd
@@ -210,7 +204,7 @@ def point_lines(point, corner_):
     tmax1 = stop1 / COARSE_STEPS
     pin = f"v({tag}_{arc.pin.lower()})"
     out = f"v({tag}_{subject.logic.output.lower()})"
-    pedge, oedge = edge_word(arc.pin_edge), edge_word(arc.output_edge)
+    pedge, oedge = arc.pin_edge, arc.output_edge
     low, high = (SLEW_LOW, SLEW_HIGH) if oedge == "rise" else (SLEW_HIGH, SLEW_LOW)
     before = arc.before
     after = arc.after
@@ -278,7 +272,7 @@ def fixed_point_lines(point, corner_, tmax, stop):
     t0 = max(ramp, 1e-12)
     pin = f"v({tag}_{arc.pin.lower()})"
     out = f"v({tag}_{subject.logic.output.lower()})"
-    pedge, oedge = edge_word(arc.pin_edge), edge_word(arc.output_edge)
+    pedge, oedge = arc.pin_edge, arc.output_edge
     low, high = (SLEW_LOW, SLEW_HIGH) if oedge == "rise" else (SLEW_HIGH, SLEW_LOW)
     state = arc.state if arc.state is not None else logic.output(subject.logic, arc.before)
     lines = [f"* point {point.index}: {point.label()}, TMAX {tmax:.4g} s"]

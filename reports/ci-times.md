@@ -248,7 +248,27 @@ Model loading dominates each ngspice run, as in step 1. On 2 cores the three
 processes of `make tokens` take about 30 s, and the whole block, routed
 check included, about 45 s.
 
-Not measured yet: characterisation and the intents and mutex benches.
+Not measured yet: the mutex benches.
+
+## Characterisation and models (step 4)
+
+Measured in the clean-clone CI run of 2026-12-21 00:51 on the 8-core
+machine, one thread for each ngspice process:
+
+| what | cost | run |
+|---|---|---|
+| characterisation, one corner (inv_1 and c2_1: 150 transient points and 8 operating points in one ngspice process) | 52 to 83 s; tt_025C_0v50 52 s, ss_n40C_0v50 53 s, tt_025C_1v80 54 s, fs_125C_0v50 66 s, sf_n40C_0v50 83 s; 308 s of CPU for the five | `make -j8 lib verilog` (the `char` stage) |
+| the `char` stage, five corners side by side and the Verilog models | 87 s | the same |
+| signoff liberty | 2.5 s | the same CI run |
+| signoff arcs, 142 items at five corners | 13.2 s | the same |
+| signoff logic, each corner's step from Liberty, inv_1 and c2_1 at five corners | 9.0 s (2 s with `--only logic`); 8.1 s in step 3 with a stated step of 100 and 500 us | the same |
+| intents bench, inv_1 at tt_025C_1v80 | 1.9 s | `signoff sim signoff/egmull.toml intents --corner tt_025C_1v80` |
+| kit comparison, two corners, four cells | 37 s | `python3 -m egmull.kitcmp` |
+| second simulations of its figures | 18 s for five ngspice processes, two at a time | `python3 -m egmull.charcheck -j 2` |
+| pytest | 79 s, 246 tests | the same CI run |
+
+Model loading is 7 s of each corner.  On 2 cores the five corners run two
+at a time, so the stage takes about 2.5 to 3 minutes.
 
 ## Projection to release 2 (13 cells), 2 cores
 
@@ -260,15 +280,15 @@ Not measured yet: characterisation and the intents and mutex benches.
 | drc | 13 cells in one batch | under 1 min |
 | abutment | 26 cell edges, 351 junctions (under the 500 cap) | 2 to 3 min at 0.45 s a junction |
 | lvs, pex, lef, original, rebuilt | 13 cells | under 1 min |
-| logic | 13 cells x 5 corners | 1 to 3 min (inv_1: 3 s; state-holding cells have more vectors) |
-| characterisation | 5 processes, one a corner | 10 min (the architecture's budget) |
-| intents | 5 runs | 2 min |
+| logic | 13 cells x 5 corners | 1 to 2 min (inv_1 and c2_1 with steps from Liberty: 9 s) |
+| characterisation | 5 processes, one a corner | 12 min at the 5 x 5 grid: the release 2 cells have about 32 arcs against the 6 of inv_1 and c2_1, so about 1,300 s of CPU a corner beside 308 s for all five now. A 4 x 4 grid (0.64 of the points) brings it to 8 min, inside the architecture's 10. |
+| intents | 1 run (inv_1 at tt_025C_1v80; signoff runs the bench only at the row's corner) | under 10 s |
 | margin and hold | 4 cells x 8 plain runs + 60 samples | 8 min (samples run side by side) |
 | mutex rows | 5 plain + 30 samples | 4 min |
 | block place and route, routed drc and lvs, tokens at tt and ss | one block of about 40 cells | 1 to 2 min (4-stage pipeline of 8 logic cells: 3 s to build, 7 s routed check, 21 s tokens on 8 cores; the 4-phase pipeline of release 2 has about five times the cells and longer transistor-level runs) |
 | faults | 5, one cell and one item each | 3 to 8 min at 30 to 90 s each |
-| pytest | | 1 to 2 min |
-| **all of `.ci/run`** | | **35 to 47 min** (38 to 50 before the block line was measured): inside 60, but the top end passes the 45-minute line. The clean-clone CI run of step 3 took 233 s on 8 cores. |
+| pytest | | 2 to 3 min (246 tests in 79 s now, with the characteriser's and the kit checks' ngspice runs) |
+| **all of `.ci/run`** | | **36 to 48 min** (35 to 47 before characterisation was measured): inside 60, but the top end passes the 45-minute line, so release 2 takes the 4 x 4 grid first (32 to 44 min). The clean-clone CI run of step 4 took 302 s on 8 cores. |
 
 ## CI runs
 
