@@ -48,16 +48,13 @@ table.
        sf_n40C_0v50 and fs_125C_0v50 a cell takes 10 to 35 us, so every
        cell fails there.
      - High. The logic check would fail every cell at the two skews.
-     - Liberty at all five corners gives each corner its own step, and the
-       logic check's cost is measured with it (step 4 of "egmull:
-       architecture", section 11). Until then each cell states its step from
-       a hand calculation of its slowest edge, the rise at sf, -40 C. For
-       inv_1 that is 20 fF x 0.25 V / 0.32 nA = 16 us through its 1.6 um
-       pfet, and the stated step is 100 us.
-     - ``signoff run signoff/egmull.toml --only logic``: inv_1 (step
-       100 us) and c2_1 (step 500 us) pass at all five corners. inv_1's
-       time is in ``reports/ci-times.md``. Liberty is carried by
-       ``egmull:liberty``, ``egmull:arcs`` and ``unbuilt:study:liberty``.
+     - Liberty at all five corners gives each corner its own step
+       (``lib/egmull__CORNER.lib``, written by ``egmull char``). The stated
+       steps of step 3 (100 us for inv_1, 500 us for c2_1, from a hand
+       calculation of the rise at sf, -40 C) are dropped.
+     - ``signoff run signoff/egmull.toml``: the logic check passes inv_1
+       and c2_1 at all five corners with the steps from Liberty, in 9 s on
+       8 cores and 20 s held to 2 cores (``reports/ci-times.md``).
    * - DR3
      - A .mag written straight from the geometry loses the fixed implant
        bands (Magic regrows them round each device), has no FIXED_BBOX

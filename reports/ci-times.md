@@ -288,7 +288,7 @@ at a time, so the stage takes about 2.5 to 3 minutes.
 | block place and route, routed drc and lvs, tokens at tt and ss | one block of about 40 cells | 1 to 2 min (4-stage pipeline of 8 logic cells: 3 s to build, 7 s routed check, 21 s tokens on 8 cores; the 4-phase pipeline of release 2 has about five times the cells and longer transistor-level runs) |
 | faults | 5, one cell and one item each | 3 to 8 min at 30 to 90 s each |
 | pytest | | 2 to 3 min (246 tests in 79 s now, with the characteriser's and the kit checks' ngspice runs) |
-| **all of `.ci/run`** | | **36 to 48 min** (35 to 47 before characterisation was measured): inside 60, but the top end passes the 45-minute line, so release 2 takes the 4 x 4 grid first (32 to 44 min). The clean-clone CI run of step 4 took 302 s on 8 cores. |
+| **all of `.ci/run`** | | **36 to 48 min** (35 to 47 before characterisation was measured): inside 60, but the top end passes the 45-minute line, so release 2 takes the 4 x 4 grid first (32 to 44 min). The clean-clone CI run of step 4 took 302 s on 8 cores and 437 s held to 2 cores. |
 
 ## CI runs
 
@@ -303,3 +303,24 @@ Step 3, the clean-clone run of commit c80ddc0 (`git clone` and
   faults 43.4 s)
 - tokens: 21 s
 - test: 76 s
+
+Step 4, the clean-clone run of commit 53e7cdb on 8 cores, 2026-12-21 00:51:
+deps 0 s, make 44 s, char 87 s, block 2 s, signoff 77 s, tokens 13 s, test
+79 s (246 tests).
+
+Step 4, the clean-clone run of commit 02d8f14 with the process held to two
+cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so `make`
+ran with `-j2`), 2026-12-21 01:09, on the 8-core machine:
+
+- deps: 0 s
+- make: 37 s
+- char: 131 s
+- block: 2 s
+- signoff: 165 s (drc 11.4 s, abutment 14.2 s, lvs 3.4 s, pex 3.2 s, lef
+  3.5 s, original 2.1 s, routed 15.7 s, logic 20.3 s, liberty 2.6 s, arcs
+  31.8 s, spec 129.3 s, rebuilt 1.7 s, faults 34.2 s)
+- tokens: 15 s
+- test: 87 s (271 tests)
+
+All of `.ci/run` took about 7.3 minutes; signoff ended SIGNOFF OPEN with
+only listed rows open.
