@@ -279,7 +279,13 @@ def delay_lines(tag, cell, corner):
         f"meas tran {tag}br trig {b} val={half} rise=2 targ {x} val={half} rise=2",
         f"meas tran {tag}bf trig {b} val={half} fall=2 targ {x} val={half} fall=2",
     ]
-    keys = ["ar", "af", "br", "bf"]
+    low, high = number(0.2 * vdd), number(0.8 * vdd)
+    for count in (1, 2):
+        control += [
+            f"meas tran {tag}sr{count} trig {x} val={low} rise={count} targ {x} val={high} rise={count}",
+            f"meas tran {tag}sf{count} trig {x} val={high} fall={count} targ {x} val={low} fall={count}",
+        ]
+    keys = ["ar", "af", "br", "bf", "sr1", "sf1", "sr2", "sf2"]
     for index, start in enumerate(starts):
         control.append(f"meas tran {tag}x{index} find {x} at={number(start + window)}")
         keys.append(f"x{index}")
@@ -576,6 +582,21 @@ def majority_delay(deck, values, edge):
     return max(arcs)
 
 
+def majority_slew(deck, values, edge):
+    majority_delay(deck, values, edge)
+    _, _, v = record(deck, values, "delay", KIT_MAJ)
+    key = "sr" if edge == "rise" else "sf"
+    return max(v[f"{key}1"], v[f"{key}2"])
+
+
+def slew_check(runs, edge):
+    deck, values = runs.independent[HIGH]
+    independent = majority_slew(deck, values, edge)
+    characteriser = runs.characterised[HIGH][KIT_MAJ]["figures"][f"slew_{edge}"]
+    return Check(f"{KIT_MAJ} (C on X) {edge} slew at {HIGH}: the slower of the A and B arcs of a sequence, "
+                 "20 to 80 %", characteriser, independent, DELAY_SHARE * independent, "ps")
+
+
 def delay_check(runs, edge):
     deck, values = runs.independent[HIGH]
     independent = majority_delay(deck, values, edge)
@@ -589,6 +610,7 @@ def checks(runs):
     result += [energy_check(runs, LOW, cell, edge) for cell in (OWN_INV, KIT_INV) for edge in ("rise", "fall")]
     result += [energy_check(runs, HIGH, OWN_INV, edge) for edge in ("rise", "fall")]
     result += [delay_check(runs, edge) for edge in ("rise", "fall")]
+    result += [slew_check(runs, edge) for edge in ("rise", "fall")]
     return result
 
 

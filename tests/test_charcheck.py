@@ -23,7 +23,8 @@ def offline_runs(log=None, char_log=None):
 
 def offline_checks(runs):
     return ([charcheck.energy_check(runs, HIGH, charcheck.OWN_INV, edge) for edge in ("rise", "fall")]
-            + [charcheck.delay_check(runs, edge) for edge in ("rise", "fall")])
+            + [charcheck.delay_check(runs, edge) for edge in ("rise", "fall")]
+            + [charcheck.slew_check(runs, edge) for edge in ("rise", "fall")])
 
 
 def swap_lines(text, first, second):
@@ -54,7 +55,7 @@ def test_characteriser_log_with_edges_swapped_fails():
     for first, second in ((0, 1), (2, 3), (4, 5)):
         text = swap_lines(text, first, second)
     failed = [check for check in offline_checks(offline_runs(char_log=text)) if not check.passed]
-    assert len(failed) == 4
+    assert len(failed) == 6
 
 
 @pytest.mark.parametrize("case, words", [
@@ -148,6 +149,7 @@ def test_every_figure_agrees(checks):
     assert len(kind(checks, "leakage")) == 4
     assert len(kind(checks, "energy")) == 6
     assert len(kind(checks, "delay")) == 2
+    assert len(kind(checks, "slew")) == 2
     failed = [check for check in checks if not check.passed]
     assert not failed, "\n".join(charcheck.table(failed))
 
@@ -176,6 +178,14 @@ def test_energy_doubled_negated_or_edges_swapped_fails(checks):
 
 def test_delay_doubled_or_edges_swapped_fails(checks):
     rise, fall = kind(checks, "delay")
+    for check in (rise, fall):
+        assert not charcheck.agrees(2 * check.characteriser, check.independent, check.tolerance)
+    assert not charcheck.agrees(rise.characteriser, fall.independent, fall.tolerance)
+    assert not charcheck.agrees(fall.characteriser, rise.independent, rise.tolerance)
+
+
+def test_slew_doubled_or_edges_swapped_fails(checks):
+    rise, fall = kind(checks, "slew")
     for check in (rise, fall):
         assert not charcheck.agrees(2 * check.characteriser, check.independent, check.tolerance)
     assert not charcheck.agrees(rise.characteriser, fall.independent, fall.tolerance)

@@ -104,6 +104,8 @@ pulse transient that integrates each edge over its own window.
 | egmull__inv_1 energy of a falling output at tt_025C_1v80: a pulse transient | -1.2507 | -1.2516 | 0.0648 | fJ | yes |
 | sky130_fd_sc_hd__maj3_1 (C on X) rise delay at tt_025C_1v80: the slower of the A and B arcs of a sequence | 330.27 | 328.9 | 6.58 | ps | yes |
 | sky130_fd_sc_hd__maj3_1 (C on X) fall delay at tt_025C_1v80: the slower of the A and B arcs of a sequence | 487.88 | 483.33 | 9.67 | ps | yes |
+| sky130_fd_sc_hd__maj3_1 (C on X) rise slew at tt_025C_1v80: the slower of the A and B arcs of a sequence, 20 to 80 % | 262.3 | 262.31 | 5.25 | ps | yes |
+| sky130_fd_sc_hd__maj3_1 (C on X) fall slew at tt_025C_1v80: the slower of the A and B arcs of a sequence, 20 to 80 % | 168.72 | 167.01 | 3.34 | ps | yes |
 
 The bare off devices at three values of gmin show what the simulator adds
 (recorded, not judged).  At ss_n40C_0v50 our gmin of 1e-15 S still carries
