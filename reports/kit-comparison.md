@@ -11,6 +11,9 @@ and, on a rising edge, the load's CV^2. Leakage is the mean over the cell's stab
 sky130_fd_sc_hd__maj3_1 is wired with its output X fed back to C, which makes it a
 C-element. Each figure is the larger over the cell's inputs (A or B), and where an
 input moves the output in more than one side state, the slowest is taken.
+signoff does not simulate these figures again, so each kind (leakage, energy, delay and
+slew) is compared at one point with a second simulation of its own deck
+(`python3 -m egmull.charcheck`, section "Checks of the figures" of "Liberty views").
 
 ## tt_025C_1v80
 
