@@ -348,8 +348,13 @@ def parse_fields(line, names, what):
     return values
 
 
-def read_log(text, corner_name, point_list, leakages):
-    """Each point's and leakage state's figures, or CharError naming the first that is missing."""
+def log_results(text, corner_name, point_list, leakages):
+    """Each point's and leakage state's figures as the log gives them.
+
+    A line whose measures are missing or unreadable, or that follows a
+    stopped transient, is kept as its CharError, so that each cell of a
+    shared deck can be judged alone (`require`).
+    """
     found_points, found_leakage = {}, {}
     stopped = False
     for line in text.splitlines():
@@ -359,35 +364,58 @@ def read_log(text, corner_name, point_list, leakages):
         if ABORTED.search(line):
             stopped = True
             continue
-        if stopped and len(words) >= 2 and words[0] in ("point", "leakage") and words[1].isdigit():
-            index = int(words[1])
-            label = point_list[index].label() if words[0] == "point" and index < len(point_list) else words[0]
-            raise CharError(f"{corner_name} {words[0]} {index} ({label}): a transient stopped early "
-                            "(timestep too small)")
-        if len(words) >= 2 and words[0] in ("point", "leakage"):
-            if not words[1].isdigit():
-                raise CharError(f"{corner_name}: garbled line '{line.strip()}'")
-            index = int(words[1])
-            if words[0] == "point":
-                if index >= len(point_list):
-                    raise CharError(f"{corner_name}: the log names point {index}, which the deck has not")
-                what = f"{corner_name} point {index} ({point_list[index].label()})"
-                found_points[index] = parse_fields(line, POINT_FIELDS, what)
-            else:
-                if index >= len(leakages):
-                    raise CharError(f"{corner_name}: the log names leakage state {index}, which the deck has not")
-                subject, vector, state = leakages[index]
-                what = f"{corner_name} leakage {index} ({subject.cell} {vector} state {state})"
-                found_leakage[index] = parse_fields(line, LEAKAGE_FIELDS, what)
+        if len(words) < 2 or words[0] not in ("point", "leakage"):
+            continue
+        if not words[1].isdigit():
+            raise CharError(f"{corner_name}: garbled line '{line.strip()}'")
+        index = int(words[1])
+        if words[0] == "point":
+            if index >= len(point_list):
+                raise CharError(f"{corner_name}: the log names point {index}, which the deck has not")
+            what, names, found = f"{corner_name} point {index} ({point_list[index].label()})", POINT_FIELDS, found_points
+        else:
+            if index >= len(leakages):
+                raise CharError(f"{corner_name}: the log names leakage state {index}, which the deck has not")
+            subject, vector, state = leakages[index]
+            what = f"{corner_name} leakage {index} ({subject.cell} {vector} state {state})"
+            names, found = LEAKAGE_FIELDS, found_leakage
+        if stopped:
+            found[index] = CharError(f"{what}: a transient stopped early (timestep too small)")
+            continue
+        try:
+            found[index] = parse_fields(line, names, what)
+        except CharError as e:
+            found[index] = e
+    return found_points, found_leakage
+
+
+def require(found_points, found_leakage, corner_name, point_list, leakage_items):
+    """Raise the first missing or broken result of these points and (index, leakage) items."""
     for point in point_list:
-        if point.index not in found_points:
+        values = found_points.get(point.index)
+        if values is None:
             raise CharError(f"{corner_name} point {point.index} ({point.label()}): no result in the log")
-    for index, (subject, vector, state) in enumerate(leakages):
-        if index not in found_leakage:
+        if isinstance(values, CharError):
+            raise values
+    for index, (subject, vector, state) in leakage_items:
+        values = found_leakage.get(index)
+        if values is None:
             raise CharError(f"{corner_name} leakage {index} ({subject.cell} {vector} state {state}): "
                             "no result in the log")
+        if isinstance(values, CharError):
+            raise values
+
+
+def require_end(text, corner_name):
     if not re.search(r"^done\s*$", text, re.MULTILINE):
         raise CharError(f"{corner_name}: the log ends before the deck's last line")
+
+
+def read_log(text, corner_name, point_list, leakages):
+    """Each point's and leakage state's figures, or CharError naming the first that is missing."""
+    found_points, found_leakage = log_results(text, corner_name, point_list, leakages)
+    require(found_points, found_leakage, corner_name, point_list, list(enumerate(leakages)))
+    require_end(text, corner_name)
     return found_points, found_leakage
 
 
@@ -424,21 +452,26 @@ def energy(point, values, vdd, leak_before, leak_after):
     return result
 
 
-def run_deck(text, corner_, run_dir):
-    """One ngspice process on one thread; the log's text."""
+def run_ngspice(text, run_dir, what, name="char", program="ngspice"):
+    """One ngspice process on one thread, in its own folder; the log's text."""
     os.makedirs(run_dir, exist_ok=True)
-    deck_path = os.path.join(run_dir, "char.sp")
-    log_path = os.path.join(run_dir, "char.log")
-    with open(deck_path, "w") as f:
+    with open(os.path.join(run_dir, f"{name}.sp"), "w") as f:
         f.write(text)
+    log_path = os.path.join(run_dir, f"{name}.log")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", "char.sp"], cwd=run_dir, stdout=log,
-                              stderr=subprocess.STDOUT, env=env)
-    log_text = open(log_path, errors="replace").read()
+    try:
+        with open(log_path, "w") as log:
+            proc = subprocess.run([program, "-b", f"{name}.sp"], cwd=run_dir, stdout=log,
+                                  stderr=subprocess.STDOUT, env=env)
+    except OSError as e:
+        raise CharError(f"{what}: cannot run {program}: {e.strerror}")
     if proc.returncode != 0:
-        raise CharError(f"{corner_.name}: ngspice exited with {proc.returncode}; see {log_path}")
-    return log_text
+        raise CharError(f"{what}: ngspice exited with {proc.returncode}; see {log_path}")
+    return open(log_path, errors="replace").read()
+
+
+def run_deck(text, corner_, run_dir):
+    return run_ngspice(text, run_dir, corner_.name)
 
 
 def characterise(subjects, corner_, run_dir, root=None, log_text=None, steps=TRANSITION_STEPS,

@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -384,21 +383,10 @@ def independent_deck(corner_name, root=".", pdk_root=None):
 
 # RUNS
 def run_ngspice(text, run_dir, what, program="ngspice"):
-    """One ngspice process on one thread; the log's text."""
-    os.makedirs(run_dir, exist_ok=True)
-    with open(os.path.join(run_dir, "check.sp"), "w") as f:
-        f.write(text)
-    log_path = os.path.join(run_dir, "check.log")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        with open(log_path, "w") as log:
-            proc = subprocess.run([program, "-b", "check.sp"], cwd=run_dir, stdout=log,
-                                  stderr=subprocess.STDOUT, env=env)
-    except OSError as e:
-        raise CheckError(f"{what}: cannot run {program}: {e.strerror}")
-    if proc.returncode != 0:
-        raise CheckError(f"{what}: ngspice exited with {proc.returncode}; see {log_path}")
-    return open(log_path, errors="replace").read()
+        return char.run_ngspice(text, run_dir, what, "check", program)
+    except char.CharError as e:
+        raise CheckError(str(e))
 
 
 def aborted(text, what):

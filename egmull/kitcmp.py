@@ -85,13 +85,15 @@ def compare_corner(corner, build="build", root=None):
     for subject in subjects:
         leakages += [(subject, vector, state) for vector, state in logic.stable_states(subject.logic)]
     text = char.run_deck(char.deck(subjects, corner, point_list, leakages, root), corner, run_dir)
+    char.require_end(text, corner.name)
+    found_points, found_leakage = char.log_results(text, corner.name, point_list, leakages)
     results = {}
     for subject in subjects:
         own_points = [point for point in point_list if point.subject is subject]
-        own_leakages = [item for item in leakages if item[0] is subject]
+        own_leakages = [(index, item) for index, item in enumerate(leakages) if item[0] is subject]
         try:
-            found_points, found_leakage = read_subject(text, corner, point_list, own_points, leakages, own_leakages)
-            data = char.tables([subject], corner, own_points, found_points, own_leakages, found_leakage,
+            char.require(found_points, found_leakage, corner.name, own_points, own_leakages)
+            data = char.tables([subject], corner, own_points, found_points, leakages, found_leakage,
                                STEP, (LOAD_FF,))
             results[subject.cell] = {"figures": summary(data["cells"][subject.cell], corner.vdd)}
         except char.CharError as e:
@@ -99,40 +101,6 @@ def compare_corner(corner, build="build", root=None):
     return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
             "transitions": {edge: corner.transitions(edge, STEP)[0] for edge in ("rise", "fall")},
             "load": LOAD_FF * 1e-15, "cells": results}
-
-
-def read_subject(text, corner, point_list, own_points, leakages, own_leakages):
-    """One subject's lines of a shared log, indexed as the tables expect."""
-    keep = []
-    wanted_points = {point.index for point in own_points}
-    wanted_leakage = {leakages.index(item) for item in own_leakages}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0] == "point" and words[1].isdigit() and int(words[1]) not in wanted_points:
-            continue
-        if len(words) >= 2 and words[0] == "leakage" and words[1].isdigit() and int(words[1]) not in wanted_leakage:
-            continue
-        keep.append(line)
-    found_points, found_leakage = {}, {}
-    text = "\n".join(keep)
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0] == "point" and words[1].isdigit():
-            index = int(words[1])
-            what = f"{corner.name} point {index} ({point_list[index].label()})"
-            found_points[index] = char.parse_fields(line, char.POINT_FIELDS, what)
-        elif len(words) >= 2 and words[0] == "leakage" and words[1].isdigit():
-            index = int(words[1])
-            subject, vector, state = leakages[index]
-            what = f"{corner.name} leakage {index} ({subject.cell} {vector} state {state})"
-            found_leakage[own_leakages.index(leakages[index])] = char.parse_fields(line, char.LEAKAGE_FIELDS, what)
-    for point in own_points:
-        if point.index not in found_points:
-            raise char.CharError(f"{corner.name} point {point.index} ({point.label()}): no result in the log")
-    for index, item in enumerate(own_leakages):
-        if index not in found_leakage:
-            raise char.CharError(f"{corner.name} leakage of {item[0].cell} {item[1]}: no result in the log")
-    return found_points, found_leakage
 
 
 # REPORT

@@ -178,3 +178,16 @@ def test_log_with_a_stopped_transient_fails():
         "tran simulation(s) aborted\npoint 1 ")
     with pytest.raises(char.CharError, match="tt_025C_0v50 point 1 .*egmull__inv_1.*stopped early"):
         char.characterise([inv_subject()], TT, "unused", log_text=text, **SMALL)
+
+
+def test_a_broken_point_fails_only_the_cell_it_belongs_to():
+    subject = inv_subject()
+    point_list = char.points(subject, TT, **SMALL)
+    for index, point in enumerate(point_list):
+        point.index = index
+    leakages = [(subject, vector, state) for vector, state in logic.stable_states(subject.logic)]
+    found_points, found_leakage = char.log_results(read_case("char_missing_measure.txt"), TT.name, point_list,
+                                                   leakages)
+    char.require(found_points, found_leakage, TT.name, point_list[:1], list(enumerate(leakages)))
+    with pytest.raises(char.CharError, match="point 1 .*the measure q is missing"):
+        char.require(found_points, found_leakage, TT.name, point_list[1:], [])

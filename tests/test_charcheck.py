@@ -176,16 +176,9 @@ def test_energy_doubled_negated_or_edges_swapped_fails(checks):
         assert not charcheck.agrees(fall.characteriser, rise.independent, rise.tolerance)
 
 
-def test_delay_doubled_or_edges_swapped_fails(checks):
-    rise, fall = kind(checks, "delay")
-    for check in (rise, fall):
-        assert not charcheck.agrees(2 * check.characteriser, check.independent, check.tolerance)
-    assert not charcheck.agrees(rise.characteriser, fall.independent, fall.tolerance)
-    assert not charcheck.agrees(fall.characteriser, rise.independent, rise.tolerance)
-
-
-def test_slew_doubled_or_edges_swapped_fails(checks):
-    rise, fall = kind(checks, "slew")
+@pytest.mark.parametrize("figure", ["delay", "slew"])
+def test_timing_doubled_or_edges_swapped_fails(checks, figure):
+    rise, fall = kind(checks, figure)
     for check in (rise, fall):
         assert not charcheck.agrees(2 * check.characteriser, check.independent, check.tolerance)
     assert not charcheck.agrees(rise.characteriser, fall.independent, fall.tolerance)

@@ -142,7 +142,7 @@ def test_interfaces_are_those_the_block_uses(tmp_path):
             assert f"  inout {pin};\n" in text
 
 
-def test_udp_table_is_the_hand_written_one(tmp_path):
+def test_udp_table_keeps_the_earlier_model_rows(tmp_path):
     code, out = generate(tmp_path)
     assert code == 0
     text = (out / "egmull__c2_1.v").read_text()
