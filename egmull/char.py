@@ -18,25 +18,40 @@ GMIN = 1e-15
 
 # TABLE INDICES
 # Input transitions are 20-80 % times, so a straight ramp spans 1/0.6 of one.
-# Each corner has a scale for rising and one for falling input edges, near
-# the cells' own output transitions into 20 fF there, because at 0.5 V the
-# two edges lie up to three decades apart.  At sf, -40 C an ideal falling
-# edge gives inv_1 a 70 ns fall, but every falling edge in a circuit there
-# follows a pfet's rise of tens of microseconds (c2_1 falls in 10 us), so
-# the falling scale is 2 us.
 # Loads are the same at every corner: a cell drives the same wires at each.
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
-TRANSITION_STEPS = (0.2, 0.5, 1.0, 2.0, 5.0)
 LOADS_FF = (1.0, 3.0, 8.0, 20.0, 50.0)
+EDGES = ("rise", "fall")
+WAIT_TOPS = 80                    # longest wait for an edge, in the corner's slowest input transition
+
+# At tt the two edges lie close, and each has a scale near the cells' own
+# output transitions into 20 fF.
+TRANSITION_STEPS = (0.2, 0.5, 1.0, 2.0, 5.0)
 SCALES_NS = {                     # (rising inputs, falling inputs)
     "tt_025C_1v80": (0.1, 0.1),
     "tt_025C_0v50": (150.0, 120.0),
-    "ss_n40C_0v50": (15000.0, 8000.0),
-    "sf_n40C_0v50": (40000.0, 2000.0),
-    "fs_125C_0v50": (30.0, 140.0),
 }
-WAIT_SCALES = 400                 # longest wait for an edge, in the corner's slower scale
+
+# ONE INDEX FOR BOTH EDGES
+# An input has one max_transition for both edges.  At ss, sf and fs the edges
+# lie up to three decades apart, and with a scale for each the limit would be
+# the lower top, under edges the cells drive (c2_1 rises in 64 us into 50 fF
+# at ss, where the falling index ended at 40 us).  There one index serves both
+# edges, evenly spaced in log from its bottom to the top of both former
+# ranges.  The bottom is the fastest edge the tables produce at their lightest
+# load from an input edge that they produce there, rounded down, as `python3
+# -m egmull.edges` measures it.  It must be measured again when a cell
+# changes, because a flow extrapolates under it.
+SS_BOTTOM_NS = 1300.0             # inv_1's fall into 1 fF, 1303 ns from its own rise (1982 ns)
+SF_BOTTOM_NS = 760.0              # inv_1's fall into 1 fF, 768.6 ns from its own rise (5100 ns)
+FS_BOTTOM_NS = 2.9                # inv_1's rise into 1 fF, 2.941 ns from c2_1's fall (7.244 ns)
+SHARED_POINTS = 7                 # neighbours about 2.5 apart at sf and fs, as at tt
+SHARED_INDEX_NS = {               # (bottom, top)
+    "ss_n40C_0v50": (SS_BOTTOM_NS, 75000.0),
+    "sf_n40C_0v50": (SF_BOTTOM_NS, 200000.0),
+    "fs_125C_0v50": (FS_BOTTOM_NS, 700.0),
+}
 
 # TMAX is a twentieth of the smallest of the input transition, the output
 # transition and the delay, read from a first run with a coarse step.  A
@@ -61,18 +76,31 @@ class Corner:
     temp: float
 
     @property
+    def shared(self):
+        return self.name in SHARED_INDEX_NS
+
+    @property
     def scales(self):
         if self.name not in SCALES_NS:
             raise CharError(f"{self.name}: no transition scale is stated for this corner")
         return tuple(value * 1e-9 for value in SCALES_NS[self.name])
 
-    def transitions(self, edge, steps=TRANSITION_STEPS):
+    def transitions(self, edge, steps=None):
+        if self.shared:
+            if steps is not None:
+                raise CharError(f"{self.name}: one index serves both edges here, so it takes no steps of a scale")
+            bottom, top = SHARED_INDEX_NS[self.name]
+            count = SHARED_POINTS - 1
+            return tuple(bottom * 1e-9 * (top / bottom) ** (k / count) for k in range(count + 1))
         scale = self.scales[0 if edge == "rise" else 1]
-        return tuple(step * scale for step in steps)
+        return tuple(step * scale for step in (steps or TRANSITION_STEPS))
+
+    def index(self, steps=None):
+        return {edge: self.transitions(edge, steps) for edge in EDGES}
 
     @property
     def wait(self):
-        return WAIT_SCALES * max(self.scales)
+        return WAIT_TOPS * max(max(transitions) for transitions in self.index().values())
 
 
 def corners(path=LIMITS):
@@ -145,10 +173,11 @@ class Point:
                 f"load {self.load:.4g} F")
 
 
-def points(subject, corner_, steps=TRANSITION_STEPS, loads_ff=LOADS_FF):
+def points(subject, corner_, steps=None, loads_ff=LOADS_FF, transitions=None):
+    transitions = transitions or corner_.index(steps)
     result = []
     for arc in logic.arcs(subject.logic):
-        for i, transition in enumerate(corner_.transitions(arc.pin_edge, steps)):
+        for i, transition in enumerate(transitions[arc.pin_edge]):
             for j, load in enumerate(loads_ff):
                 result.append(Point(0, subject, arc, transition, load * 1e-15, (i, j)))
     return result
@@ -474,13 +503,17 @@ def run_deck(text, corner_, run_dir):
     return run_ngspice(text, run_dir, corner_.name)
 
 
-def characterise(subjects, corner_, run_dir, root=None, log_text=None, steps=TRANSITION_STEPS,
-                 loads_ff=LOADS_FF):
-    """Run one corner's deck (or read log_text) and return the tables of every subject."""
+def characterise(subjects, corner_, run_dir, root=None, log_text=None, steps=None, loads_ff=LOADS_FF,
+                 transitions=None):
+    """Run one corner's deck (or read log_text) and return the tables of every subject.
+
+    transitions, {edge: input transitions in s}, replaces the corner's own index.
+    """
     root = root or os.environ.get("PDK_ROOT", "")
+    transitions = transitions or corner_.index(steps)
     point_list = []
     for subject in subjects:
-        point_list += points(subject, corner_, steps, loads_ff)
+        point_list += points(subject, corner_, loads_ff=loads_ff, transitions=transitions)
     for index, point in enumerate(point_list):
         point.index = index
     leakages = [(subject, vector, state) for subject in subjects
@@ -488,16 +521,22 @@ def characterise(subjects, corner_, run_dir, root=None, log_text=None, steps=TRA
     if log_text is None:
         log_text = run_deck(deck(subjects, corner_, point_list, leakages, root), corner_, run_dir)
     found_points, found_leakage = read_log(log_text, corner_.name, point_list, leakages)
-    return tables(subjects, corner_, point_list, found_points, leakages, found_leakage, steps, loads_ff)
+    return tables(subjects, corner_, point_list, found_points, leakages, found_leakage, loads_ff=loads_ff,
+                  transitions=transitions)
 
 
-def tables(subjects, corner_, point_list, found_points, leakages, found_leakage, steps=TRANSITION_STEPS,
-           loads_ff=LOADS_FF):
+def tables(subjects, corner_, point_list, found_points, leakages, found_leakage, steps=None, loads_ff=LOADS_FF,
+           transitions=None):
+    transitions = transitions or corner_.index(steps)
+    count = len(transitions["rise"])
+    if len(transitions["fall"]) != count:
+        raise CharError(f"{corner_.name}: the rising and falling indices have {count} and "
+                        f"{len(transitions['fall'])} points")
     result = {"corner": corner_.name, "process": corner_.process, "vdd": corner_.vdd,
               "temp": corner_.temp, "loads": [load * 1e-15 for load in loads_ff],
-              "transitions": {edge: list(corner_.transitions(edge, steps)) for edge in ("rise", "fall")},
+              "transitions": {edge: list(transitions[edge]) for edge in EDGES},
               "cells": {}}
-    middle = (len(steps) // 2, len(loads_ff) // 2)
+    middle = (count // 2, len(loads_ff) // 2)
     for subject in subjects:
         cell = {"arcs": [], "leakage": [], "capacitance": {}}
         leak = {}
@@ -520,7 +559,7 @@ def tables(subjects, corner_, point_list, found_points, leakages, found_leakage,
             key = (point.arc.pin, point.arc.when, point.arc.output_edge)
             groups.setdefault(key, {}).setdefault(point.grid, []).append((point, values))
         for (pin, when, output_edge), grid in sorted(groups.items()):
-            size = (len(steps), len(loads_ff))
+            size = (count, len(loads_ff))
             delay = [[0.0] * size[1] for _ in range(size[0])]
             slew = [[0.0] * size[1] for _ in range(size[0])]
             power = [[0.0] * size[1] for _ in range(size[0])]
@@ -544,7 +583,7 @@ def tables(subjects, corner_, point_list, found_points, leakages, found_leakage,
                     charge = abs(values["qin"])     # the input is still before t0
                     cell["capacitance"].setdefault(pin, {})[pin_edge] = charge / corner_.vdd
             cell["arcs"].append({"pin": pin, "when": when, "pin_edge": pin_edge, "output_edge": output_edge,
-                                 "transitions": list(corner_.transitions(pin_edge, steps)),
+                                 "transitions": list(transitions[pin_edge]),
                                  "delay": delay, "slew": slew, "energy": power})
         result["cells"][subject.cell] = cell
     return result
@@ -583,7 +622,10 @@ def main(argv):
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             paths = list(pool.map(lambda c: run_corner(c, cells, args.build, args.reread), chosen))
         for path in paths:
-            liberty.write_from_json(path, os.path.join(args.build, "lib"))
+            out = liberty.write_from_json(path, os.path.join(args.build, "lib"))
+            with open(out) as f:
+                for note in liberty.lowered_capacitances(liberty.parse(f.read())):
+                    print(f"egmull char: note: {note}", file=sys.stderr)
     except (CharError, logic.LogicError, cdl.CdlError, liberty.LibertyError) as e:
         print(f"egmull char: {e}", file=sys.stderr)
         return 1

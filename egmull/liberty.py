@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 
@@ -38,6 +39,79 @@ def table(name, template, index_1, index_2, rows, scale, indent):
     return lines
 
 
+# LIMITS FOR A FLOW
+# An input's max_transition is the lowest top of the tables it indexes.  An
+# output's max_capacitance is the top of its load index, or the largest load
+# up to which each of its slews, over its inputs' transitions up to their
+# max_transition, stays within what every input of the library can take at
+# that edge.  The lowered value is rounded down to a tenth of a femtofarad.
+CAP_STEP = 1e-16
+
+
+def max_transitions(data):
+    result = {}
+    for cell, entry in data["cells"].items():
+        for pin in logic.logic(cell).inputs:
+            tops = [max(arc["transitions"]) for arc in entry["arcs"] if arc["pin"] == pin]
+            if not tops:
+                raise LibertyError(f"{data['corner']}: {cell} pin {pin} has no table")
+            result[cell, pin] = min(tops)
+    return result
+
+
+def input_limits(data, transitions):
+    """The slowest edge of each direction that every input of the library takes, s."""
+    limits = {}
+    for cell, entry in data["cells"].items():
+        for arc in entry["arcs"]:
+            edge = arc["pin_edge"]
+            limit = min(max(arc["transitions"]), transitions[cell, arc["pin"]])
+            limits[edge] = min(limits.get(edge, limit), limit)
+    return limits
+
+
+def first_crossing(values, loads, limit):
+    """The largest load up to which a piecewise linear slew stays at or under limit."""
+    if values[0] > limit:
+        return None
+    for k in range(len(loads) - 1):
+        if values[k + 1] > limit:
+            return loads[k] + (limit - values[k]) / (values[k + 1] - values[k]) * (loads[k + 1] - loads[k])
+    return loads[-1]
+
+
+def max_capacitances(data, transitions):
+    loads = data["loads"]
+    limits = input_limits(data, transitions)
+    result = {}
+    for cell, entry in data["cells"].items():
+        out = logic.logic(cell).output
+        allowed = loads[-1]
+        for arc in entry["arcs"]:
+            edge = arc["output_edge"]
+            if edge not in limits:
+                continue
+            index = arc["transitions"]
+            top = transitions[cell, arc["pin"]]
+            inputs = [t for t in index if t <= top] + ([top] if index[0] <= top < index[-1] else [])
+            table_ = (index, loads, arc["slew"])
+            for transition in inputs:
+                values = [lookup(table_, transition, load) for load in loads]
+                load = first_crossing(values, loads, limits[edge])
+                if load is None:
+                    raise LibertyError(f"{data['corner']}: {cell} pin {out}: its {edge} slew at the lightest "
+                                       f"load, {values[0]:.4g} s, lies above {limits[edge]:.4g} s, the slowest "
+                                       f"{edge} edge every input takes")
+                allowed = min(allowed, load)
+        if allowed < loads[-1]:
+            allowed = math.floor(allowed / CAP_STEP + 1e-9) * CAP_STEP
+        if allowed < loads[0]:
+            raise LibertyError(f"{data['corner']}: {cell} pin {out}: max_capacitance {allowed:.4g} F lies "
+                               "under the lightest load of its tables")
+        result[cell, out] = allowed
+    return result
+
+
 def cell_area(cell, lef_dir):
     path = os.path.join(lef_dir, f"{cell}.lef")
     try:
@@ -73,7 +147,7 @@ def when_text(vector, state, cell_logic):
     return "&".join(terms)
 
 
-def cell_text(cell, data, area):
+def cell_text(cell, data, area, transitions, capacitances):
     cell_logic = logic.logic(cell)
     lines = [f'  cell ("{cell}") {{', f"    area : {value(area)};"]
     leakages = data["leakage"]
@@ -100,6 +174,7 @@ def cell_text(cell, data, area):
                   f"      capacitance : {value((caps['rise'] + caps['fall']) / 2 / CAP_UNIT)};",
                   f"      rise_capacitance : {value(caps['rise'] / CAP_UNIT)};",
                   f"      fall_capacitance : {value(caps['fall'] / CAP_UNIT)};",
+                  f"      max_transition : {value(transitions[cell, pin] / TIME_UNIT)};",
                   '      related_ground_pin : "VGND";',
                   '      related_power_pin : "VPWR";',
                   "    }"]
@@ -110,7 +185,8 @@ def cell_text(cell, data, area):
                   f'      internal_node : "{cell_logic.state}";']
     else:
         lines.append(f'      function : "{cell_logic.function}";')
-    lines += ['      related_ground_pin : "VGND";', '      related_power_pin : "VPWR";']
+    lines += [f"      max_capacitance : {value(capacitances[cell, out] / CAP_UNIT)};",
+              '      related_ground_pin : "VGND";', '      related_power_pin : "VPWR";']
     loads = data["loads"]
     for group in logic.timing_groups(cell_logic):
         arcs = [arc for arc in data["arcs"] if arc["pin"] == group.pin and arc["when"] == group.when]
@@ -201,12 +277,14 @@ def library_text(data, lef_dir):
         f'    index_2 ("{", ".join(str(n + 1) for n in range(points))}");',
         "  }",
     ]
+    transitions = max_transitions(data)
+    capacitances = max_capacitances(data, transitions)
     cells = sorted(data["cells"]) + sorted(OTHER_CELLS)
     for cell in cells:
         area = cell_area(cell, lef_dir)
         if cell in data["cells"]:
             entry = dict(data["cells"][cell], loads=data["loads"])
-            lines += cell_text(cell, entry, area)
+            lines += cell_text(cell, entry, area, transitions, capacitances)
         else:
             lines += other_cell_text(cell, area)
     lines += ["}", ""]
@@ -217,6 +295,7 @@ def write_from_json(path, out_dir, lef_dir="build/lef"):
     with open(path) as f:
         data = json.load(f)
     text = library_text(data, lef_dir)
+    check_flow(parse(text))
     os.makedirs(out_dir, exist_ok=True)
     out = os.path.join(out_dir, f"{LIBRARY}__{data['corner']}.lib")
     with open(out, "w") as f:
@@ -355,3 +434,204 @@ def lookup(table_, transition, load):
     j, v = bracket(index_2, load)
     return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
             + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+# FLOW CHECK
+# What a flow such as OpenROAD's repair_design reads: every input has a
+# max_transition within each of its tables, every output a max_capacitance
+# within its load index, and at each output's max_capacitance every slew,
+# over its inputs' transitions up to their max_transition, is one that every
+# input of the library taking that edge has in its tables and under its own
+# max_transition.
+DELAY_TABLES = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
+POWER_TABLES = {"rise_power": "rise", "fall_power": "fall"}
+SLEW_TABLES = ("rise_transition", "fall_transition")
+TRANSITION_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLE = "total_output_net_capacitance"
+INPUT_EDGES = {"positive_unate": {"rise": ("rise",), "fall": ("fall",)},
+               "negative_unate": {"rise": ("fall",), "fall": ("rise",)},
+               "non_unate": {"rise": ("rise", "fall"), "fall": ("rise", "fall")}}
+
+
+class Problems(list):
+    def add(self, where, text):
+        self.append(f"{where}: {text}")
+
+
+def units(library):
+    time_unit = library.attributes.get("time_unit", "")
+    load_unit = library.complex.get("capacitive_load_unit", [[]])[0]
+    return (time_unit[1:] if time_unit.startswith("1") else time_unit,
+            load_unit[1] if len(load_unit) == 2 and load_unit[0] == "1" else "")
+
+
+def positive_attribute(group, name, where, problems):
+    if name not in group.attributes:
+        problems.add(where, f"has no {name}")
+        return None
+    text = group.attributes[name]
+    try:
+        number = float(text)
+    except ValueError:
+        number = math.nan
+    if not math.isfinite(number) or number <= 0:
+        problems.add(where, f"{name} reads '{text}'")
+        return None
+    return number
+
+
+def templates(library):
+    result = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for group in library.find(kind):
+            if group.names:
+                result[group.names[0]] = (group.attributes.get("variable_1"), group.attributes.get("variable_2"))
+    return result
+
+
+def flow_tables(output, where, known, problems):
+    """(related pin, table kind, output edge, input edges, table) of each delay, slew and power table."""
+    found = []
+    senses = {}
+    for timing in output.find("timing"):
+        pin = timing.attributes.get("related_pin")
+        sense = timing.attributes.get("timing_sense", "non_unate")
+        kind = timing.attributes.get("timing_type", "combinational")
+        if pin is None or sense not in INPUT_EDGES or kind != "combinational":
+            problems.add(where, f"a timing group (related_pin {pin}, timing_sense {sense}, timing_type {kind}) "
+                                "cannot be judged")
+            continue
+        senses.setdefault((pin, timing.attributes.get("when", "")), set()).add(sense)
+        for group in timing.groups:
+            if group.kind in DELAY_TABLES:
+                found.append((pin, group, DELAY_TABLES[group.kind], INPUT_EDGES[sense][DELAY_TABLES[group.kind]]))
+    for power in output.find("internal_power"):
+        pin = power.attributes.get("related_pin")
+        sense = senses.get((pin, power.attributes.get("when", "")), set())
+        sense = next(iter(sense)) if len(sense) == 1 else "non_unate"
+        for group in power.groups:
+            if group.kind in POWER_TABLES:
+                found.append((pin, group, POWER_TABLES[group.kind], INPUT_EDGES[sense][POWER_TABLES[group.kind]]))
+    result = []
+    for pin, group, edge, input_edges in found:
+        name = f"{group.kind} of {pin}"
+        template = group.names[0] if group.names else None
+        if template not in known:
+            problems.add(where, f"{name} uses the template '{template}', which the library does not define")
+            continue
+        if known[template][0] not in TRANSITION_VARIABLES or known[template][1] != LOAD_VARIABLE:
+            problems.add(where, f"{name} is indexed by {known[template][0]} and {known[template][1]}, "
+                                "not by input transition and load")
+            continue
+        try:
+            table_ = read_table(group)
+        except LibertyError as e:
+            problems.add(where, f"{name}: {e}")
+            continue
+        if table_[0] != sorted(table_[0]) or table_[1] != sorted(table_[1]):
+            problems.add(where, f"{name} has an index out of order")
+            continue
+        result.append((pin, group.kind, edge, input_edges, table_))
+    return result
+
+
+def flow_problems(library):
+    """Each reason the library is unfit for a flow, naming corner, cell and pin."""
+    corner = library.attributes.get("default_operating_conditions") or (library.names or ["?"])[0]
+    (time_unit, load_unit), problems = units(library), Problems()
+    known = templates(library)
+    inputs, outputs = {}, []
+
+    # PINS AND THEIR TABLES
+    for cell in library.find("cell"):
+        name = cell.names[0] if cell.names else "?"
+        for pin in cell.find("pin"):
+            label = pin.names[0] if pin.names else "?"
+            where = f"{corner}: {name} pin {label}"
+            direction = pin.attributes.get("direction")
+            if direction == "input":
+                inputs[name, label] = {"limit": positive_attribute(pin, "max_transition", where, problems),
+                                       "tables": [], "where": where}
+            elif direction == "output":
+                outputs.append((name, label, pin, where,
+                                positive_attribute(pin, "max_capacitance", where, problems)))
+            else:
+                problems.add(where, f"direction reads '{direction}'")
+    tables_of = {}
+    for name, label, pin, where, _ in outputs:
+        tables_of[name, label] = flow_tables(pin, where, known, problems)
+        for related, kind, _, input_edges, table_ in tables_of[name, label]:
+            if (name, related) not in inputs:
+                problems.add(where, f"{kind} is related to {related}, which is no input of {name}")
+                continue
+            inputs[name, related]["tables"].append((kind, input_edges, table_))
+
+    # INPUTS
+    bounds = {"rise": [], "fall": []}               # (slowest edge, where) each input takes
+    for (name, label), item in inputs.items():
+        if not item["tables"]:
+            problems.add(item["where"], "indexes no table")
+            continue
+        limit = item["limit"]
+        top = min(table_[0][-1] for _, _, table_ in item["tables"])
+        if limit is not None and limit > top:
+            problems.add(item["where"], f"max_transition {limit:g} {time_unit} lies above the top of one of its "
+                                        f"tables, {top:g} {time_unit}")
+        for edge in bounds:
+            indices = [table_[0] for _, input_edges, table_ in item["tables"] if edge in input_edges]
+            if indices:
+                high = min([index[-1] for index in indices] + ([limit] if limit is not None else []))
+                bounds[edge].append((high, f"{name} pin {label}"))
+
+    # OUTPUTS AT MAX_CAPACITANCE
+    for name, label, pin, where, capacitance in outputs:
+        if capacitance is None:
+            continue
+        for related, kind, edge, _, table_ in tables_of[name, label]:
+            if kind not in SLEW_TABLES or (name, related) not in inputs:
+                continue
+            index, loads, _ = table_
+            if not loads[0] <= capacitance <= loads[-1]:
+                problems.add(where, f"max_capacitance {capacitance:g} {load_unit} lies outside the load index of "
+                                    f"its {kind} of {related}, {loads[0]:g} to {loads[-1]:g} {load_unit}")
+                continue
+            limit = inputs[name, related]["limit"]
+            if limit is None:
+                continue
+            if limit < index[0]:
+                problems.add(where, f"the max_transition of {related} lies under its {kind} index")
+                continue
+            points = [t for t in index if t <= limit] + ([limit] if limit < index[-1] else [])
+            high, high_at = max((lookup(table_, t, capacitance), t) for t in points)
+            if not bounds[edge]:
+                continue
+            top, top_pin = min(bounds[edge])
+            if high > top:
+                problems.add(where, f"its {edge} slew at max_capacitance {capacitance:g} {load_unit} reaches {high:g} "
+                                    f"{time_unit} ({related} at {high_at:g} {time_unit}), above the {top:g} "
+                                    f"{time_unit} that {top_pin} takes")
+    return list(problems)
+
+
+def lowered_capacitances(library):
+    """Outputs whose max_capacitance lies under the top of their load index, of a library fit for a flow."""
+    corner = library.attributes.get("default_operating_conditions") or library.names[0]
+    load_unit = units(library)[1]
+    notes = []
+    for cell in library.find("cell"):
+        for pin in cell.find("pin"):
+            if pin.attributes.get("direction") != "output":
+                continue
+            tops = [read_table(group)[1][-1] for timing in pin.find("timing") for group in timing.groups
+                    if group.kind in SLEW_TABLES]
+            capacitance = float(pin.attributes["max_capacitance"])
+            if tops and capacitance < min(tops):
+                notes.append(f"{corner}: {cell.names[0]} pin {pin.names[0]}: max_capacitance {capacitance:g} "
+                             f"{load_unit}, under the top of its load index, {min(tops):g} {load_unit}")
+    return notes
+
+
+def check_flow(library):
+    problems = flow_problems(library)
+    if problems:
+        raise LibertyError("the library is unfit for a flow:\n" + "\n".join(problems))

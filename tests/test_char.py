@@ -123,6 +123,42 @@ def test_missing_netlist_fails():
         char.own_subject("egmull__inv_1", netlist=os.path.join(CASES, "no_such.spice"))
 
 
+# TRANSITION INDICES
+def test_shared_index_spans_both_edges_from_its_bottom_to_its_top():
+    bottom, top = char.SHARED_INDEX_NS[SF.name]
+    for edge in ("rise", "fall"):
+        transitions = SF.transitions(edge)
+        assert len(transitions) == char.SHARED_POINTS
+        assert transitions[0] == pytest.approx(bottom * 1e-9) and transitions[-1] == pytest.approx(top * 1e-9)
+        ratios = [b / a for a, b in zip(transitions, transitions[1:])]
+        assert max(ratios) == pytest.approx(min(ratios))
+    assert SF.transitions("rise") == SF.transitions("fall")
+    assert SF.wait == pytest.approx(char.WAIT_TOPS * top * 1e-9)
+
+
+def test_two_scales_keep_their_steps():
+    assert TT.transitions("rise") == pytest.approx(tuple(step * 150e-9 for step in char.TRANSITION_STEPS))
+    assert TT.transitions("fall", (1.0,)) == pytest.approx((120e-9,))
+    assert TT.wait == pytest.approx(char.WAIT_TOPS * 750e-9)
+
+
+def test_shared_index_takes_no_steps():
+    with pytest.raises(char.CharError, match="sf_n40C_0v50: one index serves both edges"):
+        SF.transitions("rise", (1.0,))
+
+
+def test_every_corner_of_the_limits_has_exactly_one_index():
+    for corner_ in char.corners(os.path.join(ROOT, char.LIMITS)):
+        assert (corner_.name in char.SCALES_NS) != (corner_.name in char.SHARED_INDEX_NS), corner_.name
+
+
+def test_indices_of_unequal_length_fail():
+    subject = inv_subject()
+    index = {"rise": (1e-7,), "fall": (1e-7, 2e-7)}
+    with pytest.raises(char.CharError, match="rising and falling indices have 1 and 2 points"):
+        char.tables([subject], TT, [], {}, [], {}, transitions=index)
+
+
 def test_unknown_corner_fails():
     with pytest.raises(char.CharError, match="nokit_025C_0v50: no such corner"):
         char.corner("nokit_025C_0v50", os.path.join(ROOT, char.LIMITS))
@@ -136,9 +172,9 @@ def test_slow_point_agrees_at_a_tenth_of_its_tmax(tmp_path):
     assert os.path.exists(netlist), "build/extracted/egmull__inv_1.spice is built by make"
     subject = char.own_subject("egmull__inv_1", netlist=netlist,
                                schematic=os.path.join(ROOT, "cells", "egmull__inv_1", "egmull__inv_1.cdl"))
-    slowest_input = (char.TRANSITION_STEPS[-1],)
-    point_list = [point for point in char.points(subject, SF, slowest_input, (20.0,))
-                  if point.arc.pin_edge == "rise"]
+    slowest = len(SF.transitions("rise")) - 1
+    point_list = [point for point in char.points(subject, SF, loads_ff=(20.0,))
+                  if point.arc.pin_edge == "rise" and point.grid[0] == slowest]
     assert len(point_list) == 1
     point = point_list[0]
     leakages = [(subject, vector, state) for vector, state in logic.stable_states(subject.logic)]

@@ -270,6 +270,26 @@ machine, one thread for each ngspice process:
 Model loading is 7 s of each corner.  On 2 cores the five corners run two
 at a time, so the stage takes about 2.5 to 3 minutes.
 
+## Shared transition index (step 5)
+
+One transition index for both edges at ss, sf and fs, with seven points
+(`reports/liberty.md`).  Measured on 2026-12-21 on the 8-core machine while
+another session's runs shared it, one thread for each ngspice process:
+
+| what | cost | run |
+|---|---|---|
+| characterisation, five corners, four at a time | 2 min 0 s wall, 5 min 10 s of CPU; tt_025C_0v50 37.0 s, ss_n40C_0v50 55.6 s, tt_025C_1v80 41.0 s, sf_n40C_0v50 99.6 s, fs_125C_0v50 79.8 s | `make -j4 lib` |
+| the last commit's characteriser (two scales, five points) at ss, sf and fs | 53.8, 85.3 and 63.2 s (202 s), against 235 s now | its `egmull/` in a scratch folder, `egmull char -j 3`, just after the run above |
+| the shared index with five points at ss, sf and fs | 57.9, 79.3 and 62.0 s (199 s) | `egmull char -j 3` into a scratch build folder |
+| fastest edges for the index bottoms, five corners | 3 min 28 s wall, 8 min of CPU | `python3 -m egmull.edges -j 4` |
+| signoff liberty, arcs (148 items), logic | 1 s, 10 s, 6 s | `signoff run --only liberty,arcs,logic -j 4` on a copy of the committed `signoff/egmull.toml` |
+
+Seven points cost about 33 s of CPU over the five corners, about 12 % of the
+stage, which takes about 3 minutes on 2 cores.  Scaled by that share, the release 2 line below becomes about 13.5
+minutes at the 5 x 5 grid and about 9 minutes at the 4 x 4 grid if the
+shared corners keep seven transitions, so release 2 must weigh the points
+of the shared index together with its grid.
+
 ## Projection to release 2 (13 cells), 2 cores
 
 | line | count | projection |

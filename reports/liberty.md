@@ -14,10 +14,9 @@ combined models once and runs every point of every cell in a `.control`
 loop (`alterparam` and `reset` between points).  `make -j` runs the five
 corners side by side.
 
-- Tables are 5 x 5: input transition by load.  Loads are 1, 3, 8, 20 and
-  50 fF at every corner.  Transitions are 0.2, 0.5, 1, 2 and 5 times a
-  scale of the corner and the input edge (below), because at 0.5 V rising
-  and falling edges can lie three decades apart.
+- Tables are input transition by load.  Loads are 1, 3, 8, 20 and 50 fF at
+  every corner.  The transition index is described under "Transition
+  indices" below.
 - The input is a straight ramp.  Transitions are 20 to 80 % times
   (`slew_derate_from_library` 1), so the ramp spans 1/0.6 of the index.
   Delays are taken at 50 % of the supply.
@@ -43,41 +42,147 @@ corners side by side.
   falling), and where a `when` allows more than one side state the slowest
   is kept at each point.
 
-| corner | rising input scale | falling input scale |
-|---|---|---|
-| tt_025C_1v80 | 0.1 ns | 0.1 ns |
-| tt_025C_0v50 | 150 ns | 120 ns |
-| ss_n40C_0v50 | 15 us | 8 us |
-| sf_n40C_0v50 | 40 us | 2 us |
-| fs_125C_0v50 | 30 ns | 140 ns |
+## Transition indices
 
-At sf, -40 C an ideal falling edge gives inv_1 a 70 ns fall, but every
-falling edge in a circuit there follows a pfet's rise of tens of
-microseconds (c2_1 falls in about 10 us), so the falling scale is 2 us.
-With a 70 ns scale the TMAX rule made inv_1's rise arcs (fast input, 50 us
-output) take 0.8 million steps each, and the corner took over 5 minutes.
+Liberty gives an input one `max_transition` for both edges.  At tt the two
+edges lie close, and each keeps its own scale: 0.2, 0.5, 1, 2 and 5 times a
+scale near the cells' own output transitions into 20 fF.  At ss, sf and fs
+the edges lie up to three decades apart, and with a scale for each the
+limit would be the lower top, under edges that the cells drive: at sf the
+falling index ended at 10 us while inv_1 falls in up to 34.5 us into 50 fF,
+and at ss c2_1 rises in 64.3 us into 50 fF against a falling top of 40 us.
+There one index serves both edges, with seven points evenly spaced in log
+from its bottom to the top of both former ranges, and `max_transition` is
+its top.
+
+| corner | rising inputs | falling inputs | points | max_transition |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.02 to 0.5 ns | 0.02 to 0.5 ns | 5 | 0.5 ns |
+| tt_025C_0v50 | 30 to 750 ns | 24 to 600 ns | 5 | 600 ns |
+| ss_n40C_0v50 | 1.3 to 75 us | the same index | 7 | 75 us |
+| sf_n40C_0v50 | 0.76 to 200 us | the same index | 7 | 200 us |
+| fs_125C_0v50 | 2.9 to 700 ns | the same index | 7 | 700 ns |
+
+The bottom of a shared index is the fastest edge that the tables themselves
+produce at their lightest load (1 fF) from an input edge that they produce
+there, rounded down.  `python3 -m egmull.edges` finds it by running every
+arc into 1 fF with a straight ramp as fast as the fastest edge of that
+direction, round after round, until both edges settle within 0.1 %.  Its
+run on 2026-12-21 (`python3 -m egmull.edges -j 4` on the 8-core machine, 3
+min 28 s) gave:
+
+| corner | fastest rise | fastest fall | bottom |
+|---|---|---|---|
+| ss_n40C_0v50 | 1982 ns (inv_1) | 1303 ns (inv_1, from its own rise) | 1.3 us |
+| sf_n40C_0v50 | 5100 ns (inv_1) | 768.6 ns (inv_1, from its own rise) | 0.76 us |
+| fs_125C_0v50 | 2.941 ns (inv_1, from c2_1's fall of 7.244 ns) | 7.244 ns (c2_1) | 2.9 ns |
+
+An ideal edge would set a far lower bottom (at sf inv_1 falls in 9.9 ns
+from a 100 ps rise), and with it the TMAX rule would make the slow arcs
+cost as in design review DR19, where one point at 14 ns and 50 fF took
+1.15 million time points and 24 s.
+
+The same run also wires the cells in a chain, each loaded only by the next
+one's input, which is the lightest load of a net that feeds an input.  Its
+edges are slower than the bottoms: at sf the fastest is inv_1's fall of
+1.72 us, at fs inv_1's rise of 4.10 ns after c2_1's fall, and at ss inv_1's
+fall of 2.09 us.
+
+The bottoms are named constants in `egmull/char.py`.  They must be measured
+again whenever a cell changes, because a flow extrapolates under them.  c2_1
+sets the fs bottom through its fall.
+
+Seven points were chosen from a run of 13 points over the same ranges at
+ss, sf and fs (a scratch script calling `egmull.char.characterise`,
+2026-12-21, 390 points a corner in 98 to 150 s).  The points left out were
+compared with linear interpolation between the ones kept, as a flow reads
+the tables:
+
+| corner | points kept | slews off by more than 5 % | worst slew | worst delay, share of the input transition |
+|---|---|---|---|---|
+| ss_n40C_0v50 | 5 | 12 of 240 | 7.1 % | 1.9 % |
+| ss_n40C_0v50 | 7 | 0 of 180 | 3.8 % | 0.9 % |
+| sf_n40C_0v50 | 5 | 12 of 240 | 9.4 % | 12.0 % |
+| sf_n40C_0v50 | 7 | 3 of 180 | 6.2 % | 6.8 % |
+| fs_125C_0v50 | 5 | 34 of 240 | 8.7 % | 6.0 % |
+| fs_125C_0v50 | 7 | 5 of 180 | 6.9 % | 2.9 % |
+
+With seven points neighbours lie about 2.5 apart at sf and fs, as the tt
+steps do.  The largest delay errors are where a delay passes through zero
+with a slow input (inv_1's fall at sf, c2_1's fall at fs).  signoff's arcs
+check holds every table only at grid points and sharp bends, so it does not
+see these errors.
+
+## Limits for a flow
+
+Each input's `max_transition` is the lowest top of the tables it indexes.
+Each output's `max_capacitance` is the top of the load index, 50 fF, or the
+largest load up to which every slew of the output, for input transitions up
+to their `max_transition`, stays under the `max_transition` of every input
+in the library that takes that edge.  A lowered value is rounded down to 0.1
+fF, and `egmull char` prints a note for it.  Only c2_1's Y at tt_025C_1v80 is
+lowered, to 47.3 fF, because its rise takes 0.526 ns into 50 fF against the
+0.5 ns top of that index.  At 1.8 V both edges already share one index, and
+the 1.8 V corner serves only the sanity row and the comparisons with the
+kit, so we kept its index.
+
+| corner | slowest slew at max_capacitance | max_transition | c2_1 Y max_capacitance | inv_1 Y max_capacitance |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.4999 ns (c2_1 rise) | 0.5 ns | 47.3 fF | 50 fF |
+| tt_025C_0v50 | 597.2 ns (c2_1 rise) | 600 ns | 50 fF | 50 fF |
+| ss_n40C_0v50 | 64.3 us (c2_1 rise) | 75 us | 50 fF | 50 fF |
+| sf_n40C_0v50 | 164.4 us (c2_1 rise) | 200 us | 50 fF | 50 fF |
+| fs_125C_0v50 | 312.8 ns (inv_1 fall) | 700 ns | 50 fF | 50 fF |
+
+The Liberty reader's flow check (`liberty.check_flow`) must pass on every
+library, and `egmull char` runs it before a library is written.  It fails,
+naming corner, cell and pin, when an input lacks a readable positive
+`max_transition` or has one above any of its tables, when an output lacks a
+readable positive `max_capacitance` or has one outside its load index, when
+a table cannot be read as input transition by load, and when any slew at
+`max_capacitance` passes the `max_transition` or table top of an input in
+the library that takes that edge.  OpenSTA reads all five libraries with no
+warning (`sta`, `read_liberty` and `report_lib_cell` of both cells), and
+`report_check_types -max_slew -max_capacitance` on a two-cell probe reports
+the limits above.
+
+The check does not judge the bottom of an index.  At sf the index has
+rising inputs down to 0.76 us, which no cell drives (the fastest rise is
+5.1 us), and from them inv_1 falls in 112 ns into 1 fF and 179 ns into
+50 fF, under the bottom.  At fs inv_1 rises in 1.2 ns into 1 fF from a
+2.9 ns fall.  A flow never meets these rows in a circuit.  At tt the
+bottoms were not set by this rule: the same measure gives 18.2 ns at
+tt_025C_0v50 and 12.2 ps at tt_025C_1v80, under the 24 ns and 20 ps
+bottoms, while the chain's fastest edges (28.0 ns and 25.0 ps) lie inside.
 
 ## Results
 
-Figures at the middle transition and 20 fF, from the run of
-`make -j8 lib` on the 8-core machine (2026-12-21):
+Figures at the middle transition and 20 fF, from the run of `make -j4 lib`
+on the 8-core machine (2026-12-21, below).  The middle transition is the
+scale at tt, 9.87 us at ss, 12.3 us at sf and 45.1 ns at fs.
 
 | corner | inv_1 A rise to Y fall | inv_1 A fall to Y rise | c2_1 A fall to Y fall | c2_1 A rise to Y rise |
 |---|---|---|---|---|
 | tt_025C_1v80 | 104 ps | 119 ps | 249 ps | 250 ps |
 | tt_025C_0v50 | 193 ns | 157 ns | 355 ns | 379 ns |
-| ss_n40C_0v50 | 16.9 us | 14.3 us | 33.8 us | 36.1 us |
-| sf_n40C_0v50 | 13.6 us | 23.3 us | 57.8 us | 59.7 us |
-| fs_125C_0v50 | 104 ns | -36 ns | 8.2 ns | 71.6 ns |
+| ss_n40C_0v50 | 13.2 us | 15.5 us | 35.0 us | 32.5 us |
+| sf_n40C_0v50 | 5.71 us | 30.1 us | 64.1 us | 52.7 us |
+| fs_125C_0v50 | 114 ns | 0.755 ns | 30.8 ns | 80.8 ns |
 
-The negative inv_1 rise at fs, 125 C is real.  The fast pfet lifts Y past
-half the supply before a 140 ns falling input reaches its own half.
+The tt rows are those of the earlier run, and the tables there are
+unchanged.  At ss, sf and fs the middle transition moved, so the figures
+moved with it.  inv_1's rise at fs, 125 C is near zero with a 45 ns input
+and negative with slower ones (-23 ns at 112 ns), which is real: the fast
+pfet lifts Y past half the supply before a slow falling input reaches its
+own half.
 
-`signoff run signoff/egmull.toml` on these libraries: the arcs check passes
-142 of 142 items (every delay and slew table at a grid point and at its
-sharp bends within 5 %, pin capacitance, three leakage states and energy
-within a factor of 1.35, at all five corners).  The logic check takes each
-corner's step from the tables and passes 21 of 21 items in 10 s.
+`signoff run signoff/egmull.toml --only liberty,arcs,logic` on these
+libraries (2026-12-21, `-j 4`, the configuration as committed): the liberty check passes 102 of 102 items
+in 1 s, the arcs check 148 of 148 (every delay and slew table at a grid
+point and at its sharp bends within 5 %, pin capacitance, three leakage
+states and energy within a factor of 1.35, at all five corners) in 10 s,
+and the logic check, which takes each corner's step from the tables, 21 of
+21 in 6 s.
 
 ## Checks of the figures
 
@@ -125,7 +230,20 @@ review DR20, a listed row of `signoff/pending`).
 
 ## Cost
 
-One process a corner, 150 transient points and 8 operating points each.
-In the `make -j8 lib` run with five processes side by side the corners took
-45 to 70 s each (sf, -40 C the longest) and 5 min 20 s of CPU in all; about
-7 s of each is the model load.
+One process a corner: 150 transient points and 8 operating points at tt,
+210 and 8 at ss, sf and fs.  In the run of `make -j4 lib` on 2026-12-21
+(the 8-core machine, shared with another session's runs, so the figures
+carry noise) the five corners took 2 min 0 s in all and 5 min 10 s of CPU:
+
+| corner | time |
+|---|---|
+| tt_025C_0v50 | 37.0 s |
+| ss_n40C_0v50 | 55.6 s |
+| tt_025C_1v80 | 41.0 s |
+| sf_n40C_0v50 | 99.6 s |
+| fs_125C_0v50 | 79.8 s |
+
+About 7 s of each is the model load.  The characteriser of the last commit
+took 53.8, 85.3 and 63.2 s at ss, sf and fs in a run beside it on the same
+machine, so the shared index with seven points costs about 33 s of CPU more
+over the five corners (`reports/ci-times.md`).
