@@ -263,7 +263,7 @@ table.
        the overlaps. The circuit raises each grant only after the other has
        fallen. The locked rows stay as they are, and the handover row is the
        project's own (rule below).
-     - Not built, as mutex2_1 is step 6. Carried by
+     - Not built, as mutex2_1 is step 10. Carried by
        ``unbuilt:spec:mutex2_1_handover``.
 
    * - DR15

@@ -121,15 +121,14 @@ def why_not(step, tswitch):
     return f"switches but {worst} is {step[worst]:.4g} %, past {DROOP_LIMIT_PCT:g} %"
 
 
-def vmin(search, steps, log="run.log"):
-    """(lowest supply in mV of the unbroken run of working steps from the top, whether every step works)."""
+def vmin(search, steps):
+    """(lowest supply in mV of the unbroken run of working steps from the top, or None, whether every step works)."""
     tswitch = search["tswitch_s"]
     working = 0
     while working < len(steps) and works(steps[working], tswitch):
         working += 1
     if working == 0:
-        step = steps[0]
-        raise BenchLogError(f"{log}: no working supply, the first step at {step['vdd_mv']} mV: {why_not(step, tswitch)}")
+        return None, False
     return steps[working - 1]["vdd_mv"], working == len(steps)
 
 
@@ -145,7 +144,15 @@ def run(mode, log):
     text = log.read_text(errors="replace")
     if mode == "margin":
         search, steps = read_margin(text, log)
-        lowest, at_floor = vmin(search, steps, log)
+        lowest, at_floor = vmin(search, steps)
+        if lowest is None:
+            # A run with no working step still gives its row a figure, one
+            # step above the top, so a mismatch sample that never works
+            # fails the row with a value instead of voiding it.
+            top = steps[0]
+            return [f"vmin_mv = {round(top['vdd_mv'] + search['step_mv'])}",
+                    f"note: no step works from {top['vdd_mv']} mV down (there: {why_not(top, search['tswitch_s'])}), "
+                    "so vmin_mv is one step above the search's top, a lower bound"]
         lines = [f"vmin_mv = {lowest}"]
         if at_floor:
             lines.append(f"note: the search reached its floor ({search['floor_mv']:g} mV) with every step working, "

@@ -15,7 +15,7 @@ def case(name):
 def margin(name):
     with open(case(name)) as f:
         search, steps = benchpost.read_margin(f.read(), name)
-    return benchpost.vmin(search, steps, name)
+    return benchpost.vmin(search, steps)
 
 
 def step(rise=2e-5, fall=2e-5, droop=0.4):
@@ -62,8 +62,26 @@ def test_floor_reached_prints_the_floor_and_a_note():
     assert lines[1].startswith("note: ") and "upper bound" in lines[1]
 
 
+def test_no_working_step_gives_one_step_above_the_top_with_a_note():
+    lines = benchpost.run("margin", Path(case("margin_never_switches.txt")))
+    assert lines[0] == "vmin_mv = 490"
+    assert lines[1].startswith("note: no step works from 480 mV down (there: no switch within 0.001 s")
+    assert "lower bound" in lines[1]
+
+
+@pytest.mark.parametrize("limit_mv", [440, 450, 500])
+def test_a_sample_with_no_working_supply_decides_its_row(limit_mv):
+    nominal = benchpost.run("margin", Path(case("margin_fs_nominal.txt")))
+    sample = benchpost.run("margin", Path(case("margin_fs_sample_lost.txt")))
+    assert nominal == ["vmin_mv = 420"]
+    assert sample[0] == "vmin_mv = 510"
+    assert "fall_s=none" in sample[1]
+    figures = [int(lines[0].split("=")[1]) for lines in (nominal, sample)]
+    assert figures[0] <= limit_mv < figures[1]
+    assert max(figures) == max(reversed(figures)) == 510
+
+
 @pytest.mark.parametrize("name, reason", [
-    ("margin_never_switches.txt", "no working supply, the first step at 480 mV: no switch"),
     ("margin_no_step.txt", "no step"),
     ("margin_cut_short.txt", "3 of 7 steps"),
     ("margin_garbled.txt", "garbled bench line: margin_step vdd_mv=470"),
