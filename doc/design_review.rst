@@ -5,13 +5,15 @@ egmull: design review table
 This is the project's one design-review table. It holds the findings DR1 to
 DR14 of "egmull: design review of the architecture" (DR1 to DR11 from its
 first table, DR12 to DR14 from its section "Review of steps 2 to 4"), the
-case H1 from "Cases from a second review of the plan", and any later
-finding. Each row gives the failing case, how much it matters, what we do
-about it and the test or run that covers it, as the tree stands after step 4
-of "egmull: architecture", section 11. Where a finding is not answered yet,
-the last column names the row of ``signoff/pending`` that carries it. A
-later finding takes the next number (DR15 on) and a row at the end of the
-table.
+findings of its section "Review of steps 2 to 4 as built, and of steps 5 to
+8" as the step that builds each part answers them (DR21, DR25 and DR27 to
+DR29 in step 5), the case H1 from "Cases from a second review of the plan",
+and findings of our own (DR15 to DR20). Each row gives the failing case, how
+much it matters, what we do about it and the test or run that covers it, as
+the tree stands after step 5 of "egmull: architecture", section 11. Where a
+finding is not answered yet, the last column names the row of
+``signoff/pending`` that carries it. A finding of our own takes the next
+free number and a row at the end of the table.
 
 .. list-table::
    :header-rows: 1
@@ -355,6 +357,86 @@ table.
      - ``python3 -m egmull.charcheck`` prints the figures at 1e-18, 1e-15
        and 1e-12 S (``tests/test_charcheck.py``). Carried by the row
        ``liberty:gmin_at_ss`` of ``signoff/pending``.
+
+   * - DR21
+     - c2_1's stated 0.40 V held only at nominal models. With the kit's
+       mismatch sections 8 of 20 samples failed at sf, -40 C (Y 71 to 85 %
+       up when the hold starts) and 10 of 20 at fs, 125 C (the held 1
+       lost), and our own 30-sample run read 440 mV at sf.
+     - High. It is the figure users quote, and a block built for 0.40 V
+       would stall or lose state in some instances.
+     - The supply is stated over mismatch, as the lowest step at which the
+       extracted cell works at the four 0.5 V corners and in 30 samples at
+       each skew: 440 mV, set by one sample at sf. Before stating it the
+       keeper study ran 27 sized forms with the template's own devices at
+       schematic level over the same samples. The best that the placer
+       reaches give 420 mV against 430 mV for the shipped sizes, and the
+       best 13-device form gives 440 mV on its extracted netlist, as the
+       shipped cell does, so c2_1 keeps its sizes.
+     - ``signoff run signoff/egmull.toml``: ``c2_1_own_vmin`` and
+       ``c2_1_own_vmin_mismatch`` pass at 440 mV, and
+       ``c2_1_own_vmin_mismatch_below`` (430 mV) fails with 440 mV at sf,
+       sample 8, listed in ``signoff/pending``. Section "Supply over
+       mismatch" of ``reports/keeper-c2_1.md``.
+       ``tests/test_benchpost.py::test_a_sample_with_no_working_supply_decides_its_row``.
+   * - DR25
+     - Rows of their own at the stated supply and 10 mV below, each with
+       30 samples at sf and fs, would add about 248 runs a cell and put
+       release 2's CI near 60 minutes. The old rows at ``at = {vdd =
+       ...}`` also ended as errors with no value, because the search from
+       0.39 V found no working step.
+     - Medium. The CI budget, and two rows that reported nothing.
+     - Our rows read ``margin_c2_1.vmin_mv`` on the runs that the locked
+       margin rows already make, with ``max`` at 440 and 430 mV, and the
+       rows at ``at = {vdd = ...}`` are gone. A run with no working step
+       gives one step above the top (510 mV) with a note, so its row fails
+       with a figure.
+     - The spec check's runs and time in ``reports/ci-times.md`` (section
+       "Step 5"): the margin bench runs the same 64 times as before.
+       ``tests/test_benchpost.py::test_no_working_step_gives_one_step_above_the_top_with_a_note``.
+   * - DR27
+     - At sf one ``max_transition`` could not fit both indices (falling
+       0.4 to 10 us, rising 8 to 200 us), while the block's stage inputs
+       see falling slews of about 11 us. A 10 us limit flags every input
+       of the block, and a 200 us limit leaves every falling arc
+       extrapolated.
+     - Medium. A flow could not use the library at sf without false
+       violations or silent extrapolation.
+     - At ss, sf and fs one seven-point index serves both edges, from the
+       fastest edge a library cell drives there from a library cell's own
+       edge into 1 fF (sf 0.76 us, fs 2.9 ns, ss 1.3 us, measured by
+       ``python3 -m egmull.edges``) to the top of both former ranges, and
+       ``max_transition`` is its top. Each output's ``max_capacitance`` is
+       the top of the load index, or lower where a slew there would pass
+       the index (c2_1 at tt, 1.8 V: 47.3 fF). ``egmull char`` refuses a
+       library that fails this check.
+     - ``tests/test_liberty_read.py`` (an input without
+       ``max_transition``, an output slew past the index at
+       ``max_capacitance``, each failing with corner, cell and pin), and
+       signoff's arcs check on the new tables (148 of 148).
+       ``reports/liberty.md``, section "Transition indices".
+   * - DR28
+     - A pfet_01v8_lvt pull-up in c2_1 alone cannot be drawn. The template
+       has no such device, and Magic's full rules want 0.36 um between an
+       lvt and a non-lvt device (lvtn.3a) and 0.415 um along source and
+       drain (lvtn.3b), while neighbouring gates on the 0.46 um grid are
+       0.31 um apart.
+     - Medium. A study form that could not be built would have set the
+       stated supply.
+     - The keeper study of step 5 keeps to pfet_01v8 and nfet_01v8_lvt. An
+       lvt p-side is a whole-library change with its own review.
+     - The list of forms in ``reports/keeper-c2_1.md`` (section "Sizes
+       tried against mismatch") and ``benches/keeper/forms.py``.
+   * - DR29
+     - The specification asks for c2_1 with weak feedback that switches
+       against its keeper, while the shipped conditional keeper is cut by
+       the inputs, so no edge fights it, and nothing in the README said so.
+     - Low. Users would read the supply as that of a ratioed cell.
+     - The README and the keeper study say plainly that c2_1's weak
+       feedback is the conditional keeper, and that the ratioed form is not
+       shipped because it never switched at ss or sf, -40 C at 0.5 V and
+       needed 460 mV at fs.
+     - ``README.md`` and the opening of ``reports/keeper-c2_1.md``.
 
 H1: the mutex rows never test the handover
 ==========================================

@@ -11,20 +11,34 @@ block.
 
 Built so far: the template and site, the CDL reader, the placer and
 router, the emitters, `egmull__inv_1`, `egmull__tap_1`, `egmull__fill_1`
-and the C-element `egmull__c2_1`.  c2_1 is the symmetric static form (each
-keeper leg is cut by its input devices, so no edge fights a keeper), chosen
-by the keeper study in `reports/keeper-c2_1.md`.  Its stated minimum supply
-is 0.40 V: on the extracted netlist it switches both ways within 1 ms and
-holds both levels within 10 % of the rail for 1 ms at every 0.5 V corner
-down to 0.40 V, and fails at 0.39 V (sf, -40 C and fs, 125 C), as
-signoff's rows `c2_1_own_vmin`, `c2_1_own_hold` and the two rows below them
-show in every `.ci/run`.
+and the C-element `egmull__c2_1`.
+
+c2_1 is the symmetric static form, chosen by the keeper study in
+`reports/keeper-c2_1.md`.  Its weak feedback is a conditional keeper: each
+keeper leg is cut by the input devices, so no edge of the output ever fights
+a keeper.  The ratioed form, in which the output switches against an
+always-on weak keeper, is not shipped, because in the study it never
+switched at ss or sf, -40 C at 0.5 V (a keeper weak enough for a pfet_01v8
+stack at -40 C cannot hold the state at fs, 125 C), and it needed 460 mV at
+fs.
+
+c2_1's stated minimum supply is **0.44 V, over mismatch**.  On the extracted
+netlist it switches both ways within 1 ms and holds both levels within 10 %
+of the rail for 1 ms at every step from 0.5 V down to 0.44 V, at the four
+0.5 V corners and in each of 30 mismatch samples at sf, -40 C and at fs,
+125 C.  One sample at sf fails at 0.43 V (its output rises too slowly).
+Without mismatch the cell works down to 0.40 V.  signoff's rows
+`c2_1_own_vmin` and `c2_1_own_vmin_mismatch` hold the supply in every
+`.ci/run`, and `c2_1_own_vmin_mismatch_below`, 10 mV lower, fails and is
+listed.
 
 Each logic cell is characterised from its extracted netlist at the five
 corners of the specification into `lib/egmull__CORNER.lib` (c2_1 as a
 `statetable` with a `when` on each arc), and its Verilog model in `verilog/`
 takes its `specify` delays from the typical 0.5 V tables
-(`reports/liberty.md`).  `reports/kit-comparison.md` sets inv_1 and c2_1
+(`reports/liberty.md`).  Each input has a `max_transition` and each
+output a `max_capacitance` within the range its tables cover; at ss, sf and
+fs one transition index serves both edges.  `reports/kit-comparison.md` sets inv_1 and c2_1
 beside the kit's inv_1 and maj3_1 (with its output fed back, a C-element) at
 1.8 V and 0.5 V.
 
@@ -81,12 +95,13 @@ signed off; `SIGNOFF OPEN` means that everything that fails stands in
 | `cells/CELL/` | the CDL, and the committed placement and route text |
 | `lef/`, `tech/egmull_site.lef` | committed LEF (equal to build/ by signoff's `[[rebuilt]]`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `egmull/char.py`, `egmull/liberty.py`, `egmull/logic.py` | the characteriser, the Liberty writer and reader, and each cell's logic and arcs |
+| `egmull/char.py`, `egmull/liberty.py`, `egmull/logic.py` | the characteriser, the Liberty writer and reader (with the check that a flow can use the library), and each cell's logic and arcs |
+| `egmull/edges.py` | `python3 -m egmull.edges`: the fastest in-circuit edges that set the bottom of the shared transition index |
 | `egmull/verilog.py`, `egmull/intent.py` | `egmull verilog` (models with `specify` from Liberty) and `egmull intent` (`benches/intents.sp` from `cells/CELL/CELL.intent.yaml`) |
 | `egmull/kitcmp.py`, `egmull/charcheck.py` | the kit comparison, and the second simulations and hand checks of its figures |
 | `lib/`, `verilog/` | committed Liberty and models (generated; equal to build/ by signoff's `[[rebuilt]]`) |
 | `benches/` | SPICE benches and their runners; `margin_c2_1.sp` and `hold_c2_1.sp` serve the keeper rows, with `egmull/benchpost.py` deciding each step |
-| `benches/keeper/` | the keeper study's three forms of c2_1, its delay deck and its signoff configuration |
+| `benches/keeper/` | the keeper study's three forms of c2_1, the generator of its sized forms (`forms.py`), its delay and leakage decks and its signoff configuration |
 | `reports/` | sizing, the keeper study, the block, unit costs, CI times and solver times (`python3 -m egmull.solvetimes`) |
 | `block/` | the block's netlist, OpenROAD flow, GDS stream, Magic extraction, and the handshake testbench with its environment and data latches |
 | `benches/tokens_*` | tokens through the extracted block in ngspice (`python3 -m egmull.tokens`, run by `make tokens`), and the stage delays of its hand estimate |

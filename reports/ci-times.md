@@ -274,7 +274,7 @@ at a time, so the stage takes about 2.5 to 3 minutes.
 
 One transition index for both edges at ss, sf and fs, with seven points
 (`reports/liberty.md`).  Measured on 2026-12-21 on the 8-core machine while
-another session's runs shared it, one thread for each ngspice process:
+the keeper study's runs shared it, one thread for each ngspice process:
 
 | what | cost | run |
 |---|---|---|
@@ -285,8 +285,8 @@ another session's runs shared it, one thread for each ngspice process:
 | signoff liberty, arcs (148 items), logic | 1 s, 10 s, 6 s | `signoff run --only liberty,arcs,logic -j 4` on a copy of the committed `signoff/egmull.toml` |
 
 Seven points cost about 33 s of CPU over the five corners, about 12 % of the
-stage, which takes about 3 minutes on 2 cores.  Scaled by that share, the release 2 line below becomes about 13.5
-minutes at the 5 x 5 grid and about 9 minutes at the 4 x 4 grid if the
+stage, which takes about 3 minutes on 2 cores (estimated, not run).  Scaled
+by that share, the release 2 line below becomes about 13.5 minutes at the 5 x 5 grid and about 9 minutes at the 4 x 4 grid if the
 shared corners keep seven transitions, so release 2 must weigh the points
 of the shared index together with its grid.
 
