@@ -53,6 +53,10 @@ FORMS = {
                               "stack_p_length": 0.16},
     "out2l18_stack16": {"out_p_fingers": 2, "out_p_length": 0.18, "stack_p_length": 0.16},
     "out2l18_stack17": {"out_p_fingers": 2, "out_p_length": 0.18, "stack_p_length": 0.17},
+    "out2_nout3_stack16_nstack16": {"out_p_fingers": 2, "out_n_fingers": 3, "stack_p_length": 0.16,
+                                    "stack_n_length": 0.16},
+    "out2l16_nout2l16_stack16_nstack16": {"out_p_fingers": 2, "out_p_length": 0.16, "out_n_length": 0.16,
+                                          "stack_p_length": 0.16, "stack_n_length": 0.16},
     "out2l16_stack16_nstack16": {"out_p_fingers": 2, "out_p_length": 0.16, "stack_p_length": 0.16,
                                  "stack_n_length": 0.16},
 }

@@ -284,11 +284,12 @@ the keeper study's runs shared it, one thread for each ngspice process:
 | fastest edges for the index bottoms, five corners | 3 min 28 s wall, 8 min of CPU | `python3 -m egmull.edges -j 4` |
 | signoff liberty, arcs (148 items), logic | 1 s, 10 s, 6 s | `signoff run --only liberty,arcs,logic -j 4` on a copy of the committed `signoff/egmull.toml` |
 
-Seven points cost about 33 s of CPU over the five corners, about 12 % of the
-stage, which takes about 3 minutes on 2 cores (estimated, not run).  Scaled
-by that share, the release 2 line below becomes about 13.5 minutes at the 5 x 5 grid and about 9 minutes at the 4 x 4 grid if the
-shared corners keep seven transitions, so release 2 must weigh the points
-of the shared index together with its grid.
+Seven points cost about 33 s of CPU over the five corners, about 12 % of
+the stage, which takes about 3 minutes on 2 cores (estimated, not run).
+Scaled by that share, the release 2 line below becomes about 13.5 minutes
+at the 5 x 5 grid and about 9 minutes at the 4 x 4 grid if the shared
+corners keep seven transitions, so release 2 must weigh the points of the
+shared index together with its grid.
 
 ## Projection to release 2 (13 cells), 2 cores
 
@@ -344,3 +345,12 @@ ran with `-j2`), 2026-12-21 01:09, on the 8-core machine:
 
 All of `.ci/run` took about 7.3 minutes; signoff ended SIGNOFF OPEN with
 only listed rows open.
+
+Step 5, the clean-clone run of commit 303c3f9, 2026-12-21 03:48, 8 cores:
+deps 1 s, make 42 s, char 95 s, block 3 s, signoff 85 s (spec 42.4 s, arcs 14.5 s, logic
+11.2 s, abutment 18.5 s, faults 41.2 s), tokens 15 s, test 114 s (344
+tests).  c2_1's own rows now read the margin search's runs, so the spec
+check makes the same 64 margin runs and 4 hold runs as the locked rows
+alone.  The rows at `at = {vdd = ...}` that they replace made 16 runs of
+their own (margin and hold at 0.40 and 0.39 V, four corners each).
+

@@ -10,6 +10,20 @@ No fight can be sized for both ends of that range, and in this form nothing
 fights. What is left is leakage against the legs that hold each state, and
 the speed of the weak pfets at the cold corners.
 
+c2_1's weak feedback is therefore this conditional keeper, and not the
+ratioed keeper that the output must overpower on every edge. The ratioed
+form was built and run (section "Rejected forms"): it never switched at ss
+or sf, -40 C at 0.5 V, because no keeper weak enough for a pfet_01v8 stack
+at -40 C is strong enough to hold the state at fs, 125 C, and it needed
+460 mV at fs. Users should read c2_1's minimum supply as that of a
+C-element whose keeper never fights its stack.
+
+c2_1's stated supply is **440 mV**: the extracted cell switches both ways
+within 1 ms and holds both levels within 10 % of the rail for 1 ms at every
+step from 0.5 V down to 440 mV at the four 0.5 V corners and in each of 30
+mismatch samples at sf, -40 C and at fs, 125 C (section "Supply over
+mismatch"). Without mismatch it works down to 400 mV.
+
 | device | type | D G S | W um | L um |
 |---|---|---|---|---|
 | XMPA | pfet_01v8 | pstack A VPWR | 0.84 | 0.15 |
@@ -100,12 +114,149 @@ within its terminals' own columns":
 | sf -40 C | 400 | 1.39 % | 380 to 440 |
 | fs 125 C | 400 | 2.31 % | 390 to 430 |
 
-We state c2_1's minimum supply as 0.40 V, the largest nominal `vmin_mv` over
-the four corners. At 0.40 V every corner switches and the worst held level
-is 5.7 % from its rail (fs, 125 C). At 0.39 V sf, -40 C is still 13.9 % short
-of the rail when its hold starts and fs, 125 C loses the held 1 (98 %), as
-on the schematic. The mismatch worst, 440 mV at sf, leaves 10 mV to the
-locked limit, against 30 mV on the schematic.
+Step 2 stated c2_1's minimum supply as 0.40 V, the largest nominal
+`vmin_mv` over the four corners. Design review DR21 showed that this holds
+only at nominal models (8 of 20 samples failed at sf and 10 of 20 at fs at
+0.40 V), so the supply is now stated over mismatch (next section).
+
+## Supply over mismatch
+
+The supply search of `benches/margin_c2_1.sp` runs from 0.5 V down in
+10 mV steps and checks both edges and all four holds at every step.
+signoff runs it plainly at the four 0.5 V corners and in 30 mismatch samples
+at sf and at fs, which the locked rows `c2_1_keeper_vmin` and
+`c2_1_keeper_vmin_mismatch` already ask for. Our own rows sit on the same
+runs. On the extracted cell, `signoff run signoff/egmull.toml` (commit
+"c2_1's stated supply over mismatch", 2026-12-21, 8-core machine) gives
+the worst samples and the rows below, and `signoff sim` of the same bench
+on the same netlist gives the same runs, from which the means are taken:
+
+| corner | plain vmin_mv | 30 samples: mean | sd | worst | what fails one step below |
+|---|---|---|---|---|---|
+| tt 25 C | 200 (floor) | not run | | | |
+| ss -40 C | 360 | not run | | | |
+| sf -40 C | 400 | 400 | 13.0 | 440 (sample 8) | the rise in 26 samples, the fall in 4 |
+| fs 125 C | 400 | 406 | 9.5 | 430 (sample 22) | the held 1 in all 30 |
+
+| row | max | figure | result |
+|---|---|---|---|
+| `c2_1_own_vmin` | 440 mV | 400 mV (sf and fs) | passes |
+| `c2_1_own_vmin_mismatch` | 440 mV | 440 mV (sf, sample 8) | passes |
+| `c2_1_own_vmin_below` | 430 mV | 400 mV | passes |
+| `c2_1_own_vmin_mismatch_below` | 430 mV | 440 mV (sf, sample 8) | fails, listed in `signoff/pending` |
+
+So the stated supply is set by one sample at sf, -40 C. At 430 mV its Y
+crosses half the supply 0.44 ms after B rises but is still 13.4 % short of
+the rail when the hold starts 1 ms after B. The plain runs work down to
+400 mV, so only the mismatch row of the pair below fails. A sample with no
+working step at all would report one step above 0.5 V (510 mV) with a note
+and fail every row, rather than void it (`egmull/benchpost.py`).
+
+### Sizes tried against mismatch
+
+Before stating the supply we tried to bring it down with the template's own
+devices (pfet_01v8 and nfet_01v8_lvt; pfet_01v8_lvt is a whole-library
+choice, and lvtn.3a and lvtn.3b forbid it beside pfet_01v8 on the 0.46 um
+gate grid, design review DR28). The margin search names what fails at the
+first step below each run's `vmin_mv`:
+
+- At sf, -40 C the limit is speed. Either Y rises too slowly (the output
+  pfet charging 20 fF and the keeper gates) or it falls too slowly (the
+  pfet stack charging the state node to the output inverter's trip point).
+- At fs, 125 C the limit is leakage. Either the held 1 is lost (the state
+  node, held low by the nfet keeper leg, is pulled up by one off stack pfet
+  and the off keeper pfet) or the held 0 drifts up (the output nfets
+  against the off output pfet).
+
+Each form below changes the shipped sizes as its name says: `out2` puts the
+output pfet in two fingers, `out2l16` in two fingers of L = 0.16, `nout3`
+puts the output nfet in three fingers, `stack16` gives the pfet stack
+L = 0.16 (and `nstack16` the nfet stack), `nkeep2` doubles the nfet keeper
+leg, and `nkeep15` gives it L = 0.15. All ran at schematic level, 30
+samples at each skew. "Plain" is the run without mismatch. Sites are
+those of `egmull place` (solver limit 60 units). Leakage is the mean supply
+power over the six stable states at 0.5 V, at tt, 25 C and at fs, 125 C.
+
+| form | devices | sites | plain sf | plain fs | sf samples: mean / sd / worst | fs samples: mean / sd / worst | worst | fails below at sf | fails below at fs | leakage tt pW | leakage fs nW |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `base` | 13 | 9 | 390 | 400 | 395 / 15.6 / 420 | 406 / 10.9 / 430 | 430 | rise 28, fall 2 | held 1 28, held 0 2 | 3.88 | 6.68 |
+| `out2` | 14 | 9 | 370 | 410 | 375 / 10.6 / 390 | 414 / 12.0 / 440 | 440 | fall 18, rise 12 | held 0 18, held 1 12 | 5.95 | 10.15 |
+| `out2_nout3` | 15 | 10 | 370 | 400 | 377 / 11.3 / 400 | 405 / 10.6 / 430 | 430 | fall 19, rise 11 | held 1 27, held 0 3 | 6.07 | 10.18 |
+| `out2l16` | 14 | 13 | 390 | 400 | 391 / 10.6 / 410 | 404 / 10.9 / 430 | 430 | rise 28, fall 2 | held 1 27, held 0 3 | 3.23 | 7.01 |
+| `out2l16_nout3` | 15 | 14 | 390 | 400 | 392 / 10.2 / 410 | 405 / 11.2 / 430 | 430 | rise 27, fall 3 | held 1 30 | 3.35 | 7.02 |
+| `out2l18` | 14 | 13 | 430 | 400 | 430 / 12.5 / 450 | 406 / 10.5 / 430 | 450 | rise 30 | held 1 30 | 2.07 | 4.49 |
+| `out2l18_nout2l18` | 14 | 9 | 430 | 400 | 430 / 12.6 / 450 | 406 / 10.5 / 430 | 450 | rise 30 | held 1 30 | 2.00 | 4.49 |
+| `nkeep2` | 16 | not placed | 400 | 370 | 400 / 14.9 / 440 | 378 / 12.3 / 410 | 440 | rise 26, fall 4 | held 0 16, held 1 14 | 3.96 | 6.70 |
+| `nkeep15` | 13 | not placed | 390 | 400 | 394 / 15.2 / 420 | 410 / 11.3 / 440 | 440 | rise 28, fall 2 | held 1 28, held 0 2 | 3.91 | 6.68 |
+| `stack16` | 13 | 13 | 390 | 380 | 400 / 13.5 / 420 | 385 / 11.5 / 410 | 420 | rise 21, fall 9 | held 1 24, held 0 6 | 3.04 | 5.54 |
+| `stack17` | 13 | 13 | 400 | 370 | 411 / 13.4 / 430 | 375 / 13.1 / 410 | 430 | fall 20, rise 10 | held 0 16, held 1 14 | 2.76 | 4.93 |
+| `stack18` | 13 | 13 | 420 | 370 | 425 / 11.8 / 450 | 373 / 14.2 / 410 | 450 | fall 29, rise 1 | held 0 28, held 1 2 | 2.66 | 4.59 |
+| `stack16_nstack16` | 13 | 9 | 390 | 380 | 399 / 13.4 / 420 | 385 / 11.5 / 410 | 420 | rise 21, fall 9 | held 1 24, held 0 6 | 3.03 | 5.54 |
+| `stack18_nstack18` | 13 | 9 | 420 | 370 | 426 / 12.3 / 450 | 373 / 14.2 / 410 | 450 | fall 29, rise 1 | held 0 28, held 1 2 | 2.63 | 4.59 |
+| `out2_stack16` | 14 | 13 | 390 | 410 | 394 / 12.5 / 420 | 410 / 13.5 / 440 | 440 | fall 29, rise 1 | held 0 27, held 1 3 | 5.11 | 9.01 |
+| `out2_stack17` | 14 | 13 | 410 | 410 | 413 / 13.2 / 440 | 409 / 13.9 / 440 | 440 | fall 30 | held 0 29, held 1 1 | 4.83 | 8.40 |
+| `out2_stack18` | 14 | 13 | 420 | 410 | 429 / 13.9 / 450 | 409 / 13.9 / 440 | 450 | fall 30 | held 0 30 | 4.72 | 8.06 |
+| `out2_nout3_stack16` | 15 | 14 | 390 | 390 | 396 / 13.1 / 420 | 390 / 8.7 / 410 | 420 | fall 28, rise 2 | held 0 17, held 1 13 | 5.22 | 9.03 |
+| `out2_nout3_stack17` | 15 | 14 | 410 | 390 | 416 / 13.1 / 440 | 387 / 9.8 / 410 | 440 | fall 30 | held 0 26, held 1 4 | 4.95 | 8.42 |
+| `out2_nout3_stack18` | 15 | not placed | 430 | 390 | 433 / 12.9 / 460 | 386 / 10.2 / 410 | 460 | fall 30 | held 0 29, held 1 1 | 4.84 | 8.09 |
+| `out2_nout3_nkeep2` | 18 | not placed | 380 | 390 | 385 / 10.9 / 410 | 389 / 11.2 / 410 | 410 | fall 21, rise 9 | held 0 29, held 1 1 | 6.14 | 10.19 |
+| `out2l16_stack16` | 14 | not placed | 390 | 380 | 398 / 10.7 / 420 | 386 / 10.8 / 410 | 420 | rise 16, fall 14 | held 1 19, held 0 11 | 2.39 | 5.86 |
+| `out2l16_nout3_stack16` | 15 | 18 | 390 | 380 | 400 / 9.7 / 420 | 383 / 11.5 / 410 | 420 | fall 16, rise 14 | held 1 29, held 0 1 | 2.50 | 5.87 |
+| `out2l18_stack16` | 14 | not placed | 430 | 380 | 430 / 10.8 / 450 | 384 / 11.4 / 410 | 450 | rise 29, fall 1 | held 1 30 | 1.22 | 3.35 |
+| `out2l18_stack17` | 14 | not placed | 430 | 360 | 432 / 9.3 / 450 | 364 / 11.5 / 390 | 450 | rise 28, fall 2 | held 1 30 | 0.94 | 2.74 |
+| `out2l16_stack16_nstack16` | 14 | 13 | 390 | 380 | 398 / 10.1 / 420 | 386 / 10.8 / 410 | 420 | rise 16, fall 14 | held 1 19, held 0 11 | 2.37 | 5.86 |
+| `out2_nout3_stack17_nkeep15` | 15 | not placed | 410 | 390 | 416 / 13.1 / 440 | 388 / 9.6 / 410 | 440 | fall 30 | held 0 24, held 1 6 | 4.97 | 8.42 |
+| `out2_nout3_stack16_nstack16` | 15 | 10 | 390 | 390 | 396 / 13.1 / 420 | 390 / 8.7 / 410 | 420 | fall 28, rise 2 | held 0 17, held 1 13 | 5.21 | 9.03 |
+| `out2l16_nout2l16_stack16_nstack16` | 14 | 9 | 390 | 380 | 399 / 10.6 / 420 | 385 / 11.2 / 410 | 420 | fall 15, rise 15 | held 1 20, held 0 10 | 2.33 | 5.86 |
+
+What the table shows:
+
+- Every change moves the limit from one side of a trade to the other. A
+  second output pfet finger (`out2`) takes the sf mean from 395 to 375 mV,
+  but its leakage makes the held 0 the fs limit (414 mV). A longer pfet
+  stack cuts the fs leakage (`stack18`: 373 mV) and slows the sf fall by
+  as much (425 mV). L = 0.18 on the output pfet costs the sf rise 35 mV,
+  because at -40 C a short pfet_01v8's lower threshold is worth more than
+  its length costs.
+- The lowest worst sample is 410 mV, for `out2_nout3_nkeep2`. Its 18
+  devices are past the placer's reach (FEASIBLE at 60 of 60 units), as are
+  the 16 of `nkeep2`. A length that differs between the n and p gates of
+  one input takes each its own column, so `stack16` needs 13 sites where
+  `stack16_nstack16` needs 9. Of the forms that place, seven reach 420 mV,
+  against 430 mV for the shipped sizes. The difference is one 10 mV step,
+  about one standard deviation of the samples.
+- `nkeep15`, with its n and p keeper gates of two lengths, does not place
+  within the limit either, and its figures are those of the shipped sizes.
+
+Four forms were laid out by the generator and extracted, each in a scratch
+copy of the tree (`make CELL=egmull__c2_1 lef`, then `signoff sim
+signoff/egmull.toml margin_c2_1`), with 30 samples at each skew from signoff's fixed seeds:
+
+| form | devices | sites | largest route solve, of 60 units | sf mean / sd / worst | fs mean / sd / worst | worst |
+|---|---|---|---|---|---|---|
+| `base` (shipped) | 13 | 9 | as committed | 400 / 13.0 / 440 | 406 / 9.5 / 430 | 440 |
+| `stack16_nstack16` | 13 | 9 | 8.8 | 410 / 13.5 / 440 | 387 / 11.2 / 430 | 440 |
+| `out2_nout3_stack16_nstack16` | 15 | 10 | 1.3 | 406 / 14.0 / 440 | 393 / 10.0 / 410 | 440 |
+| `out2l16_nout2l16_stack16_nstack16` | 14 | 9 | 3.3 | 413 / 12.9 / 450 | 386 / 9.9 / 420 | 450 |
+| `out2_nout3_stack16` | 15 | 14 | UNKNOWN at 60 (no route) | not run | not run | |
+
+Extraction adds 5 mV to the shipped cell's sf mean and 10 to 14 mV to each
+form with a shorter pfet stack, so what L = 0.16 wins at fs is given back
+at sf, and no form beats 440 mV.
+
+The output inverter's trip point is where the two sides meet. A DC sweep
+of the inverter alone at 0.44 V (a scratch ngspice deck with the kit's
+corner libraries, gmin 1e-15 S) puts it at 131 mV at sf, -40 C and 352 mV
+at fs, 125 C for the shipped one pfet and two nfet fingers. Two pfet
+fingers raise it to 141 and 371 mV, and two pfets with three nfets give
+135 and 360 mV. A higher trip point lets the held 1 at fs drift further
+before Y moves, but at sf it makes the state node climb further through the
+slow pfet stack before Y falls, which is why `out2` fails on its sf fall.
+
+c2_1 therefore keeps its sizes, and its stated supply is 440 mV. The only
+schematic figure under 420 mV came from 18 devices, past the present
+placer's reach, and a faster pfet (pfet_01v8_lvt) is a whole-library change.
+Both are changes of the architecture with their own review.
 
 ## How the sizes were reached
 
@@ -193,6 +344,26 @@ a lone off pfet of 0.84 um at Vsd = 0.5 V leaks 14.0 nA at L = 0.15 and 1.44
 nA at L = 0.19. The sum, 15.5 nA, is 18 % above the circuit. XMPA sees only
 370 mV in the cell, because the on XMPB ties pstack to 130 mV.
 
+**The leakage deck against Liberty.** The study's leakage figures come from
+`benches/keeper/leakage_c2_1.sp`, a transient that averages the supply
+current over the last tenth of each 2 ms input pattern. The shipped cell's
+Liberty takes its leakage from operating points of the extracted netlist
+(`lib/egmull__tt_025C_0v50.lib`, `egmull char`), a second simulation by
+another method on another netlist. At tt, 25 C, 0.5 V:
+
+| state | leakage deck, schematic | Liberty, extracted | deck over Liberty |
+|---|---|---|---|
+| A = B = 0, Y = 0 | 4.306 pW | 4.285 pW | 1.005 |
+| A = 1, B = 0, Y = 0 | 4.530 pW | 4.516 pW | 1.003 |
+| A = B = 1, Y = 1 | 1.491 pW | 1.461 pW | 1.021 |
+| A = 0, B = 1, Y = 1 | 4.869 pW | 4.822 pW | 1.010 |
+| A = 1, B = 0, Y = 1 | 3.602 pW | 3.564 pW | 1.011 |
+| A = 0, B = 1, Y = 0 | 4.511 pW | 4.487 pW | 1.005 |
+| mean | 3.885 pW | 3.856 pW | 1.008 |
+
+The states differ by up to a factor of 3.3, so a state read in the wrong
+phase or a doubled current would show.
+
 ## How the figures were made
 
 The shared benches are `benches/margin_c2_1.sp` and `benches/hold_c2_1.sp`
@@ -215,6 +386,20 @@ benches, run by signoff on variant schematics through a copy of
 the hand-check operating points were one-off ngspice decks there. Neither is
 kept in the repository.
 
+The sized forms of step 5 are written by `benches/keeper/forms.py` into
+`build/keeper/FORM/` and run through the same configuration, on the 8-core
+machine on 2026-12-21, four runs at a time:
+
+    python3 benches/keeper/forms.py
+    signoff sim benches/keeper/keeper.toml margin_c2_1 --schematic -D dir=build/keeper -D form=FORM -j 4
+    signoff sim benches/keeper/keeper.toml leakage_c2_1 --schematic -D dir=build/keeper -D form=FORM --samples 0 -j 2 --corner tt_025C_0v50,ss_n40C_0v50,sf_n40C_0v50,fs_125C_0v50
+
+A margin run of one form (4 plain runs and 60 samples) takes about 65 s on
+four cores. The failure of each run one step below its `vmin_mv` was read
+from its log with `egmull.benchpost`, and the sites from `egmull.place.place`
+on each form's CDL. These two readings were scratch scripts in the ignored
+build folder.
+
 ## Caveats
 
 - Schematic level only. The CDL devices carry no AD/AS, so drain junction
@@ -228,3 +413,9 @@ kept in the repository.
   TMAX = 1 us left vmin_mv at 390 and 390, so the margin figures stand.
 - Delays and holds were taken at 0.5 V only, and mismatch ran only at sf and
   fs, the corners of the locked row.
+- The worst of 30 samples moves by 10 to 20 mV when a form adds a device,
+  because the samples are drawn afresh for the new device list. The means
+  of the sized forms are a steadier guide than their worst samples, and
+  they differ by at most 30 mV among the forms that place.
+- Only two forms were laid out and extracted (the shipped cell and
+  `stack16_nstack16`). The extracted margin of the other forms was not run.
