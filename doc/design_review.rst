@@ -208,15 +208,17 @@ free number and a row at the end of the table.
        only if both edges of Y come after their triggers within 1 ms and
        both held levels stay within 10 % of the rail for 1 ms
        (``egmull/benchpost.py``). The stated supply is the largest
-       ``vmin_mv`` over the four 0.5 V corners, 0.40 V for c2_1, held by the
-       rows ``c2_1_own_vmin`` and ``c2_1_own_hold``.
+       ``vmin_mv`` of these searches over the four 0.5 V corners and, since
+       step 5 (DR21), over 30 mismatch samples at each skew: 440 mV for
+       c2_1, held by the rows ``c2_1_own_vmin`` and
+       ``c2_1_own_vmin_mismatch``.
      - ``tests/test_benchpost.py`` (an output that collapses before its
        trigger, a step that switches but droops past 10 %). signoff's spec
-       check on the extracted c2_1: the rows at 0.40 V pass. At 0.39 V
-       fs, 125 C loses the held 1 (98.0 % droop in the hold bench) and
-       sf, -40 C is still 13.9 % short of the rail, so the rows 10 mV below
-       fail as listed misses, ``egmull:spec:c2_1_own_vmin_below`` and
-       ``egmull:spec:c2_1_own_hold_below``.
+       check on the extracted c2_1: the rows at 440 mV pass, and
+       ``c2_1_own_vmin_mismatch_below`` at 430 mV fails with 440 mV (sf,
+       sample 8), a listed miss. In step 2 the nominal rows at 0.40 V
+       passed and at 0.39 V fs, 125 C lost the held 1 and sf, -40 C was
+       13.9 % short of the rail.
    * - DR13
      - One TMAX for a whole slow corner puts sf, -40 C delays 8 to 22 % off,
        past the arcs check's 5 %.
@@ -368,7 +370,7 @@ free number and a row at the end of the table.
      - The supply is stated over mismatch, as the lowest step at which the
        extracted cell works at the four 0.5 V corners and in 30 samples at
        each skew: 440 mV, set by one sample at sf. Before stating it the
-       keeper study ran 27 sized forms with the template's own devices at
+       keeper study ran 28 sized forms with the template's own devices at
        schematic level over the same samples. The best that the placer
        reaches give 420 mV against 430 mV for the shipped sizes, and the
        best 13-device form gives 440 mV on its extracted netlist, as the
@@ -391,8 +393,9 @@ free number and a row at the end of the table.
        rows at ``at = {vdd = ...}`` are gone. A run with no working step
        gives one step above the top (510 mV) with a note, so its row fails
        with a figure.
-     - The spec check's runs and time in ``reports/ci-times.md`` (section
-       "Step 5"): the margin bench runs the same 64 times as before.
+     - The spec check's runs and time in ``reports/ci-times.md`` (the
+       step 5 run under "CI runs"): the margin bench runs the same 64 times
+       as before, and the 16 runs of the old rows are gone.
        ``tests/test_benchpost.py::test_no_working_step_gives_one_step_above_the_top_with_a_note``.
    * - DR27
      - At sf one ``max_transition`` could not fit both indices (falling

@@ -34,15 +34,10 @@ SCALES_NS = {                     # (rising inputs, falling inputs)
 }
 
 # ONE INDEX FOR BOTH EDGES
-# An input has one max_transition for both edges.  At ss, sf and fs the edges
-# lie up to three decades apart, and with a scale for each the limit would be
-# the lower top, under edges the cells drive (c2_1 rises in 64 us into 50 fF
-# at ss, where the falling index ended at 40 us).  There one index serves both
-# edges, evenly spaced in log from its bottom to the top of both former
-# ranges.  The bottom is the fastest edge the tables produce at their lightest
-# load from an input edge that they produce there, rounded down, as `python3
-# -m egmull.edges` measures it.  It must be measured again when a cell
-# changes, because a flow extrapolates under it.
+# At ss, sf and fs the edges lie up to three decades apart, so one index,
+# even in log, serves both, and max_transition is its top.  Each bottom is the
+# fastest edge the cells drive there from their own edges (`python3 -m
+# egmull.edges`), and must be measured again when a cell changes.
 SS_BOTTOM_NS = 1300.0             # inv_1's fall into 1 fF, 1303 ns from its own rise (1982 ns)
 SF_BOTTOM_NS = 760.0              # inv_1's fall into 1 fF, 768.6 ns from its own rise (5100 ns)
 FS_BOTTOM_NS = 2.9                # inv_1's rise into 1 fF, 2.941 ns from c2_1's fall (7.244 ns)

@@ -40,11 +40,8 @@ def table(name, template, index_1, index_2, rows, scale, indent):
 
 
 # LIMITS FOR A FLOW
-# An input's max_transition is the lowest top of the tables it indexes.  An
-# output's max_capacitance is the top of its load index, or the largest load
-# up to which each of its slews, over its inputs' transitions up to their
-# max_transition, stays within what every input of the library can take at
-# that edge.  The lowered value is rounded down to a tenth of a femtofarad.
+# max_capacitance is lowered below the load index's top where a slew there
+# would pass what every input of the library takes, rounded down to 0.1 fF.
 CAP_STEP = 1e-16
 
 
@@ -437,15 +434,10 @@ def lookup(table_, transition, load):
 
 
 # FLOW CHECK
-# What a flow such as OpenROAD's repair_design reads: every input has a
-# max_transition within each of its tables, every output a max_capacitance
-# within its load index, and at each output's max_capacitance every slew,
-# over its inputs' transitions up to their max_transition, is one that every
-# input of the library taking that edge has in its tables and under its own
-# max_transition.
 DELAY_TABLES = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
 POWER_TABLES = {"rise_power": "rise", "fall_power": "fall"}
 SLEW_TABLES = ("rise_transition", "fall_transition")
+PAIRED_TABLES = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
 TRANSITION_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLE = "total_output_net_capacitance"
 INPUT_EDGES = {"positive_unate": {"rise": ("rise",), "fall": ("fall",)},
@@ -502,6 +494,13 @@ def flow_tables(output, where, known, problems):
                                 "cannot be judged")
             continue
         senses.setdefault((pin, timing.attributes.get("when", "")), set()).add(sense)
+        kinds = {group.kind for group in timing.groups if group.kind in DELAY_TABLES}
+        if not kinds:
+            problems.add(where, f"a timing group of {pin} holds no delay or slew table")
+        for delay, slew in PAIRED_TABLES:
+            if (delay in kinds) != (slew in kinds):
+                problems.add(where, f"a timing group of {pin} has {delay if delay in kinds else slew} "
+                                    f"without {slew if delay in kinds else delay}")
         for group in timing.groups:
             if group.kind in DELAY_TABLES:
                 found.append((pin, group, DELAY_TABLES[group.kind], INPUT_EDGES[sense][DELAY_TABLES[group.kind]]))
@@ -557,9 +556,13 @@ def flow_problems(library):
                                 positive_attribute(pin, "max_capacitance", where, problems)))
             else:
                 problems.add(where, f"direction reads '{direction}'")
+    if not outputs:
+        problems.add(corner, "no cell has an output pin, so nothing can be judged")
     tables_of = {}
     for name, label, pin, where, _ in outputs:
         tables_of[name, label] = flow_tables(pin, where, known, problems)
+        if not pin.find("timing"):
+            problems.add(where, "has no timing group")
         for related, kind, _, input_edges, table_ in tables_of[name, label]:
             if (name, related) not in inputs:
                 problems.add(where, f"{kind} is related to {related}, which is no input of {name}")
@@ -604,6 +607,8 @@ def flow_problems(library):
             points = [t for t in index if t <= limit] + ([limit] if limit < index[-1] else [])
             high, high_at = max((lookup(table_, t, capacitance), t) for t in points)
             if not bounds[edge]:
+                problems.add(where, f"its {kind} of {related} cannot be judged, because no input of the library "
+                                    f"takes a {edge} edge")
                 continue
             top, top_pin = min(bounds[edge])
             if high > top:

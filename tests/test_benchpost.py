@@ -69,16 +69,13 @@ def test_no_working_step_gives_one_step_above_the_top_with_a_note():
     assert "lower bound" in lines[1]
 
 
-@pytest.mark.parametrize("limit_mv", [440, 450, 500])
-def test_a_sample_with_no_working_supply_decides_its_row(limit_mv):
+def test_a_sample_with_no_working_supply_decides_its_row():
     nominal = benchpost.run("margin", Path(case("margin_fs_nominal.txt")))
     sample = benchpost.run("margin", Path(case("margin_fs_sample_lost.txt")))
     assert nominal == ["vmin_mv = 420"]
-    assert sample[0] == "vmin_mv = 510"
-    assert "fall_s=none" in sample[1]
-    figures = [int(lines[0].split("=")[1]) for lines in (nominal, sample)]
-    assert figures[0] <= limit_mv < figures[1]
-    assert max(figures) == max(reversed(figures)) == 510
+    assert sample == ["vmin_mv = 510",
+                      "note: no step works from 500 mV down (there: no switch within 0.001 s (rise_s=3.9e-08, "
+                      "fall_s=none)), so vmin_mv is one step above the search's top, a lower bound"]
 
 
 @pytest.mark.parametrize("name, reason", [

@@ -3,7 +3,7 @@ import os
 import pytest
 
 from conftest import CASES
-from egmull import char, edges
+from egmull import char, edges, liberty
 from egmull.edges import EdgeError
 
 SF = char.Corner("sf_n40C_0v50", "sf", 0.5, -40.0)
@@ -111,3 +111,40 @@ def test_closure_that_never_settles_fails():
 
     with pytest.raises(EdgeError, match=f"sf_n40C_0v50: the fastest edges did not settle within {edges.ROUNDS} rounds"):
         edges.closure(SF, run=run)
+
+
+# BOTTOMS AGAINST THE COMMITTED TABLES
+# The closure again, read from lib/ by interpolation at the lightest load,
+# so a cell that changes without a new bottom in egmull/char.py fails here.
+def slews_at_lightest_load(corner_name):
+    library = liberty.parse(open(os.path.join("lib", f"egmull__{corner_name}.lib")).read())
+    known, problems, arcs = liberty.templates(library), liberty.Problems(), []
+    for cell in library.find("cell"):
+        for pin in cell.find("pin"):
+            if pin.attributes.get("direction") == "output":
+                for _, kind, edge, input_edges, table in liberty.flow_tables(pin, cell.names[0], known, problems):
+                    if kind in liberty.SLEW_TABLES:
+                        arcs.append((edge, input_edges, table))
+    assert not problems and arcs
+    return arcs
+
+
+def closure_from_tables(corner_name):
+    arcs = slews_at_lightest_load(corner_name)
+    fastest = {edge: min(table[0][0] for _, edges_in, table in arcs if edge in edges_in) for edge in ("rise", "fall")}
+    for _ in range(20):
+        found = {edge: min(liberty.lookup(table, fastest[edge_in], table[1][0])
+                           for out, edges_in, table in arcs if out == edge for edge_in in edges_in)
+                 for edge in ("rise", "fall")}
+        if all(abs(found[edge] - fastest[edge]) <= 1e-4 * fastest[edge] for edge in found):
+            return found
+        fastest = {edge: max(found[edge], min(table[0][0] for _, edges_in, table in arcs if edge in edges_in))
+                   for edge in found}
+    raise AssertionError(f"{corner_name}: the closure does not settle")
+
+
+@pytest.mark.parametrize("corner_name", sorted(char.SHARED_INDEX_NS))
+def test_index_bottom_is_the_fastest_edge_of_the_committed_tables_rounded_down(corner_name):
+    bottom = char.SHARED_INDEX_NS[corner_name][0]          # ns, the time unit of the libraries
+    fastest = min(closure_from_tables(corner_name).values())
+    assert bottom <= fastest < 1.05 * bottom, (corner_name, bottom, fastest)

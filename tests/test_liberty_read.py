@@ -110,6 +110,49 @@ def test_output_without_max_capacitance_fails_naming_corner_cell_and_pin():
     assert problems(text) == [f"{CORNER}: case_inv pin Y: has no max_capacitance"]
 
 
+def without_group(text, cell, kind):
+    """The text with the first group `kind` after the opening line of `cell` taken out."""
+    start = text.index(f"{kind} (", text.index(f'cell ("{cell}")'))
+    end = text.index("\n        }\n", start) + len("\n        }\n")
+    return text[:start].rstrip(" ") + text[end:]
+
+
+def without_slews(text):
+    for cell in ("case_inv", "case_buf"):
+        for kind in ("rise_transition", "fall_transition"):
+            text = without_group(text, cell, kind)
+    return text
+
+
+@pytest.mark.parametrize("cell, kind, other", [("case_inv", "rise_transition", "cell_rise"),
+                                               ("case_buf", "fall_transition", "cell_fall"),
+                                               ("case_inv", "cell_fall", "fall_transition")])
+def test_a_delay_table_without_its_slew_or_the_reverse_fails(cell, kind, other):
+    found = problems(without_group(flow_text(), cell, kind))
+    assert f"{CORNER}: {cell} pin Y: a timing group of A has {other} without {kind}" in found, found
+
+
+def test_a_library_without_any_slew_table_fails():
+    found = problems(without_slews(flow_text()))
+    assert f"{CORNER}: case_inv pin Y: a timing group of A has cell_rise without rise_transition" in found
+    assert f"{CORNER}: case_buf pin Y: a timing group of A has cell_fall without fall_transition" in found
+
+
+def test_an_output_without_a_timing_group_fails():
+    text = flow_text()
+    start = text.index("      timing () {", text.index('cell ("case_buf")'))
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    found = problems(text[:start] + text[end:])
+    assert f"{CORNER}: case_buf pin Y: has no timing group" in found, found
+
+
+def test_a_library_without_cells_fails():
+    text = flow_text()
+    start = text.index('  cell ("case_inv")')
+    found = problems(text[:start] + "}\n")
+    assert found == [f"{CORNER}: no cell has an output pin, so nothing can be judged"]
+
+
 @pytest.mark.parametrize("cell, old, new, words", [
     ("case_inv", "max_transition : 100;", "max_transition : abc;", "case_inv pin A: max_transition reads 'abc'"),
     ("case_inv", "max_transition : 100;", "max_transition : 0;", "case_inv pin A: max_transition reads '0'"),

@@ -285,11 +285,13 @@ the keeper study's runs shared it, one thread for each ngspice process:
 | signoff liberty, arcs (148 items), logic | 1 s, 10 s, 6 s | `signoff run --only liberty,arcs,logic -j 4` on a copy of the committed `signoff/egmull.toml` |
 
 Seven points cost about 33 s of CPU over the five corners, about 12 % of
-the stage, which takes about 3 minutes on 2 cores (estimated, not run).
-Scaled by that share, the release 2 line below becomes about 13.5 minutes
-at the 5 x 5 grid and about 9 minutes at the 4 x 4 grid if the shared
-corners keep seven transitions, so release 2 must weigh the points of the
-shared index together with its grid.
+the stage on the shared 8-core machine.  Held to two cores in the clean-clone
+run below, the stage took 185 s against 131 s in step 4, 41 % more.  The
+cause was not measured (the two runs shared the machine with different
+loads).  Scaled by that 41 %, the release 2 line below
+becomes about 17 minutes at the 5 x 5 grid and about 12 minutes at the
+4 x 4 grid, past the architecture's 10 minutes in both, so release 2 must
+weigh the points of the shared index together with its grid.
 
 ## Projection to release 2 (13 cells), 2 cores
 
@@ -353,4 +355,22 @@ tests).  c2_1's own rows now read the margin search's runs, so the spec
 check makes the same 64 margin runs and 4 hold runs as the locked rows
 alone.  The rows at `at = {vdd = ...}` that they replace made 16 runs of
 their own (margin and hold at 0.40 and 0.39 V, four corners each).
+
+Step 5, the clean-clone run of commit 7f6cdff held to two cores
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), 2026-12-21
+04:13, on the 8-core machine while scratch builds of the keeper study ran on
+the other six cores:
+
+- deps: 0 s
+- make: 44 s
+- char: 185 s (131 s in step 4)
+- block: 3 s
+- signoff: 169 s (drc 8.7 s, abutment 17.2 s, lvs 4.5 s, pex 4.5 s, lef
+  4.9 s, original 2.9 s, routed 14.9 s, logic 25.8 s, liberty 3.8 s, arcs
+  38.4 s, spec 128.8 s, rebuilt 1.9 s, faults 38.9 s)
+- tokens: 20 s
+- test: 110 s (344 tests)
+
+All of `.ci/run` took about 8.9 minutes; signoff ended SIGNOFF OPEN with
+only listed rows open.
 

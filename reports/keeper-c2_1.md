@@ -142,13 +142,13 @@ on the same netlist gives the same runs, from which the means are taken:
 |---|---|---|---|
 | `c2_1_own_vmin` | 440 mV | 400 mV (sf and fs) | passes |
 | `c2_1_own_vmin_mismatch` | 440 mV | 440 mV (sf, sample 8) | passes |
-| `c2_1_own_vmin_below` | 430 mV | 400 mV | passes |
 | `c2_1_own_vmin_mismatch_below` | 430 mV | 440 mV (sf, sample 8) | fails, listed in `signoff/pending` |
 
 So the stated supply is set by one sample at sf, -40 C. At 430 mV its Y
 crosses half the supply 0.44 ms after B rises but is still 13.4 % short of
 the rail when the hold starts 1 ms after B. The plain runs work down to
-400 mV, so only the mismatch row of the pair below fails. A sample with no
+400 mV, so a plain row at 430 mV would pass and prove nothing, and only the
+mismatch row is written 10 mV below. A sample with no
 working step at all would report one step above 0.5 V (510 mV) with a note
 and fail every row, rather than void it (`egmull/benchpost.py`).
 

@@ -232,7 +232,7 @@ review DR20, a listed row of `signoff/pending`).
 
 One process a corner: 150 transient points and 8 operating points at tt,
 210 and 8 at ss, sf and fs.  In the run of `make -j4 lib` on 2026-12-21
-(the 8-core machine, shared with another session's runs, so the figures
+(the 8-core machine, shared with the keeper study's runs, so the figures
 carry noise) the five corners took 2 min 0 s in all and 5 min 10 s of CPU:
 
 | corner | time |
