@@ -371,10 +371,11 @@ free number and a row at the end of the table.
        extracted cell works at the four 0.5 V corners and in 30 samples at
        each skew: 440 mV, set by one sample at sf. Before stating it the
        keeper study ran 28 sized forms with the template's own devices at
-       schematic level over the same samples. The best that the placer
-       reaches give 420 mV against 430 mV for the shipped sizes, and the
-       best 13-device form gives 440 mV on its extracted netlist, as the
-       shipped cell does, so c2_1 keeps its sizes.
+       schematic level, 30 samples at each skew. Seven forms that place
+       give 420 mV against 430 mV for the shipped sizes. Four of them do
+       not route (DR22), and the other three give 440 and 450 mV on their
+       extracted netlists, against 440 mV for the shipped cell, so c2_1
+       keeps its sizes.
      - ``signoff run signoff/egmull.toml``: ``c2_1_own_vmin`` and
        ``c2_1_own_vmin_mismatch`` pass at 440 mV, and
        ``c2_1_own_vmin_mismatch_below`` (430 mV) fails with 440 mV at sf,

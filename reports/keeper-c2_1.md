@@ -226,23 +226,32 @@ What the table shows:
   against 430 mV for the shipped sizes. The difference is one 10 mV step,
   about one standard deviation of the samples.
 - `nkeep15`, with its n and p keeper gates of two lengths, does not place
-  within the limit either, and its figures are those of the shipped sizes.
+  within the limit either, and its figures lie within 4 mV of the shipped
+  sizes' means.
 
-Four forms were laid out by the generator and extracted, each in a scratch
-copy of the tree (`make CELL=egmull__c2_1 lef`, then `signoff sim
-signoff/egmull.toml margin_c2_1`), with 30 samples at each skew from signoff's fixed seeds:
+Each form below was laid out by the generator in a scratch copy of the
+tree (`make CELL=egmull__c2_1 lef`) and, where it routed, extracted and run
+by `signoff sim signoff/egmull.toml margin_c2_1` with 30 samples at each
+skew from signoff's fixed seeds:
 
 | form | devices | sites | largest route solve, of 60 units | sf mean / sd / worst | fs mean / sd / worst | worst |
 |---|---|---|---|---|---|---|
-| `base` (shipped) | 13 | 9 | as committed | 400 / 13.0 / 440 | 406 / 9.5 / 430 | 440 |
+| `base` (shipped) | 13 | 9 | 8.8 | 400 / 13.0 / 440 | 406 / 9.5 / 430 | 440 |
 | `stack16_nstack16` | 13 | 9 | 8.8 | 410 / 13.5 / 440 | 387 / 11.2 / 430 | 440 |
 | `out2_nout3_stack16_nstack16` | 15 | 10 | 1.3 | 406 / 14.0 / 440 | 393 / 10.0 / 410 | 440 |
 | `out2l16_nout2l16_stack16_nstack16` | 14 | 9 | 3.3 | 413 / 12.9 / 450 | 386 / 9.9 / 420 | 450 |
+| `stack16` | 13 | 13 | UNKNOWN at 60 (no route) | not run | not run | |
 | `out2_nout3_stack16` | 15 | 14 | UNKNOWN at 60 (no route) | not run | not run | |
+| `out2l16_stack16_nstack16` | 14 | 13 | UNKNOWN at 60 (no route) | not run | not run | |
+| `out2l16_nout3_stack16` | 15 | 18 | UNKNOWN at 60 (no route) | not run | not run | |
 
-Extraction adds 5 mV to the shipped cell's sf mean and 10 to 14 mV to each
-form with a shorter pfet stack, so what L = 0.16 wins at fs is given back
-at sf, and no form beats 440 mV.
+These are all seven forms that reached 420 mV at schematic level and
+placed. Four of them do not route: the joint route at zero-column windows
+ends UNKNOWN at its limit, the router's reach problem of design review
+DR22. Extraction adds 5 mV to the shipped cell's sf mean and 10 to 14 mV to
+each extracted form with the longer pfet stack (L = 0.16), so what that
+length wins at fs is given back at sf, and none of the three extracted
+forms beats 440 mV.
 
 The output inverter's trip point is where the two sides meet. A DC sweep
 of the inverter alone at 0.44 V (a scratch ngspice deck with the kit's
@@ -415,7 +424,8 @@ build folder.
   fs, the corners of the locked row.
 - The worst of 30 samples moves by 10 to 20 mV when a form adds a device,
   because the samples are drawn afresh for the new device list. The means
-  of the sized forms are a steadier guide than their worst samples, and
-  they differ by at most 30 mV among the forms that place.
-- Only two forms were laid out and extracted (the shipped cell and
-  `stack16_nstack16`). The extracted margin of the other forms was not run.
+  of the sized forms are a steadier guide than their worst samples.
+- Only the forms in the extracted table were laid out and extracted. The
+  extracted margin of the others was not run.
+- A form that the placer does not place within its limit has no area here.
+  Its devices are listed by `benches/keeper/forms.py`.
