@@ -8,19 +8,25 @@ from dataclasses import dataclass, field
 
 import yaml
 
-from . import cdl
+from . import cdl, liberty
 
 INTENTS = "cells/*/*.intent.yaml"
 DECK = "benches/intents.sp"
 LIMITS = "signoff/egmull.limits.toml"
+ROWS = "signoff/egmull.intents.toml"
 DECK_BENCH = "intents"
 
 CELL_FIELDS = ("cell", "ports", "specs")
 PORT_FIELDS = ("name", "kind")
 PORT_KINDS = ("signal in", "signal out", "supply", "ground")
 SPEC_REQUIRED = ("name", "text", "measure", "unit", "testbench", "analysis", "why")
-SPEC_OPTIONAL = ("max", "min", "meas", "corners", "samples")
-ANALYSES = ("tran",)
+SPEC_OPTIONAL = ("max", "min", "meas", "corners", "samples", "own", "reason")
+ANALYSES = ("tran", "op")
+
+EDGE = "100p"                   # the bench's input edge, 0 to 100 %
+EDGE_NS = 0.1
+SLEW_SHARE = 0.6                # a straight ramp's 20-80 % time over its whole edge
+LOAD_PF = 0.02
 
 # Printed units of a delay, as factors from seconds
 TIME_UNITS = {"s": "1", "ms": "1e3", "us": "1e6", "ns": "1e9", "ps": "1e12"}
@@ -49,6 +55,8 @@ class Spec:
     meas: str = None
     corners: list = None
     samples: int = None
+    own: bool = False       # a row of the project's own, not of the locked limits
+    reason: str = None      # why an own row leaves corners out
     path: str = ""
 
 
@@ -195,6 +203,12 @@ def parse_spec(entry, index, path):
         if (not isinstance(corners, list) or not corners
                 or not all(isinstance(c, str) for c in corners) or len(set(corners)) != len(corners)):
             raise IntentError(f"{where}: corners must be a list of distinct corner names")
+    if "own" in entry and not isinstance(entry["own"], bool):
+        raise IntentError(f"{where}: own must be true or false")
+    if "reason" in entry and not entry.get("own"):
+        raise IntentError(f"{where}: reason is only read for an own row; a locked row has its reason in {LIMITS}")
+    if "reason" in entry and (not isinstance(entry["reason"], str) or not entry["reason"].strip()):
+        raise IntentError(f"{where}: reason must be text")
     if "samples" in entry and (not isinstance(entry["samples"], int) or isinstance(entry["samples"], bool)
                                or entry["samples"] < 1):
         raise IntentError(f"{where}: samples must be a positive whole number")
@@ -290,6 +304,11 @@ def check_rows(intents, limits_path):
             stray = [c for c in spec.corners or [] if c not in corners]
             if stray:
                 errors.append(f"{where}: no corner {', '.join(stray)} in {limits_path}")
+            elif spec.own and spec.name in rows:
+                errors.append(f"{where}: an own row may not take the name of a locked row in {limits_path}")
+            elif spec.own:
+                if spec.corners and sorted(spec.corners) != sorted(corners) and not spec.reason:
+                    errors.append(f"{where}: an own row that leaves corners out needs a reason")
             elif spec.name not in rows:
                 errors.append(f"{where}: no row of that name in {limits_path}")
             else:
@@ -372,7 +391,7 @@ def deck(intents):
         "* to 1.5 times the slowest delay found and TMAX to a twentieth of the input",
         "* edge or of the fastest delay, whichever is shorter.  A TMAX fixed for the",
         "* 1.8 V edges would take about 10^8 steps at the slow 0.5 V corners.",
-        ".param tedge=100p",
+        f".param tedge={EDGE}",
         ".param tstart=200p",
         ".param tphase=1m",
         ".param tperiod={2*(tedge + tphase)}",
@@ -402,6 +421,14 @@ def deck(intents):
             saved += [n for n in NODE.findall(m.body) if n not in saved]
 
     every = [m for _, measures in placed for m in measures]
+
+    # One run of each .meas, though it may print in two units
+    runs = {}
+    for m in every:
+        if m.name in runs and runs[m.name].body != m.body:
+            raise IntentError(f".meas {m.name} is written twice with different lines")
+        runs.setdefault(m.name, m)
+    runs = list(runs.values())
     out += [
         "",
         f".save {' '.join(f'v({n})' for n in saved)}",
@@ -412,10 +439,10 @@ def deck(intents):
         "* ESTIMATE",
         "tran 10n $&tstop 0 10u",
     ]
-    out += [f"{control(m)} >> estimate.txt" for m in every]
-    out.append(f"let slowest = {every[0].name}")
-    out.append(f"let fastest = {every[0].name}")
-    for m in every[1:]:
+    out += [f"{control(m)} >> estimate.txt" for m in runs]
+    out.append(f"let slowest = {runs[0].name}")
+    out.append(f"let fastest = {runs[0].name}")
+    for m in runs[1:]:
         out.append(f"let slowest = max(slowest, {m.name})")
         out.append(f"let fastest = min(fastest, {m.name})")
     out += [
@@ -437,11 +464,125 @@ def deck(intents):
         "* MEASURE",
         "tran 1p $stop 0 $tmax",
     ]
-    out += [f"{control(m)} >> measure.txt" for m in every]
+    out += [f"{control(m)} >> measure.txt" for m in runs]
     for m in every:
         out.append(f"let {m.figure} = {m.name}*{m.scale}")
         out.append(f"echo \"{m.figure} = $&{m.figure}\"")
     out.append(".endc")
+    return "\n".join(out) + "\n"
+
+
+# AGAINST LIBERTY
+EDGE_WORD = re.compile(r"\b(trig|targ)\s+v\((\w+)\).*?\b(rise|fall)\s*=", re.IGNORECASE)
+SIM_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+SIM_FIGURE = re.compile(r"^(\w+)=([-+0-9.eE]+)$")
+TIME_FACTORS = {"ns": 1.0, "ps": 1e-3, "us": 1e3}     # Liberty's time unit is 1 ns
+
+
+def arc_of(intent, spec):
+    """(input pin, output pin, output edge) of a delay spec on the intents bench."""
+    found = {}
+    for kind, node, edge in EDGE_WORD.findall(spec.meas):
+        pins = [port for port in intent.ports if intent.node(port) == node]
+        if len(pins) != 1:
+            raise IntentError(f"{spec.path}: spec {spec.name}: {node} is no pin of {intent.cell}")
+        found[kind.lower()] = (pins[0], edge.lower())
+    if set(found) != {"trig", "targ"}:
+        raise IntentError(f"{spec.path}: spec {spec.name}: cannot read the trig and targ edges of its meas")
+    return found["trig"][0], found["targ"][0], found["targ"][1]
+
+
+def sim_figures(text, bench, corner):
+    """Figures of one bench at one corner from what `signoff sim` prints."""
+    for line in text.splitlines():
+        m = SIM_LINE.match(line.strip())
+        if not m or (m.group(1), m.group(2)) != (bench, corner):
+            continue
+        figures = {}
+        for word in m.group(3).split(", "):
+            figure = SIM_FIGURE.match(word.strip())
+            if not figure:
+                raise IntentError(f"{bench} at {corner}: cannot read the figure '{word}'")
+            figures[figure.group(1)] = float(figure.group(2))
+        return figures
+    raise IntentError(f"{bench} at {corner}: no line of figures in the simulation's output")
+
+
+def extrapolated(table, transition, load):
+    """A table's value past its first transition, straight along the first two
+    points as OpenSTA extrapolates; inside the table, the bilinear value."""
+    index_1, index_2, rows = table
+    if transition >= index_1[0]:
+        return liberty.lookup(table, transition, load)
+    first = liberty.lookup(table, index_1[0], load)
+    second = liberty.lookup(table, index_1[1], load)
+    return first + (transition - index_1[0]) * (second - first) / (index_1[1] - index_1[0])
+
+
+def liberty_delay(library, cell, output, related, edge, transition=EDGE_NS * SLEW_SHARE, load=LOAD_PF):
+    """The slowest delay of a cell's arcs from one pin to an output edge, in ns."""
+    groups = library.find("cell", cell)
+    if len(groups) != 1:
+        raise IntentError(f"{cell}: the Liberty holds {len(groups)} cells of that name")
+    pins = groups[0].find("pin", output)
+    if len(pins) != 1:
+        raise IntentError(f"{cell}: the Liberty holds {len(pins)} pins {output}")
+    values = []
+    for timing in pins[0].find("timing"):
+        if timing.attributes.get("related_pin") != related:
+            continue
+        for table in timing.find(f"cell_{edge}"):
+            values.append(extrapolated(liberty.read_table(table), transition, load))
+    if not values:
+        raise IntentError(f"{cell}: no cell_{edge} table from {related} to {output} in the Liberty")
+    return max(values)
+
+
+def against_liberty(figure, spec, library_delay_ns, tolerance):
+    """Problems of one delay figure against the Liberty value at its point."""
+    value_ns = figure * TIME_FACTORS[spec.unit]
+    problems = []
+    if abs(value_ns - library_delay_ns) > tolerance * library_delay_ns:
+        problems.append(f"{spec.name}: the bench gives {value_ns:.4g} ns, the Liberty {library_delay_ns:.4g} ns, "
+                        f"more than {tolerance:.0%} apart")
+    limit = spec.max * TIME_FACTORS[spec.unit] if spec.max is not None else None
+    if limit is not None and library_delay_ns > limit:
+        problems.append(f"{spec.name}: the Liberty gives {library_delay_ns:.4g} ns, past the row's {spec.max} {spec.unit}")
+    return problems
+
+
+# OWN ROWS
+
+def toml_text(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_text(item) for item in value) + "]"
+    if isinstance(value, float) and value.is_integer():
+        return str(int(value))
+    return str(value)
+
+
+def own_rows(intents):
+    """The signoff rows of every own spec, as TOML."""
+    out = [
+        f"# egmull's own rows, generated by `egmull intent` from {INTENTS}",
+        "# Generated file: do not edit. Change the cells' intent files and run `egmull intent` again.",
+    ]
+    for intent in intents:
+        for spec in intent.specs:
+            if not spec.own:
+                continue
+            fields = [("name", spec.name), ("figure", f"{spec.testbench}.{spec.measure}")]
+            fields += [(key, getattr(spec, key)) for key in ("max", "min") if getattr(spec, key) is not None]
+            fields += [("unit", spec.unit), ("about", " ".join(spec.text.split()))]
+            if spec.corners:
+                fields.append(("corners", spec.corners))
+            if spec.samples:
+                fields.append(("samples", spec.samples))
+            if spec.reason:
+                fields.append(("reason", " ".join(spec.reason.split())))
+            out += ["", "[[spec]]"] + [f"{key} = {toml_text(value)}" for key, value in fields]
     return "\n".join(out) + "\n"
 
 
@@ -451,19 +592,21 @@ def main(argv):
     parser = argparse.ArgumentParser(
         prog="egmull intent",
         description=f"Reads every {INTENTS}, holds each spec to the locked row of its name in {LIMITS}, "
-                    f"and writes the intents bench.")
+                    f"and writes the intents bench and the own rows ({ROWS}).")
     parser.add_argument("-o", "--output", default=DECK, help=f"deck to write (default {DECK})")
+    parser.add_argument("-r", "--rows", default=ROWS, help=f"own rows to write (default {ROWS})")
     args = parser.parse_args(argv)
     try:
         intents = read_all(".")
         check_rows(intents, LIMITS)
-        text = deck(intents)
+        written = {args.output: deck(intents), args.rows: own_rows(intents)}
     except IntentError as e:
         print(f"egmull intent: {e}", file=sys.stderr)
         return 1
-    folder = os.path.dirname(args.output)
-    if folder:
-        os.makedirs(folder, exist_ok=True)
-    with open(args.output, "w") as f:
-        f.write(text)
+    for path, text in written.items():
+        folder = os.path.dirname(path)
+        if folder:
+            os.makedirs(folder, exist_ok=True)
+        with open(path, "w") as f:
+            f.write(text)
     return 0
