@@ -8,12 +8,12 @@ first table, DR12 to DR14 from its section "Review of steps 2 to 4"), the
 findings of its section "Review of steps 2 to 4 as built, and of steps 5 to
 8" as the step that builds each part answers them (DR21, DR25 and DR27 to
 DR29 in step 5), the case H1 from "Cases from a second review of the plan",
-and findings of our own (DR15 to DR20). Each row gives the failing case, how
-much it matters, what we do about it and the test or run that covers it, as
-the tree stands after step 5 of "egmull: architecture", section 11. Where a
-finding is not answered yet, the last column names the row of
-``signoff/pending`` that carries it. A finding of our own takes the next
-free number and a row at the end of the table.
+and findings of our own (DR15 to DR20, and DR30 to DR32 from step 6). Each
+row gives the failing case, how much it matters, what we do about it and the
+test or run that covers it, as the tree stands after step 6 of "egmull:
+architecture", section 11. Where a finding is not answered yet, the last
+column names the row of ``signoff/pending`` that carries it. A finding of our
+own takes the next free number and a row at the end of the table.
 
 .. list-table::
    :header-rows: 1
@@ -441,6 +441,48 @@ free number and a row at the end of the table.
        shipped because it never switched at ss or sf, -40 C at 0.5 V and
        needed 460 mV at fs.
      - ``README.md`` and the opening of ``reports/keeper-c2_1.md``.
+   * - DR30
+     - inv_2 doubles inv_1's devices (two nfet_01v8_lvt of 0.6 um, four
+       pfet_01v8 fingers of 0.8 um) and takes 8 sites (15.0 um2), four
+       times the kit's inv_2. The generator pads a p-only gate column on
+       the p row, and two such neighbours would put their pads 0.19 um
+       apart (poly.2 asks 0.21), so four pfet columns over two nfets need a
+       diffusion break.
+     - Low. The drive is right at every corner; only area is lost.
+     - Kept. Fewer, wider fingers do not give twice inv_1's current at
+       0.5 V (three of 1.24 um give 152 nA against 168 nA for four of
+       0.8 um, tt, 25 C), and three nfets of 0.42 um swing from 0.68 to
+       1.52 times two of 0.6 um between ss and sf. Letting a p-only gate
+       pad on the n row is a template change with its own review.
+     - The placement text ``cells/egmull__inv_2/egmull__inv_2.place``;
+       section "inv_2 drive" of the sizing report.
+   * - DR31
+     - buf_2's first stage chosen at schematic level for the least delay
+       into 20 fF at tt, 0.5 V (one nfet of 0.70 um, three pfet fingers of
+       0.50 um, 75.97 ns mean against 80.36 ns for inv_1's devices) is
+       slower once laid out: 13 sites and 127.4 / 115.1 ns (fall / rise)
+       against 10 sites and 118.7 / 113.0 ns with inv_1's devices
+       (extracted, intents bench).
+     - Medium. The schematic choice would have shipped a larger, slower
+       cell.
+     - buf_2 keeps inv_1's devices as its first stage. Its fingers match
+       the output stage's, so they share diffusion, and the narrower
+       fingers of the schematic choice need breaks and wiring.
+     - Section "buf_2 as laid out" of the sizing report; the rows
+       ``buf_2_tphl_0v5`` to ``buf_2_tplh_1v8``.
+   * - DR32
+     - tie_1 with a diode-connected nfet holding the gate of HI's pfet is
+       slow at power-up: HI's rise couples into the gate node, which the
+       diode pulls down by subthreshold current only. HI reaches 90 % in
+       5.45 us at tt and 2.43 ms at ss, 0.5 V (schematic, 20 fF).
+     - Low. A tie's outputs drive only gates, but tied inputs must be valid
+       before the first handshake.
+     - tie_1 is a cross-coupled pair with a diode-connected nfet on LO: one
+       DC solution, and HI reaches 90 % in 0.64 us at tt and 78 us at ss.
+       From both outputs on the wrong rails it is the slower form (17.6 us
+       against 5.5 us at tt), which only an upset can cause.
+     - ``python3 benches/run_tie_1_forms.py``; the rows ``tie_1_level``,
+       ``tie_1_lo_peak``, ``tie_1_powerup_0v5`` and ``tie_1_powerup_1v8``.
 
 H1: the mutex rows never test the handover
 ==========================================

@@ -1,5 +1,5 @@
 * egmull__inv_1: inverter, drive 1.
-* Sizes from the schematic-level sizing run (reports/inv_1-sizing.md): the nfet
+* Sizes from the schematic-level sizing run (the sizing report, section on inv_1): the nfet
 * meets the specification's 1.8 V sanity row with margin, and the pfet, two
 * fingers of 0.8 um written as two devices as the layout has them, leaves the
 * rise within 5 % of the fall at 0.5 V, typical.
