@@ -26,7 +26,8 @@ def test_every_deck_states_gmin_in_the_netlist():
 
 
 def test_generated_decks_state_gmin():
-    for script in ("benches/unit_costs.py", "benches/run_sizing_inv_1.py"):
+    for script in ("benches/unit_costs.py", "benches/run_sizing_inv_1.py", "benches/run_sizing_buf_2.py",
+                   "benches/run_tie_1_forms.py"):
         assert ".options gmin=1e-15" in open(f"{ROOT}/{script}").read(), script
 
 
