@@ -74,7 +74,7 @@ intent: | deps
 	$(EGMULL) intent
 
 # KIT COMPARISON
-KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__conb_1
 KIT_NETLISTS := $(foreach c,$(KIT_CELLS),build/extracted/$(c).spice)
 
 $(KIT_NETLISTS) &:
@@ -89,8 +89,8 @@ build/block/pipeline.spice: build/block/pipeline.gds block/extract.tcl
 		> build/run/block/extract.log 2>&1 || { tail -n 5 build/run/block/extract.log; exit 1; }
 
 # TOKENS THROUGH THE BLOCK
-tokens: build/block/pipeline.spice build/extracted/egmull__inv_1.spice build/extracted/egmull__c2_1.spice
-	$(PYTHON) -m egmull.tokens -j 3
+tokens: build/block/pipeline.spice $(foreach c,inv_1 inv_2 c2_1,build/extracted/egmull__$(c).spice)
+	$(PYTHON) -m egmull.tokens -j 2
 
 test: deps $(KIT_NETLISTS) $(foreach c,$(LOGIC_CELLS),build/extracted/$(c).spice)
 	$(PYTHON) -m pytest -q tests

@@ -3,9 +3,11 @@
 * Four C-elements in a chain with the pipeline's fan-out (each stage output
 * drives the next stage's A and an acknowledge inverter, each inverter a
 * C-element's B).  The chain's third stage and its inverter are measured, so
-* their input edges come from cells, not from the source.  B is held high
-* for the rising wave and low for the falling one, so each output switches
-* on A, the last input to arrive.
+* their input edges come from cells, not from the source.  The measured
+* inverter also drives an inv_2, as ack3 drives out_req's inv_2 in the block,
+* the most heavily loaded acknowledge there.  B is held high for the rising
+* wave and low for the falling one, so each output switches on A, the last
+* input to arrive.
 .options gmin=1e-15
 .param vdd=0.5 tedge=100n t0=10n t1=5u tstop=10u
 .csparam tstop={tstop}
@@ -24,6 +26,7 @@ XI2 r2 n2 vpwr 0 vpwr 0 egmull__inv_1
 XI3 r3 n3 vpwr 0 vpwr 0 egmull__inv_1
 XI4 r4 n4 vpwr 0 vpwr 0 egmull__inv_1
 XL n3 enable dummy vpwr 0 vpwr 0 egmull__c2_1
+XO n3 out vpwr 0 vpwr 0 egmull__inv_2
 .ic v(r1)=0 v(r2)=0 v(r3)=0 v(r4)=0 v(dummy)=0
 
 .control

@@ -16,8 +16,8 @@ link_design egmull_pipeline
 # FLOORPLAN
 # Sizes are counted in sites and rows, so every pin column and rail lands on
 # its track.  initialize_floorplan snaps the core to whole rows from the die's
-# origin, so the margin under the core is a full row.  The cells fill about
-# 36 % of the 34 by 4 core.
+# origin, so the margin under the core is a full row.  The logic cells take
+# a little over half of the 36 by 4 core.
 foreach lib [[ord::get_db] getLibs] {
     if {[set found [$lib findSite egmull_site]] ne "NULL"} {
         set site $found
@@ -25,7 +25,7 @@ foreach lib [[ord::get_db] getLibs] {
 }
 set site_width [ord::dbu_to_microns [$site getWidth]]
 set row_height [ord::dbu_to_microns [$site getHeight]]
-set core_sites 34
+set core_sites 36
 set core_rows 4
 set margin_x [expr {4 * $site_width}]
 set margin_y $row_height
@@ -46,8 +46,9 @@ foreach name {li1 met1 met2 met3 met4 met5} {
 
 # WELL TAPS
 # tapcell gives each row a tap only every second distance, so a distance of
-# 14 left row 1 of this 15.64 um core with no tap at all.  At 7 every row has
-# one, and no cell is more than 13.8 um from its row's tap.
+# 14 left row 1 of a 15.64 um core with no tap at all.  At 7 every row of
+# this 16.56 um core has one, and no cell is more than 13.8 um from its row's
+# tap.
 tapcell -tapcell_master egmull__tap_1 -distance 7
 
 # POWER
@@ -72,7 +73,7 @@ place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 1 -min_distance 1
 # PLACEMENT
 global_placement -density 0.6
 detailed_placement
-filler_placement egmull__fill_1
+filler_placement {egmull__fill_2 egmull__fill_1}
 check_placement -verbose
 
 # ROUTING

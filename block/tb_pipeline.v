@@ -22,6 +22,8 @@ module tb_pipeline;
   // EMPTY PIPELINE AT START
   // c2_1 has no reset and powers up x, so every acknowledge is forced low while
   // in_req is low, which clears each stage to 0, and released before the first request.
+  // out_req is a3 inverted and stays high until the release, and the environment
+  // starts only once it has fallen.
   initial begin
     force dut.a1 = 1'b0;
     force dut.a2 = 1'b0;

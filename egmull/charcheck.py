@@ -21,14 +21,18 @@ MARK = "charcheck"                # first word of every result line of the log
 OWN_INV = "egmull__inv_1"
 KIT_INV = "sky130_fd_sc_hd__inv_1"
 KIT_MAJ = "sky130_fd_sc_hd__maj3_1"
+KIT_INV2 = "sky130_fd_sc_hd__inv_2"
+KIT_BUF = "sky130_fd_sc_hd__buf_2"
 LOW = "tt_025C_0v50"
 HIGH = "tt_025C_1v80"
 COLD = "ss_n40C_0v50"
+HOT = "fs_125C_0v50"
 
 # TOLERANCES
 # Leakage: the bare off devices leave out the cell's on devices and wiring,
 # which move the figure by under 0.2 % at tt, 0.5 V. A cell's two states lie
-# 11 to 50 times apart, so 10 % still catches a swapped state.
+# 11 to 50 times apart (29 for kit inv_2 at fs, 125 C), so 10 % still
+# catches a swapped state.
 # Energy: a share of the figure, with a floor of a thousandth of the load's
 # CV^2 because an inverter's energy for a falling output is near zero (about
 # -0.017 and 0.022 fJ at 0.5 V, -1.25 fJ at 1.8 V). The floor (0.005 fJ at
@@ -39,7 +43,7 @@ ENERGY_SHARE = 0.05
 ENERGY_FLOOR = 1e-3
 DELAY_SHARE = 0.02
 GMIN_SHARE = 0.05                 # default gmin adds its conductance x VDD per reverse-biased junction
-SETTLED = 1e-4                    # output from its rail at a window's end, share of VDD
+SETTLED = 1e-4                    # output's drift over a window's last tenth, share of VDD
 CURRENT_SETTLED = 0.05            # supply current at a window's end against the same state's
 
 # WINDOWS
@@ -50,21 +54,29 @@ CURRENT_SETTLED = 0.05            # supply current at a window's end against the
 # maj3_1's windows are 10 ns because its inner stack nodes keep charge from
 # the edge before, which makes an edge up to 1.3 % faster after 2 ns and
 # 0.9 % after 10 ns than from the settled start the characteriser takes.
+# At fs, 125 C kit buf_2 settles within 1.2 us of its input edge, and its
+# leakage of about 0.1 nW would cost a fifth of an edge's energy in every
+# further microsecond, so its windows are 2 us.
 WINDOWS = {                       # (corner, cell): (lead, window, TMAX), s
     (LOW, OWN_INV): (1e-6, 4e-6, 1e-9),
     (LOW, KIT_INV): (2e-6, 40e-6, 4e-9),
     (HIGH, OWN_INV): (1e-9, 3e-9, 1e-12),
     (HIGH, KIT_MAJ): (1e-9, 10e-9, 5e-12),
+    (HOT, KIT_BUF): (1e-6, 2e-6, 1e-9),
 }
 
 # Each independent deck and what it holds: leakage of bare devices, the
-# energy transient of each inverter, the fed-back maj3_1's delays.
+# pulse transient of a one-input cell (energy, and at fs its delay and
+# slew), the fed-back maj3_1's sequence.  fs takes the input edge of a
+# shared index.  gmin names the decks that also record the bare devices at
+# two other gmin values.
 DECKS = {
-    LOW: {"bare": (OWN_INV, KIT_INV), "energy": (OWN_INV, KIT_INV), "delay": ()},
-    HIGH: {"bare": (), "energy": (OWN_INV,), "delay": (KIT_MAJ,)},
-    COLD: {"bare": (OWN_INV, KIT_INV), "energy": (), "delay": ()},
+    LOW: {"bare": (OWN_INV, KIT_INV), "pulse": (OWN_INV, KIT_INV), "sequence": (), "gmin": True},
+    HIGH: {"bare": (), "pulse": (OWN_INV,), "sequence": (KIT_MAJ,), "gmin": False},
+    COLD: {"bare": (OWN_INV, KIT_INV), "pulse": (), "sequence": (), "gmin": True},
+    HOT: {"bare": (KIT_INV2,), "pulse": (KIT_BUF,), "sequence": (), "gmin": False},
 }
-CHARACTERISED = {LOW: (OWN_INV, KIT_INV), HIGH: (OWN_INV, KIT_MAJ)}
+CHARACTERISED = {LOW: (OWN_INV, KIT_INV), HIGH: (OWN_INV, KIT_MAJ), HOT: (KIT_INV2, KIT_BUF)}
 
 # maj3_1 with C on X: (input, level) in order, one every window, and the
 # level of X at the end of each window.
@@ -176,8 +188,8 @@ class Deck:
 
 def ramps(corner):
     """Straight ramps of the comparison's input transitions: (rising, falling), s."""
-    rising, falling = (scale * 1e-9 * kitcmp.STEP[0] for scale in char.SCALES_NS[corner.name])
-    return rising / RAMP_SHARE, falling / RAMP_SHARE
+    edges = kitcmp.input_edges(corner)
+    return edges["rise"] / RAMP_SHARE, edges["fall"] / RAMP_SHARE
 
 
 def wave(levels, vdd, ramp_up, ramp_down):
@@ -223,41 +235,63 @@ def bare_lines(tag, cell, cell_devices, output, level, vdd):
     return lines, len(off)
 
 
-def energy_lines(tag, cell, corner):
+def cell_logic(cell):
+    return kitcmp.KIT_LOGIC[cell] if cell in kitcmp.KIT_LOGIC else logic.logic(cell)
+
+
+def inverting(cell):
+    """Whether a one-input cell's output falls as A rises."""
+    found = cell_logic(cell)
+    if found.inputs != ("A",) or found.sequential:
+        raise CheckError(f"{cell}: the pulse transient takes a cell with one input A and no state")
+    return logic.output(found, {"A": 1}) == 0
+
+
+def pulse_lines(tag, cell, corner):
     """Input rises after the lead and falls a window later, each edge in its own window."""
     lead, window, _ = WINDOWS[(corner.name, cell)]
     up, down = ramps(corner)
     vdd = corner.vdd
     ends = (lead, lead + window, lead + 2 * window)
+    output = f"{tag}_{cell_logic(cell).output.lower()}"
+    out = f"v({output})"
     netlist_lines = [
-        f"* {cell}, energy",
+        f"* {cell}, pulse",
         f"V{tag}_pwr {tag}_pwr 0 {number(vdd)}",
         f"V{tag}_pb {tag}_pb 0 {number(vdd)}",
         f"V{tag}_a {tag}_a 0 {wave([(ends[0], 1), (ends[1], 0)], vdd, up, down)}",
-        f"C{tag}_load {tag}_y 0 {number(LOAD)}",
+        f"C{tag}_load {output} 0 {number(LOAD)}",
     ]
     supplies = (f"i(V{tag}_pwr)", f"i(V{tag}_pb)")
     control = []
     for supply, name in zip(supplies, ("p", "b")):
         control += [
-            f"meas tran {tag}q{name}f integ {supply} from={number(ends[0])} to={number(ends[1])}",
-            f"meas tran {tag}q{name}r integ {supply} from={number(ends[1])} to={number(ends[2])}",
-            f"meas tran {tag}i{name}l avg {supply} from={number(ends[0] / 2)} to={number(ends[0])}",
-            f"meas tran {tag}i{name}h avg {supply} from={number(ends[1] - window / 10)} to={number(ends[1])}",
-            f"meas tran {tag}i{name}e avg {supply} from={number(ends[2] - window / 10)} to={number(ends[2])}",
+            f"meas tran {tag}q{name}1 integ {supply} from={number(ends[0])} to={number(ends[1])}",
+            f"meas tran {tag}q{name}2 integ {supply} from={number(ends[1])} to={number(ends[2])}",
+            f"meas tran {tag}i{name}0 avg {supply} from={number(ends[0] / 2)} to={number(ends[0])}",
+            f"meas tran {tag}i{name}1 avg {supply} from={number(ends[1] - window / 10)} to={number(ends[1])}",
+            f"meas tran {tag}i{name}2 avg {supply} from={number(ends[2] - window / 10)} to={number(ends[2])}",
         ]
-    control += [
-        f"meas tran {tag}tf when v({tag}_y)={number(vdd / 2)} fall=1",
-        f"meas tran {tag}tr when v({tag}_y)={number(vdd / 2)} rise=1",
-        f"meas tran {tag}yf find v({tag}_y) at={number(ends[1])}",
-        f"meas tran {tag}yr find v({tag}_y) at={number(ends[2])}",
-    ]
-    keys = ("qpf", "qbf", "qpr", "qbr", "ipl", "ibl", "iph", "ibh", "ipe", "ibe", "tf", "tr", "yf", "yr")
-    control.append(f'echo "{MARK} energy {tag} ' + " ".join(f"{key}=$&{tag}{key}" for key in keys) + '"')
+    half, low, high = number(vdd / 2), number(0.2 * vdd), number(0.8 * vdd)
+    control.append(f"meas tran {tag}y0 find {out} at={number(ends[0])}")
+    edges = ("fall", "rise") if inverting(cell) else ("rise", "fall")
+    for window_number, (pin_edge, edge) in enumerate(zip(("rise", "fall"), edges), 1):
+        start, stop = (low, high) if edge == "rise" else (high, low)
+        control += [
+            f"meas tran {tag}d{window_number} trig v({tag}_a) val={half} {pin_edge}=1 "
+            f"targ {out} val={half} {edge}=1",
+            f"meas tran {tag}s{window_number} trig {out} val={start} {edge}=1 targ {out} val={stop} {edge}=1",
+            f"meas tran {tag}t{window_number} when {out}={half} {edge}=1",
+            f"meas tran {tag}y{window_number} find {out} at={number(ends[window_number])}",
+            f"meas tran {tag}z{window_number} find {out} at={number(ends[window_number] - window / 10)}",
+        ]
+    keys = ("qp1", "qb1", "qp2", "qb2", "ip0", "ib0", "ip1", "ib1", "ip2", "ib2", "y0",
+            "d1", "s1", "t1", "y1", "z1", "d2", "s2", "t2", "y2", "z2")
+    control.append(f'echo "{MARK} pulse {tag} ' + " ".join(f"{key}=$&{tag}{key}" for key in keys) + '"')
     return netlist_lines, control, keys, ends
 
 
-def delay_lines(tag, cell, corner):
+def sequence_lines(tag, cell, corner):
     """maj3_1 with C on X through the sequence, X measured at half the supply."""
     lead, window, _ = WINDOWS[(corner.name, cell)]
     up, down = ramps(corner)
@@ -288,7 +322,7 @@ def delay_lines(tag, cell, corner):
     for index, start in enumerate(starts):
         control.append(f"meas tran {tag}x{index} find {x} at={number(start + window)}")
         keys.append(f"x{index}")
-    control.append(f'echo "{MARK} delay {tag} ' + " ".join(f"{key}=$&{tag}{key}" for key in keys) + '"')
+    control.append(f'echo "{MARK} sequence {tag} ' + " ".join(f"{key}=$&{tag}{key}" for key in keys) + '"')
     return netlist_lines, control, tuple(keys), starts[-1] + window
 
 
@@ -302,9 +336,10 @@ def saves(deck):
     for kind, tag in deck.records:
         if kind == "bare":
             names.append(f"i(V{tag})")
-        elif kind == "energy":
-            names += [f"i(V{tag}_pwr)", f"i(V{tag}_pb)", f"v({tag}_y)", f"v({tag}_a)"]
-        elif kind == "delay":
+        elif kind == "pulse":
+            output = cell_logic(deck.facts[(kind, tag)]["cell"]).output.lower()
+            names += [f"i(V{tag}_pwr)", f"i(V{tag}_pb)", f"v({tag}_{output})", f"v({tag}_a)"]
+        elif kind == "sequence":
             names += [f"v({tag}_a)", f"v({tag}_b)", f"v({tag}_x)"]
     return names
 
@@ -316,7 +351,7 @@ def independent_deck(corner_name, root=".", pdk_root=None):
     vdd = corner.vdd
     deck = Deck(corner, "")
     circuit, control = [], []
-    cells = sorted(set(plan["energy"]) | set(plan["delay"]))
+    cells = sorted(set(plan["pulse"]) | set(plan["sequence"]))
     includes = [f".include {os.path.abspath(netlist(root, cell))}" for cell in cells]
 
     # BARE DEVICES
@@ -333,8 +368,9 @@ def independent_deck(corner_name, root=".", pdk_root=None):
             circuit += lines
             junctions[tag] = count
             deck.records[("bare", tag)] = (cell, ("i",))
-            deck.records[("default", tag)] = (cell, ("i",))
-            deck.records[("device", tag)] = (cell, ("i",))
+            if plan["gmin"]:
+                deck.records[("default", tag)] = (cell, ("i",))
+                deck.records[("device", tag)] = (cell, ("i",))
             deck.facts[("bare", tag)] = {"cell": cell, "level": level, "junctions": count}
     if junctions:
         control.append("op")
@@ -342,30 +378,30 @@ def independent_deck(corner_name, root=".", pdk_root=None):
             control += [f"let {tag}i = i(V{tag})", f'echo "{MARK} bare {tag} i=$&{tag}i"']
 
     # TRANSIENTS
-    for index, cell in enumerate(plan["energy"]):
+    for index, cell in enumerate(plan["pulse"]):
         tag = f"e{index}"
-        lines, meas, keys, ends = energy_lines(tag, cell, corner)
+        lines, meas, keys, ends = pulse_lines(tag, cell, corner)
         ports = subcircuit(netlist(root, cell), cell)[0]
         circuit += lines + [instance(tag, cell, ports)]
         control += [transient(corner_name, cell, ends[-1])] + meas
-        deck.records[("energy", tag)] = (cell, keys)
+        deck.records[("pulse", tag)] = (cell, keys)
         up, down = ramps(corner)
-        deck.facts[("energy", tag)] = {"cell": cell, "ends": ends,
-                                       "halfway": (ends[0] + up / 2, ends[1] + down / 2)}
-    for index, cell in enumerate(plan["delay"]):
+        deck.facts[("pulse", tag)] = {"cell": cell, "ends": ends, "inverting": inverting(cell),
+                                      "halfway": (ends[0] + up / 2, ends[1] + down / 2)}
+    for index, cell in enumerate(plan["sequence"]):
         tag = f"m{index}"
-        lines, meas, keys, end = delay_lines(tag, cell, corner)
+        lines, meas, keys, end = sequence_lines(tag, cell, corner)
         ports = subcircuit(netlist(root, cell), cell)[0]
         circuit += lines + [instance(tag, cell, ports, {"C": "X"})]
         control += [transient(corner_name, cell, end)] + meas
-        deck.records[("delay", tag)] = (cell, keys)
-        deck.facts[("delay", tag)] = {"cell": cell}
+        deck.records[("sequence", tag)] = (cell, keys)
+        deck.facts[("sequence", tag)] = {"cell": cell}
 
     # OTHER GMIN VALUES
     # Set inside .control after every judged analysis, because such an option
     # holds for the rest of the process. gmin_figures checks that the default
     # took effect, because the design review (DR14) saw none from it there.
-    if junctions:
+    if junctions and plan["gmin"]:
         for kind, value in (("default", DEFAULT_GMIN), ("device", DEVICE_GMIN)):
             control += [f"option gmin={value:g}", "op"]
             for tag in junctions:
@@ -445,15 +481,20 @@ def characteriser_run(corner_name, root=".", log_text=None):
     corner = char.corner(corner_name, os.path.join(root, char.LIMITS))
     subjects = [subject(root, cell, f"s{index}") for index, cell in enumerate(CHARACTERISED[corner_name])]
     run_dir = os.path.join(root, RUN_DIR, "char", corner_name)
-    data = char.characterise(subjects, corner, run_dir, log_text=log_text, steps=kitcmp.STEP,
-                             loads_ff=(kitcmp.LOAD_FF,))
+    transitions = {edge: (value,) for edge, value in kitcmp.input_edges(corner).items()}
+    data = char.characterise(subjects, corner, run_dir, log_text=log_text, loads_ff=(kitcmp.LOAD_FF,),
+                             transitions=transitions)
     result = {}
     for cell, cell_data in data["cells"].items():
         leakage = {}
         for item in cell_data["leakage"]:
             if list(item["vector"]) == ["A"]:
                 leakage[item["vector"]["A"]] = item["power"]
-        result[cell] = {"figures": kitcmp.summary(cell_data, corner.vdd), "leakage": leakage}
+        try:
+            figures = kitcmp.summary(cell_data)
+        except kitcmp.CompareError as e:
+            raise CheckError(f"{cell} at {corner_name}: {e}")
+        result[cell] = {"figures": figures, "leakage": leakage}
     return result
 
 
@@ -477,8 +518,8 @@ def run_all(root=".", jobs=2):
     """Every run, the slowest first, jobs processes at a time."""
     if not os.environ.get("PDK_ROOT"):
         raise CheckError("PDK_ROOT is not set")
-    tasks = [(characteriser_run, LOW), (independent_run, LOW), (characteriser_run, HIGH),
-             (independent_run, HIGH), (independent_run, COLD)]
+    tasks = [(characteriser_run, LOW), (independent_run, LOW), (characteriser_run, HOT), (independent_run, HOT),
+             (characteriser_run, HIGH), (independent_run, HIGH), (independent_run, COLD)]
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = [(function, name, pool.submit(function, name, root)) for function, name in tasks]
@@ -502,48 +543,81 @@ def level_word(level):
     return "high" if level else "low"
 
 
-def leakage_check(runs, cell, level):
-    deck, values = runs.independent[LOW]
+def time_unit(corner_name):
+    return "ps" if char.corner(corner_name).vdd > 1 else "ns"
+
+
+def leakage_check(runs, corner_name, cell, level):
+    deck, values = runs.independent[corner_name]
     _, _, measured = record(deck, values, "bare", cell, level=level)
     independent = -measured["i"] * deck.corner.vdd
-    characteriser = runs.characterised[LOW][cell]["leakage"][level]
-    return Check(f"{cell} leakage at {LOW}, input {level_word(level)}: the off devices' .op",
+    characteriser = runs.characterised[corner_name][cell]["leakage"][level]
+    return Check(f"{cell} leakage at {corner_name}, input {level_word(level)}: the off devices' .op",
                  characteriser, independent, LEAKAGE_SHARE * abs(independent), "pW")
+
+
+def pulse_window(facts, edge):
+    """The window (1 or 2) in which the output makes this edge."""
+    return 1 if (edge == "rise") != facts["inverting"] else 2
+
+
+def settled_pulse(deck, values, cell):
+    """The pulse record of a cell whose output made both edges in their windows and settled.
+
+    At fs, 125 C an output settles off its rail (kit buf_2's low at 0.36 mV,
+    our inv_1's at 25 mV), so settling is judged by the drift over a
+    window's last tenth and by the return to the level before the pulse.
+    """
+    _, facts, v = record(deck, values, "pulse", cell)
+    vdd = deck.corner.vdd
+    start, middle, end = facts["ends"]
+    what = f"{cell} at {deck.corner.name}"
+    for window in (1, 2):
+        level = 1 if pulse_window(facts, "rise") == window else 0
+        y, z = v[f"y{window}"], v[f"z{window}"]
+        if abs(y - level * vdd) > 0.1 * vdd:
+            raise CheckError(f"{what}: the output is {y:.4g} V at the end of window {window}, "
+                             f"not {level_word(level)}")
+        if abs(y - z) > SETTLED * vdd:
+            raise CheckError(f"{what}: the output moves from {z:.6g} V to {y:.6g} V over the last tenth of "
+                             f"window {window}, not settled")
+    if abs(v["y2"] - v["y0"]) > SETTLED * vdd:
+        raise CheckError(f"{what}: the output ends at {v['y2']:.6g} V, not at its level of {v['y0']:.6g} V "
+                         "before the pulse")
+    if not (start < v["t1"] < middle < v["t2"] < end):
+        raise CheckError(f"{what}: the output crosses half the supply at {v['t1']:.4g} s and {v['t2']:.4g} s, "
+                         f"outside its windows {start:.4g} to {middle:.4g} to {end:.4g} s")
+    return facts, v
 
 
 def edge_energy(deck, values, cell, edge):
     """Supply energy of one output edge over its own window, less leakage and the load's CV^2."""
-    _, facts, v = record(deck, values, "energy", cell)
+    facts, v = settled_pulse(deck, values, cell)
     vdd = deck.corner.vdd
     start, middle, end = facts["ends"]
-    what = f"{cell} at {deck.corner.name}"
 
     def power(pwr, pb):
         return -(v[pwr] + v[pb]) * vdd
 
-    low_before, high, low_after = power("ipl", "ibl"), power("iph", "ibh"), power("ipe", "ibe")
-
-    # SETTLING
-    if abs(v["yf"]) > SETTLED * vdd or abs(v["yr"] - vdd) > SETTLED * vdd:
-        raise CheckError(f"{what}: the output is {v['yf']:.4g} V and {v['yr']:.4g} V at the ends of its "
-                         "windows, not settled")
+    low_before, high, low_after = power("ip0", "ib0"), power("ip1", "ib1"), power("ip2", "ib2")
     if abs(low_after - low_before) > CURRENT_SETTLED * abs(low_before):
-        raise CheckError(f"{what}: the supply current at the end differs from the start "
+        raise CheckError(f"{cell} at {deck.corner.name}: the supply current at the end differs from the start "
                          f"({low_after:.4g} W against {low_before:.4g} W)")
-    if not (start < v["tf"] < middle < v["tr"] < end):
-        raise CheckError(f"{what}: the output crosses half the supply at {v['tf']:.4g} s and {v['tr']:.4g} s, "
-                         f"outside its windows {start:.4g} to {middle:.4g} to {end:.4g} s")
 
     # ENERGY
     # Leakage is the state before the edge until the input is half way and
     # the state after from then on, the project's convention for internal
     # energy (design review DR18).
     rising_input, falling_input = facts["halfway"]
-    if edge == "fall":
-        supplied = -(v["qpf"] + v["qbf"]) * vdd
-        return supplied - low_before * (rising_input - start) - high * (middle - rising_input)
-    supplied = -(v["qpr"] + v["qbr"]) * vdd
-    return supplied - high * (falling_input - middle) - low_after * (end - falling_input) - LOAD * vdd * vdd
+    if pulse_window(facts, edge) == 1:
+        supplied = -(v["qp1"] + v["qb1"]) * vdd
+        result = supplied - low_before * (rising_input - start) - high * (middle - rising_input)
+    else:
+        supplied = -(v["qp2"] + v["qb2"]) * vdd
+        result = supplied - high * (falling_input - middle) - low_after * (end - falling_input)
+    if edge == "rise":
+        result -= LOAD * vdd * vdd
+    return result
 
 
 def energy_check(runs, corner_name, cell, edge):
@@ -556,8 +630,14 @@ def energy_check(runs, corner_name, cell, edge):
                  "a pulse transient", characteriser, independent, tolerance, "fJ")
 
 
+def pulse_timing(deck, values, cell, edge, figure):
+    """Delay (d) or 20 to 80 % slew (s) of one output edge of the pulse."""
+    facts, v = settled_pulse(deck, values, cell)
+    return v[f"{figure}{pulse_window(facts, edge)}"]
+
+
 def majority_delay(deck, values, edge):
-    _, _, v = record(deck, values, "delay", KIT_MAJ)
+    _, _, v = record(deck, values, "sequence", KIT_MAJ)
     vdd = deck.corner.vdd
     for index, level in enumerate(MAJ_LEVELS):
         if abs(v[f"x{index}"] - level * vdd) > 0.1 * vdd:
@@ -572,33 +652,47 @@ def majority_delay(deck, values, edge):
 
 def majority_slew(deck, values, edge):
     majority_delay(deck, values, edge)
-    _, _, v = record(deck, values, "delay", KIT_MAJ)
+    _, _, v = record(deck, values, "sequence", KIT_MAJ)
     key = "sr" if edge == "rise" else "sf"
     return max(v[f"{key}1"], v[f"{key}2"])
 
 
-def slew_check(runs, edge):
-    deck, values = runs.independent[HIGH]
-    independent = majority_slew(deck, values, edge)
-    characteriser = runs.characterised[HIGH][KIT_MAJ]["figures"][f"slew_{edge}"]
-    return Check(f"{KIT_MAJ} (C on X) {edge} slew at {HIGH}: the slower of the A and B arcs of a sequence, "
-                 "20 to 80 %", characteriser, independent, DELAY_SHARE * independent, "ps")
+def timing_check(runs, corner_name, cell, edge, figure):
+    """Delay or slew of one output edge against the cell's own transient."""
+    deck, values = runs.independent[corner_name]
+    kinds = {kind for (kind, _), facts in deck.facts.items() if facts["cell"] == cell}
+    slew = ", 20 to 80 %" if figure == "slew" else ""
+    if "sequence" in kinds:
+        independent = (majority_slew if figure == "slew" else majority_delay)(deck, values, edge)
+        description = (f"{cell} (C on X) {edge} {figure} at {corner_name}: the slower of the A and B arcs "
+                       f"of a sequence{slew}")
+    elif "pulse" in kinds:
+        independent = pulse_timing(deck, values, cell, edge, figure[0])
+        description = f"{cell} {edge} {figure} at {corner_name}: a pulse transient{slew}"
+    else:
+        raise CheckError(f"{cell} at {corner_name}: the deck has no transient of this cell")
+    characteriser = runs.characterised[corner_name][cell]["figures"][f"{figure}_{edge}"]
+    return Check(description, characteriser, independent, DELAY_SHARE * abs(independent), time_unit(corner_name))
 
 
-def delay_check(runs, edge):
-    deck, values = runs.independent[HIGH]
-    independent = majority_delay(deck, values, edge)
-    characteriser = runs.characterised[HIGH][KIT_MAJ]["figures"][f"delay_{edge}"]
-    return Check(f"{KIT_MAJ} (C on X) {edge} delay at {HIGH}: the slower of the A and B arcs of a sequence",
-                 characteriser, independent, DELAY_SHARE * independent, "ps")
+def delay_check(runs, corner_name, cell, edge):
+    return timing_check(runs, corner_name, cell, edge, "delay")
+
+
+def slew_check(runs, corner_name, cell, edge):
+    return timing_check(runs, corner_name, cell, edge, "slew")
 
 
 def checks(runs):
-    result = [leakage_check(runs, cell, level) for cell in (OWN_INV, KIT_INV) for level in (0, 1)]
-    result += [energy_check(runs, LOW, cell, edge) for cell in (OWN_INV, KIT_INV) for edge in ("rise", "fall")]
-    result += [energy_check(runs, HIGH, OWN_INV, edge) for edge in ("rise", "fall")]
-    result += [delay_check(runs, edge) for edge in ("rise", "fall")]
-    result += [slew_check(runs, edge) for edge in ("rise", "fall")]
+    edges = ("rise", "fall")
+    result = [leakage_check(runs, LOW, cell, level) for cell in (OWN_INV, KIT_INV) for level in (0, 1)]
+    result += [leakage_check(runs, HOT, KIT_INV2, level) for level in (0, 1)]
+    result += [energy_check(runs, LOW, cell, edge) for cell in (OWN_INV, KIT_INV) for edge in edges]
+    result += [energy_check(runs, HIGH, OWN_INV, edge) for edge in edges]
+    result += [energy_check(runs, HOT, KIT_BUF, edge) for edge in edges]
+    for corner_name, cell in ((HIGH, KIT_MAJ), (HOT, KIT_BUF)):
+        result += [delay_check(runs, corner_name, cell, edge) for edge in edges]
+        result += [slew_check(runs, corner_name, cell, edge) for edge in edges]
     return result
 
 
@@ -638,7 +732,7 @@ def gmin_figures(runs):
 
 
 # REPORT
-UNITS = {"pW": 1e-12, "fJ": 1e-15, "ps": 1e-12}
+UNITS = {"pW": 1e-12, "fJ": 1e-15, "ps": 1e-12, "ns": 1e-9}
 
 
 def table(check_list):
@@ -667,7 +761,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m egmull.charcheck",
                                  description="Compare the kit comparison's figures with hand calculations "
                                              "and second simulations.")
-    ap.add_argument("-j", "--jobs", type=int, default=min(5, os.cpu_count() or 1))
+    ap.add_argument("-j", "--jobs", type=int, default=2, help="ngspice processes at a time")
     args = ap.parse_args(argv)
     try:
         runs = run_all(".", args.jobs)

@@ -55,10 +55,14 @@ def times(corner):
     if corner not in STAGE_NS:
         raise TokensError(f"no stage delay stated for corner {corner}")
     stage = STAGE_NS[corner]
+
+    # The last handshake ends near 90 stage delays at tt and ss.  Every time
+    # step is held to tmax, so idle time after the end costs run time.  A run
+    # cut short fails on its handshake count.
     return {
         "step_ns": stage / 100,         # the environment's response
         "stall_ns": 30 * stage,         # long enough to fill the pipeline
-        "tstop": 200 * stage * 1e-9,
+        "tstop": 120 * stage * 1e-9,
         "tmax": stage / 30 * 1e-9,
     }
 
@@ -90,8 +94,9 @@ def subcircuits(text):
 
 
 def stage_nets(text):
-    """The top's ports and the outputs of its four C-elements, found by
-    following the chain from in_req."""
+    """The top's ports and the outputs of its four stages, found by following
+    the C-element chain from in_req.  in_ack must be stage 1 through a buf_2,
+    and out_req stage 4 through its acknowledge inverter and an inv_2."""
     circuits = subcircuits(text)
     if TOP not in circuits:
         raise TokensError(f"no subcircuit {TOP} in the extracted block")
@@ -99,25 +104,28 @@ def stage_nets(text):
     for port in ("in_req", "in_ack", "out_req", "out_ack"):
         if port not in top["ports"]:
             raise TokensError(f"{TOP} has no port {port}: {top['ports']}")
-    stages = []
+    instances = []
     for name, nets, cell in top["instances"]:
-        if cell != "egmull__c2_1":
-            continue
         if cell not in circuits:
             raise TokensError(f"{TOP} uses {cell}, which the netlist does not define")
-        pins = dict(zip(circuits[cell]["ports"], nets))
-        stages.append((name, pins))
-    if len(stages) != 4:
-        raise TokensError(f"{TOP} has {len(stages)} C-elements, not 4")
+        instances.append((name, cell, dict(zip(circuits[cell]["ports"], nets))))
+
+    def driven_by(cell, net):
+        found = [pins for _, master, pins in instances if master == cell and pins.get("Y") == net]
+        return found[0]["A"] if len(found) == 1 else None
+
     chain, net = [], "in_req"
     for _ in range(4):
-        found = [pins for _, pins in stages if pins.get("A") == net]
+        found = [pins for _, cell, pins in instances if cell == "egmull__c2_1" and pins.get("A") == net]
         if len(found) != 1:
             raise TokensError(f"{len(found)} C-elements take {net} on A")
         net = found[0]["Y"]
         chain.append(net)
-    if chain[0] != "in_ack" or chain[3] != "out_req":
-        raise TokensError(f"the chain from in_req ends {chain}, not in_ack ... out_req")
+    if driven_by("egmull__buf_2", "in_ack") != chain[0]:
+        raise TokensError(f"in_ack is not stage 1's output {chain[0]} through a buf_2")
+    inverted = driven_by("egmull__inv_2", "out_req")
+    if inverted is None or driven_by("egmull__inv_1", inverted) != chain[3]:
+        raise TokensError(f"out_req is not stage 4's output {chain[3]} through an inv_1 and an inv_2")
     return top["ports"], chain
 
 
@@ -148,7 +156,7 @@ def setup_text(corner, netlist):
         f".include {os.path.join(ROOT, netlist)}",
         f"XDUT {' '.join(connect[port] for port in ports)} {TOP}",
         # c2_1 has no reset, so the run starts from an empty pipeline
-        f".ic v(in_ack)=0 v(xdut.{chain[1]})=0 v(xdut.{chain[2]})=0 v(out_req)=0",
+        ".ic " + " ".join(f"v(xdut.{net})=0" for net in chain),
         f"Estage2 stage2 0 xdut.{chain[1]} 0 1",
         f"Estage3 stage3 0 xdut.{chain[2]} 0 1",
         f'.model tokens_env d_cosim simulation="ivlng" '
@@ -299,6 +307,7 @@ def run_estimate():
             ".temp 25",
             f".include {os.path.join(ROOT, 'build', 'extracted', 'egmull__c2_1.spice')}",
             f".include {os.path.join(ROOT, 'build', 'extracted', 'egmull__inv_1.spice')}",
+            f".include {os.path.join(ROOT, 'build', 'extracted', 'egmull__inv_2.spice')}",
             f".include {os.path.join(ROOT, ESTIMATE_DECK)}",
             ".end", ""]))
     simulate(folder)

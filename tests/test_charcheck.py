@@ -5,26 +5,50 @@ import shutil
 import pytest
 
 from conftest import CASES, ROOT
-from egmull import char, charcheck
+from egmull import char, charcheck, kitcmp
 
 HIGH = charcheck.HIGH
+HOT = charcheck.HOT
+EDGES = ("rise", "fall")
+STORED = {HIGH: ("charcheck_clean.txt", "charcheck_char_clean.txt"),
+          HOT: ("charcheck_hot_clean.txt", "charcheck_hot_char_clean.txt")}
 
 
 def read_case(name):
     return open(os.path.join(CASES, name)).read()
 
 
-def offline_runs(log=None, char_log=None):
-    """The 1.8 V figures from stored logs, without ngspice."""
-    deck, values = charcheck.independent_run(HIGH, ROOT, log_text=log or read_case("charcheck_clean.txt"))
-    figures = charcheck.characteriser_run(HIGH, ROOT, log_text=char_log or read_case("charcheck_char_clean.txt"))
-    return charcheck.Runs({HIGH: figures}, {HIGH: (deck, values)})
+def offline_runs(log=None, char_log=None, corner=HIGH):
+    """One corner's figures from stored logs, without ngspice."""
+    deck, values = charcheck.independent_run(corner, ROOT, log_text=log or read_case(STORED[corner][0]))
+    figures = charcheck.characteriser_run(corner, ROOT, log_text=char_log or read_case(STORED[corner][1]))
+    return charcheck.Runs({corner: figures}, {corner: (deck, values)})
+
+
+def timing_checks(runs, corner, cell):
+    return ([charcheck.delay_check(runs, corner, cell, edge) for edge in EDGES]
+            + [charcheck.slew_check(runs, corner, cell, edge) for edge in EDGES])
 
 
 def offline_checks(runs):
-    return ([charcheck.energy_check(runs, HIGH, charcheck.OWN_INV, edge) for edge in ("rise", "fall")]
-            + [charcheck.delay_check(runs, edge) for edge in ("rise", "fall")]
-            + [charcheck.slew_check(runs, edge) for edge in ("rise", "fall")])
+    return ([charcheck.energy_check(runs, HIGH, charcheck.OWN_INV, edge) for edge in EDGES]
+            + timing_checks(runs, HIGH, charcheck.KIT_MAJ))
+
+
+def hot_checks(runs):
+    return ([charcheck.leakage_check(runs, HOT, charcheck.KIT_INV2, level) for level in (0, 1)]
+            + [charcheck.energy_check(runs, HOT, charcheck.KIT_BUF, edge) for edge in EDGES]
+            + timing_checks(runs, HOT, charcheck.KIT_BUF))
+
+
+def replace_field(text, key, value):
+    """The stored log with one field of the pulse line set to value."""
+    lines = text.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("charcheck pulse"))
+    words = [f"{key}={value}" if word.startswith(f"{key}=") else word for word in lines[index].split()]
+    assert words != lines[index].split()
+    lines[index] = " ".join(words)
+    return "\n".join(lines) + "\n"
 
 
 def swap_lines(text, first, second):
@@ -46,7 +70,7 @@ def test_agreement_at_and_just_past_the_tolerance():
 
 # STORED LOGS
 def test_stored_logs_agree():
-    for check in offline_checks(offline_runs()):
+    for check in offline_checks(offline_runs()) + hot_checks(offline_runs(corner=HOT)):
         assert check.passed, check
 
 
@@ -56,6 +80,29 @@ def test_characteriser_log_with_edges_swapped_fails():
         text = swap_lines(text, first, second)
     failed = [check for check in offline_checks(offline_runs(char_log=text)) if not check.passed]
     assert len(failed) == 6
+
+
+def test_buffer_log_with_edges_swapped_fails():
+    text = swap_lines(read_case("charcheck_hot_char_clean.txt"), 2, 3)
+    failed = [check for check in hot_checks(offline_runs(char_log=text, corner=HOT)) if not check.passed]
+    assert [check.description.split(":")[0] for check in failed] == [
+        f"{charcheck.KIT_BUF} energy of a rising output at {HOT}",
+        f"{charcheck.KIT_BUF} energy of a falling output at {HOT}",
+        f"{charcheck.KIT_BUF} rise delay at {HOT}", f"{charcheck.KIT_BUF} fall delay at {HOT}",
+        f"{charcheck.KIT_BUF} rise slew at {HOT}", f"{charcheck.KIT_BUF} fall slew at {HOT}"]
+
+
+def test_leakage_states_swapped_fail():
+    lines = read_case("charcheck_hot_char_clean.txt").splitlines()
+    first = next(i for i, line in enumerate(lines) if line.startswith("leakage 0 "))
+    second = next(i for i, line in enumerate(lines) if line.startswith("leakage 1 "))
+    currents = [lines[i].split()[2] for i in (first, second)]
+    lines[first] = lines[first].replace(currents[0], currents[1])
+    lines[second] = lines[second].replace(currents[1], currents[0])
+    runs = offline_runs(char_log="\n".join(lines) + "\n", corner=HOT)
+    failed = [check for check in hot_checks(runs) if not check.passed]
+    assert [check.description.split(":")[0] for check in failed] == [
+        f"{charcheck.KIT_INV2} leakage at {HOT}, input low", f"{charcheck.KIT_INV2} leakage at {HOT}, input high"]
 
 
 @pytest.mark.parametrize("case, words", [
@@ -74,7 +121,7 @@ def test_broken_log_names_cell_and_corner(case, words):
 
 def test_log_without_a_record_fails():
     text = "\n".join(line for line in read_case("charcheck_clean.txt").splitlines()
-                     if not line.startswith("charcheck delay"))
+                     if not line.startswith("charcheck sequence"))
     with pytest.raises(charcheck.CheckError, match=f"sky130_fd_sc_hd__maj3_1 at {HIGH} .*no result"):
         offline_runs(log=text)
 
@@ -92,16 +139,69 @@ def test_characteriser_log_without_a_leakage_state_names_cell_and_corner():
         offline_runs(char_log=text)
 
 
-def test_output_left_short_of_its_rail_fails():
-    runs = offline_runs(log=read_case("charcheck_clean.txt").replace(" yr=1.8\n", " yr=1.79\n"))
-    with pytest.raises(charcheck.CheckError, match=f"egmull__inv_1 at {HIGH}: .*not settled"):
+def test_output_left_short_of_its_level_before_fails():
+    text = replace_field(replace_field(read_case("charcheck_clean.txt"), "y2", "1.79"), "z2", "1.79")
+    runs = offline_runs(log=text)
+    with pytest.raises(charcheck.CheckError, match=f"egmull__inv_1 at {HIGH}: .*not at its level of 1.8 V"):
         charcheck.energy_check(runs, HIGH, charcheck.OWN_INV, "rise")
+
+
+@pytest.mark.parametrize("z2, fails", [(1.8 - 1.8e-4 * 1.01, True), (1.8 - 1.8e-4 * 0.99, False)])
+def test_output_drifting_at_a_window_end_fails(z2, fails):
+    runs = offline_runs(log=replace_field(read_case("charcheck_clean.txt"), "z2", f"{z2:.8g}"))
+    if fails:
+        with pytest.raises(charcheck.CheckError, match=f"egmull__inv_1 at {HIGH}: .*window 2, not settled"):
+            charcheck.energy_check(runs, HIGH, charcheck.OWN_INV, "rise")
+    else:
+        assert charcheck.energy_check(runs, HIGH, charcheck.OWN_INV, "rise").passed
+
+
+@pytest.mark.parametrize("level, fails", [(0.5 * 0.9 - 1e-4, True), (0.5 * 0.9 + 1e-4, False)])
+def test_buffer_output_short_of_its_level_fails(level, fails):
+    text = read_case("charcheck_hot_clean.txt")
+    text = replace_field(replace_field(text, "y1", f"{level:.8g}"), "z1", f"{level:.8g}")
+    runs = offline_runs(log=text, corner=HOT)
+    if fails:
+        with pytest.raises(charcheck.CheckError, match=f"{charcheck.KIT_BUF} at {HOT}: .*window 1, not high"):
+            charcheck.delay_check(runs, HOT, charcheck.KIT_BUF, "rise")
+    else:
+        charcheck.delay_check(runs, HOT, charcheck.KIT_BUF, "rise")
+
+
+def test_buffer_edge_outside_its_window_fails():
+    runs = offline_runs(log=replace_field(read_case("charcheck_hot_clean.txt"), "t1", "3.1e-06"), corner=HOT)
+    with pytest.raises(charcheck.CheckError, match=f"{charcheck.KIT_BUF} at {HOT}: .*outside its windows"):
+        charcheck.slew_check(runs, HOT, charcheck.KIT_BUF, "fall")
+
+
+def test_buffer_log_with_a_missing_measure_fails():
+    with pytest.raises(charcheck.CheckError, match=f"{charcheck.KIT_BUF} at {HOT} .*the measure d1 reads ''"):
+        offline_runs(log=replace_field(read_case("charcheck_hot_clean.txt"), "d1", ""), corner=HOT)
+
+
+# INPUT EDGES
+@pytest.mark.parametrize("name", ["ss_n40C_0v50", "sf_n40C_0v50", "fs_125C_0v50"])
+def test_shared_corner_ramps_are_the_comparison_input_edge(name):
+    corner = char.corner(name)
+    edge = corner.transitions("rise")[char.SHARED_POINTS // 2]
+    assert charcheck.ramps(corner) == pytest.approx((edge / 0.6, edge / 0.6))
+
+
+def test_typical_ramps_are_each_edge_scale():
+    rising, falling = char.SCALES_NS[charcheck.LOW]
+    assert charcheck.ramps(char.corner(charcheck.LOW)) == pytest.approx((rising * 1e-9 / 0.6, falling * 1e-9 / 0.6))
+
+
+def test_fs_deck_takes_the_shared_input_edge():
+    text = charcheck.independent_deck(HOT, ROOT).text
+    ramp = kitcmp.input_edges(char.corner(HOT))["rise"] / 0.6
+    assert f"1e-06 0 {1e-6 + ramp:.6g} 0.5 3e-06 0.5 {3e-6 + ramp:.6g} 0)" in text
 
 
 def test_fed_back_output_that_did_not_switch_fails():
     runs = offline_runs(log=read_case("charcheck_clean.txt").replace(" x1=1.8 ", " x1=0.2 "))
     with pytest.raises(charcheck.CheckError, match=f"sky130_fd_sc_hd__maj3_1 at {HIGH}: X is 0.2 V after A"):
-        charcheck.delay_check(runs, "rise")
+        charcheck.delay_check(runs, HIGH, charcheck.KIT_MAJ, "rise")
 
 
 def test_missing_simulator_names_cells_and_corner(tmp_path, monkeypatch):
@@ -146,10 +246,10 @@ def kind(checks, word):
 
 
 def test_every_figure_agrees(checks):
-    assert len(kind(checks, "leakage")) == 4
-    assert len(kind(checks, "energy")) == 6
-    assert len(kind(checks, "delay")) == 2
-    assert len(kind(checks, "slew")) == 2
+    assert len(kind(checks, "leakage")) == 6
+    assert len(kind(checks, "energy")) == 8
+    assert len(kind(checks, "delay")) == 4
+    assert len(kind(checks, "slew")) == 4
     failed = [check for check in checks if not check.passed]
     assert not failed, "\n".join(charcheck.table(failed))
 
@@ -178,11 +278,14 @@ def test_energy_doubled_negated_or_edges_swapped_fails(checks):
 
 @pytest.mark.parametrize("figure", ["delay", "slew"])
 def test_timing_doubled_or_edges_swapped_fails(checks, figure):
-    rise, fall = kind(checks, figure)
-    for check in (rise, fall):
-        assert not charcheck.agrees(2 * check.characteriser, check.independent, check.tolerance)
-    assert not charcheck.agrees(rise.characteriser, fall.independent, fall.tolerance)
-    assert not charcheck.agrees(fall.characteriser, rise.independent, rise.tolerance)
+    timing = kind(checks, figure)
+    for rise, fall in zip(timing[0::2], timing[1::2]):
+        assert f" rise {figure} " in rise.description and f" fall {figure} " in fall.description
+        for check in (rise, fall):
+            assert not charcheck.agrees(2 * check.characteriser, check.independent, check.tolerance)
+            assert not charcheck.agrees(check.characteriser / 2, check.independent, check.tolerance)
+        assert not charcheck.agrees(rise.characteriser, fall.independent, fall.tolerance)
+        assert not charcheck.agrees(fall.characteriser, rise.independent, rise.tolerance)
 
 
 def test_gmin_figures_are_recorded_at_both_corners(runs):

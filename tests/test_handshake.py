@@ -9,7 +9,8 @@ from conftest import CASES, ROOT
 from egmull import handshake
 from egmull.handshake import TraceError
 
-SOURCES = ["verilog/egmull__c2_1.v", "verilog/egmull__inv_1.v", "block/pipeline.v",
+SOURCES = ["verilog/egmull__c2_1.v", "verilog/egmull__inv_1.v", "verilog/egmull__inv_2.v",
+           "verilog/egmull__buf_2.v", "verilog/egmull__tie_1.v", "block/pipeline.v",
            "block/bundled_data.v", "block/handshake_env.v", "block/tb_pipeline.v"]
 PATCH = os.path.join(ROOT, "tests", "faults", "pipeline_ack3_own_stage.patch")
 TOKENS = 12      # the env's defaults
@@ -31,7 +32,10 @@ def run_bench(root, folder, extra_sources=()):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
     image = os.path.join(folder, "tb_pipeline.vvp")
     sources = [os.path.join(root, source) for source in SOURCES] + list(extra_sources)
-    subprocess.run(["iverilog", "-o", image, *sources], check=True, capture_output=True, text=True)
+    missing = [source for source in sources if not os.path.exists(source)]
+    assert not missing, f"testbench sources missing: {' '.join(missing)}"
+    built = subprocess.run(["iverilog", "-o", image, *sources], capture_output=True, text=True)
+    assert built.returncode == 0, f"iverilog failed: {built.stderr.strip()}"
     run = subprocess.run(["vvp", "-n", image], cwd=folder, check=True, capture_output=True, text=True)
     return run.stdout
 

@@ -150,13 +150,24 @@ X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends
 .subckt egmull__inv_1 A Y VGND VPWR VPB VNB
 .ends
+.subckt egmull__inv_2 Y A VGND VPWR VPB VNB
+.ends
+.subckt egmull__buf_2 A Y VGND VPWR VPB VNB a_9#
+.ends
+.subckt egmull__tie_1 LO HI VGND VPWR VPB VNB
+.ends
 .subckt egmull_pipeline in_ack in_req out_ack out_req VGND VPWR
-Xc3 in_req c3/B in_ack VGND VPWR VPWR VGND c3/a_1# egmull__c2_1
-Xc0 c1/Y c0/B out_req VGND VPWR VPWR VGND c0/a_1#
+Xc3 in_req c3/B c3/Y VGND VPWR VPWR VGND c3/a_1# egmull__c2_1
+Xc0 c1/Y c0/B c0/Y VGND VPWR VPWR VGND c0/a_1#
 + egmull__c2_1
 Xc1 c2/Y c1/B c1/Y VGND VPWR VPWR VGND c1/a_1# egmull__c2_1
-Xc2 in_ack c2/B c2/Y VGND VPWR VPWR VGND c2/a_1# egmull__c2_1
+Xc2 c3/Y c2/B c2/Y VGND VPWR VPWR VGND c2/a_1# egmull__c2_1
 Xi0 out_ack c0/B VGND VPWR VPWR VGND egmull__inv_1
+Xi3 c0/Y c1/B VGND VPWR VPWR VGND egmull__inv_1
+Xi4 t/LO i4/Y VGND VPWR VPWR VGND egmull__inv_1
+Xt t/LO t/HI VGND VPWR VPWR VGND egmull__tie_1
+Xo out_req c1/B VGND VPWR VPWR VGND egmull__inv_2
+Xb c3/Y in_ack VGND VPWR VPWR VGND b/a_9# egmull__buf_2
 C0 c2/Y VGND 1.2f
 .ends
 """
@@ -165,13 +176,35 @@ C0 c2/Y VGND 1.2f
 def test_stage_nets_follow_the_chain():
     ports, chain = tokens.stage_nets(BLOCK)
     assert ports == ["in_ack", "in_req", "out_ack", "out_req", "VGND", "VPWR"]
-    assert chain == ["in_ack", "c2/Y", "c1/Y", "out_req"]
+    assert chain == ["c3/Y", "c2/Y", "c1/Y", "c0/Y"]
+
+
+def test_spare_c_element_off_the_chain_is_ignored():
+    spare = BLOCK.replace("Xi4 t/LO i4/Y VGND VPWR VPWR VGND egmull__inv_1",
+                          "Xc9 t/LO t/LO c9/Y VGND VPWR VPWR VGND c9/a_1# egmull__c2_1")
+    assert tokens.stage_nets(spare)[1] == ["c3/Y", "c2/Y", "c1/Y", "c0/Y"]
+
+
+def test_setup_starts_every_stage_empty(tmp_path):
+    netlist = tmp_path / "pipeline.spice"
+    netlist.write_text(BLOCK)
+    lines = tokens.setup_text("tt_025C_0v50", str(netlist)).splitlines()
+    assert ".ic v(xdut.c3/Y)=0 v(xdut.c2/Y)=0 v(xdut.c1/Y)=0 v(xdut.c0/Y)=0" in lines
+    assert "XDUT in_ack in_req out_ack out_req vgnd vpwr egmull_pipeline" in lines
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("Xc1 c2/Y", "Xc1 c9/Y", "0 C-elements take c2/Y"),
+    ("Xi4 t/LO i4/Y VGND VPWR VPWR VGND egmull__inv_1", "Xc9 c2/Y t/LO c9/Y VGND VPWR VPWR VGND c9/a_1# egmull__c2_1",
+     "2 C-elements take c2/Y"),
     ("in_ack in_req out_ack out_req VGND", "in_ack in_req out_req VGND", "no port out_ack"),
-    ("egmull_pipeline", "other_block", "no subcircuit egmull_pipeline")])
+    ("egmull_pipeline", "other_block", "no subcircuit egmull_pipeline"),
+    ("Xb c3/Y in_ack", "Xb c2/Y in_ack", "in_ack is not stage 1's output c3/Y through a buf_2"),
+    ("Xo out_req c1/B", "Xo out_req c0/Y", "out_req is not stage 4's output c0/Y through an inv_1 and an inv_2"),
+    ("Xo out_req c1/B VGND VPWR VPWR VGND egmull__inv_2", "Xo c1/B out_req VGND VPWR VPWR VGND egmull__buf_2",
+     "out_req is not stage 4's output"),
+    ("Xt t/LO t/HI VGND VPWR VPWR VGND egmull__tie_1", "Xt t/LO t/HI VGND VPWR VPWR VGND egmull__tie_2",
+     "uses egmull__tie_2, which the netlist does not define")])
 def test_stage_nets_broken_block_fails(old, new, message):
     with pytest.raises(TokensError, match=message):
         tokens.stage_nets(BLOCK.replace(old, new))
