@@ -36,11 +36,12 @@ SCALES_NS = {                     # (rising inputs, falling inputs)
 # ONE INDEX FOR BOTH EDGES
 # At ss, sf and fs the edges lie up to three decades apart, so one index,
 # even in log, serves both, and max_transition is its top.  Each bottom is the
-# fastest edge the cells drive there from their own edges (`python3 -m
-# egmull.edges`), and must be measured again when a cell changes.
-SS_BOTTOM_NS = 1300.0             # inv_1's fall into 1 fF, 1303 ns from its own rise (1982 ns)
-SF_BOTTOM_NS = 760.0              # inv_1's fall into 1 fF, 768.6 ns from its own rise (5100 ns)
-FS_BOTTOM_NS = 2.9                # inv_1's rise into 1 fF, 2.941 ns from c2_1's fall (7.244 ns)
+# fastest edge the cells drive there from their own edges (the closure of
+# `python3 -m egmull.edges` over inv_1, inv_2, buf_2 and c2_1), and must be
+# measured again when a cell changes.
+SS_BOTTOM_NS = 1100.0             # inv_2's fall into 1 fF, 1139 ns from its own rise (1732 ns)
+SF_BOTTOM_NS = 520.0              # inv_2's fall into 1 fF, 520.1 ns from buf_2's rise (3722 ns)
+FS_BOTTOM_NS = 2.7                # inv_2's rise into 1 fF, 2.785 ns from c2_1's fall (7.244 ns)
 SHARED_POINTS = 7                 # neighbours about 2.5 apart at sf and fs, as at tt
 SHARED_INDEX_NS = {               # (bottom, top)
     "ss_n40C_0v50": (SS_BOTTOM_NS, 75000.0),
@@ -184,21 +185,25 @@ def number(value):
 
 
 def harness(subject, load=20e-15):
-    tag = subject.tag
+    tag, cell_logic = subject.tag, subject.logic
     lines = [f"* {subject.cell}",
              f"V{tag}_vdd {tag}_vdd 0 {{vdd}}"]
-    for pin in subject.logic.inputs:
+    for pin in cell_logic.inputs:
         p = f"{tag}_{pin.lower()}"
         lines.append(f".param {p}_b=0 {p}_a=0")
         lines.append(f"V{p} {p} 0 PWL(0 {{{p}_b}} {{{tag}_t0}} {{{p}_b}} {{{tag}_t0 + {tag}_ramp}} {{{p}_a}})")
-    out = f"{tag}_{subject.logic.output.lower()}"
     lines.append(f".param {tag}_t0=1e-9 {tag}_ramp=1e-9 {tag}_cl={number(load)} {tag}_q=0")
     nets = " ".join(subject.net(port) for port in subject.ports)
     lines.append(f"X{tag} {nets} {subject.cell}")
-    lines.append(f"C{tag}_load {out} 0 {{{tag}_cl}}")
-    lines.append(f".nodeset v({out})={{{tag}_q*vdd}}")
-    saves = [f"v({tag}_{pin.lower()})" for pin in subject.logic.inputs]
-    saves += [f"v({out})", f"i(V{tag}_vdd)"] + [f"i(V{tag}_{pin.lower()})" for pin in subject.logic.inputs]
+
+    # Constant outputs take no load and no nodeset: only their operating point is run.
+    if cell_logic.output:
+        out = f"{tag}_{cell_logic.output.lower()}"
+        lines.append(f"C{tag}_load {out} 0 {{{tag}_cl}}")
+        lines.append(f".nodeset v({out})={{{tag}_q*vdd}}")
+    saves = [f"v({tag}_{pin.lower()})" for pin in cell_logic.inputs]
+    saves += [f"v({tag}_{pin.lower()})" for pin in cell_logic.outputs]
+    saves += [f"i(V{tag}_vdd)"] + [f"i(V{tag}_{pin.lower()})" for pin in cell_logic.inputs]
     lines.append(".save " + " ".join(saves))
     return lines
 
@@ -210,7 +215,8 @@ def alter_lines(subject, vector_before, vector_after, state, vdd, t0=None, ramp=
         p = f"{tag}_{pin.lower()}"
         lines.append(f"alterparam {p}_b={number(vector_before[pin] * vdd)}")
         lines.append(f"alterparam {p}_a={number(vector_after[pin] * vdd)}")
-    lines.append(f"alterparam {tag}_q={state}")
+    if state is not None:
+        lines.append(f"alterparam {tag}_q={state}")
     if t0 is not None:
         lines.append(f"alterparam {tag}_t0={number(t0)}")
         lines.append(f"alterparam {tag}_ramp={number(ramp)}")
@@ -312,14 +318,21 @@ def fixed_point_lines(point, corner_, tmax, stop):
     return lines
 
 
+def leakage_fields(cell_logic):
+    """The figures of a leakage line: the supply current, then each output's level (v for a switching one)."""
+    return ("i",) + tuple("v" if pin == cell_logic.output else f"v_{pin.lower()}" for pin in cell_logic.outputs)
+
+
 def leakage_lines(index, subject, vector, state, vdd):
     tag = subject.tag
     lines = [f"* leakage {index}: {subject.cell} {vector} state {state}"]
     lines += alter_lines(subject, vector, vector, state, vdd)
-    lines += ["op",
-              f"let il = i(V{tag}_vdd)",
-              f"let vo = v({tag}_{subject.logic.output.lower()})",
-              f'echo "leakage {index} i=$&il v=$&vo"',
+    lines += ["op", f"let il = i(V{tag}_vdd)"]
+    fields = ["i=$&il"]
+    for k, (name, pin) in enumerate(zip(leakage_fields(subject.logic)[1:], subject.logic.outputs)):
+        lines.append(f"let vo{k} = v({tag}_{pin.lower()})")
+        fields.append(f"{name}=$&vo{k}")
+    lines += [f'echo "leakage {index} {" ".join(fields)}"',
               "destroy all"]
     return lines
 
@@ -349,7 +362,6 @@ def deck(subjects, corner_, point_list, leakages, root, fixed=None):
 # LOG
 ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 POINT_FIELDS = ("d", "s", "q", "qin", "ia", "tm", "st", "d1", "s1")
-LEAKAGE_FIELDS = ("i", "v")
 
 
 def parse_fields(line, names, what):
@@ -402,7 +414,7 @@ def log_results(text, corner_name, point_list, leakages):
                 raise CharError(f"{corner_name}: the log names leakage state {index}, which the deck has not")
             subject, vector, state = leakages[index]
             what = f"{corner_name} leakage {index} ({subject.cell} {vector} state {state})"
-            names, found = LEAKAGE_FIELDS, found_leakage
+            names, found = leakage_fields(subject.logic), found_leakage
         if stopped:
             found[index] = CharError(f"{what}: a transient stopped early (timestep too small)")
             continue
@@ -539,10 +551,12 @@ def tables(subjects, corner_, point_list, found_points, leakages, found_leakage,
             if owner is not subject:
                 continue
             values = found_leakage[index]
-            level = values["v"] > corner_.vdd / 2
-            if level != bool(state):
-                raise CharError(f"{corner_.name} leakage {index} ({subject.cell} {vector} state {state}): "
-                                f"the output settled at {values['v']:.4g} V")
+            levels = dict(subject.logic.constants) if state is None else {subject.logic.output: state}
+            for name, pin in zip(leakage_fields(subject.logic)[1:], subject.logic.outputs):
+                if (values[name] > corner_.vdd / 2) != bool(levels[pin]):
+                    what = "the output" if pin == subject.logic.output else pin
+                    raise CharError(f"{corner_.name} leakage {index} ({subject.cell} {vector} state {state}): "
+                                    f"{what} settled at {values[name]:.4g} V")
             power = -values["i"] * corner_.vdd
             cell["leakage"].append({"vector": vector, "state": state, "power": power})
             leak[(tuple(sorted(vector.items())), state)] = power
@@ -586,11 +600,23 @@ def tables(subjects, corner_, point_list, found_points, leakages, found_leakage,
 
 # COMMAND
 def run_corner(corner_, cells, build, reread=False):
+    """One ngspice process a cell, one after another.
+
+    A shared deck would carry every cell through every transient: with five
+    cells it took 3.6 times the CPU of one deck a cell, which pays about 8 s
+    of model loading each.
+    """
     subjects = [own_subject(cell, tag=f"c{number}") for number, cell in enumerate(cells)]
-    run_dir = os.path.join(build, "run", "char", corner_.name)
-    log_text = open(os.path.join(run_dir, "char.log"), errors="replace").read() if reread else None
     start = time.monotonic()
-    data = characterise(subjects, corner_, run_dir, log_text=log_text)
+    data = None
+    for subject in subjects:
+        run_dir = os.path.join(build, "run", "char", corner_.name, subject.cell)
+        log_text = open(os.path.join(run_dir, "char.log"), errors="replace").read() if reread else None
+        one = characterise([subject], corner_, run_dir, log_text=log_text)
+        if data is None:
+            data = one
+        else:
+            data["cells"].update(one["cells"])
     data["seconds"] = round(time.monotonic() - start, 1)
     path = os.path.join(build, "char", f"{corner_.name}.json")
     os.makedirs(os.path.dirname(path), exist_ok=True)

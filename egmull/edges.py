@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import char, logic
 
-CELLS = ("egmull__inv_1", "egmull__c2_1")
+CELLS = ("egmull__inv_1", "egmull__inv_2", "egmull__buf_2", "egmull__c2_1")
 RUN_DIR = os.path.join("run", "edges")
 
 # CLOSURE
@@ -50,8 +50,12 @@ def number(value):
 
 
 def subjects(build):
-    return [char.own_subject(cell, netlist=os.path.join(build, "extracted", f"{cell}.spice"), tag=f"c{position}")
-            for position, cell in enumerate(CELLS)]
+    result = [char.own_subject(cell, netlist=os.path.join(build, "extracted", f"{cell}.spice"), tag=f"c{position}")
+              for position, cell in enumerate(CELLS)]
+    for subject in result:
+        if not subject.logic.inputs:
+            raise EdgeError(f"{subject.cell} has no input, so it drives no edge of its own")
+    return result
 
 
 # CLOSURE

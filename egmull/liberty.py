@@ -6,7 +6,7 @@ import re
 from . import logic
 
 LIBRARY = "egmull"
-OTHER_CELLS = ("egmull__tap_1", "egmull__fill_1")   # no logic: area and supplies only
+OTHER_CELLS = ("egmull__tap_1", "egmull__fill_1", "egmull__fill_2")   # no logic: area and supplies only
 TIME_UNIT = 1e-9
 CAP_UNIT = 1e-12
 POWER_UNIT = 1e-9
@@ -82,7 +82,18 @@ def max_capacitances(data, transitions):
     limits = input_limits(data, transitions)
     result = {}
     for cell, entry in data["cells"].items():
-        out = logic.logic(cell).output
+        cell_logic = logic.logic(cell)
+
+        # A constant output has no slew to bound its load.  It still takes the top
+        # of the load index, as the other outputs do, because repair_design reads
+        # max_capacitance on every driver.  Without it one tie of the least width
+        # could drive a net of any size, and its settling after power-up grows
+        # with the load.
+        for pin, _ in cell_logic.constants:
+            result[cell, pin] = loads[-1]
+        if not cell_logic.output:
+            continue
+        out = cell_logic.output
         allowed = loads[-1]
         for arc in entry["arcs"]:
             edge = arc["output_edge"]
@@ -151,10 +162,9 @@ def cell_text(cell, data, area, transitions, capacitances):
     average = sum(item["power"] for item in leakages) / len(leakages)
     lines.append(f"    cell_leakage_power : {value(average / POWER_UNIT)};")
     for item in leakages:
-        lines += ["    leakage_power () {",
-                  f'      when : "{when_text(item["vector"], item["state"], cell_logic)}";',
-                  f"      value : {value(item['power'] / POWER_UNIT)};",
-                  "    }"]
+        when = when_text(item["vector"], item["state"], cell_logic)
+        lines += ["    leakage_power () {"] + ([f'      when : "{when}";'] if when else [])
+        lines += [f"      value : {value(item['power'] / POWER_UNIT)};", "    }"]
     lines += pg_pins(4)
     if cell_logic.sequential:
         names = " ".join(cell_logic.inputs)
@@ -175,6 +185,12 @@ def cell_text(cell, data, area, transitions, capacitances):
                   '      related_ground_pin : "VGND";',
                   '      related_power_pin : "VPWR";',
                   "    }"]
+    for pin, level in cell_logic.constants:
+        lines += [f'    pin ("{pin}") {{', '      direction : "output";', f'      function : "{level}";',
+                  f"      max_capacitance : {value(capacitances[cell, pin] / CAP_UNIT)};",
+                  '      related_ground_pin : "VGND";', '      related_power_pin : "VPWR";', "    }"]
+    if not cell_logic.output:
+        return lines + ["  }"]
     out = cell_logic.output
     lines += [f'    pin ("{out}") {{', '      direction : "output";']
     if cell_logic.sequential:
@@ -439,6 +455,7 @@ POWER_TABLES = {"rise_power": "rise", "fall_power": "fall"}
 SLEW_TABLES = ("rise_transition", "fall_transition")
 PAIRED_TABLES = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
 TRANSITION_VARIABLES = ("input_net_transition", "input_transition_time")
+CONSTANT_FUNCTIONS = ("0", "1")
 LOAD_VARIABLE = "total_output_net_capacitance"
 INPUT_EDGES = {"positive_unate": {"rise": ("rise",), "fall": ("fall",)},
                "negative_unate": {"rise": ("fall",), "fall": ("rise",)},
@@ -561,7 +578,10 @@ def flow_problems(library):
     tables_of = {}
     for name, label, pin, where, _ in outputs:
         tables_of[name, label] = flow_tables(pin, where, known, problems)
-        if not pin.find("timing"):
+        function = " ".join(pin.attributes.get("function", "").split())
+        if function in CONSTANT_FUNCTIONS and pin.find("timing"):
+            problems.add(where, f"is the constant {function} and has a timing group")
+        elif function not in CONSTANT_FUNCTIONS and not pin.find("timing"):
             problems.add(where, "has no timing group")
         for related, kind, _, input_edges, table_ in tables_of[name, label]:
             if (name, related) not in inputs:

@@ -10,19 +10,37 @@ class LogicError(Exception):
 @dataclass(frozen=True)
 class Logic:
     inputs: tuple
-    output: str
+    output: str = ""
     function: str = ""        # Liberty function of a combinational output
     state: str = ""           # internal node of a statetable cell
     table: tuple = ()         # statetable rows: (input levels, next state), L H - and L H N
+    constants: tuple = ()     # (pin, level) of each output tied to a rail
+
+    def __post_init__(self):
+        if self.constants:
+            if self.inputs or self.output or self.function or self.state:
+                raise LogicError("a cell with constant outputs has no inputs, switching output, function or state")
+            for pin, level in self.constants:
+                if level not in (0, 1):
+                    raise LogicError(f"constant output {pin} has level {level!r}, not 0 or 1")
+        elif not self.inputs or not self.output:
+            raise LogicError("a cell needs an output and at least one input, or constant outputs only")
 
     @property
     def sequential(self):
         return bool(self.state)
 
+    @property
+    def outputs(self):
+        return (self.output,) if self.output else tuple(pin for pin, _ in self.constants)
+
 
 # CELL LOGIC
 CELLS = {
     "egmull__inv_1": Logic(inputs=("A",), output="Y", function="!A"),
+    "egmull__inv_2": Logic(inputs=("A",), output="Y", function="!A"),
+    "egmull__buf_2": Logic(inputs=("A",), output="Y", function="A"),
+    "egmull__tie_1": Logic(inputs=(), constants=(("HI", 1), ("LO", 0))),
     "egmull__c2_1": Logic(inputs=("A", "B"), output="Y", state="IQ",
                           table=(("L L", "L"), ("H H", "H"), ("L H", "N"), ("H L", "N"))),
 }
@@ -106,6 +124,8 @@ def next_state(cell_logic, vector, state):
 
 
 def output(cell_logic, vector, state=None):
+    if cell_logic.constants:
+        raise LogicError("the cell's outputs are constants, so no input vector sets them")
     if cell_logic.sequential:
         return next_state(cell_logic, vector, state)
     return evaluate(cell_logic.function, vector)
@@ -117,7 +137,13 @@ def vectors(pins):
 
 
 def stable_states(cell_logic):
-    """Every input vector with each output level it can hold."""
+    """Every input vector with each output level it can hold.
+
+    A tie cell has one state, with no inputs and no state of its own (None).
+    """
+    if cell_logic.constants:
+        yield {}, None
+        return
     for vector in vectors(cell_logic.inputs):
         if cell_logic.sequential:
             for state in (0, 1):

@@ -58,6 +58,15 @@ def check_logic(group, cell, cell_logic):
         direction = pin_group(group, cell, pin).attributes.get("direction")
         if direction != "input":
             raise VerilogError(f"{cell}: pin {pin} has direction '{direction}' in the Liberty")
+    for pin, level in cell_logic.constants:
+        attributes = pin_group(group, cell, pin).attributes
+        if attributes.get("direction") != "output":
+            raise VerilogError(f"{cell}: pin {pin} has direction '{attributes.get('direction')}' in the Liberty")
+        if " ".join(attributes.get("function", "").split()) != str(level):
+            raise VerilogError(f"{cell}: the Liberty function '{attributes.get('function')}' of pin {pin} "
+                               f"is not the constant {level}")
+    if not cell_logic.output:
+        return None
     output = pin_group(group, cell, cell_logic.output)
     if cell_logic.sequential:
         table = group.one("statetable").attributes.get("table", "")
@@ -189,7 +198,6 @@ def model_text(library, cell, path):
     cell_logic = logic.logic(cell)
     group = cell_group(library, cell, path)
     output = check_logic(group, cell, cell_logic)
-    delays = path_delays(output, cell, cell_logic)
     pins = cell_logic.inputs
     out = cell_logic.output
 
@@ -197,19 +205,23 @@ def model_text(library, cell, path):
              "`timescale 1ns / 1ps"]
     if cell_logic.sequential:
         lines += udp_text(cell, cell_logic)
-    lines.append(f"module {cell} ({', '.join(pins + (out,) + POWER_PINS)});")
+    lines.append(f"module {cell} ({', '.join(pins + cell_logic.outputs + POWER_PINS)});")
     lines += [f"  input {pin};" for pin in pins]
-    lines.append(f"  output {out};")
+    lines += [f"  output {pin};" for pin in cell_logic.outputs]
     lines += [f"  inout {pin};" for pin in POWER_PINS]
+    lines += [f"  assign {pin} = 1'b{level};" for pin, level in cell_logic.constants]
     if cell_logic.sequential:
         lines.append(f"  {cell}_state state ({out}, {', '.join(pins)});")
-    else:
+    elif out:
         lines.append(f"  assign {out} = {expression(cell_logic.function)};")
-    lines.append(f"  specify  // Liberty table point ({TRANSITION_INDEX}, {LOAD_INDEX}), load {LOAD_PF:g} pF")
-    for pin in pins:
-        rise, fall = (liberty.value(delays[pin, edge]) for edge in EDGES)
-        lines.append(f"    ({pin} => {out}) = ({rise}, {fall});")
-    lines += ["  endspecify", "endmodule", ""]
+    if out:
+        delays = path_delays(output, cell, cell_logic)
+        lines.append(f"  specify  // Liberty table point ({TRANSITION_INDEX}, {LOAD_INDEX}), load {LOAD_PF:g} pF")
+        for pin in pins:
+            rise, fall = (liberty.value(delays[pin, edge]) for edge in EDGES)
+            lines.append(f"    ({pin} => {out}) = ({rise}, {fall});")
+        lines.append("  endspecify")
+    lines += ["endmodule", ""]
     return "\n".join(lines)
 
 

@@ -4,7 +4,7 @@ import os
 import pytest
 
 from conftest import CASES, ROOT
-from egmull import liberty
+from egmull import liberty, verilog
 from egmull.liberty import LibertyError
 
 TRANSITIONS = [0.02, 0.05, 0.1, 0.2, 0.5]
@@ -281,6 +281,48 @@ def test_each_output_edge_is_held_to_the_tables_of_that_input_edge():
                               "(A at 100 ns), above the 60 ns that case_buf pin A takes"]
 
 
+# CONSTANT OUTPUTS
+TIE = """  cell ("case_tie") {
+    area : 1;
+    pin ("HI") {
+      direction : "output";
+      function : "1";
+      max_capacitance : 0.05;
+    }
+    pin ("LO") {
+      direction : "output";
+      function : "0";
+      max_capacitance : 0.05;
+    }
+  }
+"""
+
+
+def with_tie(text, tie=TIE):
+    end = text.rindex("}")
+    return text[:end] + tie + text[end:]
+
+
+def test_constant_outputs_need_no_timing_group():
+    assert problems(with_tie(flow_text())) == []
+
+
+@pytest.mark.parametrize("pin, old, new", [("HI", 'function : "1";', 'function : "!A";'),
+                                           ("LO", 'function : "0";', 'function : "";'),
+                                           ("HI", '      function : "1";\n', "")],
+                         ids=["hi_follows_an_input", "lo_empty", "hi_without_function"])
+def test_output_that_is_no_constant_still_needs_a_timing_group(pin, old, new):
+    found = problems(change(with_tie(flow_text()), "case_tie", old, new))
+    assert found == [f"{CORNER}: case_tie pin {pin}: has no timing group"], found
+
+
+def test_constant_output_with_a_timing_group_fails():
+    found = problems(change(flow_text(), "case_buf", 'function : "A";', 'function : "1";'))
+    assert found == [f"{CORNER}: case_buf pin Y: is the constant 1 and has a timing group"], found
+    found = problems(change(flow_text(), "case_inv", 'function : "!A";', 'function : " 0 ";'))
+    assert found == [f"{CORNER}: case_inv pin Y: is the constant 0 and has a timing group"], found
+
+
 # LIMITS THE WRITER SETS
 INV = "egmull__inv_1"
 LIGHT, HEAVY = 1e-15, 50e-15
@@ -358,3 +400,56 @@ def test_unfit_library_is_not_written(tmp_path, monkeypatch):
                                            "reaches 120 ns"):
         liberty.write_from_json(str(path), str(tmp_path / "lib"), lef_dir=os.path.join(ROOT, "lef"))
     assert not (tmp_path / "lib").exists()
+
+
+# TIE CELL THROUGH THE WRITER AND THE READER
+TIE_CELL = "egmull__tie_1"
+
+
+def tie_data():
+    data = inv_data([[2e-8, 1e-7], [3e-8, 9e-8]])
+    data["cells"][TIE_CELL] = {"arcs": [], "capacitance": {},
+                               "leakage": [{"vector": {}, "state": None, "power": 3e-18}]}
+    return data
+
+
+def test_tie_is_written_with_constant_outputs_and_no_timing(tmp_path):
+    path = tmp_path / "data.json"
+    path.write_text(json.dumps(tie_data()))
+    out = liberty.write_from_json(str(path), str(tmp_path / "lib"), lef_dir=os.path.join(ROOT, "lef"))
+    library = liberty.parse(open(out).read())
+    assert liberty.flow_problems(library) == []
+    cell = library.one("cell", TIE_CELL)
+    assert float(cell.attributes["area"]) == pytest.approx(liberty.cell_area(TIE_CELL, os.path.join(ROOT, "lef")))
+    assert [pin.names[0] for pin in cell.find("pin")] == ["HI", "LO"]
+    for name, function in (("HI", "1"), ("LO", "0")):
+        pin = cell.one("pin", name)
+        assert pin.attributes["direction"] == "output" and pin.attributes["function"] == function
+        assert pin.attributes["max_capacitance"] == "0.05"
+        assert not pin.groups
+    leakages = cell.find("leakage_power")
+    assert len(leakages) == 1 and "when" not in leakages[0].attributes
+    assert float(leakages[0].attributes["value"]) == pytest.approx(3e-9)
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(3e-9)
+    assert liberty.lowered_capacitances(library) == []
+
+
+def test_tie_model_is_written_from_the_written_liberty(tmp_path):
+    path = tmp_path / "data.json"
+    path.write_text(json.dumps(tie_data()))
+    out = liberty.write_from_json(str(path), str(tmp_path / "lib"), lef_dir=os.path.join(ROOT, "lef"))
+    text = verilog.model_text(liberty.parse(open(out).read()), TIE_CELL, out)
+    assert "module egmull__tie_1 (HI, LO, VPWR, VGND, VPB, VNB);" in text
+    assert "  assign HI = 1'b1;\n  assign LO = 1'b0;\n" in text
+
+
+def test_tie_read_back_with_a_function_that_is_no_constant_fails(tmp_path):
+    path = tmp_path / "data.json"
+    path.write_text(json.dumps(tie_data()))
+    out = liberty.write_from_json(str(path), str(tmp_path / "lib"), lef_dir=os.path.join(ROOT, "lef"))
+    text = change(open(out).read(), TIE_CELL, 'function : "0";', 'function : "!HI";')
+    library = liberty.parse(text)
+    assert liberty.flow_problems(library) == [f"{CORNER}: {TIE_CELL} pin LO: has no timing group"]
+    with pytest.raises(verilog.VerilogError, match=f"^{TIE_CELL}: the Liberty function '!HI' of pin LO is not "
+                                                   "the constant 0$"):
+        verilog.model_text(library, TIE_CELL, out)

@@ -12,7 +12,9 @@ from egmull import liberty, logic, verilog
 from egmull.verilog import VerilogError
 
 MODELS = ["egmull__inv_1", "egmull__c2_1"]
+NEW_MODELS = ["egmull__inv_2", "egmull__buf_2", "egmull__tie_1"]
 TESTBENCH = os.path.join(CASES, "verilog_tb_cells.v")
+NEW_TESTBENCH = os.path.join(CASES, "verilog_tb_release1.v")
 LIBRARY = f"egmull__{verilog.CORNER}.lib"
 PATH = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);", re.MULTILINE)
 
@@ -40,6 +42,9 @@ LEVELS = {"c2_both_low": "0", "inv_low": "1", "inv_high": "0", "c2_hold_low_a_hi
 DELAYS = {"inv_A_rise": ("egmull__inv_1", "A", "rise"), "inv_A_fall": ("egmull__inv_1", "A", "fall"),
           "c2_A_rise": ("egmull__c2_1", "A", "rise"), "c2_A_fall": ("egmull__c2_1", "A", "fall"),
           "c2_B_rise": ("egmull__c2_1", "B", "rise"), "c2_B_fall": ("egmull__c2_1", "B", "fall")}
+NEW_LEVELS = {"tie_hi": "1", "tie_lo": "0", "inv2_low": "1", "inv2_high": "0", "buf2_low": "0", "buf2_high": "1"}
+NEW_DELAYS = {"inv2_A_rise": ("egmull__inv_2", "A", "rise"), "inv2_A_fall": ("egmull__inv_2", "A", "fall"),
+              "buf2_A_rise": ("egmull__buf_2", "A", "rise"), "buf2_A_fall": ("egmull__buf_2", "A", "fall")}
 
 
 def generate(tmp_path, case="liberty_small.lib", name=LIBRARY, extra=()):
@@ -101,7 +106,9 @@ def test_specify_delay_is_the_table_entry_at_the_grid_point(tmp_path):
     lib = os.path.join(CASES, "liberty_small.lib")
     whens = {("egmull__inv_1", "A", "rise"): "", ("egmull__inv_1", "A", "fall"): "",
              ("egmull__c2_1", "A", "rise"): "B", ("egmull__c2_1", "A", "fall"): "!B",
-             ("egmull__c2_1", "B", "rise"): "A", ("egmull__c2_1", "B", "fall"): "!A"}
+             ("egmull__c2_1", "B", "rise"): "A", ("egmull__c2_1", "B", "fall"): "!A",
+             ("egmull__inv_2", "A", "rise"): "", ("egmull__inv_2", "A", "fall"): "",
+             ("egmull__buf_2", "A", "rise"): "", ("egmull__buf_2", "A", "fall"): ""}
     for (cell, pin, edge), when in whens.items():
         value, _, load = table_entry(lib, cell, pin, when, f"cell_{edge}",
                                      verilog.TRANSITION_INDEX, verilog.LOAD_INDEX)
@@ -112,10 +119,10 @@ def test_specify_delay_is_the_table_entry_at_the_grid_point(tmp_path):
 def test_models_are_marked_generated_and_repeat_exactly(tmp_path):
     code, out = generate(tmp_path)
     assert code == 0
-    first = {cell: (out / f"{cell}.v").read_bytes() for cell in MODELS}
+    first = {cell: (out / f"{cell}.v").read_bytes() for cell in MODELS + NEW_MODELS}
     code, out = generate(tmp_path)
     assert code == 0
-    for cell in MODELS:
+    for cell in MODELS + NEW_MODELS:
         text = (out / f"{cell}.v").read_text()
         assert (out / f"{cell}.v").read_bytes() == first[cell]
         head = text.splitlines()[0]
@@ -140,6 +147,41 @@ def test_interfaces_are_those_the_block_uses(tmp_path):
         assert "  output Y;\n" in text
         for pin in verilog.POWER_PINS:
             assert f"  inout {pin};\n" in text
+
+
+def test_new_cells_have_the_ports_of_their_schematics(tmp_path):
+    code, out = generate(tmp_path)
+    assert code == 0
+    inv2 = (out / "egmull__inv_2.v").read_text()
+    buf2 = (out / "egmull__buf_2.v").read_text()
+    tie = (out / "egmull__tie_1.v").read_text()
+    assert "module egmull__inv_2 (A, Y, VPWR, VGND, VPB, VNB);" in inv2 and "  assign Y = ~A;\n" in inv2
+    assert "module egmull__buf_2 (A, Y, VPWR, VGND, VPB, VNB);" in buf2 and "  assign Y = A;\n" in buf2
+    assert "module egmull__tie_1 (HI, LO, VPWR, VGND, VPB, VNB);" in tie
+    assert "  output HI;\n  output LO;\n" in tie
+    assert "  assign HI = 1'b1;\n  assign LO = 1'b0;\n" in tie
+    assert "input" not in tie and "specify" not in tie
+    for pin in verilog.POWER_PINS:
+        assert f"  inout {pin};\n" in tie
+
+
+@pytest.mark.parametrize("pin, old, new, words", [
+    ("HI", '"1"', '"0"', "the Liberty function '0' of pin HI is not the constant 1"),
+    ("LO", '"0"', '"1"', "the Liberty function '1' of pin LO is not the constant 0"),
+    ("HI", '"1"', '"!LO"', "the Liberty function '!LO' of pin HI is not the constant 1"),
+    ("LO", '"0"', '""', "the Liberty function '' of pin LO is not the constant 0"),
+    ("LO", 'direction : "output"', 'direction : "input"', "pin LO has direction 'input' in the Liberty")],
+    ids=["hi_low", "lo_high", "hi_not_constant", "lo_empty", "lo_input"])
+def test_tie_whose_liberty_is_not_its_constant_fails(tmp_path, capsys, pin, old, new, words):
+    text = open(os.path.join(CASES, "liberty_small.lib")).read()
+    start = text.index(f'pin ("{pin}")', text.index('cell ("egmull__tie_1")'))
+    at = text.index(old, start)
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / LIBRARY).write_text(text[:at] + new + text[at + len(old):])
+    code, out = generate(tmp_path, case="")
+    assert code == 1
+    assert capsys.readouterr().err == f"egmull verilog: egmull__tie_1: {words}\n"
+    assert not out.exists()
 
 
 def test_udp_table_keeps_the_earlier_model_rows(tmp_path):
@@ -180,10 +222,10 @@ def test_function_becomes_a_verilog_expression():
 
 
 # SIMULATION
-def simulate(folder, sources, flags):
+def simulate(folder, sources, flags, testbench=TESTBENCH):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
     image = os.path.join(folder, "tb_cells.vvp")
-    build = subprocess.run(["iverilog", *flags, "-o", image, *sources, TESTBENCH], capture_output=True, text=True)
+    build = subprocess.run(["iverilog", *flags, "-o", image, *sources, testbench], capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
@@ -215,6 +257,23 @@ def test_models_compile_and_behave(tmp_path, source, flags):
         assert delays[label] == pytest.approx(expected, abs=0.001), label
 
 
+@pytest.mark.parametrize("flags", [["-g2012"], ["-g2012", "-gspecify"]], ids=["plain", "specify"])
+@pytest.mark.parametrize("source", ["generated", "committed"])
+def test_new_models_compile_and_behave(tmp_path, source, flags):
+    if source == "generated":
+        code, folder = generate(tmp_path)
+        assert code == 0
+    else:
+        folder = os.path.join(ROOT, "verilog")
+    paths = {cell: os.path.join(folder, f"{cell}.v") for cell in NEW_MODELS}
+    levels, delays = simulate(str(tmp_path), list(paths.values()), flags, NEW_TESTBENCH)
+    assert levels == NEW_LEVELS
+    assert set(delays) == set(NEW_DELAYS)
+    for label, (cell, pin, edge) in NEW_DELAYS.items():
+        expected = specify(paths[cell])[pin, edge] if "-gspecify" in flags else 0.0
+        assert delays[label] == pytest.approx(expected, abs=0.001), label
+
+
 # FAILURES
 def test_point_past_the_table_fails_with_the_range():
     library = liberty.parse(open(os.path.join(CASES, "liberty_small.lib")).read())
@@ -237,13 +296,27 @@ def test_moved_load_grid_fails():
 
 @pytest.mark.parametrize("case, message", [
     ("", r"cannot read \S+egmull__tt_025C_0v50\.lib: No such file or directory"),
-    ("liberty_no_c2_1.lib", r"egmull__c2_1: \S+egmull__tt_025C_0v50\.lib holds no such cell"),
+    ("liberty_no_c2_1.lib", r"egmull__buf_2: \S+egmull__tt_025C_0v50\.lib holds no such cell"),
     ("liberty_garbled.lib", r"\S+egmull__tt_025C_0v50\.lib: unexpected '\"input\"' after 'direction'")],
-    ids=["missing", "no_c2_1", "garbled"])
+    ids=["missing", "first_missing_cell", "garbled"])
 def test_bad_library_fails_naming_file_or_cell(tmp_path, capsys, case, message):
     code, out = generate(tmp_path, case)
     assert code == 1
     assert re.fullmatch(f"egmull verilog: {message}\n", capsys.readouterr().err)
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("cell", sorted(logic.CELLS))
+def test_library_without_one_cell_names_it(tmp_path, capsys, cell):
+    text = open(os.path.join(CASES, "liberty_small.lib")).read()
+    start = text.index(f'  cell ("{cell}")')
+    end = text.index("\n  }\n", start) + len("\n  }\n")
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / LIBRARY).write_text(text[:start] + text[end:])
+    code, out = generate(tmp_path, case="")
+    assert code == 1
+    assert re.fullmatch(f"egmull verilog: {cell}: \\S+egmull__tt_025C_0v50\\.lib holds no such cell\n",
+                        capsys.readouterr().err)
     assert not out.exists()
 
 

@@ -217,4 +217,163 @@ library ("egmull__tt_025C_0v50") {
       }
     }
   }
+  cell ("egmull__inv_2") {
+    area : 15.0144;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.0072;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+    pin ("Y") {
+      direction : "output";
+      function : "!A";
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      timing () {
+        related_pin : "A";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_fall ("delay_template") {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5");
+          index_2 ("0.001, 0.003, 0.008, 0.02, 0.05");
+          values ( \
+            "7.00, 7.01, 7.02, 7.03, 7.04", \
+            "7.10, 7.11, 7.12, 7.13, 7.14", \
+            "7.20, 7.21, 7.22, 7.23, 7.24", \
+            "7.30, 7.31, 7.32, 7.33, 7.34", \
+            "7.40, 7.41, 7.42, 7.43, 7.44" \
+          );
+        }
+        cell_rise ("delay_template") {
+          index_1 ("0.03, 0.06, 0.12, 0.24, 0.6");
+          index_2 ("0.001, 0.003, 0.008, 0.02, 0.05");
+          values ( \
+            "6.00, 6.01, 6.02, 6.03, 6.04", \
+            "6.10, 6.11, 6.12, 6.13, 6.14", \
+            "6.20, 6.21, 6.22, 6.23, 6.24", \
+            "6.30, 6.31, 6.32, 6.33, 6.34", \
+            "6.40, 6.41, 6.42, 6.43, 6.44" \
+          );
+        }
+      }
+    }
+  }
+  cell ("egmull__buf_2") {
+    area : 18.768;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.0072;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+    pin ("Y") {
+      direction : "output";
+      function : "A";
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      timing () {
+        related_pin : "A";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        cell_fall ("delay_template") {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5");
+          index_2 ("0.001, 0.003, 0.008, 0.02, 0.05");
+          values ( \
+            "9.00, 9.01, 9.02, 9.03, 9.04", \
+            "9.10, 9.11, 9.12, 9.13, 9.14", \
+            "9.20, 9.21, 9.22, 9.23, 9.24", \
+            "9.30, 9.31, 9.32, 9.33, 9.34", \
+            "9.40, 9.41, 9.42, 9.43, 9.44" \
+          );
+        }
+        cell_rise ("delay_template") {
+          index_1 ("0.03, 0.06, 0.12, 0.24, 0.6");
+          index_2 ("0.001, 0.003, 0.008, 0.02, 0.05");
+          values ( \
+            "8.00, 8.01, 8.02, 8.03, 8.04", \
+            "8.10, 8.11, 8.12, 8.13, 8.14", \
+            "8.20, 8.21, 8.22, 8.23, 8.24", \
+            "8.30, 8.31, 8.32, 8.33, 8.34", \
+            "8.40, 8.41, 8.42, 8.43, 8.44" \
+          );
+        }
+      }
+    }
+  }
+  cell ("egmull__tie_1") {
+    area : 7.5072;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("HI") {
+      direction : "output";
+      function : "1";
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+    pin ("LO") {
+      direction : "output";
+      function : "0";
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+  }
 }
