@@ -107,3 +107,46 @@ def test_tie_holds_its_levels_in_ngspice(tmp_path):
                                char.leakage_fields(subject.logic), "tie")
     assert fields["v_hi"] == pytest.approx(TT.vdd, abs=0.01 * TT.vdd)
     assert fields["v_lo"] == pytest.approx(0.0, abs=0.01 * TT.vdd)
+
+
+# LIBERTY LEAKAGE AGAINST THE HAND FIGURE
+# With its outputs open every node of tie_1 sits at a rail, so no channel and
+# no junction has a voltage across it and the hand figure is zero.  The
+# characteriser reads a few 1e-18 W of either sign, the solver's rounding;
+# 0.1 fW is under inv_1's least leakage at any corner, so a real path is caught.
+ZERO_BOUND_NW = 1e-7
+
+
+def tie_leakage(text):
+    from egmull import liberty
+    cells = liberty.parse(text).find("cell", TIE)
+    assert len(cells) == 1, f"{TIE} is not in the library once"
+    return float(cells[0].attributes["cell_leakage_power"])
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_0v50", "ss_n40C_0v50", "tt_025C_1v80", "sf_n40C_0v50",
+                                    "fs_125C_0v50"])
+def test_tie_liberty_leakage_is_zero_within_resolution(corner):
+    with open(os.path.join(ROOT, "lib", f"egmull__{corner}.lib")) as f:
+        assert abs(tie_leakage(f.read())) < ZERO_BOUND_NW
+
+
+def test_tie_leakage_bound_is_under_every_inv_1_state():
+    from egmull import liberty
+    for corner in ("tt_025C_0v50", "ss_n40C_0v50", "tt_025C_1v80", "sf_n40C_0v50", "fs_125C_0v50"):
+        with open(os.path.join(ROOT, "lib", f"egmull__{corner}.lib")) as f:
+            inv = liberty.parse(f.read()).one("cell", "egmull__inv_1")
+        for group in inv.find("leakage_power"):
+            assert float(group.attributes["value"]) > ZERO_BOUND_NW, corner
+
+
+@pytest.mark.parametrize("value, fails", [("2.7e-09", False), ("-2.3e-08", False), ("1.1e-07", True),
+                                          ("-1.1e-07", True)])
+def test_tie_leakage_just_past_the_bound(value, fails):
+    text = ('library (x) { cell (egmull__tie_1) { cell_leakage_power : ' + value + '; } }')
+    assert (abs(tie_leakage(text)) >= ZERO_BOUND_NW) == fails
+
+
+def test_tie_leakage_missing_fails():
+    with pytest.raises(KeyError):
+        tie_leakage("library (x) { cell (egmull__tie_1) { area : 7.5; } }")

@@ -9,9 +9,23 @@ its transistors and routes it with OR-Tools CP-SAT on a 12-track template
 `signoff`, characterised from its extracted netlist, and used in a routed
 block.
 
-Built so far: the template and site, the CDL reader, the placer and
-router, the emitters, `egmull__inv_1`, `egmull__tap_1`, `egmull__fill_1`
-and the C-element `egmull__c2_1`.
+Release 1 is built: the template and site, the CDL reader, the placer and
+router, the emitters, and the cells below.
+
+| cell | what | sites |
+|---|---|---|
+| `egmull__inv_1` | inverter | 4 |
+| `egmull__inv_2` | inverter, twice inv_1's devices | 8 |
+| `egmull__buf_2` | buffer, inv_1's devices into inv_2's | 10 |
+| `egmull__tie_1` | constant outputs HI and LO | 4 |
+| `egmull__c2_1` | two-input C-element | 9 |
+| `egmull__tap_1` | well tap | 1 |
+| `egmull__fill_1`, `egmull__fill_2` | fillers | 1, 2 |
+
+inv_2 and buf_2 keep inv_1's finger widths, because at 0.5 V the current
+per width depends on the finger; the sizing runs are in `reports/sizing.md`.
+tie_1 is a cross-coupled pair with a diode-connected nfet on LO, so no gate
+sits on a rail and the pair has one DC solution.
 
 c2_1 is the symmetric static form, chosen by the keeper study in
 `reports/keeper-c2_1.md`.  Its weak feedback is a conditional keeper: each
@@ -38,13 +52,19 @@ corners of the specification into `lib/egmull__CORNER.lib` (c2_1 as a
 takes its `specify` delays from the typical 0.5 V tables
 (`reports/liberty.md`).  Each input has a `max_transition` and each
 output a `max_capacitance` within the range its tables cover; at ss, sf and
-fs one transition index serves both edges.  `reports/kit-comparison.md` sets inv_1 and c2_1
-beside the kit's inv_1 and maj3_1 (with its output fed back, a C-element) at
-1.8 V and 0.5 V.
+fs one transition index serves both edges.  Besides the locked rows, each
+logic cell states its own rows in `cells/CELL/CELL.intent.yaml` (delays into
+20 fF at tt, 0.5 V and 1.8 V; tie_1's levels and power-up), which `egmull
+intent` writes into `signoff/egmull.intents.toml` for signoff to judge.
+`reports/kit-comparison.md` sets inv_1, inv_2, buf_2, c2_1 and tie_1 beside
+the kit's inv_1, inv_2, buf_2, maj3_1 (with its output fed back, a
+C-element) and conb_1 at 1.8 V and at the four 0.5 V corners.
 
 The cells are proved in a routed block, a four-stage Muller pipeline of
-c2_1 and inv_1 (`block/pipeline.v`), placed and routed by OpenROAD from LEF
-alone and held to DRC and LVS by signoff's routed check.  A handshake
+c2_1 and inv_1 with buf_2 and inv_2 driving its output ports, tie_1 holding
+a spare inverter's input, taps and both fillers (`block/pipeline.v`), placed
+and routed by OpenROAD from LEF alone and held to DRC and LVS by signoff's
+routed check.  A handshake
 testbench runs tokens through it on the cells' Verilog models in Icarus, and
 the same environment, co-simulated in ngspice, runs them through the routed
 block as Magic extracts it at tt and ss, 0.5 V (`reports/block.md`).
@@ -54,8 +74,8 @@ Everything not built or not met yet is a row of `signoff/pending`.
 
     make        # installs the Python packages pyproject.toml names, if missing; builds every cell's views, Liberty, Verilog models and the block into build/
     make lib    # characterises the extracted cells at the five corners (one ngspice process a corner; make -j runs them side by side)
-    make intent # writes benches/intents.sp from the cells' intent files
-    make kit    # extracts the kit's inv_1 and maj3_1 and writes reports/kit-comparison.md
+    make intent # writes benches/intents.sp and signoff/egmull.intents.toml from the cells' intent files
+    make kit    # extracts the kit's inv_1, inv_2, buf_2, maj3_1 and conb_1 and writes reports/kit-comparison.md
     make tokens # extracts the routed block and runs tokens through it in ngspice at tt and ss, 0.5 V
     make test   # the project's tests (pytest), the handshake testbench among them
 
@@ -97,10 +117,10 @@ signed off; `SIGNOFF OPEN` means that everything that fails stands in
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `egmull/char.py`, `egmull/liberty.py`, `egmull/logic.py` | the characteriser, the Liberty writer and reader (with the check that a flow can use the library), and each cell's logic and arcs |
 | `egmull/edges.py` | `python3 -m egmull.edges`: the fastest in-circuit edges that set the bottom of the shared transition index |
-| `egmull/verilog.py`, `egmull/intent.py` | `egmull verilog` (models with `specify` from Liberty) and `egmull intent` (`benches/intents.sp` from `cells/CELL/CELL.intent.yaml`) |
+| `egmull/verilog.py`, `egmull/intent.py` | `egmull verilog` (models with `specify` from Liberty) and `egmull intent` (`benches/intents.sp` and the own rows `signoff/egmull.intents.toml` from `cells/CELL/CELL.intent.yaml`) |
 | `egmull/kitcmp.py`, `egmull/charcheck.py` | the kit comparison, and the second simulations and hand checks of its figures |
 | `lib/`, `verilog/` | committed Liberty and models (generated; equal to build/ by signoff's `[[rebuilt]]`) |
-| `benches/` | SPICE benches and their runners; `margin_c2_1.sp` and `hold_c2_1.sp` serve the keeper rows, with `egmull/benchpost.py` deciding each step |
+| `benches/` | SPICE benches and their runners; `margin_c2_1.sp` and `hold_c2_1.sp` serve the keeper rows, with `egmull/benchpost.py` deciding each step; `tie_1.sp` serves tie_1's rows; the sizing runners write `reports/sizing.md` |
 | `benches/keeper/` | the keeper study's three forms of c2_1, the generator of its sized forms (`forms.py`), its delay and leakage decks and its signoff configuration |
 | `reports/` | sizing, the keeper study, the block, unit costs, CI times and solver times (`python3 -m egmull.solvetimes`) |
 | `block/` | the block's netlist, OpenROAD flow, GDS stream, Magic extraction, and the handshake testbench with its environment and data latches |

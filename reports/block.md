@@ -23,7 +23,7 @@ Every release 1 cell is used, each for its own reason:
 | inv_2 | 1 | drives out_req from a3, the acknowledge of stage 3 |
 | tie_1 | 1 | LO holds the spare inverter's input, and HI is left open |
 | tap_1 | 6 | well taps, placed by tapcell |
-| fill_2, fill_1 | 26, 5 | fillers, placed by filler_placement, the wider first |
+| fill_2, fill_1 | 27, 6 | fillers, placed by filler_placement, the wider first |
 
 ## Port drivers
 
@@ -63,14 +63,14 @@ so ORD-2011 is expected) and streams the GDS with `block/stream.py`
 (klayout.db), putting the cells' own GDS in place of their abstracts.
 
 - Die 20.24 x 24.48 um (495.5 um2), core 16.56 x 16.32 um (36 sites by 4
-  rows). The logic cells take 81 of the 144 sites.
+  rows). The logic cells take 78 of the 144 sites.
 - Tracks from the kit's tech LEF, as the template states them.
 - Six egmull__tap_1. tapcell runs at 7 um so that every row has a tap (at
   14 um, row 1 of a 15.64 um core had none), and no cell is more than
   13.8 um from its row's tap.
 - `filler_placement {egmull__fill_2 egmull__fill_1}` fills the rest, so a
   fill_1 stands only where one site is left.
-- 49 instances. met1 followpins, 1.6 um straps on met4 and met5, signal
+- 51 instances. met1 followpins, 1.6 um straps on met4 and met5, signal
   routing on met1 to met3, pins on met3. Detailed routing ends with 0
   violations, and the flow fails on any. The flow and the stream take
   about 4 s, and Magic's extraction 2 s.
@@ -79,8 +79,7 @@ so ORD-2011 is expected) and streams the GDS with `block/stream.py`
   (`signoff run signoff/egmull.toml --only routed`, 7 s).
 
 A 34-site core, the block's size before this change, also routed clean in a
-trial while buf_2 was 10 sites wide. We kept two more sites so that the
-router has room while the new cells are still being resized.
+trial. We kept two more sites so that the router has room.
 
 The routed wires, coupling included, add 1.5 to 2.7 fF to each stage output
 and 1.0 to 3.0 fF to each acknowledge. a3, which also runs to inv_2, has the
@@ -133,11 +132,11 @@ every output request by the same time, so their lag drops out of the cycle.
 
 | corner | handshakes | cycle time | ngspice |
 |---|---|---|---|
-| tt_025C_0v50 | 12 of 12, trace passes | 1.471 us | 15.2 s |
-| ss_n40C_0v50 | 12 of 12, trace passes | 143.8 us | 14.3 s |
+| tt_025C_0v50 | 12 of 12, trace passes | 1.454 us | 14.5 s |
+| ss_n40C_0v50 | 12 of 12, trace passes | 142.8 us | 14.4 s |
 
 (`make tokens`, 2026-12-21, on the shared 8-core machine. The whole of
-`make tokens` took 25 s.)
+`make tokens` took 26 s.)
 
 The run used to stop at 200 stage delays, more than half of it idle after
 the last handshake. Every time step is held to tmax (1/30 of a stage delay),
@@ -165,12 +164,12 @@ no routing. The measured inverter also drives an inv_2, as ack3 does.
 | inv_1 fall | 166.3 ns |
 | T = 2 x (295.7 + 295.1) + 78.5 + 166.3 | 1426 ns |
 
-The routed block's 1471 ns is 1.031 times the estimate. The routing's
+The routed block's 1454 ns is 1.019 times the estimate. The routing's
 capacitance, which the chain lacks, accounts for a few percent. `make tokens`
 fails when the ratio leaves 0.75 to 1.33, which catches a factor of 2 or a
 missing pair of edges. A probe with the same chain at ss_n40C_0v50 (the
 deck's times scaled by 100) gave 2 x (27.1 + 29.9) + 7.6 + 15.9 = 138 us
-against the block's 143.8 us, but the ss estimate is not part of the bench.
+against the block's 142.8 us, but the ss estimate is not part of the bench.
 
 ## Limits of these runs
 

@@ -191,9 +191,12 @@ figures (`reports/kit-comparison.md`) come from the same characteriser on
 the kit's cells, which signoff does not judge, so each kind is compared once
 with a second simulation of its own deck and windows (`python3 -m
 egmull.charcheck`, held by `tests/test_charcheck.py`; run 2026-12-21 on the
-8-core machine).  Leakage is compared with an operating point of the bare
-off devices, which carry the extracted junction areas, and energy with a
-pulse transient that integrates each edge over its own window.
+8-core machine, 34.1 s with two processes).  Leakage is compared with an
+operating point of the bare off devices, which carry the extracted junction
+areas, and energy, delay and slew with a pulse transient that integrates
+each edge over its own window.  At fs_125C_0v50 the kit's inv_2 and buf_2
+are checked on the shared index's middle edge, the input edge of the kit
+comparison there.
 
 | check | characteriser | independent | tolerance | unit | agrees |
 |---|---|---|---|---|---|
@@ -201,16 +204,24 @@ pulse transient that integrates each edge over its own window.
 | egmull__inv_1 leakage at tt_025C_0v50, input high: the off devices' .op | 8.1504 | 8.1506 | 0.815 | pW | yes |
 | sky130_fd_sc_hd__inv_1 leakage at tt_025C_0v50, input low: the off devices' .op | 0.01279 | 0.012784 | 0.00128 | pW | yes |
 | sky130_fd_sc_hd__inv_1 leakage at tt_025C_0v50, input high: the off devices' .op | 0.0011545 | 0.0011562 | 0.000116 | pW | yes |
+| sky130_fd_sc_hd__inv_2 leakage at fs_125C_0v50, input low: the off devices' .op | 4.3831 | 4.3831 | 0.438 | pW | yes |
+| sky130_fd_sc_hd__inv_2 leakage at fs_125C_0v50, input high: the off devices' .op | 127.56 | 127.62 | 12.8 | pW | yes |
 | egmull__inv_1 energy of a rising output at tt_025C_0v50: a pulse transient | 0.69303 | 0.69436 | 0.0347 | fJ | yes |
 | egmull__inv_1 energy of a falling output at tt_025C_0v50: a pulse transient | -0.017031 | -0.016785 | 0.005 | fJ | yes |
 | sky130_fd_sc_hd__inv_1 energy of a rising output at tt_025C_0v50: a pulse transient | 0.44189 | 0.44158 | 0.0221 | fJ | yes |
 | sky130_fd_sc_hd__inv_1 energy of a falling output at tt_025C_0v50: a pulse transient | 0.022277 | 0.022298 | 0.005 | fJ | yes |
 | egmull__inv_1 energy of a rising output at tt_025C_1v80: a pulse transient | 10.787 | 10.791 | 0.54 | fJ | yes |
 | egmull__inv_1 energy of a falling output at tt_025C_1v80: a pulse transient | -1.2507 | -1.2516 | 0.0648 | fJ | yes |
+| sky130_fd_sc_hd__buf_2 energy of a rising output at fs_125C_0v50: a pulse transient | 0.8246 | 0.82448 | 0.0412 | fJ | yes |
+| sky130_fd_sc_hd__buf_2 energy of a falling output at fs_125C_0v50: a pulse transient | 1.1888 | 1.1881 | 0.0594 | fJ | yes |
 | sky130_fd_sc_hd__maj3_1 (C on X) rise delay at tt_025C_1v80: the slower of the A and B arcs of a sequence | 330.27 | 328.9 | 6.58 | ps | yes |
 | sky130_fd_sc_hd__maj3_1 (C on X) fall delay at tt_025C_1v80: the slower of the A and B arcs of a sequence | 487.88 | 483.33 | 9.67 | ps | yes |
 | sky130_fd_sc_hd__maj3_1 (C on X) rise slew at tt_025C_1v80: the slower of the A and B arcs of a sequence, 20 to 80 % | 262.3 | 262.31 | 5.25 | ps | yes |
 | sky130_fd_sc_hd__maj3_1 (C on X) fall slew at tt_025C_1v80: the slower of the A and B arcs of a sequence, 20 to 80 % | 168.72 | 167.01 | 3.34 | ps | yes |
+| sky130_fd_sc_hd__buf_2 rise delay at fs_125C_0v50: a pulse transient | 285.89 | 285.89 | 5.72 | ns | yes |
+| sky130_fd_sc_hd__buf_2 fall delay at fs_125C_0v50: a pulse transient | 152.24 | 152.24 | 3.04 | ns | yes |
+| sky130_fd_sc_hd__buf_2 rise slew at fs_125C_0v50: a pulse transient, 20 to 80 % | 95.918 | 95.949 | 1.92 | ns | yes |
+| sky130_fd_sc_hd__buf_2 fall slew at fs_125C_0v50: a pulse transient, 20 to 80 % | 176.8 | 176.8 | 3.54 | ns | yes |
 
 The bare off devices at three values of gmin show what the simulator adds
 (recorded, not judged).  At ss_n40C_0v50 our gmin of 1e-15 S still carries
