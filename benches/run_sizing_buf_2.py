@@ -11,6 +11,8 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
+sys.path.insert(0, str(REPO / "benches"))
+import report_section  # noqa: E402
 from egmull import cdl, char  # noqa: E402
 
 BENCH = REPO / "benches" / "sizing_buf_2.sp"
@@ -387,29 +389,11 @@ def schematic_first_stage(path=BUF_2):
 
 
 # REPORT
-def replace_section(text, heading, body):
-    """text with the '## ' section under heading replaced by body (appended if absent)."""
-    lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines) if line.rstrip() == heading]
-    if len(starts) > 1:
-        raise SizingError(f"{REPORT.name} has the heading '{heading}' {len(starts)} times")
-    if not starts:
-        kept = text.rstrip("\n") + "\n\n"
-        return kept + body.rstrip("\n") + "\n"
-    start = starts[0]
-    end = next((i for i in range(start + 1, len(lines)) if lines[i].startswith("## ")), len(lines))
-    before = "\n".join(lines[:start])
-    after = "\n".join(lines[end:])
-    result = (before + "\n" if before else "") + body.rstrip("\n") + "\n"
-    if after:
-        result += "\n" + after + "\n"
-    return result
-
-
 def write_section(body, report=REPORT):
-    if not report.exists():
-        raise SizingError(f"{report} is missing; it holds the title and the other runners' sections")
-    report.write_text(replace_section(report.read_text(), HEADING, body))
+    try:
+        report_section.write(report, HEADING, body)
+    except report_section.SectionError as e:
+        raise SizingError(str(e)) from None
 
 
 def ns(t):

@@ -9,6 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO / "benches"))
+import report_section  # noqa: E402
+
 BENCH = REPO / "benches" / "sizing_inv_1.sp"
 RUN_DIR = REPO / "build" / "run" / "sizing_inv_1"
 REPORT = REPO / "reports" / "sizing.md"
@@ -227,28 +230,11 @@ def write_report(rows, order, plain, started, version):
     write_section("\n".join(out))
 
 
-def replace_section(text, heading, body):
-    """text with the '## ' section under heading replaced by body (appended if absent)."""
-    lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines) if line.rstrip() == heading]
-    if len(starts) > 1:
-        sys.exit(f"{REPORT.name} has the heading '{heading}' {len(starts)} times")
-    if not starts:
-        return text.rstrip("\n") + "\n\n" + body.rstrip("\n") + "\n"
-    start = starts[0]
-    end = next((i for i in range(start + 1, len(lines)) if lines[i].startswith("## ")), len(lines))
-    before = "\n".join(lines[:start])
-    after = "\n".join(lines[end:])
-    result = (before + "\n" if before else "") + body.rstrip("\n") + "\n"
-    if after:
-        result += "\n" + after + "\n"
-    return result
-
-
 def write_section(body, report=REPORT):
-    if not report.exists():
-        sys.exit(f"{report} is missing; it holds the title and the other runners' sections")
-    report.write_text(replace_section(report.read_text(), HEADING, body))
+    try:
+        report_section.write(report, HEADING, body)
+    except report_section.SectionError as e:
+        sys.exit(str(e))
 
 
 def main():

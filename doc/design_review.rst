@@ -408,8 +408,10 @@ own takes the next free number and a row at the end of the table.
        violations or silent extrapolation.
      - At ss, sf and fs one seven-point index serves both edges, from the
        fastest edge a library cell drives there from a library cell's own
-       edge into 1 fF (sf 0.76 us, fs 2.9 ns, ss 1.3 us, measured by
-       ``python3 -m egmull.edges``) to the top of both former ranges, and
+       edge into 1 fF (with the release 1 cells sf 0.52 us, fs 2.7 ns,
+       ss 1.1 us, set by inv_2; inv_1 and c2_1 alone gave 0.76 us, 2.9 ns
+       and 1.3 us; measured by ``python3 -m egmull.edges``) to the top of
+       both former ranges, and
        ``max_transition`` is its top. Each output's ``max_capacitance`` is
        the top of the load index, or lower where a slew there would pass
        the index (c2_1 at tt, 1.8 V: 47.3 fF). ``egmull char`` refuses a

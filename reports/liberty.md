@@ -59,23 +59,26 @@ its top.
 |---|---|---|---|---|
 | tt_025C_1v80 | 0.02 to 0.5 ns | 0.02 to 0.5 ns | 5 | 0.5 ns |
 | tt_025C_0v50 | 30 to 750 ns | 24 to 600 ns | 5 | 600 ns |
-| ss_n40C_0v50 | 1.3 to 75 us | the same index | 7 | 75 us |
-| sf_n40C_0v50 | 0.76 to 200 us | the same index | 7 | 200 us |
-| fs_125C_0v50 | 2.9 to 700 ns | the same index | 7 | 700 ns |
+| ss_n40C_0v50 | 1.1 to 75 us | the same index | 7 | 75 us |
+| sf_n40C_0v50 | 0.52 to 200 us | the same index | 7 | 200 us |
+| fs_125C_0v50 | 2.7 to 700 ns | the same index | 7 | 700 ns |
 
 The bottom of a shared index is the fastest edge that the tables themselves
 produce at their lightest load (1 fF) from an input edge that they produce
 there, rounded down.  `python3 -m egmull.edges` finds it by running every
 arc into 1 fF with a straight ramp as fast as the fastest edge of that
 direction, round after round, until both edges settle within 0.1 %.  Its
-run on 2026-12-21 (`python3 -m egmull.edges -j 4` on the 8-core machine, 3
-min 28 s) gave:
+run on 2026-12-21 with the release 1 cells (`python3 -m egmull.edges -j 4`
+on the 8-core machine, 3 min 19 s) gave:
 
 | corner | fastest rise | fastest fall | bottom |
 |---|---|---|---|
-| ss_n40C_0v50 | 1982 ns (inv_1) | 1303 ns (inv_1, from its own rise) | 1.3 us |
-| sf_n40C_0v50 | 5100 ns (inv_1) | 768.6 ns (inv_1, from its own rise) | 0.76 us |
-| fs_125C_0v50 | 2.941 ns (inv_1, from c2_1's fall of 7.244 ns) | 7.244 ns (c2_1) | 2.9 ns |
+| ss_n40C_0v50 | 1732 ns (inv_2) | 1139 ns (inv_2, from its own rise) | 1.1 us |
+| sf_n40C_0v50 | 3722 ns (buf_2) | 520.1 ns (inv_2, from buf_2's rise) | 0.52 us |
+| fs_125C_0v50 | 2.785 ns (inv_2, from c2_1's fall of 7.244 ns) | 7.244 ns (c2_1) | 2.7 ns |
+
+With inv_1 and c2_1 alone the bottoms were 1.3 us, 0.76 us and 2.9 ns; inv_2
+and buf_2 drive faster edges and lowered them.
 
 An ideal edge would set a far lower bottom (at sf inv_1 falls in 9.9 ns
 from a 100 ps rise), and with it the TMAX rule would make the slow arcs
@@ -90,7 +93,7 @@ fall of 2.09 us.
 
 The bottoms are named constants in `egmull/char.py`.  They must be measured
 again whenever a cell changes, because a flow extrapolates under them.  c2_1
-sets the fs bottom through its fall.
+sets the fs bottom through its fall, and inv_2 the others.
 
 Seven points were chosen from a run of 13 points over the same ranges at
 ss, sf and fs (a scratch script calling `egmull.char.characterise`,
@@ -124,7 +127,11 @@ fF, and `egmull char` prints a note for it.  Only c2_1's Y at tt_025C_1v80 is
 lowered, to 47.3 fF, because its rise takes 0.526 ns into 50 fF against the
 0.5 ns top of that index.  At 1.8 V both edges already share one index, and
 the 1.8 V corner serves only the sanity row and the comparisons with the
-kit, so we kept its index.
+kit, so we kept its index.  inv_2 and buf_2 keep 50 fF at every corner.
+tie_1's constant outputs have no timing group, and take the top of the load
+index, 50 fF, as their `max_capacitance`: repair_design reads it on every
+driver, and without it one tie of the least width could be given a net of
+any size, whose settling after power-up grows with the load.
 
 | corner | slowest slew at max_capacitance | max_transition | c2_1 Y max_capacitance | inv_1 Y max_capacitance |
 |---|---|---|---|---|
@@ -147,10 +154,10 @@ warning (`sta`, `read_liberty` and `report_lib_cell` of both cells), and
 the limits above.
 
 The check does not judge the bottom of an index.  At sf the index has
-rising inputs down to 0.76 us, which no cell drives (the fastest rise is
-5.1 us), and from them inv_1 falls in 112 ns into 1 fF and 179 ns into
-50 fF, under the bottom.  At fs inv_1 rises in 1.2 ns into 1 fF from a
-2.9 ns fall.  A flow never meets these rows in a circuit.  At tt the
+rising inputs down to 0.52 us, which no cell drives (the fastest rise is
+3.7 us, buf_2's), and from such inputs the inverters fall under the bottom
+(inv_2 in 70 ns into 1 fF from a 0.52 us rise).  At fs inv_2 rises in
+1.04 ns into 1 fF from a 2.7 ns fall.  A flow never meets these rows in a circuit.  At tt the
 bottoms were not set by this rule: the same measure gives 18.2 ns at
 tt_025C_0v50 and 12.2 ps at tt_025C_1v80, under the 24 ns and 20 ps
 bottoms, while the chain's fastest edges (28.0 ns and 25.0 ps) lie inside.
