@@ -374,3 +374,22 @@ the other six cores:
 All of `.ci/run` took about 8.9 minutes; signoff ended SIGNOFF OPEN with
 only listed rows open.
 
+
+Step 6, the clean-clone run of commit c922b83 held to two cores
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), 2026-12-21
+06:05, on the 8-core machine while a review's ngspice runs used two of the
+other cores.  Release 1 is complete: eight cells, five with logic.
+
+- deps: 0 s
+- make: 67 s (44 s in step 5)
+- char: 221 s (185 s in step 5), one ngspice process a cell since this
+  step; the shared deck of every cell took 115.6 s against 68.5 s at
+  tt_025C_0v50 on an idle machine
+- block: 4 s
+- signoff: 196 s (lef 5 s, pex 6 s, lvs 6 s, routed 10 s, drc 15 s,
+  abutment 19 s, logic 40 s, arcs 66 s, spec 155 s, faults 39 s)
+- tokens: 17 s
+- test: 118 s (515 tests), near the 2-minute budget
+
+All of `.ci/run` took 10.4 minutes; signoff ended SIGNOFF OPEN with only
+listed rows open.
