@@ -264,7 +264,9 @@ Each cell is simulated from its extracted netlist (`signoff extract`) by the
 characteriser of the Liberty views, in one ngspice process a corner, with the
 kit's device models and gmin = 1e-15 S.  Own and kit cells take the same
 input edge, a straight ramp, and drive 20 fF.  Delays are taken at half the
-supply and slews from 20 to 80 %.  Energy is the supplies' energy for one
+supply and slews from 20 to 80 %.  Where the input edge is slower than the
+output's, the output can pass half the supply first, and the delay is then
+negative (inv_2's rise at fs_125C_0v50).  Energy is the supplies' energy for one
 output edge, less leakage and, on a rising edge, the load's CV^2.  Leakage is
 the mean over the cell's stable states.  Each figure is the larger over the
 cell's inputs (A or B), and where an input moves the output in more than one
@@ -282,7 +284,8 @@ An output edge that does not pass from 20 to 80 % within the corner's wait
 after the input ramp (80 times the top of its index) is reported as "none
 within" that time, and that edge has no figures.  The kit's cells pull up
 through pfet_01v8_hvt devices, where ours take pfet_01v8, and at -40 C and
-0.5 V those are deep below threshold.
+0.5 V those are deep below threshold.  The same choice costs leakage at
+fs, 125 C, where our cells leak 55 to 205 times the kit's.
 
 The tie cells have no inputs, so only their area, the levels of HI and LO
 (to 1 uV) and their leakage are given, from one operating point.  The kit's

@@ -17,7 +17,9 @@ Each cell is simulated from its extracted netlist (`signoff extract`) by the
 characteriser of the Liberty views, in one ngspice process a corner, with the
 kit's device models and gmin = 1e-15 S.  Own and kit cells take the same
 input edge, a straight ramp, and drive 20 fF.  Delays are taken at half the
-supply and slews from 20 to 80 %.  Energy is the supplies' energy for one
+supply and slews from 20 to 80 %.  Where the input edge is slower than the
+output's, the output can pass half the supply first, and the delay is then
+negative (inv_2's rise at fs_125C_0v50).  Energy is the supplies' energy for one
 output edge, less leakage and, on a rising edge, the load's CV^2.  Leakage is
 the mean over the cell's stable states.  Each figure is the larger over the
 cell's inputs (A or B), and where an input moves the output in more than one
@@ -35,7 +37,8 @@ An output edge that does not pass from 20 to 80 % within the corner's wait
 after the input ramp (80 times the top of its index) is reported as "none
 within" that time, and that edge has no figures.  The kit's cells pull up
 through pfet_01v8_hvt devices, where ours take pfet_01v8, and at -40 C and
-0.5 V those are deep below threshold.
+0.5 V those are deep below threshold.  The same choice costs leakage at
+fs, 125 C, where our cells leak 55 to 205 times the kit's.
 
 The tie cells have no inputs, so only their area, the levels of HI and LO
 (to 1 uV) and their leakage are given, from one operating point.  The kit's
@@ -97,17 +100,17 @@ Input transitions (20 to 80 %): 150 ns rising and 120 ns falling.  Each edge wai
 
 ## ss_n40C_0v50
 
-Input transitions (20 to 80 %): 9.874 us on both edges, the fourth point of the shared index, between egmull__inv_1's own slews into 20 fF here.  Each edge waits 6 ms.
+Input transitions (20 to 80 %): 9.083 us on both edges, the fourth point of the shared index, between egmull__inv_1's own slews into 20 fF here.  Each edge waits 6 ms.
 
 | cell | area um2 | rise delay us | fall delay us | rise slew us | fall slew us | energy rise fJ | energy fall fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|
-| egmull__inv_1 | 7.507 | 15.55 | 13.18 | 13.2 | 8.682 | 0.671 | 0.01239 | 0.0006349 |
-| sky130_fd_sc_hd__inv_1 | 3.754 | none within 6 ms | 26.88 | none within 6 ms | 29.94 | none within 6 ms | 0.01841 | 0.0002572 |
-| egmull__inv_2 | 15.014 | 11.72 | 10.65 | 7.339 | 4.829 | 1.586 | -0.1293 | 0.001262 |
-| sky130_fd_sc_hd__inv_2 | 3.754 | none within 6 ms | 17.54 | none within 6 ms | 15.4 | none within 6 ms | -0.07133 | 0.0005143 |
-| egmull__buf_2 | 18.768 | 16.74 | 17.19 | 7.326 | 5.296 | 1.214 | 2.056 | 0.001895 |
-| sky130_fd_sc_hd__buf_2 | 5.005 | none within 6 ms | 4256 | none within 6 ms | 928.8 | none within 6 ms | 1.134 | 0.0007536 |
-| egmull__c2_1 | 16.891 | 32.53 | 34.99 | 28.95 | 5.88 | 1.134 | 2.214 | 0.001365 |
+| egmull__inv_1 | 7.507 | 15.03 | 12.6 | 13.2 | 8.682 | 0.6712 | 0.01289 | 0.0006349 |
+| sky130_fd_sc_hd__inv_1 | 3.754 | none within 6 ms | 26.3 | none within 6 ms | 29.94 | none within 6 ms | 0.01854 | 0.0002572 |
+| egmull__inv_2 | 15.014 | 11.2 | 10.07 | 7.34 | 4.828 | 1.587 | -0.1275 | 0.001262 |
+| sky130_fd_sc_hd__inv_2 | 3.754 | none within 6 ms | 16.96 | none within 6 ms | 15.4 | none within 6 ms | -0.07108 | 0.0005143 |
+| egmull__buf_2 | 18.768 | 16.17 | 16.68 | 7.325 | 5.296 | 1.216 | 2.058 | 0.001895 |
+| sky130_fd_sc_hd__buf_2 | 5.005 | none within 6 ms | 4255 | none within 6 ms | 928.8 | none within 6 ms | 1.134 | 0.0007536 |
+| egmull__c2_1 | 16.891 | 31.97 | 34.48 | 28.95 | 5.88 | 1.136 | 2.215 | 0.001365 |
 | sky130_fd_sc_hd__maj3_1 | 10.010 | none within 6 ms | none within 6 ms | none within 6 ms | none within 6 ms | none within 6 ms | none within 6 ms | 0.00112 |
 
 | tie cell | area um2 | HI V | LO V | leakage pW |
@@ -117,17 +120,17 @@ Input transitions (20 to 80 %): 9.874 us on both edges, the fourth point of the 
 
 ## sf_n40C_0v50
 
-Input transitions (20 to 80 %): 12.33 us on both edges, the fourth point of the shared index, between egmull__inv_1's own slews into 20 fF here.  Each edge waits 16 ms.
+Input transitions (20 to 80 %): 10.2 us on both edges, the fourth point of the shared index, between egmull__inv_1's own slews into 20 fF here.  Each edge waits 16 ms.
 
 | cell | area um2 | rise delay us | fall delay us | rise slew us | fall slew us | energy rise fJ | energy fall fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|
-| egmull__inv_1 | 7.507 | 30.05 | 5.708 | 34.65 | 2.11 | 0.6251 | 0.01223 | 0.0057 |
-| sky130_fd_sc_hd__inv_1 | 3.754 | none within 16 ms | 8.757 | none within 16 ms | 2.081 | none within 16 ms | 0.02072 | 0.0004467 |
-| egmull__inv_2 | 15.014 | 20.6 | 4.981 | 19.21 | 2.031 | 1.464 | -0.121 | 0.0114 |
-| sky130_fd_sc_hd__inv_2 | 3.754 | none within 16 ms | 7.955 | none within 16 ms | 2.022 | none within 16 ms | -0.06956 | 0.0008934 |
-| egmull__buf_2 | 18.768 | 17.28 | 20.9 | 18.5 | 3.326 | 1.139 | 2.047 | 0.01709 |
-| sky130_fd_sc_hd__buf_2 | 5.005 | none within 16 ms | 7068 | none within 16 ms | 2259 | none within 16 ms | 1.107 | 0.001248 |
-| egmull__c2_1 | 16.891 | 52.72 | 64.09 | 73.41 | 11.53 | 1.011 | 2.263 | 0.01712 |
+| egmull__inv_1 | 7.507 | 28.65 | 4.926 | 34.65 | 1.747 | 0.6266 | 0.0127 | 0.0057 |
+| sky130_fd_sc_hd__inv_1 | 3.754 | none within 16 ms | 7.439 | none within 16 ms | 1.726 | none within 16 ms | 0.0207 | 0.0004467 |
+| egmull__inv_2 | 15.014 | 19.2 | 4.325 | 19.21 | 1.679 | 1.467 | -0.1189 | 0.0114 |
+| sky130_fd_sc_hd__inv_2 | 3.754 | none within 16 ms | 6.773 | none within 16 ms | 1.675 | none within 16 ms | -0.0696 | 0.0008934 |
+| egmull__buf_2 | 18.768 | 16.57 | 19.49 | 18.5 | 3.323 | 1.155 | 2.05 | 0.01709 |
+| sky130_fd_sc_hd__buf_2 | 5.005 | none within 16 ms | 7075 | none within 16 ms | 2259 | none within 16 ms | 1.108 | 0.001248 |
+| egmull__c2_1 | 16.891 | 52.03 | 62.71 | 73.41 | 11.54 | 1.023 | 2.264 | 0.01712 |
 | sky130_fd_sc_hd__maj3_1 | 10.010 | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | 0.001532 |
 
 | tie cell | area um2 | HI V | LO V | leakage pW |
@@ -137,18 +140,18 @@ Input transitions (20 to 80 %): 12.33 us on both edges, the fourth point of the 
 
 ## fs_125C_0v50
 
-Input transitions (20 to 80 %): 45.06 ns on both edges, the fourth point of the shared index, between egmull__inv_1's own slews into 20 fF here.  Each edge waits 56 us.
+Input transitions (20 to 80 %): 43.47 ns on both edges, the fourth point of the shared index, between egmull__inv_1's own slews into 20 fF here.  Each edge waits 56 us.
 
 | cell | area um2 | rise delay ns | fall delay ns | rise slew ns | fall slew ns | energy rise fJ | energy fall fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|
-| egmull__inv_1 | 7.507 | 0.7549 | 114 | 20.27 | 132.4 | 0.1991 | -1.268 | 6687 |
-| sky130_fd_sc_hd__inv_1 | 3.754 | 36.81 | 267.3 | 18.1 | 343.4 | 0.5058 | -0.04409 | 36.95 |
-| egmull__inv_2 | 15.014 | -5.594 | 77.87 | 18.33 | 73.62 | 0.9151 | -2.075 | 1.337e+04 |
-| sky130_fd_sc_hd__inv_2 | 3.754 | 29.8 | 153.9 | 15.62 | 176.5 | 0.8701 | -0.1983 | 65.97 |
-| egmull__buf_2 | 18.768 | 58.12 | 45.43 | 17.69 | 70.91 | 1.375 | 0.9537 | 2.005e+04 |
-| sky130_fd_sc_hd__buf_2 | 5.005 | 286.8 | 152.8 | 95.92 | 176.8 | 0.8241 | 1.187 | 120.3 |
-| egmull__c2_1 | 16.891 | 80.82 | 30.83 | 18.57 | 30.06 | 1.489 | 2.103 | 6692 |
-| sky130_fd_sc_hd__maj3_1 | 10.010 | 831.8 | 311.4 | 261.7 | 388.6 | 1.122 | 1.743 | 120.1 |
+| egmull__inv_1 | 7.507 | 1.136 | 112.9 | 19.64 | 132.4 | 0.211 | -1.256 | 6687 |
+| sky130_fd_sc_hd__inv_1 | 3.754 | 35.91 | 266.3 | 17.74 | 343.4 | 0.5059 | -0.04329 | 36.95 |
+| egmull__inv_2 | 15.014 | -5.016 | 76.78 | 17.8 | 73.62 | 0.9379 | -2.052 | 1.337e+04 |
+| sky130_fd_sc_hd__inv_2 | 3.754 | 29.13 | 152.9 | 15.1 | 176.5 | 0.8696 | -0.1969 | 65.97 |
+| egmull__buf_2 | 18.768 | 57.02 | 45.85 | 17.65 | 70.89 | 1.357 | 0.9528 | 2.005e+04 |
+| sky130_fd_sc_hd__buf_2 | 5.005 | 285.9 | 152.2 | 95.92 | 176.8 | 0.8246 | 1.189 | 120.3 |
+| egmull__c2_1 | 16.891 | 79.86 | 30.98 | 18.57 | 30.03 | 1.483 | 2.106 | 6692 |
+| sky130_fd_sc_hd__maj3_1 | 10.010 | 831 | 310.7 | 261.7 | 388.6 | 1.123 | 1.744 | 120.1 |
 
 | tie cell | area um2 | HI V | LO V | leakage pW |
 |---|---|---|---|---|
@@ -175,9 +178,9 @@ shared with other runs, so the times carry noise.  Each time includes the model 
 
 | corner | transient points | time s |
 |---|---|---|
-| tt_025C_1v80 | 20 | 26.5 |
-| tt_025C_0v50 | 20 | 41.9 |
-| ss_n40C_0v50 | 20 | 47.0 |
-| sf_n40C_0v50 | 20 | 55.6 |
-| fs_125C_0v50 | 20 | 28.8 |
-| all, side by side | | 111.2 |
+| tt_025C_1v80 | 20 | 33.7 |
+| tt_025C_0v50 | 20 | 52.8 |
+| ss_n40C_0v50 | 20 | 45.3 |
+| sf_n40C_0v50 | 20 | 60.4 |
+| fs_125C_0v50 | 20 | 38.2 |
+| all, side by side | | 132.0 |
