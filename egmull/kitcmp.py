@@ -46,13 +46,17 @@ class CompareError(Exception):
 
 
 # KIT CELLS
+def kit_text(cell, root, name, what):
+    path = os.path.join(root, name)
+    try:
+        return path, open(path).read()
+    except OSError as e:
+        raise CompareError(f"{cell}: cannot read the kit's {what} {path}: {e.strerror}")
+
+
 def kit_ports(cell, root):
     """The port order of the kit's own CDL."""
-    path = os.path.join(root, KIT_CDL)
-    try:
-        text = open(path).read()
-    except OSError as e:
-        raise CompareError(f"{cell}: cannot read the kit's CDL {path}: {e.strerror}")
+    path, text = kit_text(cell, root, KIT_CDL, "CDL")
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}((?:[ \t]+[^\n]*)?(?:\n\+[^\n]*)*)$", text,
                       re.MULTILINE | re.IGNORECASE)
     if not match:
@@ -80,11 +84,7 @@ def kit_subject(cell, tied, tag, build="build", root=None):
 
 
 def kit_area(cell, root):
-    path = os.path.join(root, KIT_LEF)
-    try:
-        text = open(path).read()
-    except OSError as e:
-        raise CompareError(f"{cell}: cannot read the kit's LEF {path}: {e.strerror}")
+    path, text = kit_text(cell, root, KIT_LEF, "LEF")
     match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text,
                       re.MULTILINE | re.DOTALL)
     if not match:
