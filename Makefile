@@ -58,7 +58,8 @@ endef
 $(foreach c,$(LOGIC_CELLS),$(eval $(call EXTRACT_RULES,$(c))))
 
 # LIBERTY AND MODELS
-# One ngspice process a corner, so `make -j` runs the corners side by side.
+# One job a corner, each running its cells one ngspice process after another,
+# so `make -j` runs the corners side by side.
 lib: $(foreach c,$(CORNERS),build/lib/egmull__$(c).lib)
 
 build/lib/egmull__%.lib: $(foreach c,$(LOGIC_CELLS),build/extracted/$(c).spice) $(CHARACTERISER) \

@@ -8,7 +8,7 @@ first table, DR12 to DR14 from its section "Review of steps 2 to 4"), the
 findings of its section "Review of steps 2 to 4 as built, and of steps 5 to
 8" as the step that builds each part answers them (DR21, DR25 and DR27 to
 DR29 in step 5), the case H1 from "Cases from a second review of the plan",
-and findings of our own (DR15 to DR20, and DR30 to DR32 from step 6). Each
+and findings of our own (DR15 to DR20, and DR30 to DR34 from step 6). Each
 row gives the failing case, how much it matters, what we do about it and the
 test or run that covers it, as the tree stands after step 6 of "egmull:
 architecture", section 11. Where a finding is not answered yet, the last
@@ -485,6 +485,41 @@ own takes the next free number and a row at the end of the table.
        against 5.5 us at tt), which only an upset can cause.
      - ``python3 benches/run_tie_1_forms.py``; the rows ``tie_1_level``,
        ``tie_1_lo_peak``, ``tie_1_powerup_0v5`` and ``tie_1_powerup_1v8``.
+   * - DR33
+     - The plan batches every cell of a corner into one ngspice process,
+       but every transient then carries every cell. With the five release 1
+       cells the shared deck took 1,036 s of CPU over the five corners
+       against 394 s for one process a cell (each paying about 6 s of model
+       loading), and a deck of the four small cells took 359 s against
+       215 s for the same cells apart. A review with no part in the change
+       projects release 2 (36 arcs against 10) at 12.5 to 17 minutes on two
+       cores at the 5 x 5 grid, past the 10-minute budget, and 8.8 to 11.6
+       minutes at 4 x 4.
+     - High against the budget at release 2; none at release 1 (char took
+       221 s on two cores).
+     - ``egmull char`` runs one process a cell, one after another in each
+       corner's job. Tables agree with the shared deck within 0.091 % in
+       delay and slew, 3.7 % in energy (1 % of the load's CV2) and 0.9 % in
+       leakage. A log read again with ``--reread`` must sit beside the deck
+       this run would write, with each netlist's hash, or the run fails.
+       The grid for release 2 is chosen in step 7 from the cost a point of
+       its first extracted C-element; until then the projection stands.
+     - The review's runs (build/run/review-char, not committed); the CI
+       times in ``reports/ci-times.md``;
+       ``tests/test_char.py::test_reread_of_a_log_from_another_deck_fails``.
+   * - DR34
+     - Two near-zero delays at fs_125C_0v50 differ from signoff's own
+       simulation by far more than 2 ps: inv_1, A falling, 109.8 ns, 50 fF
+       (table 257.4 ps, settled at a hundredth of its TMAX, against 6.9 ps)
+       and buf_2, A falling, 8 fF (table 1.49 ps, -13.6 ps at a hundredth
+       of its TMAX, against 63.3 ps). Both pass signoff's arcs check only
+       through its allowance at a sharp bend, 1 % of the slew.
+     - Low. A delay that passes through zero with a slow input is within
+       the slew's own uncertainty; a flow reads a few ps either way.
+     - None yet. Both are points where the output moves before the input
+       reaches half the supply; a finer TMAX does not settle buf_2's.
+     - The review's runs at a tenth and a hundredth of the TMAX
+       (build/run/review-char/fixed, not committed); signoff's arcs check.
 
 H1: the mutex rows never test the handover
 ==========================================

@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -337,6 +338,14 @@ def leakage_lines(index, subject, vector, state, vdd):
     return lines
 
 
+def netlist_hash(path):
+    try:
+        with open(path, "rb") as f:
+            return hashlib.sha256(f.read()).hexdigest()
+    except OSError as e:
+        raise CharError(f"cannot read the netlist {path}: {e.strerror}")
+
+
 def deck(subjects, corner_, point_list, leakages, root, fixed=None):
     lines = [f"egmull characterisation at {corner_.name}",
              f".lib {os.path.join(root, MODELS)} {corner_.process}",
@@ -345,6 +354,7 @@ def deck(subjects, corner_, point_list, leakages, root, fixed=None):
              f".options gmin={GMIN:g}"]
     for subject in subjects:
         lines.append(f".include {os.path.abspath(subject.netlist)}")
+        lines.append(f"* {subject.cell} netlist sha256 {netlist_hash(subject.netlist)}")
     for subject in subjects:
         lines += harness(subject)
     lines += [".control", "set num_threads=1"]
@@ -511,10 +521,12 @@ def run_deck(text, corner_, run_dir):
 
 
 def characterise(subjects, corner_, run_dir, root=None, log_text=None, steps=None, loads_ff=LOADS_FF,
-                 transitions=None):
+                 transitions=None, stored_deck=None):
     """Run one corner's deck (or read log_text) and return the tables of every subject.
 
     transitions, {edge: input transitions in s}, replaces the corner's own index.
+    A log read again must come with the deck that made it (stored_deck), which
+    must be the deck this run would write.
     """
     root = root or os.environ.get("PDK_ROOT", "")
     transitions = transitions or corner_.index(steps)
@@ -527,6 +539,10 @@ def characterise(subjects, corner_, run_dir, root=None, log_text=None, steps=Non
                 for vector, state in logic.stable_states(subject.logic)]
     if log_text is None:
         log_text = run_deck(deck(subjects, corner_, point_list, leakages, root), corner_, run_dir)
+    elif stored_deck is not None and stored_deck != deck(subjects, corner_, point_list, leakages, root):
+        names = " ".join(subject.cell for subject in subjects)
+        raise CharError(f"{corner_.name}: the deck in {run_dir} is not the one this run would write for "
+                        f"{names} (another index, cell or netlist); run again without --reread")
     found_points, found_leakage = read_log(log_text, corner_.name, point_list, leakages)
     return tables(subjects, corner_, point_list, found_points, leakages, found_leakage, loads_ff=loads_ff,
                   transitions=transitions)
@@ -599,20 +615,33 @@ def tables(subjects, corner_, point_list, found_points, leakages, found_leakage,
 
 
 # COMMAND
+def read_run(run_dir, corner_name):
+    """The log and the deck of an earlier run, for --reread."""
+    try:
+        with open(os.path.join(run_dir, "char.log"), errors="replace") as f:
+            log_text = f.read()
+        with open(os.path.join(run_dir, "char.sp")) as f:
+            return log_text, f.read()
+    except OSError as e:
+        raise CharError(f"{corner_name}: no earlier run to read in {run_dir} ({e.strerror}); "
+                        "run again without --reread")
+
+
 def run_corner(corner_, cells, build, reread=False):
     """One ngspice process a cell, one after another.
 
-    A shared deck would carry every cell through every transient: with five
-    cells it took 3.6 times the CPU of one deck a cell, which pays about 8 s
-    of model loading each.
+    A shared deck carries every cell through every transient: with the five
+    release 1 cells it took 2.6 times the CPU of one deck a cell over the five
+    corners (1.8 times at tt_025C_0v50), though each process pays about 6 s of
+    model loading.
     """
     subjects = [own_subject(cell, tag=f"c{number}") for number, cell in enumerate(cells)]
     start = time.monotonic()
     data = None
     for subject in subjects:
         run_dir = os.path.join(build, "run", "char", corner_.name, subject.cell)
-        log_text = open(os.path.join(run_dir, "char.log"), errors="replace").read() if reread else None
-        one = characterise([subject], corner_, run_dir, log_text=log_text)
+        log_text, stored = (read_run(run_dir, corner_.name) if reread else (None, None))
+        one = characterise([subject], corner_, run_dir, log_text=log_text, stored_deck=stored)
         if data is None:
             data = one
         else:

@@ -227,3 +227,30 @@ def test_a_broken_point_fails_only_the_cell_it_belongs_to():
     char.require(found_points, found_leakage, TT.name, point_list[:1], list(enumerate(leakages)))
     with pytest.raises(char.CharError, match="point 1 .*the measure q is missing"):
         char.require(found_points, found_leakage, TT.name, point_list[1:], [])
+
+
+# READING AN EARLIER RUN AGAIN
+
+def test_reread_without_an_earlier_run_fails_naming_the_folder(tmp_path):
+    with pytest.raises(char.CharError, match=r"no earlier run to read in .*egmull__inv_1 .*without --reread"):
+        char.read_run(str(tmp_path / "egmull__inv_1"), "tt_025C_0v50")
+
+
+def test_reread_of_a_log_from_another_deck_fails(tmp_path):
+    netlist = tmp_path / "egmull__inv_1.spice"
+    netlist.write_text(".subckt egmull__inv_1 A Y VPWR VGND VPB VNB\n.ends\n")
+    subject = char.Subject("egmull__inv_1", str(netlist), ("A", "Y", "VPWR", "VGND", "VPB", "VNB"),
+                           logic.logic("egmull__inv_1"), tag="c0")
+    corner = char.corner("tt_025C_0v50")
+    points = char.points(subject, corner)
+    for index, point in enumerate(points):
+        point.index = index
+    leakages = [(subject, vector, state) for vector, state in logic.stable_states(subject.logic)]
+    wanted = char.deck([subject], corner, points, leakages, "pdk")
+    other = char.deck([subject], char.corner("tt_025C_1v80"), char.points(subject, char.corner("tt_025C_1v80")),
+                      leakages, "pdk")
+    with pytest.raises(char.CharError, match="is not the one this run would write"):
+        char.characterise([subject], corner, str(tmp_path), root="pdk", log_text="done\n", stored_deck=other)
+    netlist.write_text(".subckt egmull__inv_1 A Y VPWR VGND VPB VNB\n* changed\n.ends\n")
+    with pytest.raises(char.CharError, match="is not the one this run would write"):
+        char.characterise([subject], corner, str(tmp_path), root="pdk", log_text="done\n", stored_deck=wanted)

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 
 import pytest
@@ -44,8 +45,10 @@ def test_logic_that_mixes_or_lacks_outputs_fails(fields, words):
 
 
 # DECK
-def test_tie_deck_runs_one_operating_point_with_nothing_on_its_outputs():
-    inv, tie = subjects()
+def test_tie_deck_runs_one_operating_point_with_nothing_on_its_outputs(tmp_path):
+    netlist = tmp_path / "unused.spice"
+    netlist.write_text("* no netlist is simulated here\n")
+    inv, tie = (dataclasses.replace(subject, netlist=str(netlist)) for subject in subjects())
     leakages = [(tie, vector, state) for vector, state in logic.stable_states(tie.logic)]
     text = char.deck([tie], TT, char.points(tie, TT, **SMALL), leakages, "pdk")
     assert text.count("\nop\n") == 1 and "\ntran " not in text

@@ -304,7 +304,7 @@ weigh the points of the shared index together with its grid.
 | abutment | 26 cell edges, 351 junctions (under the 500 cap) | 2 to 3 min at 0.45 s a junction |
 | lvs, pex, lef, original, rebuilt | 13 cells | under 1 min |
 | logic | 13 cells x 5 corners | 1 to 2 min (inv_1 and c2_1 with steps from Liberty: 9 s) |
-| characterisation | 5 processes, one a corner | 12 min at the 5 x 5 grid: the release 2 cells have about 32 arcs against the 6 of inv_1 and c2_1, so about 1,300 s of CPU a corner beside 308 s for all five now. A 4 x 4 grid (0.64 of the points) brings it to 8 min, inside the architecture's 10. |
+| characterisation | 45 processes, one a cell and corner (since step 6) | 12.5 to 17 min at the 5 x 5 grid (design review DR33: 36 arcs against the 10 of release 1, each new cell costing 1 to 1.5 times c2_1 a point); a 4 x 4 grid (0.64 of the points) brings it to 8.8 to 11.6 min, inside the architecture's 10 only while the new cells cost at most 1.24 times c2_1 a point |
 | intents | 1 run (inv_1 at tt_025C_1v80; signoff runs the bench only at the row's corner) | under 10 s |
 | margin and hold | 4 cells x 8 plain runs + 60 samples | 8 min (samples run side by side) |
 | mutex rows | 5 plain + 30 samples | 4 min |
