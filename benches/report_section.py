@@ -1,6 +1,3 @@
-"""One '## ' section of a report, rewritten by the runner that owns it."""
-
-
 class SectionError(Exception):
     pass
 

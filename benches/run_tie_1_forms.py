@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""tie_1's two forms at power-up and from the wrong rails, schematic level."""
 import os
 import re
 import subprocess

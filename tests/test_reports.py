@@ -1,5 +1,3 @@
-"""The project's own small readers: the package check, the CI time lines and
-the sizing runners' log parsers, checks and report sections."""
 import importlib.util
 import json
 import os
