@@ -240,36 +240,25 @@ def simulate(folder, sources, flags, testbench=TESTBENCH):
     return levels, delays
 
 
+GROUPS = {"release_1_first": (MODELS, TESTBENCH, LEVELS, DELAYS),
+          "release_1_new": (NEW_MODELS, NEW_TESTBENCH, NEW_LEVELS, NEW_DELAYS)}
+
+
 @pytest.mark.parametrize("flags", [["-g2012"], ["-g2012", "-gspecify"]], ids=["plain", "specify"])
 @pytest.mark.parametrize("source", ["generated", "committed"])
-def test_models_compile_and_behave(tmp_path, source, flags):
+@pytest.mark.parametrize("group", GROUPS)
+def test_models_compile_and_behave(tmp_path, source, flags, group):
+    models, testbench, wanted_levels, wanted_delays = GROUPS[group]
     if source == "generated":
         code, folder = generate(tmp_path)
         assert code == 0
     else:
         folder = os.path.join(ROOT, "verilog")
-    paths = {cell: os.path.join(folder, f"{cell}.v") for cell in MODELS}
-    levels, delays = simulate(str(tmp_path), list(paths.values()), flags)
-    assert levels == LEVELS
-    assert set(delays) == set(DELAYS)
-    for label, (cell, pin, edge) in DELAYS.items():
-        expected = specify(paths[cell])[pin, edge] if "-gspecify" in flags else 0.0
-        assert delays[label] == pytest.approx(expected, abs=0.001), label
-
-
-@pytest.mark.parametrize("flags", [["-g2012"], ["-g2012", "-gspecify"]], ids=["plain", "specify"])
-@pytest.mark.parametrize("source", ["generated", "committed"])
-def test_new_models_compile_and_behave(tmp_path, source, flags):
-    if source == "generated":
-        code, folder = generate(tmp_path)
-        assert code == 0
-    else:
-        folder = os.path.join(ROOT, "verilog")
-    paths = {cell: os.path.join(folder, f"{cell}.v") for cell in NEW_MODELS}
-    levels, delays = simulate(str(tmp_path), list(paths.values()), flags, NEW_TESTBENCH)
-    assert levels == NEW_LEVELS
-    assert set(delays) == set(NEW_DELAYS)
-    for label, (cell, pin, edge) in NEW_DELAYS.items():
+    paths = {cell: os.path.join(folder, f"{cell}.v") for cell in models}
+    levels, delays = simulate(str(tmp_path), list(paths.values()), flags, testbench)
+    assert levels == wanted_levels
+    assert set(delays) == set(wanted_delays)
+    for label, (cell, pin, edge) in wanted_delays.items():
         expected = specify(paths[cell])[pin, edge] if "-gspecify" in flags else 0.0
         assert delays[label] == pytest.approx(expected, abs=0.001), label
 
