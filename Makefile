@@ -1,14 +1,14 @@
-CELLS := egmull__inv_1 egmull__inv_2 egmull__buf_2 egmull__tie_1 egmull__c2_1 egmull__tap_1 egmull__fill_1 egmull__fill_2
+CELLS := egmull__inv_1 egmull__inv_2 egmull__buf_2 egmull__tie_1 egmull__c2_1 egmull__c2r_1 egmull__tap_1 egmull__fill_1 egmull__fill_2
 PYTHON ?= python3
 EGMULL := $(PYTHON) -m egmull
 GENERATOR := $(addprefix egmull/,__init__.py __main__.py cdl.py cli.py columns.py gds.py geometry.py \
 	magic.py place.py route.py shapes.py sitelef.py solve.py tech.py textfmt.py magic_cell.tcl)
 
-LOGIC_CELLS := egmull__inv_1 egmull__inv_2 egmull__buf_2 egmull__tie_1 egmull__c2_1
+LOGIC_CELLS := egmull__inv_1 egmull__inv_2 egmull__buf_2 egmull__tie_1 egmull__c2_1 egmull__c2r_1
 CORNERS := tt_025C_0v50 ss_n40C_0v50 tt_025C_1v80 sf_n40C_0v50 fs_125C_0v50
 CHARACTERISER := $(addprefix egmull/,char.py logic.py liberty.py cdl.py)
 
-.PHONY: all deps views place route gds lef lib verilog intent kit block tokens test signoff clean
+.PHONY: all deps views place route gds lef lib verilog intent kit block tokens sta test signoff clean
 all: views lib verilog block
 
 deps:
@@ -90,8 +90,21 @@ build/block/pipeline.spice: build/block/pipeline.gds block/extract.tcl
 		> build/run/block/extract.log 2>&1 || { tail -n 5 build/run/block/extract.log; exit 1; }
 
 # TOKENS THROUGH THE BLOCK
-tokens: build/block/pipeline.spice $(foreach c,inv_1 inv_2 c2_1,build/extracted/egmull__$(c).spice)
-	$(PYTHON) -m egmull.tokens -j 2
+tokens: build/block/pipeline.spice $(foreach c,inv_1 inv_2 c2r_1,build/extracted/egmull__$(c).spice)
+	$(PYTHON) -m egmull.block.tokens -j 2
+
+# STATIC TIMING OF THE BLOCK
+# OpenSTA cannot time the handshake loops, so it times a loop-free view of the
+# block at every corner.  The target always runs, in well under a second, so a
+# report from an earlier netlist is never read.
+sta: $(foreach c,$(CORNERS),lib/egmull__$(c).lib) block/pipeline.v block/sta.tcl egmull/block/sta.py \
+		build/block/tokens.txt
+	$(PYTHON) -m egmull.block.sta view
+	@for corner in $(CORNERS); do \
+		EGMULL_CORNER=$$corner sta -no_init -no_splash -exit block/sta.tcl > build/sta/$$corner.log 2>&1 \
+			|| { tail -n 5 build/sta/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m egmull.block.sta read
 
 test: deps $(KIT_NETLISTS) $(foreach c,$(LOGIC_CELLS),build/extracted/$(c).spice)
 	$(PYTHON) -m pytest -q tests

@@ -9,6 +9,7 @@ module egmull_tokens_cosim (
   input  r2_low,
   input  r3_low,
   input  out_req_low,
+  output reset,
   output in_req,
   output out_ack
 );
@@ -28,7 +29,7 @@ module egmull_tokens_cosim (
   egmull_tokens_schmitt sense_out_req (.high(out_req_high), .low(out_req_low), .level(out_req));
 
   egmull_handshake_env env (
-    .in_req(in_req), .in_ack(in_ack), .out_req(out_req), .out_ack(out_ack),
+    .reset(reset), .in_req(in_req), .in_ack(in_ack), .out_req(out_req), .out_ack(out_ack),
     .in_data(in_data), .out_data(out_data)
   );
 

@@ -7,27 +7,27 @@
 * inverter also drives an inv_2, as ack3 drives out_req's inv_2 in the block,
 * the most heavily loaded acknowledge there.  B is held high for the rising
 * wave and low for the falling one, so each output switches on A, the last
-* input to arrive.
+* input to arrive.  The chain starts empty from its reset, as the block does.
 .options gmin=1e-15
-.param vdd=0.5 tedge=100n t0=10n t1=5u tstop=10u
+.param vdd=0.5 tedge=100n treset=1u t0=1.5u t1=6u tstop=11u
 .csparam tstop={tstop}
 .csparam vhalf={vdd/2}
 
 VPWR vpwr 0 {vdd}
 VIN r0 0 PWL(0 0 {t0} 0 {t0 + tedge} {vdd} {t1} {vdd} {t1 + tedge} 0)
-VB enable 0 PWL(0 {vdd} {t1/2} {vdd} {t1/2 + tedge} 0)
+VB enable 0 PWL(0 {vdd} {(t0 + t1)/2} {vdd} {(t0 + t1)/2 + tedge} 0)
+VR reset 0 PWL(0 {vdd} {treset} {vdd} {treset + tedge} 0)
 
 * CHAIN
-X1 r0 enable r1 vpwr 0 vpwr 0 egmull__c2_1
-X2 r1 enable r2 vpwr 0 vpwr 0 egmull__c2_1
-X3 r2 enable r3 vpwr 0 vpwr 0 egmull__c2_1
-X4 r3 enable r4 vpwr 0 vpwr 0 egmull__c2_1
+X1 r0 enable reset r1 vpwr 0 vpwr 0 egmull__c2r_1
+X2 r1 enable reset r2 vpwr 0 vpwr 0 egmull__c2r_1
+X3 r2 enable reset r3 vpwr 0 vpwr 0 egmull__c2r_1
+X4 r3 enable reset r4 vpwr 0 vpwr 0 egmull__c2r_1
 XI2 r2 n2 vpwr 0 vpwr 0 egmull__inv_1
 XI3 r3 n3 vpwr 0 vpwr 0 egmull__inv_1
 XI4 r4 n4 vpwr 0 vpwr 0 egmull__inv_1
-XL n3 enable dummy vpwr 0 vpwr 0 egmull__c2_1
+XL n3 enable reset dummy vpwr 0 vpwr 0 egmull__c2r_1
 XO n3 out vpwr 0 vpwr 0 egmull__inv_2
-.ic v(r1)=0 v(r2)=0 v(r3)=0 v(r4)=0 v(dummy)=0
 
 .control
 set num_threads=1

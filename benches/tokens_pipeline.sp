@@ -18,11 +18,11 @@ abridge_low [in_ack stage2 stage3 out_req] [d_in_ack_low d_r2_low d_r3_low d_out
 .model tokens_sense_high adc_bridge(in_low={0.7*vdd} in_high={0.7*vdd})
 .model tokens_sense_low adc_bridge(in_low={0.3*vdd} in_high={0.3*vdd})
 aenv [d_in_ack_high d_r2_high d_r3_high d_out_req_high d_in_ack_low d_r2_low d_r3_low d_out_req_low]
-+ [d_in_req d_out_ack] tokens_env
-abridge_out [d_in_req d_out_ack] [in_req out_ack] tokens_drive
++ [d_reset d_in_req d_out_ack] tokens_env
+abridge_out [d_reset d_in_req d_out_ack] [reset in_req out_ack] tokens_drive
 .model tokens_drive dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
-.save v(in_req) v(in_ack) v(out_req) v(out_ack)
+.save v(reset) v(in_req) v(in_ack) v(out_req) v(out_ack)
 
 .control
 set num_threads=1
@@ -34,6 +34,12 @@ tran $&tstep $&tstop 0 $&tmax
 meas tran cycle_span trig v(out_req) val=$&vhalf rise=$&first_rise targ v(out_req) val=$&vhalf rise=$&last_rise
 let cycle_ns = 1e9*cycle_span/($&last_rise - $&first_rise)
 echo "tokens_cycle cycle_ns=$&cycle_ns"
+
+* FORWARD LATENCY
+* The first token through the empty pipeline, from in_req to out_req.
+meas tran latency_span trig v(in_req) val=$&vhalf rise=1 targ v(out_req) val=$&vhalf rise=1
+let latency_ns = 1e9*latency_span
+echo "tokens_latency latency_ns=$&latency_ns"
 quit
 .endc
 .end

@@ -5,6 +5,7 @@ module egmull_handshake_env #(
   parameter STALL_AT   = 4,            // token whose acknowledge is held back
   parameter MAX_EVENTS = 40 * TOKENS   // a clean token makes 8
 ) (
+  output reg       reset,
   output reg       in_req,
   input            in_ack,
   input            out_req,
@@ -15,6 +16,7 @@ module egmull_handshake_env #(
 
   real    step;                        // ns, +step_ns=
   real    stall;                       // ns, +stall_ns=
+  real    reset_time;                  // ns, +reset_ns=
   integer sent, received, events;
   reg     started, sender_done, receiver_done, finished, hung;
 
@@ -29,6 +31,9 @@ module egmull_handshake_env #(
       step = 1.0;
     if (!$value$plusargs("stall_ns=%f", stall))
       stall = 200.0;
+    if (!$value$plusargs("reset_ns=%f", reset_time))
+      reset_time = 10.0;
+    reset = 1'b1;
     in_req = 1'b0;
     out_ack = 1'b0;
     in_data = 8'd0;
@@ -41,8 +46,11 @@ module egmull_handshake_env #(
     finished = 1'b0;
     hung = 1'b0;
 
-    // Events are counted from one step after both ends are low, so the power-up
-    // edges out of x are not counted.
+    // The pipeline is cleared by its reset with both handshakes low.  Events
+    // are counted from one step after the release, so the power-up edges out
+    // of x are not counted.
+    #(reset_time);
+    reset = 1'b0;
     wait (in_ack === 1'b0 && out_req === 1'b0);
     #(step);
     started = 1'b1;

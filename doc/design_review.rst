@@ -7,13 +7,14 @@ DR14 of "egmull: design review of the architecture" (DR1 to DR11 from its
 first table, DR12 to DR14 from its section "Review of steps 2 to 4"), the
 findings of its section "Review of steps 2 to 4 as built, and of steps 5 to
 8" as the step that builds each part answers them (DR21, DR25 and DR27 to
-DR29 in step 5), the case H1 from "Cases from a second review of the plan",
-and findings of our own (DR15 to DR20, and DR30 to DR34 from step 6). Each
-row gives the failing case, how much it matters, what we do about it and the
-test or run that covers it, as the tree stands after step 6 of "egmull:
-architecture", section 11. Where a finding is not answered yet, the last
-column names the row of ``signoff/pending`` that carries it. A finding of our
-own takes the next free number and a row at the end of the table.
+DR29 in step 5, DR23 and DR26 in step 7), the case H1 from "Cases from a
+second review of the plan", and findings of our own (DR15 to DR20, DR30 to
+DR34 from step 6 and DR35 to DR37 from step 7). Each row gives the failing
+case, how much it matters, what we do about it and the test or run that
+covers it, as the tree stands after step 7 of "egmull: architecture",
+section 11. Where a finding is not answered yet, the last column names the
+row of ``signoff/pending`` that carries it. A finding of our own takes the
+next free number and a row at the end of the table.
 
 .. list-table::
    :header-rows: 1
@@ -382,6 +383,22 @@ own takes the next free number and a row at the end of the table.
        sample 8, listed in ``signoff/pending``. Section "Supply over
        mismatch" of ``reports/keeper-c2_1.md``.
        ``tests/test_benchpost.py::test_a_sample_with_no_working_supply_decides_its_row``.
+   * - DR23
+     - OpenSTA reads all five libraries without a warning, but on the block
+       it reported c2_1's internal node IQ as a pin of unknown direction on
+       every instance, broke the three handshake loops at stages 2 to 4's A
+       to Y arcs, and never timed in_req to out_req; ``set_disable_timing``
+       on the acknowledges did not move the breaks.
+     - Medium. A user's flow would time a pipeline with three stages
+       missing and no warning.
+     - Each statetable's internal node is a pin of direction ``internal``
+       in the Liberty (OpenSTA now lists IQ as internal on c2_1 and
+       c2r_1), and the flow check accepts only such a pin beside inputs and
+       outputs. ``block/sta.tcl`` times a loop-free view of the block
+       written from ``block/pipeline.v`` (DR26) at each corner and reports
+       the forward latency and one stage's loop delay.
+     - ``make sta`` in CI; ``tests/test_sta.py``;
+       ``tests/test_liberty_read.py`` for the internal pin.
    * - DR25
      - Rows of their own at the stated supply and 10 mV below, each with
        30 samples at sf and fs, would add about 248 runs a cell and put
@@ -398,6 +415,27 @@ own takes the next free number and a row at the end of the table.
        step 5 run under "CI runs"): the margin bench runs the same 64 times
        as before, and the 16 runs of the old rows are gone.
        ``tests/test_benchpost.py::test_no_working_step_gives_one_step_above_the_top_with_a_note``.
+   * - DR26
+     - OpenSTA cannot be told where to break the block's loops:
+       ``set_disable_timing`` on the B pins or the acknowledge cells and
+       ``set_case_analysis`` left the breaks at stages 2 to 4's A to Y
+       arcs, and with ``sta_dynamic_loop_breaking`` in_req to out_req read
+       377.8 ps with stages 2 to 4 at zero delay, against 1431.3 ps with
+       each B input on a port (tt, 1.8 V).
+     - Medium. Timing figures of the block would be wrong by a factor of
+       about 4 without a sign.
+     - ``python3 -m egmull.block.sta view`` writes the view: each stage's B
+       on an input port of its own, each acknowledge net an output port
+       carrying the B pin's capacitance, each B port's transition taken
+       from its acknowledge net's own (four passes). The reader fails on a
+       listed loop edge, a zero-delay arc, a missing path or field, and an
+       unparsed line. At tt, 0.5 V the forward latency and the loop's two
+       senses (one cycle) are held to the tokens run within 0.67 to 1.5
+       (0.831 and 0.851). The view gives 0.902 ns for in_req rising at tt,
+       1.8 V with c2r_1 stages; the two figures of the finding were not
+       reproduced, because their runs' environment is not recorded.
+     - ``make sta`` and ``tests/test_sta.py``; the figures in
+       ``reports/block.md``, section "Static timing".
    * - DR27
      - At sf one ``max_transition`` could not fit both indices (falling
        0.4 to 10 us, rising 8 to 200 us), while the block's stage inputs
@@ -520,6 +558,62 @@ own takes the next free number and a row at the end of the table.
        reaches half the supply; a finer TMAX does not settle buf_2's.
      - The review's runs at a tenth and a hundredth of the TMAX
        (build/run/review-char/fixed, not committed); signoff's arcs check.
+   * - DR35
+     - c2r_1 drawn with its R-gated pfet next to VPWR (15 devices, 10
+       sites): its R pin is one li1 column closed in by Y's met1 above,
+       below and to one side, and OpenROAD's detailed router found no
+       access point for stages 1 and 2 of the block (DRT-0073), though the
+       cell passed drc, lvs, lef and abutment. The generator keeps only
+       met1 of other nets off the pin's own two tracks and its neighbour
+       columns.
+     - Medium. A cell that passes every cell check can still fail a
+       user's route, depending on where it lands.
+     - The shipped form (two fingers in each of the NOR's series pfets, R
+       at VPWR, 11 sites) routes in the block, as the form with the
+       series order swapped did. The generator's pin window is not changed
+       in this step; a cell check of OpenROAD's pin access is open work
+       for the router (step 8).
+     - ``make block`` (the flow fails on any DRT error); signoff's routed
+       check.
+   * - DR36
+     - Under the 1 % push-out definition that signoff's arcs check uses,
+       c2r_1's recovery of R against the fall of A or B is not monotonic in
+       the offset. At ss, -40 C (1.1 us edges, A falling) the release
+       raises Y within 1 % of its own delay when A falls up to 6 us before
+       it and again from 2.9 us after it, but 1.0 to 1.6 % late when A
+       falls 2.2 to 2.9 us after it (A's fall turns on a keeper leg while
+       Y is half way). At fs, 125 C (B falling) the late band is 0.9 to
+       4.3 ns after the release, at 1.0 to 1.3 %. A table at the outermost
+       boundary was judged "too much" by signoff, whose lower test point
+       fell in the working window below the band.
+     - Low. Y always rises; only its delay moves, by at most 1.6 % late
+       and 14 % early.
+     - The characteriser scans recovery upwards from its failing end (24
+       points, then halves eight times), so the table carries the lowest
+       boundary, where the release stops raising Y in time. A release in
+       the late band is up to 1.6 % slower than Liberty's R to Y arc, which
+       we state here and in the Liberty report rather than in the table.
+       Removal and the pulse width scan down from the working end, and a
+       removal run waits 30 of its steps, because near the boundary Y
+       creeps up for hundreds of microseconds at ss.
+     - signoff's arcs check (recovery and removal at one grid point each
+       corner); ``tests/test_reset_constraints.py``; the sweeps in
+       build/run/c2r-cons (not committed).
+   * - DR37
+     - c2r_1 with one finger in each of its NOR's series pfets (15 devices,
+       10 sites) rises 2.8 times slower than c2_1 at sf, -40 C (123 us
+       against 44.3 us into 20 fF), works only down to 430 mV there
+       (450 mV allowed) and needs 460 mV in one of 30 mismatch samples. In
+       the block the stages made the cycle 56 % longer at tt (2.27 us
+       against 1.45 us).
+     - High. The cell would meet its locked rows by 10 to 20 mV, and its
+       stated supply would lie above the library's.
+     - Two fingers each (17 devices, 11 sites), as the keeper study
+       proposes: 400 mV at sf plain and 420 mV worst over mismatch there
+       (schematic). The reset pulse grows from 14 to 33 us at sf.
+     - ``reports/keeper-c2r_1.md``; the rows ``c2r_1_keeper_vmin`` and
+       ``c2r_1_own_vmin_mismatch``; the tokens run in ``reports/block.md``.
+
 
 H1: the mutex rows never test the handover
 ==========================================

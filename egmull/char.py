@@ -614,13 +614,331 @@ def tables(subjects, corner_, point_list, found_points, leakages, found_leakage,
     return result
 
 
+# RESET CONSTRAINTS
+# The release of a clear pin is timed against the fall of each other input
+# while the rest stand high: released early enough, the output rises and
+# holds (recovery); released late enough, it stays low (removal).  A search
+# halves the offset between the two 50 % points, so its result brackets the
+# boundary, and the table takes the working end times CONSTRAINT_MARGIN.
+# The recovery boundary is where the release's own delay has grown by
+# PUSH_OUT, the removal boundary where the standing output moves by STAND of
+# the swing.  The pulse width is the shortest high pulse of the clear pin
+# that leaves a held 1 cleared.
+CONSTRAINT_LOAD = 1e-15           # the lightest load of the tables
+CONSTRAINT_POINTS = 2             # the bottom and the middle of the falling index
+SCAN_POINTS = 8
+RECOVERY_SCAN_POINTS = 24         # the window above the lowest boundary can be a tenth of the span
+SEARCH_STEPS = 8
+WIDEN_STEPS = 6                   # a search's working end may triple this many times
+PUSH_OUT = 0.01
+STAND = 0.5
+STAND_WAIT = 30                   # steps a removal run waits after the later edge
+STAND_STEPS = 100                 # TMAX of a removal run, in steps
+HELD = 0.9                        # an output that ends beyond this share of the swing has switched
+PULSE_FLOOR = 1.05                # the shortest pulse tried, in ramps, so that it reaches the rail
+UNMEASURED = 1e30                 # left in a measure's vector when ngspice cannot take it
+CONSTRAINT_MARGIN = 1.1
+SEARCH_FIELDS = ("lo", "hi", "d0", "works", "fails", "tm")
+
+
+@dataclass
+class Search:
+    index: int
+    subject: Subject
+    kind: str                     # recovery, removal or pulse
+    related: str                  # the falling input (pulse: the clear pin)
+    side: dict                    # levels of every input but the related and the clear pin
+    related_transition: float     # s
+    clear_transition: float       # s
+    grid: tuple                   # (related index, clear index)
+
+    def label(self):
+        side = "".join(f"{pin}{level}" for pin, level in sorted(self.side.items()))
+        return (f"{self.subject.cell} {self.kind} of {self.subject.logic.clear} against {self.related} "
+                f"({side}), transitions {self.related_transition:.4g} s and {self.clear_transition:.4g} s")
+
+
+def constraint_index(corner_):
+    falling = corner_.transitions("fall")
+    return (falling[0], falling[len(falling) // 2])[:CONSTRAINT_POINTS]
+
+
+def held_vectors(cell_logic):
+    """Vectors of the inputs but the clear pin that hold either state, with the clear pin low."""
+    others = [pin for pin in cell_logic.inputs if pin != cell_logic.clear]
+    found = []
+    for vector in logic.vectors(others):
+        full = dict(vector, **{cell_logic.clear: 0})
+        if all(logic.next_state(cell_logic, full, state) == state for state in (0, 1)):
+            found.append(vector)
+    if not found:
+        raise CharError("no input vector holds the state, so no pulse of the clear pin can be judged")
+    return found
+
+
+def searches(subject, corner_):
+    cell_logic = subject.logic
+    clear = cell_logic.clear
+    if not clear:
+        return []
+    index = constraint_index(corner_)
+    result = []
+    others = [pin for pin in cell_logic.inputs if pin != clear]
+    for pin in others:
+        side = {other: 1 for other in others if other != pin}
+        for i, related in enumerate(index):
+            for j, released in enumerate(index):
+                for kind in ("recovery", "removal"):
+                    result.append(Search(0, subject, kind, pin, side, related, released, (i, j)))
+    for vector in held_vectors(cell_logic):
+        result.append(Search(0, subject, "pulse", clear, vector, index[0], index[0], (0, 0)))
+    return result
+
+
+def constraint_harness(subject):
+    """Each input with its own edge time, ramp and pulse width, and the lightest load."""
+    tag, cell_logic = subject.tag, subject.logic
+    lines = [f"* {subject.cell}", f"V{tag}_vdd {tag}_vdd 0 {{vdd}}"]
+    for pin in cell_logic.inputs:
+        p = f"{tag}_{pin.lower()}"
+        lines.append(f".param {p}_b=0 {p}_a=0 {p}_t=1e-9 {p}_ramp=1e-9 {p}_w=1")
+        lines.append(f"V{p} {p} 0 PWL(0 {{{p}_b}} {{{p}_t}} {{{p}_b}} {{{p}_t + {p}_ramp}} {{{p}_a}} "
+                     f"{{{p}_t + {p}_w}} {{{p}_a}} {{{p}_t + {p}_w + {p}_ramp}} {{{p}_b}})")
+    lines.append(f".param {tag}_q=0")
+    nets = " ".join(subject.net(port) for port in subject.ports)
+    lines.append(f"X{tag} {nets} {subject.cell}")
+    out = f"{tag}_{cell_logic.output.lower()}"
+    lines.append(f"C{tag}_load {out} 0 {number(CONSTRAINT_LOAD)}")
+    lines.append(f".nodeset v({out})={{{tag}_q*vdd}}")
+    lines.append(".save " + " ".join(f"v({tag}_{pin.lower()})" for pin in cell_logic.inputs + (cell_logic.output,)))
+    return lines
+
+
+def run_lines(times, checks, tmax="tm"):
+    """One transient: its times in the const plot, then checks in its own plot that leave ok in the const plot.
+
+    A vector made after tran lives in that run's plot, which destroy removes,
+    so the verdict crosses over as a variable.
+    """
+    return (["setplot const"] + times + ["reset", f"tran $&{tmax} $&stop 0 $&{tmax}"] + checks
+            + ['set okv = "$&okq"', "destroy all", "setplot const", "let ok = $okv"])
+
+
+def search_lines(search, corner_):
+    """ngspice control lines of one search; its last line echoes the bracket."""
+    subject, tag, vdd = search.subject, search.subject.tag, corner_.vdd
+    c = f"{tag}_{subject.logic.clear.lower()}"
+    r = f"{tag}_{search.related.lower()}"
+    out = f"v({tag}_{subject.logic.output.lower()})"
+    half = number(vdd / 2)
+    ramp_c = search.clear_transition / (SLEW_HIGH - SLEW_LOW)
+    ramp_r = search.related_transition / (SLEW_HIGH - SLEW_LOW)
+    lines = [f"* search {search.index}: {search.label()}", "setplot const"]
+    for pin in subject.logic.inputs:
+        if pin in search.side:
+            p, level = f"{tag}_{pin.lower()}", number(search.side[pin] * vdd)
+            lines += [f"alterparam {p}_b={level}", f"alterparam {p}_a={level}"]
+    lines += [f"alterparam {c}_ramp={number(ramp_c)}", f"alterparam {r}_ramp={number(ramp_r)}",
+              f"let rc = {number(ramp_c)}", f"let rr = {number(ramp_r)}", "let d0 = -1"]
+
+    if search.kind == "pulse":
+        # From a held 1 the clear pin rises at tc and falls w later (50 % points).
+        edge = f"trig v({c}) val={half} rise=1 targ {out} val={half} fall=1"
+        lines += [f"alterparam {c}_b=0", f"alterparam {c}_a={number(vdd)}", f"alterparam {tag}_q=1",
+                  "let tc = 2*rc", "let ct = tc - rc/2", f"alterparam {c}_t = $&ct", f"alterparam {c}_w = 1"]
+        first = [f"let stop = tc + {number(corner_.wait)}", f"let tm = stop/{COARSE_STEPS}"]
+        measure = [f"let dq = {number(UNMEASURED)}", f"meas tran dq {edge}", "let okq = dq"]
+        trial = "let w = {}"
+        works = run_lines([f"alterparam {c}_w = $&w", "let stop = tc + w + 10*(abs(d0) + rc)"],
+                          ["let after = time ge tc + w",
+                           f"let peak = vecmax({out}*after)",
+                           f"let yend = {out}[length({out}) - 1]",
+                           f"let okq = (peak lt {number(STAND * vdd)}) and (yend lt {number((1 - HELD) * vdd)})"])
+        bracket = [f"let lo = {number(PULSE_FLOOR)}*rc", "let hi = 2*(abs(d0) + rc)"]
+        pace = ["let tm = rc"]
+    else:
+        # From the clear asserted with every input high, so the output is low.
+        # The release alone, with the related pin held high, gives d0.
+        edge = f"trig v({c}) val={half} fall=1 targ {out} val={half} rise=1"
+        lines += [f"alterparam {c}_b={number(vdd)}", f"alterparam {c}_a=0",
+                  f"alterparam {r}_b={number(vdd)}", f"alterparam {r}_a=0", f"alterparam {tag}_q=0",
+                  "let tc = 2*rc", "let ct = tc - rc/2", f"alterparam {c}_t = $&ct", f"alterparam {r}_t = 1"]
+        first = [f"let stop = tc + {number(corner_.wait)}", f"let tm = stop/{COARSE_STEPS}"]
+        measure = [f"let dq = {number(UNMEASURED)}", f"meas tran dq {edge}", "let okq = dq"]
+        trial = "let t = {}"
+        bracket = ["let step = abs(d0) + rc + rr", "let lo = -step", "let hi = 2*step"]
+        pace = ["let tm = (rc + rr - abs(rc - rr))/2"]
+        if search.kind == "recovery":
+            # The related pin falls t after the release.  The release must still
+            # raise the output within PUSH_OUT of d0, and the output must hold.
+            works = run_lines(["let tc = rr + rc + abs(lo)", "let ct = tc - rc/2", "let rt = tc + t - rr/2",
+                               f"alterparam {c}_t = $&ct", f"alterparam {r}_t = $&rt",
+                               "let stop = tc + (t + abs(t))/2 + 4*step"],
+                              [f"let dq = {number(UNMEASURED)}", f"meas tran dq {edge}",
+                               "let after = time ge tc + dq",
+                               f"let low = vecmin({out}*after + {number(vdd)}*(1 - after))",
+                               f"let yend = {out}[length({out}) - 1]",
+                               f"let okq = (dq lt {number(UNMEASURED / 2)}) and (dq le d0 + {number(PUSH_OUT)}*abs(d0)) "
+                               f"and (low gt {half}) "
+                               f"and (yend gt {number(HELD * vdd)})"])
+        else:
+            # The release comes t after the related pin's fall, and the output must
+            # stand.  Near the boundary the state node resolves slowly and the
+            # output may creep up long after the release, so the run waits
+            # STAND_WAIT steps, at a coarser TMAX, since only its peak is read.
+            works = run_lines(["let ft = rr + rc + abs(lo)", "let rt = ft - rr/2", "let tc = ft + t",
+                               "let ct = tc - rc/2", f"alterparam {c}_t = $&ct", f"alterparam {r}_t = $&rt",
+                               f"let stop = ft + (t + abs(t))/2 + {STAND_WAIT}*step",
+                               f"let tw = (step/{STAND_STEPS} + tm + abs(step/{STAND_STEPS} - tm))/2"],
+                              [f"let peak = vecmax({out})", f"let okq = peak lt {number(STAND * vdd)}"], tmax="tw")
+
+    # The pace: a coarse run of the edge alone, then a fine one for d0.
+    lines += run_lines(first, measure) + ["let d0 = ok"]
+    # TMAX is a twentieth of the smallest of the two edges and the delay, where
+    # a delay under a tenth of the faster edge counts as that tenth (it may
+    # pass through zero with a slow edge).
+    lines += pace + [f"let floor = tm/10", "let de = (abs(d0) + floor + abs(abs(d0) - floor))/2",
+                     f"let tm = (tm + de - abs(tm - de))/2/{TMAX_SHARE}"]
+    lines += run_lines(["let stop = tc + 4*(abs(d0) + rc)"], measure) + ["let d0 = ok"]
+    lines += [f"if d0 lt {number(UNMEASURED / 2)}"] + bracket
+    lines += [trial.format("hi")] + works
+    lines += ["let widen = 0",
+              f"while (ok eq 0) and (widen lt {WIDEN_STEPS})",
+              "let hi = 3*hi", trial.format("hi")] + works + ["let widen = widen + 1", "end", "let hiok = ok"]
+    # The boundary may not be the only one.  A scan brackets it before the
+    # halving: down from the working end for removal and the pulse, so the
+    # table keeps the outermost boundary, and up from the failing end for
+    # recovery, whose release raises the output within PUSH_OUT of d0 above
+    # its lowest boundary but for a narrow band of slightly more push-out
+    # (design review DR36).
+    points = RECOVERY_SCAN_POINTS if search.kind == "recovery" else SCAN_POINTS
+    lines += [f"let span = (hi - lo)/{points}", "let upper = hi", "let lower = lo", "let k = 1"]
+    if search.kind == "recovery":
+        lines += [trial.format("lo")] + works + ["let lowok = ok", "let found = 0",
+                  f"while (hiok ne 0) and (lowok eq 0) and (found eq 0) and (k lt {points})",
+                  "let probe = lo + k*span", trial.format("probe")] + works + [
+                  "if ok", "let upper = probe", "let found = 1", "else", "let lower = probe", "end",
+                  "let k = k + 1", "end"]
+    else:
+        lines += ["let lowok = 1",
+                  f"while (hiok ne 0) and (lowok ne 0) and (k le {SCAN_POINTS})",
+                  "let probe = hi - k*span", trial.format("probe")] + works + [
+                  "if ok", "let upper = probe", "else", "let lower = probe", "let lowok = 0", "end",
+                  "let k = k + 1", "end"]
+    lines += ["let lo = lower", "let hi = upper", "let count = 0",
+              f"while (hiok ne 0) and (lowok eq 0) and (count lt {SEARCH_STEPS})",
+              "let mid = (lo + hi)/2", trial.format("mid")] + works + [
+              "if ok", "let hi = mid", "else", "let lo = mid", "end",
+              "let count = count + 1", "end",
+              "else", "let lo = 0", "let hi = 0", "let d0 = 0", "let hiok = 0", "let lowok = 1", "end",
+              "let lofails = 1 - lowok",
+              f'echo "search {search.index} lo=$&lo hi=$&hi d0=$&d0 works=$&hiok fails=$&lofails tm=$&tm"']
+    return lines
+
+
+def constraint_deck(subject, corner_, search_list, root):
+    lines = [f"egmull reset constraints at {corner_.name}",
+             f".lib {os.path.join(root, MODELS)} {corner_.process}",
+             f".temp {number(corner_.temp)}",
+             f".param vdd={number(corner_.vdd)}",
+             f".options gmin={GMIN:g}",
+             f".include {os.path.abspath(subject.netlist)}",
+             f"* {subject.cell} netlist sha256 {netlist_hash(subject.netlist)}"]
+    lines += constraint_harness(subject)
+    lines += [".control", "set num_threads=1"]
+    for search in search_list:
+        lines += search_lines(search, corner_)
+    lines += ['echo "done"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_searches(text, corner_name, search_list):
+    """Each search's bracket, or CharError naming the first that is missing, stopped or undecided."""
+    if ABORTED.search(text):
+        raise CharError(f"{corner_name}: a constraint search's transient stopped early (timestep too small)")
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != "search":
+            continue
+        if not words[1].isdigit() or int(words[1]) >= len(search_list):
+            raise CharError(f"{corner_name}: garbled line '{line.strip()}'")
+        search = search_list[int(words[1])]
+        what = f"{corner_name} search {search.index} ({search.label()})"
+        found[search.index] = parse_fields(line, SEARCH_FIELDS, what)
+    for search in search_list:
+        what = f"{corner_name} search {search.index} ({search.label()})"
+        values = found.get(search.index)
+        if values is None:
+            raise CharError(f"{what}: no result in the log")
+        if values["works"] != 1 and values["d0"] == 0 and values["hi"] == 0:
+            raise CharError(f"{what}: the output never switched on the edge alone")
+        if values["works"] != 1:
+            raise CharError(f"{what}: the cell does not work even at {values['hi']:.4g} s")
+        # A pulse that clears the cell at the shortest full-swing width gives that width.
+        if values["fails"] != 1 and search.kind == "pulse":
+            values["hi"] = values["lo"]
+            continue
+        if values["fails"] != 1:
+            raise CharError(f"{what}: the cell still works at {values['lo']:.4g} s, the search's other end")
+        if not values["hi"] > values["lo"]:
+            raise CharError(f"{what}: the bracket {values['lo']:.4g} to {values['hi']:.4g} s is empty")
+    require_end(text, corner_name)
+    return found
+
+
+def constraint_value(bracket):
+    """The table's value: the working end of the bracket, moved away from the boundary."""
+    high = bracket["hi"]
+    return high + (CONSTRAINT_MARGIN - 1) * abs(high)
+
+
+def constraint_tables(subject, corner_, search_list, found):
+    index = list(constraint_index(corner_))
+    size = len(index)
+    groups, pulses = {}, []
+    for search in search_list:
+        value = constraint_value(found[search.index])
+        if search.kind == "pulse":
+            pulses.append(value)
+            continue
+        side_pins = sorted(search.side)
+        when = logic.when_of([search.side], side_pins)
+        key = (search.kind, search.related, when)
+        table = groups.setdefault(key, [[None] * size for _ in range(size)])
+        i, j = search.grid
+        table[i][j] = value
+    result = []
+    for (kind, related, when), values in sorted(groups.items()):
+        if any(value is None for line in values for value in line):
+            raise CharError(f"{corner_.name}: {subject.cell} {kind} against {related} misses a grid point")
+        result.append({"kind": kind, "related": related, "when": when, "related_index": index,
+                       "clear_index": index, "values": values})
+    return {"constraints": result, "pulse_width": max(pulses)}
+
+
+def characterise_constraints(subject, corner_, run_dir, root=None, log_text=None, stored_deck=None):
+    root = root or os.environ.get("PDK_ROOT", "")
+    search_list = searches(subject, corner_)
+    for number_, search in enumerate(search_list):
+        search.index = number_
+    text = constraint_deck(subject, corner_, search_list, root)
+    if log_text is None:
+        log_text = run_ngspice(text, run_dir, corner_.name, name="constraints")
+    elif stored_deck is not None and stored_deck != text:
+        raise CharError(f"{corner_.name}: the constraint deck in {run_dir} is not the one this run would write "
+                        f"for {subject.cell}; run again without --reread")
+    found = read_searches(log_text, corner_.name, search_list)
+    return constraint_tables(subject, corner_, search_list, found)
+
+
 # COMMAND
-def read_run(run_dir, corner_name):
+def read_run(run_dir, corner_name, name="char"):
     """The log and the deck of an earlier run, for --reread."""
     try:
-        with open(os.path.join(run_dir, "char.log"), errors="replace") as f:
+        with open(os.path.join(run_dir, f"{name}.log"), errors="replace") as f:
             log_text = f.read()
-        with open(os.path.join(run_dir, "char.sp")) as f:
+        with open(os.path.join(run_dir, f"{name}.sp")) as f:
             return log_text, f.read()
     except OSError as e:
         raise CharError(f"{corner_name}: no earlier run to read in {run_dir} ({e.strerror}); "
@@ -642,6 +960,10 @@ def run_corner(corner_, cells, build, reread=False):
         run_dir = os.path.join(build, "run", "char", corner_.name, subject.cell)
         log_text, stored = (read_run(run_dir, corner_.name) if reread else (None, None))
         one = characterise([subject], corner_, run_dir, log_text=log_text, stored_deck=stored)
+        if subject.logic.clear:
+            log_text, stored = (read_run(run_dir, corner_.name, "constraints") if reread else (None, None))
+            one["cells"][subject.cell].update(
+                characterise_constraints(subject, corner_, run_dir, log_text=log_text, stored_deck=stored))
         if data is None:
             data = one
         else:

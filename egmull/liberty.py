@@ -172,6 +172,8 @@ def cell_text(cell, data, area, transitions, capacitances):
         rows = logic.statetable_text(cell_logic)
         lines.append('      table : "' + ", \\\n               ".join(rows) + '";')
         lines.append("    }")
+    if cell_logic.sequential:
+        lines += [f'    pin ("{cell_logic.state}") {{', '      direction : "internal";', "    }"]
     for pin in cell_logic.inputs:
         caps = data["capacitance"].get(pin)
         if not caps or set(caps) != {"rise", "fall"}:
@@ -183,8 +185,10 @@ def cell_text(cell, data, area, transitions, capacitances):
                   f"      fall_capacitance : {value(caps['fall'] / CAP_UNIT)};",
                   f"      max_transition : {value(transitions[cell, pin] / TIME_UNIT)};",
                   '      related_ground_pin : "VGND";',
-                  '      related_power_pin : "VPWR";',
-                  "    }"]
+                  '      related_power_pin : "VPWR";']
+        if pin == cell_logic.clear:
+            lines += clear_lines(cell, data, pin)
+        lines.append("    }")
     for pin, level in cell_logic.constants:
         lines += [f'    pin ("{pin}") {{', '      direction : "output";', f'      function : "{level}";',
                   f"      max_capacitance : {value(capacitances[cell, pin] / CAP_UNIT)};",
@@ -224,6 +228,30 @@ def cell_text(cell, data, area, transitions, capacitances):
                            ENERGY_UNIT, 8)
         lines.append("      }")
     lines += ["    }", "  }"]
+    return lines
+
+
+def clear_lines(cell, data, clear):
+    """Recovery and removal of the clear pin's release against each input's fall, and its high pulse width."""
+    if "constraints" not in data or "pulse_width" not in data:
+        raise LibertyError(f"{cell}: the clear pin has no recovery, removal or pulse width measured")
+    lines = []
+    for item in data["constraints"]:
+        lines += ["      timing () {", f'        related_pin : "{item["related"]}";',
+                  f'        timing_type : "{item["kind"]}_falling";']
+        if item["when"]:
+            lines += [f'        when : "{item["when"]}";', f'        sdf_cond : "{item["when"]}";']
+        pad = " " * 8
+        lines += [f'{pad}fall_constraint ("constraint_template") {{',
+                  f"{pad}  index_1 ({row([number / TIME_UNIT for number in item['related_index']])});",
+                  f"{pad}  index_2 ({row([number / TIME_UNIT for number in item['clear_index']])});",
+                  f"{pad}  values ( \\"]
+        body = [f"{pad}    {row([number / TIME_UNIT for number in line])}" for line in item["values"]]
+        lines.append(", \\\n".join(body) + " \\")
+        lines += [f"{pad}  );", f"{pad}}}", "      }"]
+    lines += ["      timing () {", f'        related_pin : "{clear}";', '        timing_type : "min_pulse_width";',
+              '        rise_constraint ("scalar") {', f'          values ("{value(data["pulse_width"] / TIME_UNIT)}");',
+              "        }", "      }"]
     return lines
 
 
@@ -290,6 +318,17 @@ def library_text(data, lef_dir):
         f'    index_2 ("{", ".join(str(n + 1) for n in range(points))}");',
         "  }",
     ]
+    sizes = {len(item["related_index"]) for entry in data["cells"].values()
+             for item in entry.get("constraints", [])}
+    if len(sizes) > 1:
+        raise LibertyError(f"{data['corner']}: the constraint tables have {sorted(sizes)} points")
+    for size in sizes:
+        lines += ['  lu_table_template ("constraint_template") {',
+                  '    variable_1 : "related_pin_transition";',
+                  '    variable_2 : "constrained_pin_transition";',
+                  f'    index_1 ("{", ".join(str(n + 1) for n in range(size))}");',
+                  f'    index_2 ("{", ".join(str(n + 1) for n in range(size))}");',
+                  "  }"]
     transitions = max_transitions(data)
     capacitances = max_capacitances(data, transitions)
     cells = sorted(data["cells"]) + sorted(OTHER_CELLS)
@@ -551,6 +590,10 @@ def flow_tables(output, where, known, problems):
     return result
 
 
+def statetable_nodes(cell):
+    return {node for table in cell.find("statetable") if len(table.names) == 2 for node in table.names[1].split()}
+
+
 def flow_problems(library):
     """Each reason the library is unfit for a flow, naming corner, cell and pin."""
     corner = library.attributes.get("default_operating_conditions") or (library.names or ["?"])[0]
@@ -571,6 +614,8 @@ def flow_problems(library):
             elif direction == "output":
                 outputs.append((name, label, pin, where,
                                 positive_attribute(pin, "max_capacitance", where, problems)))
+            elif direction == "internal" and label in statetable_nodes(cell):
+                continue
             else:
                 problems.add(where, f"direction reads '{direction}'")
     if not outputs:

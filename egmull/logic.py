@@ -15,6 +15,7 @@ class Logic:
     state: str = ""           # internal node of a statetable cell
     table: tuple = ()         # statetable rows: (input levels, next state), L H - and L H N
     constants: tuple = ()     # (pin, level) of each output tied to a rail
+    clear: str = ""           # active-high input that forces the state low
 
     def __post_init__(self):
         if self.constants:
@@ -25,6 +26,8 @@ class Logic:
                     raise LogicError(f"constant output {pin} has level {level!r}, not 0 or 1")
         elif not self.inputs or not self.output:
             raise LogicError("a cell needs an output and at least one input, or constant outputs only")
+        if self.clear and (self.clear not in self.inputs or not self.state):
+            raise LogicError(f"clear pin {self.clear} is no input of a statetable cell")
 
     @property
     def sequential(self):
@@ -43,6 +46,9 @@ CELLS = {
     "egmull__tie_1": Logic(inputs=(), constants=(("HI", 1), ("LO", 0))),
     "egmull__c2_1": Logic(inputs=("A", "B"), output="Y", state="IQ",
                           table=(("L L", "L"), ("H H", "H"), ("L H", "N"), ("H L", "N"))),
+    "egmull__c2r_1": Logic(inputs=("A", "B", "R"), output="Y", state="IQ",
+                           table=(("L L L", "L"), ("H H L", "H"), ("L H L", "N"), ("H L L", "N"),
+                                  ("- - H", "L")), clear="R"),
 }
 
 

@@ -6,10 +6,10 @@ import sys
 import pytest
 
 from conftest import CASES, ROOT
-from egmull import handshake
-from egmull.handshake import TraceError
+from egmull.block import handshake
+from egmull.block.handshake import TraceError
 
-SOURCES = ["verilog/egmull__c2_1.v", "verilog/egmull__inv_1.v", "verilog/egmull__inv_2.v",
+SOURCES = ["verilog/egmull__c2_1.v", "verilog/egmull__c2r_1.v", "verilog/egmull__inv_1.v", "verilog/egmull__inv_2.v",
            "verilog/egmull__buf_2.v", "verilog/egmull__tie_1.v", "block/pipeline.v",
            "block/bundled_data.v", "block/handshake_env.v", "block/tb_pipeline.v"]
 PATCH = os.path.join(ROOT, "tests", "faults", "pipeline_ack3_own_stage.patch")
@@ -79,7 +79,7 @@ def test_garbled_line_raises_with_its_line_number():
 
 
 def test_command_line_pass_and_fail():
-    command = [sys.executable, "-m", "egmull.handshake", "check"]
+    command = [sys.executable, "-m", "egmull.block.handshake", "check"]
     clean = subprocess.run(command + [os.path.join(CASES, "handshake_clean.txt"), "--tokens", "4"],
                            cwd=ROOT, capture_output=True, text=True)
     assert (clean.returncode, clean.stdout) == (0, "PASS\n")

@@ -453,3 +453,30 @@ def test_tie_read_back_with_a_function_that_is_no_constant_fails(tmp_path):
     with pytest.raises(verilog.VerilogError, match=f"^{TIE_CELL}: the Liberty function '!HI' of pin LO is not "
                                                    "the constant 0$"):
         verilog.model_text(library, TIE_CELL, out)
+
+
+# INTERNAL NODES
+STATE = '''    statetable ("A", "IQ") {
+      table : "L : - : L, H : - : H";
+    }
+'''
+INTERNAL = '''    pin ("IQ") {
+      direction : "internal";
+    }
+'''
+
+
+def test_internal_pin_of_a_statetable_is_fit():
+    text = change(flow_text(), "case_buf", '    pin ("A") {', STATE + INTERNAL + '    pin ("A") {')
+    assert problems(text) == []
+
+
+def test_internal_pin_without_a_statetable_fails():
+    text = change(flow_text(), "case_buf", '    pin ("A") {', INTERNAL + '    pin ("A") {')
+    assert problems(text) == [f"{CORNER}: case_buf pin IQ: direction reads 'internal'"]
+
+
+def test_internal_pin_that_the_statetable_does_not_name_fails():
+    text = change(flow_text(), "case_buf", '    pin ("A") {',
+                  STATE + INTERNAL.replace('"IQ"', '"IQN"') + '    pin ("A") {')
+    assert problems(text) == [f"{CORNER}: case_buf pin IQN: direction reads 'internal'"]

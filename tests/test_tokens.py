@@ -3,8 +3,8 @@ import os
 import pytest
 
 from conftest import CASES
-from egmull import tokens
-from egmull.tokens import TokensError
+from egmull.block import tokens
+from egmull.block.tokens import TokensError
 
 
 def case(name):
@@ -55,6 +55,25 @@ def test_two_cycle_lines_raise():
                                             "tokens_cycle cycle_ns=1415.79\ntokens_cycle cycle_ns=1.0")
     with pytest.raises(TokensError, match="2 tokens_cycle lines"):
         tokens.read_log(text)
+
+
+def test_latency_is_read():
+    assert tokens.read_log(case("tokens_clean.txt"))["latency_ns"] == pytest.approx(1979.6)
+
+
+def test_missing_latency_measure_fails():
+    text = case("tokens_clean.txt").replace("latency_span        =  1.979602e-06 targ=  3.012000e-06 "
+                                            "trig=  1.032398e-06",
+                                            "Error: measure  latency_span  trig(TARG) : out of interval")
+    text = text.replace("tokens_latency latency_ns=1979.6", "tokens_latency latency_ns=")
+    result = tokens.read_log(text)
+    assert result["latency_ns"] is None
+    assert result["failures"] == ["no latency time: the measure latency_span did not complete"]
+
+
+def test_no_latency_line_raises():
+    with pytest.raises(TokensError, match="0 tokens_latency lines"):
+        tokens.read_log(case("tokens_clean.txt").replace("tokens_latency latency_ns=1979.6\n", ""))
 
 
 def test_one_more_token_than_run_fails():
@@ -111,8 +130,8 @@ def test_estimate_negative_delay_raises():
 
 # PENDING ROWS
 
-def result(failures, cycle=1400.0):
-    return {"handshakes": 12, "cycle_ns": cycle, "failures": failures}
+def result(failures, cycle=1400.0, latency=1900.0):
+    return {"handshakes": 12, "cycle_ns": cycle, "latency_ns": latency, "failures": failures}
 
 
 def test_verdicts_listed_and_unlisted(tmp_path):
@@ -145,8 +164,10 @@ def test_corner_names():
 
 
 BLOCK = """* a block as Magic writes it
-.subckt egmull__c2_1 A B Y VGND VPWR VPB VNB a_1#
+.subckt egmull__c2r_1 A B R Y VGND VPWR VPB VNB a_1#
 X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends
+.subckt egmull__c2_1 A B Y VGND VPWR VPB VNB a_1#
 .ends
 .subckt egmull__inv_1 A Y VGND VPWR VPB VNB
 .ends
@@ -156,12 +177,13 @@ X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends
 .subckt egmull__tie_1 LO HI VGND VPWR VPB VNB
 .ends
-.subckt egmull_pipeline in_ack in_req out_ack out_req VGND VPWR
-Xc3 in_req c3/B c3/Y VGND VPWR VPWR VGND c3/a_1# egmull__c2_1
-Xc0 c1/Y c0/B c0/Y VGND VPWR VPWR VGND c0/a_1#
-+ egmull__c2_1
-Xc1 c2/Y c1/B c1/Y VGND VPWR VPWR VGND c1/a_1# egmull__c2_1
-Xc2 c3/Y c2/B c2/Y VGND VPWR VPWR VGND c2/a_1# egmull__c2_1
+.subckt egmull_pipeline in_ack in_req out_ack out_req reset VGND VPWR
+Xc3 in_req c3/B reset c3/Y VGND VPWR VPWR VGND c3/a_1# egmull__c2r_1
+Xc0 c1/Y c0/B reset c0/Y VGND VPWR VPWR VGND c0/a_1#
++ egmull__c2r_1
+Xc1 c2/Y c1/B reset c1/Y VGND VPWR VPWR VGND c1/a_1# egmull__c2r_1
+Xc2 c3/Y c2/B reset c2/Y VGND VPWR VPWR VGND c2/a_1# egmull__c2r_1
+Xc9 t/LO t/LO c9/Y VGND VPWR VPWR VGND c9/a_1# egmull__c2_1
 Xi0 out_ack c0/B VGND VPWR VPWR VGND egmull__inv_1
 Xi3 c0/Y c1/B VGND VPWR VPWR VGND egmull__inv_1
 Xi4 t/LO i4/Y VGND VPWR VPWR VGND egmull__inv_1
@@ -175,29 +197,32 @@ C0 c2/Y VGND 1.2f
 
 def test_stage_nets_follow_the_chain():
     ports, chain = tokens.stage_nets(BLOCK)
-    assert ports == ["in_ack", "in_req", "out_ack", "out_req", "VGND", "VPWR"]
+    assert ports == ["in_ack", "in_req", "out_ack", "out_req", "reset", "VGND", "VPWR"]
     assert chain == ["c3/Y", "c2/Y", "c1/Y", "c0/Y"]
 
 
-def test_spare_c_element_off_the_chain_is_ignored():
+def test_spare_stage_cell_off_the_chain_is_ignored():
     spare = BLOCK.replace("Xi4 t/LO i4/Y VGND VPWR VPWR VGND egmull__inv_1",
-                          "Xc9 t/LO t/LO c9/Y VGND VPWR VPWR VGND c9/a_1# egmull__c2_1")
+                          "Xc8 t/LO t/LO reset c8/Y VGND VPWR VPWR VGND c8/a_1# egmull__c2r_1")
     assert tokens.stage_nets(spare)[1] == ["c3/Y", "c2/Y", "c1/Y", "c0/Y"]
 
 
-def test_setup_starts_every_stage_empty(tmp_path):
+def test_setup_starts_from_the_reset_port(tmp_path):
     netlist = tmp_path / "pipeline.spice"
     netlist.write_text(BLOCK)
-    lines = tokens.setup_text("tt_025C_0v50", str(netlist)).splitlines()
-    assert ".ic v(xdut.c3/Y)=0 v(xdut.c2/Y)=0 v(xdut.c1/Y)=0 v(xdut.c0/Y)=0" in lines
-    assert "XDUT in_ack in_req out_ack out_req vgnd vpwr egmull_pipeline" in lines
+    text = tokens.setup_text("tt_025C_0v50", str(netlist))
+    assert ".ic" not in text
+    assert "XDUT in_ack in_req out_ack out_req reset vgnd vpwr egmull_pipeline" in text.splitlines()
+    assert '"+reset_ns=1400"' in text
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("Xc1 c2/Y", "Xc1 c9/Y", "0 C-elements take c2/Y"),
-    ("Xi4 t/LO i4/Y VGND VPWR VPWR VGND egmull__inv_1", "Xc9 c2/Y t/LO c9/Y VGND VPWR VPWR VGND c9/a_1# egmull__c2_1",
-     "2 C-elements take c2/Y"),
-    ("in_ack in_req out_ack out_req VGND", "in_ack in_req out_req VGND", "no port out_ack"),
+    ("Xc1 c2/Y", "Xc1 c7/Y", "0 egmull__c2r_1 take c2/Y"),
+    ("Xi4 t/LO i4/Y VGND VPWR VPWR VGND egmull__inv_1",
+     "Xc8 c2/Y t/LO reset c8/Y VGND VPWR VPWR VGND c8/a_1# egmull__c2r_1", "2 egmull__c2r_1 take c2/Y"),
+    ("Xc1 c2/Y c1/B reset", "Xc1 c2/Y c1/B t/LO", "has R on t/LO, not on the reset port"),
+    ("in_ack in_req out_ack out_req reset VGND", "in_ack in_req out_ack out_req VGND", "no port reset"),
+    ("in_ack in_req out_ack out_req reset VGND", "in_ack in_req out_req reset VGND", "no port out_ack"),
     ("egmull_pipeline", "other_block", "no subcircuit egmull_pipeline"),
     ("Xb c3/Y in_ack", "Xb c2/Y in_ack", "in_ack is not stage 1's output c3/Y through a buf_2"),
     ("Xo out_req c1/B", "Xo out_req c0/Y", "out_req is not stage 4's output c0/Y through an inv_1 and an inv_2"),

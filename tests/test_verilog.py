@@ -15,6 +15,8 @@ MODELS = ["egmull__inv_1", "egmull__c2_1"]
 NEW_MODELS = ["egmull__inv_2", "egmull__buf_2", "egmull__tie_1"]
 TESTBENCH = os.path.join(CASES, "verilog_tb_cells.v")
 NEW_TESTBENCH = os.path.join(CASES, "verilog_tb_release1.v")
+RESET_MODELS = ["egmull__c2r_1"]
+RESET_TESTBENCH = os.path.join(CASES, "verilog_tb_c2r_1.v")
 LIBRARY = f"egmull__{verilog.CORNER}.lib"
 PATH = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);", re.MULTILINE)
 
@@ -45,6 +47,13 @@ DELAYS = {"inv_A_rise": ("egmull__inv_1", "A", "rise"), "inv_A_fall": ("egmull__
 NEW_LEVELS = {"tie_hi": "1", "tie_lo": "0", "inv2_low": "1", "inv2_high": "0", "buf2_low": "0", "buf2_high": "1"}
 NEW_DELAYS = {"inv2_A_rise": ("egmull__inv_2", "A", "rise"), "inv2_A_fall": ("egmull__inv_2", "A", "fall"),
               "buf2_A_rise": ("egmull__buf_2", "A", "rise"), "buf2_A_fall": ("egmull__buf_2", "A", "fall")}
+
+RESET_LEVELS = {"c2r_reset_inputs_apart": "0", "c2r_released_apart": "0", "c2r_hold_high_b_low": "1",
+                "c2r_reset_inputs_high": "0", "c2r_released_high": "1", "c2r_cleared_from_high": "0",
+                "c2r_reset_unknown_inputs_high": "x", "c2r_reset_unknown_inputs_low": "0"}
+RESET_DELAYS = {"c2r_A_rise": ("egmull__c2r_1", "A", "rise"), "c2r_A_fall": ("egmull__c2r_1", "A", "fall"),
+                "c2r_B_rise": ("egmull__c2r_1", "B", "rise"), "c2r_B_fall": ("egmull__c2r_1", "B", "fall"),
+                "c2r_R_fall": ("egmull__c2r_1", "R", "fall"), "c2r_R_rise": ("egmull__c2r_1", "R", "rise")}
 
 
 def generate(tmp_path, case="liberty_small.lib", name=LIBRARY, extra=()):
@@ -119,10 +128,10 @@ def test_specify_delay_is_the_table_entry_at_the_grid_point(tmp_path):
 def test_models_are_marked_generated_and_repeat_exactly(tmp_path):
     code, out = generate(tmp_path)
     assert code == 0
-    first = {cell: (out / f"{cell}.v").read_bytes() for cell in MODELS + NEW_MODELS}
+    first = {cell: (out / f"{cell}.v").read_bytes() for cell in MODELS + NEW_MODELS + RESET_MODELS}
     code, out = generate(tmp_path)
     assert code == 0
-    for cell in MODELS + NEW_MODELS:
+    for cell in MODELS + NEW_MODELS + RESET_MODELS:
         text = (out / f"{cell}.v").read_text()
         assert (out / f"{cell}.v").read_bytes() == first[cell]
         head = text.splitlines()[0]
@@ -241,7 +250,8 @@ def simulate(folder, sources, flags, testbench=TESTBENCH):
 
 
 GROUPS = {"release_1_first": (MODELS, TESTBENCH, LEVELS, DELAYS),
-          "release_1_new": (NEW_MODELS, NEW_TESTBENCH, NEW_LEVELS, NEW_DELAYS)}
+          "release_1_new": (NEW_MODELS, NEW_TESTBENCH, NEW_LEVELS, NEW_DELAYS),
+          "release_2_reset": (RESET_MODELS, RESET_TESTBENCH, RESET_LEVELS, RESET_DELAYS)}
 
 
 @pytest.mark.parametrize("flags", [["-g2012"], ["-g2012", "-gspecify"]], ids=["plain", "specify"])

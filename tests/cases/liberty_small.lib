@@ -35,6 +35,172 @@ library ("egmull__tt_025C_0v50") {
     index_1 ("1, 2, 3, 4, 5");
     index_2 ("1, 2, 3, 4, 5");
   }
+  cell ("egmull__c2r_1") {
+    area : 18.768;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    statetable ("A B R", "IQ") {
+      table : "L L L : - : L, \
+               H H L : - : H, \
+               L H L : - : N, \
+               H L L : - : N, \
+               - - H : - : L";
+    }
+    pin ("IQ") {
+      direction : "internal";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.0057;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+    pin ("B") {
+      direction : "input";
+      capacitance : 0.0056;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+    pin ("R") {
+      direction : "input";
+      capacitance : 0.0028;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+    }
+    pin ("Y") {
+      direction : "output";
+      state_function : "IQ";
+      internal_node : "IQ";
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      timing () {
+        related_pin : "A";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        when : "!B&!R";
+        sdf_cond : "!B&!R";
+        cell_fall ("delay_template") {
+          index_1 ("0.03, 0.06, 0.12, 0.24, 0.6");
+          index_2 ("0.001, 0.003, 0.008, 0.02, 0.05");
+          values ( \
+            "4.00, 4.01, 4.02, 4.03, 4.04", \
+            "4.10, 4.11, 4.12, 4.13, 4.14", \
+            "4.20, 4.21, 4.22, 4.23, 4.24", \
+            "4.30, 4.31, 4.32, 4.33, 4.34", \
+            "4.40, 4.41, 4.42, 4.43, 4.44" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        when : "B&!R";
+        sdf_cond : "B&!R";
+        cell_rise ("delay_template") {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5");
+          index_2 ("0.001, 0.003, 0.008, 0.02, 0.05");
+          values ( \
+            "3.00, 3.01, 3.02, 3.03, 3.04", \
+            "3.10, 3.11, 3.12, 3.13, 3.14", \
+            "3.20, 3.21, 3.22, 3.23, 3.24", \
+            "3.30, 3.31, 3.32, 3.33, 3.34", \
+            "3.40, 3.41, 3.42, 3.43, 3.44" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        when : "!A&!R";
+        sdf_cond : "!A&!R";
+        cell_fall ("delay_template") {
+          index_1 ("0.03, 0.06, 0.12, 0.24, 0.6");
+          index_2 ("0.001, 0.003, 0.008, 0.02, 0.05");
+          values ( \
+            "6.00, 6.01, 6.02, 6.03, 6.04", \
+            "6.10, 6.11, 6.12, 6.13, 6.14", \
+            "6.20, 6.21, 6.22, 6.23, 6.24", \
+            "6.30, 6.31, 6.32, 6.33, 6.34", \
+            "6.40, 6.41, 6.42, 6.43, 6.44" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        when : "A&!R";
+        sdf_cond : "A&!R";
+        cell_rise ("delay_template") {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5");
+          index_2 ("0.001, 0.003, 0.008, 0.02, 0.05");
+          values ( \
+            "5.00, 5.01, 5.02, 5.03, 5.04", \
+            "5.10, 5.11, 5.12, 5.13, 5.14", \
+            "5.20, 5.21, 5.22, 5.23, 5.24", \
+            "5.30, 5.31, 5.32, 5.33, 5.34", \
+            "5.40, 5.41, 5.42, 5.43, 5.44" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "R";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        when : "(!A&B)|(A&!B)|(A&B)";
+        sdf_cond : "(!A&B)|(A&!B)|(A&B)";
+        cell_fall ("delay_template") {
+          index_1 ("0.03, 0.06, 0.12, 0.24, 0.6");
+          index_2 ("0.001, 0.003, 0.008, 0.02, 0.05");
+          values ( \
+            "7.00, 7.01, 7.02, 7.03, 7.04", \
+            "7.10, 7.11, 7.12, 7.13, 7.14", \
+            "7.20, 7.21, 7.22, 7.23, 7.24", \
+            "7.30, 7.31, 7.32, 7.33, 7.34", \
+            "7.40, 7.41, 7.42, 7.43, 7.44" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "R";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        when : "A&B";
+        sdf_cond : "A&B";
+        cell_rise ("delay_template") {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.5");
+          index_2 ("0.001, 0.003, 0.008, 0.02, 0.05");
+          values ( \
+            "8.00, 8.01, 8.02, 8.03, 8.04", \
+            "8.10, 8.11, 8.12, 8.13, 8.14", \
+            "8.20, 8.21, 8.22, 8.23, 8.24", \
+            "8.30, 8.31, 8.32, 8.33, 8.34", \
+            "8.40, 8.41, 8.42, 8.43, 8.44" \
+          );
+        }
+      }
+    }
+  }
   cell ("egmull__c2_1") {
     area : 16.8912;
     pg_pin ("VGND") {

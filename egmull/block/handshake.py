@@ -110,7 +110,7 @@ def check(trace, tokens):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m egmull.handshake",
+    parser = argparse.ArgumentParser(prog="python3 -m egmull.block.handshake",
                                      description="Check an HS trace of the handshake testbench.")
     commands = parser.add_subparsers(dest="command", required=True)
     check_command = commands.add_parser("check", help="check a trace file")

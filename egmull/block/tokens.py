@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import handshake
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 NETLIST = os.path.join("build", "block", "pipeline.spice")
 RUNS = os.path.join("build", "run", "block", "tokens")
 DECK = os.path.join("benches", "tokens_pipeline.sp")
@@ -20,6 +20,7 @@ ENVIRONMENT = [os.path.join("benches", "tokens_cosim.v"),
 PENDING = os.path.join("signoff", "pending")
 MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 TOP = "egmull_pipeline"
+STAGE = "egmull__c2r_1"
 
 # BENCH SETTINGS
 TOKENS = 12                     # the environment's default sequence
@@ -27,12 +28,13 @@ STALL_AT = 4
 FIRST_RISE, LAST_RISE = 6, 12   # output requests that time the cycle
 ESTIMATE_BAND = (0.75, 1.33)    # measured cycle over the hand estimate
 
-# One C-element stage in the pipeline's own load, as measured by
-# benches/tokens_estimate.sp on the extracted cells (tt 296 ns, ss 27 us
-# rise).  Every time of a corner's run is a multiple of it.
+# One c2r_1 stage in the pipeline's own load, its rise as measured by
+# benches/tokens_estimate.sp on the extracted cells (tt 330 ns; ss taken a
+# hundred times longer, as the c2_1 stages were).  Every time of a corner's
+# run is a multiple of it.
 STAGE_NS = {
-    "tt_025C_0v50": 300.0,
-    "ss_n40C_0v50": 30000.0,
+    "tt_025C_0v50": 350.0,
+    "ss_n40C_0v50": 35000.0,
 }
 
 
@@ -62,6 +64,7 @@ def times(corner):
     return {
         "step_ns": stage / 100,         # the environment's response
         "stall_ns": 30 * stage,         # long enough to fill the pipeline
+        "reset_ns": 4 * stage,          # several times c2r_1's shortest clearing pulse
         "tstop": 120 * stage * 1e-9,
         "tmax": stage / 30 * 1e-9,
     }
@@ -101,7 +104,7 @@ def stage_nets(text):
     if TOP not in circuits:
         raise TokensError(f"no subcircuit {TOP} in the extracted block")
     top = circuits[TOP]
-    for port in ("in_req", "in_ack", "out_req", "out_ack"):
+    for port in ("reset", "in_req", "in_ack", "out_req", "out_ack"):
         if port not in top["ports"]:
             raise TokensError(f"{TOP} has no port {port}: {top['ports']}")
     instances = []
@@ -116,9 +119,11 @@ def stage_nets(text):
 
     chain, net = [], "in_req"
     for _ in range(4):
-        found = [pins for _, cell, pins in instances if cell == "egmull__c2_1" and pins.get("A") == net]
+        found = [pins for _, cell, pins in instances if cell == STAGE and pins.get("A") == net]
         if len(found) != 1:
-            raise TokensError(f"{len(found)} C-elements take {net} on A")
+            raise TokensError(f"{len(found)} {STAGE} take {net} on A")
+        if found[0].get("R") != "reset":
+            raise TokensError(f"the stage that takes {net} has R on {found[0].get('R')}, not on the reset port")
         net = found[0]["Y"]
         chain.append(net)
     if driven_by("egmull__buf_2", "in_ack") != chain[0]:
@@ -136,8 +141,8 @@ def setup_text(corner, netlist):
     with open(netlist) as f:
         ports, chain = stage_nets(f.read())
     settings = times(corner)
-    step, stall = settings["step_ns"], settings["stall_ns"]
-    connect = {"in_req": "in_req", "in_ack": "in_ack", "out_req": "out_req", "out_ack": "out_ack",
+    step, stall, reset = settings["step_ns"], settings["stall_ns"], settings["reset_ns"]
+    connect = {"reset": "reset", "in_req": "in_req", "in_ack": "in_ack", "out_req": "out_req", "out_ack": "out_ack",
                "VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpwr", "VNB": "vgnd"}
     missing = [port for port in ports if port not in connect]
     if missing:
@@ -155,12 +160,10 @@ def setup_text(corner, netlist):
         f".csparam last_rise={LAST_RISE}",
         f".include {os.path.join(ROOT, netlist)}",
         f"XDUT {' '.join(connect[port] for port in ports)} {TOP}",
-        # c2_1 has no reset, so the run starts from an empty pipeline
-        ".ic " + " ".join(f"v(xdut.{net})=0" for net in chain),
         f"Estage2 stage2 0 xdut.{chain[1]} 0 1",
         f"Estage3 stage3 0 xdut.{chain[2]} 0 1",
         f'.model tokens_env d_cosim simulation="ivlng" '
-        f'sim_args=["environment.vvp" "+step_ns={step:g}" "+stall_ns={stall:g}"]',
+        f'sim_args=["environment.vvp" "+step_ns={step:g}" "+stall_ns={stall:g}" "+reset_ns={reset:g}"]',
         "",
     ])
 
@@ -203,24 +206,29 @@ def read_log(text, tokens=TOKENS, log="run.log"):
     if received < tokens:
         failures.append(f"{received} of {tokens} handshakes completed")
 
-    cycle = None
-    lines = [line.strip() for line in text.splitlines() if line.startswith("tokens_cycle")]
+    cycle = measured(text, log, "cycle", failures)
+    latency = measured(text, log, "latency", failures)
+    return {"handshakes": received, "cycle_ns": cycle, "latency_ns": latency, "failures": failures}
+
+
+def measured(text, log, name, failures):
+    """A time the deck echoes as tokens_NAME NAME_ns=, in ns, or None with a failure if its measure failed."""
+    lines = [line.strip() for line in text.splitlines() if line.startswith(f"tokens_{name}")]
     if len(lines) != 1:
-        raise TokensError(f"{log}: {len(lines)} tokens_cycle lines, not one")
-    match = re.fullmatch(r"tokens_cycle cycle_ns=(\S*)", lines[0])
+        raise TokensError(f"{log}: {len(lines)} tokens_{name} lines, not one")
+    match = re.fullmatch(rf"tokens_{name} {name}_ns=(\S*)", lines[0])
     if not match:
         raise TokensError(f"{log}: garbled line: {lines[0]}")
-    measured = re.search(r"^cycle_span\s*=\s*\S+", text, re.M)
-    if match.group(1) and measured:
-        try:
-            cycle = float(match.group(1))
-        except ValueError:
-            raise TokensError(f"{log}: garbled line: {lines[0]}") from None
-        if not math.isfinite(cycle) or cycle <= 0:
-            raise TokensError(f"{log}: cycle time {match.group(1)} is no time")
-    else:
-        failures.append("no cycle time: the measure cycle_span did not complete")
-    return {"handshakes": received, "cycle_ns": cycle, "failures": failures}
+    if not (match.group(1) and re.search(rf"^{name}_span\s*=\s*\S+", text, re.M)):
+        failures.append(f"no {name} time: the measure {name}_span did not complete")
+        return None
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise TokensError(f"{log}: garbled line: {lines[0]}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise TokensError(f"{log}: {name} time {match.group(1)} is no time")
+    return value
 
 
 def read_estimate(text, log="estimate.log"):
@@ -277,8 +285,10 @@ def verdicts(results, pending=PENDING):
         else:
             state = "pass"
         cycle = "none" if result["cycle_ns"] is None else f"{result['cycle_ns']:.4g} ns"
+        latency = "none" if result["latency_ns"] is None else f"{result['latency_ns']:.4g} ns"
         spent = f", ngspice {result['seconds']:.1f} s" if "seconds" in result else ""
-        lines.append(f"{corner}: {result['handshakes']} of {TOKENS} handshakes, cycle {cycle}, {state}{spent}")
+        lines.append(f"{corner}: {result['handshakes']} of {TOKENS} handshakes, cycle {cycle}, latency {latency}, "
+                     f"{state}{spent}")
         lines.extend(f"  {failure}" for failure in result["failures"])
     return lines, ok
 
@@ -305,7 +315,7 @@ def run_estimate():
             "* stage delays for the hand estimate, tt_025C_0v50",
             f".lib {os.path.expandvars(MODELS)} tt",
             ".temp 25",
-            f".include {os.path.join(ROOT, 'build', 'extracted', 'egmull__c2_1.spice')}",
+            f".include {os.path.join(ROOT, 'build', 'extracted', 'egmull__c2r_1.spice')}",
             f".include {os.path.join(ROOT, 'build', 'extracted', 'egmull__inv_1.spice')}",
             f".include {os.path.join(ROOT, 'build', 'extracted', 'egmull__inv_2.spice')}",
             f".include {os.path.join(ROOT, ESTIMATE_DECK)}",
@@ -316,7 +326,7 @@ def run_estimate():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m egmull.tokens")
+    parser = argparse.ArgumentParser(prog="python3 -m egmull.block.tokens")
     parser.add_argument("--corner", action="append", default=[])
     parser.add_argument("-j", "--jobs", type=int, default=1)
     parser.add_argument("--netlist", default=NETLIST)

@@ -1,0 +1,23 @@
+* egmull__c2r_1, output_rtop (XMPR at VPWR, XMPY next to Y) with the NOR's
+* R pfet in two fingers (XMPR0, XMPR1) and its state pfet XMPY in one, so the
+* series pull-up is 1.5 c2_1 output pfets long instead of 2 without loading
+* the state node further.  16 devices.
+.subckt egmull__c2r_1 A B R Y VPWR VGND VPB VNB
+*.egmull role=logic
+XMPA pstack A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XMPB state B pstack VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XMNB state B nstack VNB sky130_fd_pr__nfet_01v8_lvt W=0.87 L=0.15
+XMNA nstack A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.87 L=0.15
+XMPKA pkeep A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.18
+XMPKB pkeep B VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.18
+XMPKY state Y pkeep VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.18
+XMNKY state Y nkeep VNB sky130_fd_pr__nfet_01v8_lvt W=0.87 L=0.18
+XMNKA nkeep A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.87 L=0.18
+XMNKB nkeep B VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.87 L=0.18
+XMPR0 yr R VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XMPR1 yr R VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XMPY Y state yr VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XMNY0 Y state VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.87 L=0.15
+XMNY1 Y state VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.87 L=0.15
+XMNR Y R VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.87 L=0.15
+.ends

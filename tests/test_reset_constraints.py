@@ -1,0 +1,147 @@
+import os
+
+import pytest
+
+from conftest import CASES
+from egmull import char, liberty, logic
+from egmull.char import CharError
+
+TT = char.Corner("tt_025C_0v50", "tt", 0.5, 25.0)
+CLEAN = os.path.join(CASES, "constraints_clean.txt")
+
+
+def reset_subject():
+    return char.Subject("egmull__c2r_1", "unused.spice", ("A", "B", "R", "Y", "VPWR", "VGND", "VPB", "VNB"),
+                        logic.logic("egmull__c2r_1"), tag="c0")
+
+
+def numbered():
+    found = char.searches(reset_subject(), TT)
+    for index, search in enumerate(found):
+        search.index = index
+    return found
+
+
+def clean_text():
+    return open(CLEAN).read()
+
+
+def search_line(text, index):
+    return next(line for line in text.splitlines() if line.startswith(f"search {index} "))
+
+
+# SEARCHES
+def test_every_release_and_pulse_is_searched():
+    found = numbered()
+    kinds = [(search.kind, search.related, tuple(sorted(search.side.items())), search.grid) for search in found]
+    assert len(found) == 18
+    assert kinds.count(("recovery", "A", (("B", 1),), (0, 1))) == 1
+    assert kinds.count(("removal", "B", (("A", 1),), (1, 0))) == 1
+    assert [search.side for search in found if search.kind == "pulse"] == [{"A": 0, "B": 1}, {"A": 1, "B": 0}]
+
+
+def test_held_vectors_are_those_with_the_inputs_apart():
+    assert char.held_vectors(logic.logic("egmull__c2r_1")) == [{"A": 0, "B": 1}, {"A": 1, "B": 0}]
+
+
+def test_cell_without_a_clear_pin_has_no_search():
+    subject = char.Subject("egmull__c2_1", "unused.spice", ("A", "B", "Y", "VPWR", "VGND", "VPB", "VNB"),
+                           logic.logic("egmull__c2_1"), tag="c0")
+    assert char.searches(subject, TT) == []
+
+
+def test_deck_echoes_one_line_a_search():
+    lines = []
+    for search in numbered():
+        lines += char.search_lines(search, TT)
+    echoes = [line for line in lines if line.startswith('echo "search ')]
+    assert len(echoes) == 18 and echoes[0].startswith('echo "search 0 lo=')
+
+
+# LOG READING
+def test_clean_log_gives_every_bracket():
+    found = char.read_searches(clean_text(), TT.name, numbered())
+    assert len(found) == 18
+    assert all(values["hi"] > values["lo"] for values in found.values())
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("works=1", "works=0", "does not work even at"),
+    ("fails=1", "fails=0", "still works at"),
+    ("lo=", "lo:", "garbled line"),
+    ("hi=", "hi=x", "reads 'x"),
+])
+def test_broken_search_line_fails(old, new, words):
+    text = clean_text()
+    line = search_line(text, 3)
+    with pytest.raises(CharError, match=words):
+        char.read_searches(text.replace(line, line.replace(old, new, 1)), TT.name, numbered())
+
+
+def test_missing_search_fails():
+    text = clean_text()
+    with pytest.raises(CharError, match="search 5 .*no result in the log"):
+        char.read_searches(text.replace(search_line(text, 5) + "\n", ""), TT.name, numbered())
+
+
+def test_search_that_never_switched_fails():
+    text = clean_text()
+    line = search_line(text, 2)
+    broken = "search 2 lo=0 hi=0 d0=0 works=0 fails=0 tm=1e-09"
+    with pytest.raises(CharError, match="never switched on the edge alone"):
+        char.read_searches(text.replace(line, broken), TT.name, numbered())
+
+
+def test_stopped_transient_fails():
+    with pytest.raises(CharError, match="stopped early"):
+        char.read_searches(clean_text() + "\ntran simulation(s) aborted\n", TT.name, numbered())
+
+
+def test_log_cut_short_fails():
+    with pytest.raises(CharError, match="ends before"):
+        char.read_searches(clean_text().replace("\ndone", "\n"), TT.name, numbered())
+
+
+def test_pulse_that_clears_at_the_shortest_width_gives_that_width():
+    text = clean_text()
+    line = search_line(text, 16)
+    short = "search 16 lo=4.2e-08 hi=4.2e-08 d0=3.3e-08 works=1 fails=0 tm=1e-09"
+    found = char.read_searches(text.replace(line, short), TT.name, numbered())
+    assert found[16]["hi"] == pytest.approx(4.2e-08)
+
+
+# TABLE VALUES
+@pytest.mark.parametrize("high, value", [(2e-7, 2.2e-7), (-1e-7, -0.9e-7)])
+def test_value_moves_the_working_end_away_from_the_boundary(high, value):
+    assert char.constraint_value({"lo": high - 1e-9, "hi": high}) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pulse_width_is_the_longer_of_the_two_held_states(order):
+    text = clean_text()
+    widths = (1e-7, 3e-7)
+    for index, width in zip((16, 17), (widths[order[0]], widths[order[1]])):
+        text = text.replace(search_line(text, index),
+                            f"search {index} lo={width * 0.99:g} hi={width:g} d0=3e-08 works=1 fails=1 tm=1e-09")
+    found = char.read_searches(text, TT.name, numbered())
+    tables = char.constraint_tables(reset_subject(), TT, numbered(), found)
+    assert tables["pulse_width"] == pytest.approx(3e-7 * char.CONSTRAINT_MARGIN)
+    kinds = sorted((item["kind"], item["related"], item["when"]) for item in tables["constraints"])
+    assert kinds == [("recovery", "A", "B"), ("recovery", "B", "A"), ("removal", "A", "B"), ("removal", "B", "A")]
+
+
+# LIBERTY
+def test_clear_pin_without_constraints_fails():
+    with pytest.raises(liberty.LibertyError, match="no recovery, removal or pulse width"):
+        liberty.clear_lines("egmull__c2r_1", {"arcs": []}, "R")
+
+
+def test_clear_pin_lines_carry_both_kinds_and_the_pulse():
+    found = char.read_searches(clean_text(), TT.name, numbered())
+    tables = char.constraint_tables(reset_subject(), TT, numbered(), found)
+    text = "\n".join(liberty.clear_lines("egmull__c2r_1", tables, "R"))
+    assert text.count('timing_type : "recovery_falling";') == 2
+    assert text.count('timing_type : "removal_falling";') == 2
+    assert text.count('fall_constraint ("constraint_template")') == 4
+    assert text.count('timing_type : "min_pulse_width";') == 1
+    assert 'rise_constraint ("scalar")' in text

@@ -10,7 +10,8 @@ its transistors and routes it with OR-Tools CP-SAT on a 12-track template
 block.
 
 Release 1 is built: the template and site, the CDL reader, the placer and
-router, the emitters, and the cells below.
+router, the emitters, and the cells below.  Release 2 has begun with
+c2r_1.
 
 | cell | what | sites |
 |---|---|---|
@@ -19,6 +20,7 @@ router, the emitters, and the cells below.
 | `egmull__buf_2` | buffer, inv_1's devices into inv_2's | 10 |
 | `egmull__tie_1` | constant outputs HI and LO | 4 |
 | `egmull__c2_1` | two-input C-element | 9 |
+| `egmull__c2r_1` | two-input C-element with an active-high reset R | 11 |
 | `egmull__tap_1` | well tap | 1 |
 | `egmull__fill_1`, `egmull__fill_2` | fillers | 1, 2 |
 
@@ -46,6 +48,20 @@ Without mismatch the cell works down to 0.40 V.  signoff's rows
 `.ci/run`, and `c2_1_own_vmin_mismatch_below`, 10 mV lower, fails and is
 listed.
 
+c2r_1 is c2_1 with its output inverter made a NOR of the state node and R,
+so Y is low while R is high (`reports/keeper-c2r_1.md`).  The keeper legs
+take their gates from Y, so under the reset the state node follows A and
+B: when R falls, Y rises if both are high and stays low otherwise.  A
+pipeline is released with each stage's inputs apart, which is why the reset
+must set the state node and not only hold Y low.  The NOR's two series
+pfets are each drawn in two fingers, so Y rises about as fast as c2_1's.
+c2r_1's stated minimum supply is **0.44 V, over mismatch**, as c2_1's, with
+R held low (rows `c2r_1_own_vmin` and `c2r_1_own_vmin_mismatch`; the row
+10 mV below fails and is listed).  Its Liberty carries the R to Y arcs, R's
+recovery and removal against the fall of A and of B, and R's minimum pulse
+width, which the reset must meet: a shorter pulse pulls Y low and lets it
+rise again.
+
 Each logic cell is characterised from its extracted netlist at the five
 corners of the specification into `lib/egmull__CORNER.lib` (c2_1 as a
 `statetable` with a `when` on each arc), and its Verilog model in `verilog/`
@@ -61,13 +77,17 @@ the kit's inv_1, inv_2, buf_2, maj3_1 (with its output fed back, a
 C-element) and conb_1 at 1.8 V and at the four 0.5 V corners.
 
 The cells are proved in a routed block, a four-stage Muller pipeline of
-c2_1 and inv_1 with buf_2 and inv_2 driving its output ports, tie_1 holding
-a spare inverter's input, taps and both fillers (`block/pipeline.v`), placed
+c2r_1 and inv_1 that starts from its reset port, with buf_2 and inv_2
+driving its output ports, tie_1 holding the inputs of a spare inverter and a
+spare c2_1, taps and both fillers (`block/pipeline.v`), placed
 and routed by OpenROAD from LEF alone and held to DRC and LVS by signoff's
 routed check.  A handshake
 testbench runs tokens through it on the cells' Verilog models in Icarus, and
 the same environment, co-simulated in ngspice, runs them through the routed
 block as Magic extracts it at tt and ss, 0.5 V (`reports/block.md`).
+OpenSTA times a loop-free view of the block at every corner (`make sta`,
+`block/sta.tcl`), because it cannot be told where to break the handshake
+loops of the block itself.
 Everything not built or not met yet is a row of `signoff/pending`.
 
 ## Set up and run, on a fresh machine
@@ -77,6 +97,7 @@ Everything not built or not met yet is a row of `signoff/pending`.
     make intent # writes benches/intents.sp and signoff/egmull.intents.toml from the cells' intent files
     make kit    # extracts the kit's inv_1, inv_2, buf_2, maj3_1 and conb_1 and writes reports/kit-comparison.md
     make tokens # extracts the routed block and runs tokens through it in ngspice at tt and ss, 0.5 V
+    make sta    # times a loop-free view of the block in OpenSTA at every corner, against the tokens run
     make test   # the project's tests (pytest), the handshake testbench among them
 
 `make CELL=egmull__inv_1 gds` builds one cell up to one stage (`place`,
@@ -98,7 +119,7 @@ signed off; `SIGNOFF OPEN` means that everything that fails stands in
 - From PyPI (by `make`, as pyproject.toml pins them): `ortools==9.15.6755`,
   `PyYAML`, `klayout` (the Python module) and, for the tests, `pytest`.
 - Expected on the machine: Magic, Netgen, ngspice (with its d_cosim library
-  for Icarus, ivlng), KLayout, OpenROAD and Icarus Verilog on PATH, the
+  for Icarus, ivlng), KLayout, OpenROAD, OpenSTA (`sta`) and Icarus Verilog on PATH, the
   sky130A kit under `$PDK_ROOT`, GNU Make, Python 3.11 or newer, and
   `signoff`.  `.ci/run` checks for each and stops if one is missing.
 
@@ -124,7 +145,8 @@ signed off; `SIGNOFF OPEN` means that everything that fails stands in
 | `benches/keeper/` | the keeper study's three forms of c2_1, the generator of its sized forms (`forms.py`), its delay and leakage decks and its signoff configuration |
 | `reports/` | sizing, the keeper study, the block, unit costs, CI times and solver times (`python3 -m egmull.solvetimes`) |
 | `block/` | the block's netlist, OpenROAD flow, GDS stream, Magic extraction, and the handshake testbench with its environment and data latches |
-| `benches/tokens_*` | tokens through the extracted block in ngspice (`python3 -m egmull.tokens`, run by `make tokens`), and the stage delays of its hand estimate |
-| `egmull/handshake.py` | the checker of the handshake traces |
+| `benches/tokens_*` | tokens through the extracted block in ngspice (`python3 -m egmull.block.tokens`, run by `make tokens`), and the stage delays of its hand estimate |
+| `egmull/block/handshake.py` | the checker of the handshake traces |
+| `block/sta.tcl`, `egmull/block/sta.py` | OpenSTA of the block's loop-free view (`python3 -m egmull.block.sta view` and `read`, run by `make sta`), its report reader and the comparison with the tokens run |
 | `doc/design_review.rst` | the design review table |
 | `tests/` | pytest; inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -1,6 +1,6 @@
 # Liberty views
 
-`egmull char` characterises inv_1 and c2_1 from the netlists that `signoff
+`egmull char` characterises every cell with logic from the netlists that `signoff
 extract` writes (`build/extracted/CELL.spice`) at the five corners of the
 locked limits, and writes `lib/egmull__CORNER.lib`.  The libraries are
 generated and committed, and signoff's `[[rebuilt]]` holds them within 1 %
@@ -161,6 +161,54 @@ rising inputs down to 0.52 us, which no cell drives (the fastest rise is
 bottoms were not set by this rule: the same measure gives 18.2 ns at
 tt_025C_0v50 and 12.2 ps at tt_025C_1v80, under the 24 ns and 20 ps
 bottoms, while the chain's fastest edges (28.0 ns and 25.0 ps) lie inside.
+
+## The reset of c2r_1
+
+c2r_1 is a `statetable` on A, B and R, with the row `- - H : - : L` for
+the reset, and each arc's `when` includes `!R`.  R has two arcs to Y:
+rising R pulls Y low from every held 1 (the slowest of the three side
+states is kept), and falling R raises Y when A and B are both high.  The
+internal node IQ is a pin of direction `internal` in every statetable
+cell, so OpenSTA lists it as such rather than as a pin of unknown
+direction (design review DR23).
+
+R also carries the constraints of its release.  From A, B and R high (Y
+low) R falls and A or B falls with the other input high.  If R is
+released early enough, Y rises and holds (recovery), and if late enough,
+Y stays low (removal).  Each is a table of the falling input's transition
+by R's transition, at the bottom and the middle of the corner's falling
+index, with 1 fF on Y.  A search halves the offset between the two 50 %
+points eight times after a scan brackets it, and the table takes the
+working end moved a tenth of its size away from the boundary.  Recovery
+is met when the release still raises Y within 1 % of its own delay with
+the other input held, and removal when Y moves by less than half the
+supply.  These are the definitions that signoff's arcs check simulates,
+at one grid point of each table, with the cell working at the table's
+value and disturbed short of it.  Recovery is not monotonic in the
+offset, because the falling input slows Y's rise by 1 to 1.6 % in a band
+above the lowest boundary, and the table carries the lowest boundary
+(design review DR36).  Negative values are real: the release may come
+that long after the input's fall and still raise Y.
+
+The minimum pulse width of R is the shortest high pulse that clears a held
+1 with A and B apart, so that Y stays low after R falls, taken from the
+slower of the two held states.  A shorter pulse pulls Y low and lets it
+rise again.  It is written as a `min_pulse_width` timing group on R with a
+scalar `rise_constraint`, which signoff's arcs check simulates (with
+`min_pulse_width_high` it notes the entry as not simulated).
+
+| corner | R rising to Y falling | R falling to Y rising | recovery against A / B | removal against A / B | pulse width |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 96 ps | 235 ps | -15.9 / -2.5 ps | 70.6 / 49.5 ps | 0.133 ns |
+| tt_025C_0v50 | 176 ns | 302 ns | -64.9 / -45.0 ns | 316 / 249 ns | 437 ns |
+| ss_n40C_0v50 | 10.3 us | 31.3 us | -5.48 / -3.73 us | 27.6 / 22.0 us | 41.3 us |
+| sf_n40C_0v50 | 5.06 us | 76.0 us | -14.7 / -4.13 us | 85.7 / 66.6 us | 87.2 us |
+| fs_125C_0v50 | 84.4 ns | 7.17 ns | -1.23 / -0.79 ns | 5.44 / 5.06 ns | 41.0 ns |
+
+Delays are at the middle transition and 20 fF, constraints at the bottom
+grid point (committed Liberty of 2026-12-21, 8-core machine).  The
+constraint searches cost 130 to 190 s of CPU a corner, more than c2r_1's
+delay tables at every corner but sf (section "Cost").
 
 ## Results
 
