@@ -74,12 +74,12 @@ def test_loop_breaks_and_a_disabled_inverter_fail(pipeline):
 
 
 def test_reset_held_at_zero_is_no_loop_edge():
-    c2r = sta.read_pipeline(os.path.join(CASES, "sta_pipeline_c2r.v"))
+    c2r = sta.read_pipeline(os.path.join(ROOT, "block", "pipeline.v"))
     assert sta.disabled_edges(edge_lines("sta_edges_c2r.txt"), c2r, "edges") == []
 
 
 def test_check_arcs_to_r_are_no_loop_edge_but_a_to_y_is():
-    c2r = sta.read_pipeline(os.path.join(CASES, "sta_pipeline_c2r.v"))
+    c2r = sta.read_pipeline(os.path.join(ROOT, "block", "pipeline.v"))
     lines = [(1, "stage2 A R when: B constant"), (2, "stage2 A Y when: B&!R constant")]
     failures = sta.disabled_edges(lines, c2r, "edges")
     assert [f.split(": ", 2)[-1] for f in failures] == ["stage2 A Y when: B&!R constant"]
@@ -148,7 +148,7 @@ def test_view_of_the_block(tmp_path):
 
 
 def test_view_of_a_c2r_pipeline(tmp_path):
-    sta.write_view(os.path.join(CASES, "sta_pipeline_c2r.v"), str(tmp_path))
+    sta.write_view(os.path.join(ROOT, "block", "pipeline.v"), str(tmp_path))
     assert "set view_reset_port {reset}" in (tmp_path / sta.FACTS).read_text()
     assert ".B(ack_b2), .R(reset)" in (tmp_path / sta.VIEW).read_text()
 

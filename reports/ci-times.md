@@ -90,10 +90,15 @@ or an undecided status is flagged.
 <!-- solver times: written by python3 -m egmull.solvetimes -->
 | case | change | solves | largest share (stage) | deterministic time / limit | status | flag |
 |---|---|---|---|---|---|---|
+| egmull__buf_2 | - | 11 | 40% (route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 1) | 23.75 / 60 | OPTIMAL |  |
 | egmull__c2_1 | - | 19 | 15% (route (li1 and met1, nets within 0 columns of their terminals)) | 8.82 / 60 | OPTIMAL |  |
+| egmull__c2r_1 | - | 23 | 35% (route (li1 and met1, nets within 0 columns of their terminals)) | 20.82 / 60 | OPTIMAL |  |
 | egmull__fill_1 | - | 2 | 0% (place) | 0.00 / 60 | OPTIMAL |  |
+| egmull__fill_2 | - | 2 | 0% (place) | 0.00 / 60 | OPTIMAL |  |
 | egmull__inv_1 | - | 11 | 0% (route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 1) | 0.23 / 60 | OPTIMAL |  |
+| egmull__inv_2 | - | 9 | 1% (route (li1 and met1, nets within 0 columns of their terminals)) | 0.73 / 60 | OPTIMAL |  |
 | egmull__tap_1 | - | 6 | 0% (route (li1 only, nets within 1 columns of their terminals)) | 0.00 / 60 | OPTIMAL |  |
+| egmull__tie_1 | - | 11 | 0% (route (li1 and met1, nets within 0 columns of their terminals)) | 0.07 / 60 | OPTIMAL |  |
 | egmull__celcase_1 | - | 13 | 3% (route (li1 and met1, nets within 0 columns of their terminals)) | 1.83 / 60 | OPTIMAL |  |
 | egmull__mutexcase_1 | - | 20 | 12% (route (li1 and met1, nets within 1 columns of their terminals), net o2 again, round 1) | 6.90 / 60 | OPTIMAL |  |
 | egmull__wide_1 | - | 11 | 0% (route (li1 and met1, nets within 0 columns of their terminals)) | 0.08 / 60 | OPTIMAL |  |
@@ -102,6 +107,17 @@ or an undecided status is flagged.
 
 | case | change | stage | status | deterministic time / limit | share |
 |---|---|---|---|---|---|
+| egmull__buf_2 | - | place | OPTIMAL | 1.83 / 60 | 3% |
+| egmull__buf_2 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
+| egmull__buf_2 | - | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 0.90 / 60 | 2% |
+| egmull__buf_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__buf_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__buf_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__buf_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 1 | OPTIMAL | 23.75 / 60 | 40% |
+| egmull__buf_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__buf_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__buf_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__buf_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.28 / 60 | 0% |
 | egmull__c2_1 | - | place | OPTIMAL | 0.44 / 60 | 1% |
 | egmull__c2_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
 | egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 8.82 / 60 | 15% |
@@ -121,8 +137,33 @@ or an undecided status is flagged.
 | egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net nkeep again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net pkeep again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
 | egmull__c2_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net state again, round 2 | OPTIMAL | 0.02 / 60 | 0% |
+| egmull__c2r_1 | - | place | OPTIMAL | 5.55 / 60 | 9% |
+| egmull__c2r_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 20.82 / 60 | 35% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net B again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net R again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net nkeep again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net pkeep again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net state again, round 1 | OPTIMAL | 0.04 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net yr again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net B again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net R again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net nkeep again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net pkeep again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net state again, round 2 | OPTIMAL | 0.02 / 60 | 0% |
+| egmull__c2r_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net yr again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__fill_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__fill_1 | - | route (li1 only, nets within 1 columns of their terminals) | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__fill_2 | - | place | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__fill_2 | - | route (li1 only, nets within 1 columns of their terminals) | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__inv_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__inv_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
 | egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 0.06 / 60 | 0% |
@@ -134,12 +175,32 @@ or an undecided status is flagged.
 | egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__inv_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net Y again, round 2 | OPTIMAL | 0.11 / 60 | 0% |
+| egmull__inv_2 | - | place | OPTIMAL | 0.05 / 60 | 0% |
+| egmull__inv_2 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.00 / 60 | 0% |
+| egmull__inv_2 | - | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 0.73 / 60 | 1% |
+| egmull__inv_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__inv_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net A again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__inv_2 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__tap_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals) | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__tap_1 | - | route (li1 only, nets within 1 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__tie_1 | - | place | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__tie_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.01 / 60 | 0% |
+| egmull__tie_1 | - | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 0.07 / 60 | 0% |
+| egmull__tie_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net HI again, round 1 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__tie_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net LO again, round 1 | OPTIMAL | 0.02 / 60 | 0% |
+| egmull__tie_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__tie_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 1 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__tie_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net HI again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__tie_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net LO again, round 2 | OPTIMAL | 0.01 / 60 | 0% |
+| egmull__tie_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VGND again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
+| egmull__tie_1 | - | route (li1 and met1, nets within 0 columns of their terminals), net VPWR again, round 2 | OPTIMAL | 0.00 / 60 | 0% |
 | egmull__celcase_1 | - | place | OPTIMAL | 0.01 / 60 | 0% |
 | egmull__celcase_1 | - | route (li1 only, nets within 1 columns of their terminals) | INFEASIBLE | 0.20 / 60 | 0% |
 | egmull__celcase_1 | - | route (li1 and met1, nets within 0 columns of their terminals) | OPTIMAL | 1.83 / 60 | 3% |

@@ -7,36 +7,38 @@ approach. Every form keeps c2_1's stacks and conditional keeper, so the
 keeper never fights a stack edge. The question is what the reset costs the
 C-element and how the reset itself behaves.
 
-The committed form (`output`) puts the reset on the output. c2_1's output
+The output form (`output`) puts the reset on the output. c2_1's output
 inverter becomes a NOR of the state node and R, and while R holds Y low the
-Y-gated keeper legs set the state node from A and B. It meets both locked
-rows at the four 0.5 V corners: `c2r_1_keeper_vmin` at 430 mV (sf, -40 C;
-the row allows 450) and `c2r_1_hold` at 1.79 %. It has two costs, and both
-come from the NOR's series pull-up. Y rises 2.8 times slower than c2_1's
-output at sf, -40 C (123 us against 44.3 us into 20 fF). The sf margin
-therefore sits 40 mV above c2_1's (430 against 390 mV). Over 30 mismatch
-samples at sf it reaches 460 mV in one sample and averages 435 mV.
+Y-gated keeper legs set the state node from A and B. With one finger in
+each series pfet it meets both locked rows at the four 0.5 V corners:
+`c2r_1_keeper_vmin` at 430 mV (sf, -40 C; the row allows 450) and
+`c2r_1_hold` at 1.79 %. It has two costs, and both come from the NOR's
+series pull-up. Y rises 2.8 times slower than c2_1's output at sf, -40 C
+(123 us against 44.3 us into 20 fF). The sf margin therefore sits 40 mV
+above c2_1's (430 against 390 mV). Over 30 mismatch samples at sf it
+reaches 460 mV in one sample and averages 435 mV.
 
-**The cell should ship the output form with the NOR's series pull-up in two
-fingers.** XMPR and XMPY each become two 0.84 um fingers, which makes 17
+**The cell ships the output form with the NOR's series pull-up in two
+fingers (`output_rtop_p2`).** Its extracted figures are in section "The
+cell as shipped". XMPR and XMPY each become two 0.84 um fingers, which makes 17
 devices. The order should be the one this study started from, with the R
 pfets at VPWR (`output_rtop_p2`). It places in 11 sites, and its first route
-took 20.8 of the router's 60 units. The committed order (`output_p2`) needs
+took 20.8 of the router's 60 units. The 07:47 order (`output_p2`) needs
 13 sites and took 51.1 units. Both orders bring the sf margin to 400 mV and
 the worst of 60 mismatch samples to 430 mV (c2_1: 390 and 430), and both
 halve Y's rise at sf (62 us instead of 123 us). They cost leakage and a
-longer shortest reset pulse (table "Which form should ship"). The committed
-order leaks 20 % less at tt and holds a little better at fs. If that
-matters more than two sites, it is the one to ship.
+longer shortest reset pulse (table "Which form should ship"). The other
+order leaks 20 % less at tt and holds a little better at fs, but takes two
+more sites.
 
 The reset on the state node (`state`) gives the C-element c2_1's own
 delays. It is rejected: it needs 17 devices in 14 sites, its fs margin is
 430 mV (460 mV over mismatch), and its reset takes 70 us at sf instead of
 44 ns.
 
-The shipped CDL changed while this study ran (section "The committed CDL
-changed during the study"). `output` below is the CDL as committed now. The
-study first ran the earlier drawing, which is kept as `output_rtop`.
+The cell's CDL changed twice while this study ran (section "The series
+order"). `output` below has the state pfet at VPWR and the R pfet next to
+Y. The study first ran the other order, which is kept as `output_rtop`.
 
 ## Forms
 
@@ -47,10 +49,10 @@ legs (L = 0.18) and XMPS (L = 0.18). The CDLs are in
 
 | form | what changes from c2_1's 13 devices | devices | sites (placer units of 60) | first route (units of 60) |
 |---|---|---|---|---|
-| `output` (committed) | output pfet XMPY (state, at VPWR) in series with XMPR (R, next to Y); XMNR (R) beside the two output nfets | 15 | 10 (0.5) | found (6.1) |
+| `output` (drawn at 07:47) | output pfet XMPY (state, at VPWR) in series with XMPR (R, next to Y); XMNR (R) beside the two output nfets | 15 | 10 (0.5) | found (6.1) |
 | `output_p2` | `output` with XMPY and XMPR each in two fingers | 17 | 13 (40.4) | found (51.1) |
 | `output_rtop` | `output` with the series order swapped: XMPR at VPWR, XMPY next to Y (the drawing when the study began) | 15 | 10 (0.7) | found (1.9) |
-| `output_rtop_p2` (proposed) | `output_rtop` with XMPR and XMPY each in two fingers | 17 | 11 (5.5) | found (20.8) |
+| `output_rtop_p2` (shipped) | `output_rtop` with XMPR and XMPY each in two fingers | 17 | 11 (5.5) | found (20.8) |
 | `output_rtop_pr2` | `output_rtop` with XMPR alone in two fingers | 16 | 12 (6.6) | none: UNKNOWN at 60 of 60 |
 | `state` | c2_1's inverter kept; an inverter XMPRN/XMNRN makes RN; XMPS (RN, L = 0.18) pulls the state node high; one footer XMNF (RN) under both the n stack and the n keeper leg | 17 | 14 (27.9) | found (9.9) |
 | `state_f2` | `state` with the footer in two fingers | 18 | not placed (FEASIBLE at 60 of 60) | |
@@ -78,7 +80,7 @@ rounds skipped (`benches/keeper/study_c2r_1.py place ... --route`, in memory;
 nothing was written to `cells/` or `build/place`). It shows only that the
 form routes at all, not that it passes DRC or LVS. Sites come from
 `egmull.place.place` at its 60-unit limit, as in the c2_1 study. For
-`output` the placer gives the committed 10 sites.
+`output` the placer gives 10 sites.
 
 ## Results at the four 0.5 V corners
 
@@ -166,11 +168,11 @@ hold began.
 | `state` | 396 / 11.7 / 420 | rise (slow) 28, fall 1, fall (slow) 1 | 438 / 11.4 / 460 | held 1 29, rise 1 | **460** | 0.99 / 2.20 % |
 | `state_f2` | 398 / 13.0 / 430 | rise (slow) 30 | 430 / 14.0 / 470 | held 1 29, rise 1 | **470** | 0.91 / 2.25 % |
 
-The committed form's worst sample, sf sample 29, works at 460 mV. At 450 mV
+The single-finger form's worst sample, sf sample 29, works at 460 mV. At 450 mV
 its Y crosses half the supply 0.48 ms after B rises, but it is still 11.0 %
 short of the rail when the hold starts. No locked row asks for mismatch on
 c2r_1. If its supply is stated over mismatch as c2_1's is (440 mV), the
-committed form misses that supply and both two-finger forms meet it.
+single-finger form misses that supply and both two-finger forms meet it.
 
 ## Where each form fails
 
@@ -247,7 +249,7 @@ In every form and at every corner, Y stays low when R falls with the inputs
 apart (at most 1.9 % of the supply; the figure is the coupling of R's edge
 into Y) and rises when R falls with both inputs high. The `output_rtop`
 forms give the same picture. Their worst level after release is within
-0.4 points of the committed order's, and their release rise within 2 %,
+0.4 points of the 07:47 order's, and their release rise within 2 %,
 except at fs, where it is 6.19 against 5.36 ns (logs in
 `build/keeper_c2r_1/output_rtop*_reset`).
 
@@ -358,21 +360,23 @@ ratio (2.28). The release rise is the NOR alone, and it is 1.16 to 1.17
 times the hand figure, the same factor as the reset delay, and for the same
 extra capacitance on Y.
 
-## The committed CDL changed during the study
+## The series order
 
-At the start (07:36 UTC) the committed CDL had XMPR (R) at VPWR and XMPY
+At the start (07:36 UTC) the cell's CDL had XMPR (R) at VPWR and XMPY
 (state) next to Y. At 07:47 it was redrawn with XMPY at VPWR and XMPR next
-to Y, and its place and route files were rewritten at 07:48. This study
-does not know who redrew it or why. The study's runs of the earlier drawing
+to Y, because in the first drawing R's pin had no access point for
+OpenROAD's detailed router in two stages of the block (design review
+DR35). The two-finger form this study proposes returns to XMPR at VPWR, and
+it routes in the block. The study's runs of the earlier drawing
 were made under the names `output`, `output_p2` and `output_pr2`. After the
 change their folders, and the run folders under `build/keeper_c2r_1/`, were
 renamed `output_rtop`, `output_rtop_p2` and `output_rtop_pr2`, and the
-committed CDL was run again as `output`, together with its own `output_p2`.
+07:47 CDL was run again as `output`, together with its own `output_p2`.
 The hand-check deck does not depend on the form. The order changes little:
 
 - Margins agree within 10 mV, and delays within 3 % with one finger and
   within 7 % with two.
-- The committed order holds a little better: the held 0 at fs is 1.79 %
+- The 07:47 order holds a little better: the held 0 at fs is 1.79 %
   against 1.94 %, and 2.18 % against 2.49 % in the two-finger forms. This
   study did not look into why.
 - It releases faster at fs: 5.4 against 6.2 ns, because yr is already
@@ -385,8 +389,8 @@ The hand-check deck does not depend on the form. The order changes little:
   near the router's reach (design review DR22). `output_rtop_p2` places in
   11 sites at 5.5 units and routes at 20.8.
 
-With one finger each, the committed order is the better one at the same 10
-sites. With two fingers, the committed order gives up two sites for its
+With one finger each, the 07:47 order is the better one at the same 10
+sites. With two fingers, the 07:47 order gives up two sites for its
 leakage and hold.
 
 ## Faults and notes on the shared benches
@@ -403,17 +407,18 @@ leakage and hold.
   above are read right.
 - Neither bench exercises R. The locked rows therefore say nothing about
   the reset, which is why the reset bench's figures are to become our own
-  rows. `cells/egmull__c2r_1/egmull__c2r_1.intent.yaml` (written by
-  someone else during this study) already names `apart_worst_pct` and
-  `release_level_pct` from `benches/reset_c2r_1.sp`. Those names are kept.
+  rows. `cells/egmull__c2r_1/egmull__c2r_1.intent.yaml` names
+  `apart_worst_pct` and `release_level_pct` from `benches/reset_c2r_1.sp`
+  as the rows `c2r_1_reset_clears` and `c2r_1_release_rises`.
 
 ## How the figures were made
 
 Every run below was made on 2026-12-21 between 07:36 and 08:15 UTC, on host
 `vm` (AMD EPYC, 8 cores, of which these runs used at most 2: `-j 2`, or
-`-j 1` beside a one-core placement), with ngspice-45 through `signoff sim`. The tree was at commit 6b2b9e1 with other
-people's uncommitted work in it, the c2r_1 cell folder and benches among
-them. The run folders are under `build/keeper_c2r_1/` (ignored by git),
+`-j 1` beside a one-core placement), with ngspice-45 through `signoff
+sim`. The tree was at commit 6b2b9e1 with other uncommitted work in it,
+the c2r_1 cell folder and benches among them. The run folders are under
+`build/keeper_c2r_1/` (ignored by git),
 one per form and bench group, as named below.
 
     # margin and hold: 4 plain runs and 30 samples at sf and fs each (FORM_mh), 2.5 min a form
@@ -464,13 +469,13 @@ own estimate, as c2_1's does.
 
 ## Which form should ship
 
-**`output_rtop_p2`**: the output form with the NOR's series pull-up in two
+**`output_rtop_p2`**, which the cell ships: the output form with the NOR's series pull-up in two
 fingers, XMPR0 and XMPR1 (R) at VPWR and XMPY0 and XMPY1 (state) next to Y,
-and everything else as committed. That means undoing the 07:47 swap of the
-series order and doubling both fingers. Against the committed CDL and the
-committed order in two fingers:
+and everything else as in `output`. That means undoing the 07:47 swap of the
+series order and doubling both fingers. Against the 07:47 drawing and its
+order in two fingers:
 
-| | `output` (committed) | `output_rtop_p2` (proposed) | `output_p2` |
+| | `output` (drawn at 07:47) | `output_rtop_p2` (shipped) | `output_p2` |
 |---|---|---|---|
 | devices / sites | 15 / 10 | 17 / 11 | 17 / 13 |
 | first route, units of 60 | 6.1 | 20.8 | 51.1 |
@@ -486,9 +491,9 @@ committed order in two fingers:
 
 - Either two-finger form keeps the reset on the output: one nfet, 44 ns at
   sf, no internal inverter, and the C-element's fall within 11 % of the
-  committed form's.
+  single-finger form's.
 - Either brings the worst of 60 mismatch samples from 460 to 430 mV,
-  c2_1's own figure. The committed form passes the locked row by only 20 mV
+  c2_1's own figure. The single-finger form passes the locked row by only 20 mV
   at schematic level, which extraction has so far eaten about half of for
   c2_1. It also fails a mismatch row at 450 mV in one sample, and cannot
   be stated at c2_1's 440 mV.
@@ -499,15 +504,43 @@ committed order in two fingers:
   is near the router's reach. It pays with 26 % more leakage at tt than
   `output_p2`, a held 0 at fs of 2.49 % against 2.18 %, and a shortest
   reset pulse at sf of 33.1 us against 25.3 us. All of these are well
-  within their rows. If whoever swapped the order at 07:47 had a reason
-  this study does not see, `output_p2` at 13 sites keeps it, with the same
-  margins.
+  within their rows. The swap of 07:47 was made for the block's pin
+  access (section "The series order"), and `output_rtop_p2` routes in the
+  block as drawn, so the order returns with the second finger.
 
 The state form is rejected. It does give the C-element c2_1's delays, but
 it takes 17 devices in 14 sites, 430 mV at fs (460 mV over mismatch,
 because the footer and XMPS weaken the held state), and 70 us of reset at
-sf. `state_f2` does not place. The committed `output` form meets both
-locked rows as they stand, so it can ship if one site matters more than
-the sf margin. Its stated supply over mismatch would then be 460 mV, not
-c2_1's 440, and the two-finger form should then be laid out and extracted
-before release 2 fixes the cell.
+sf. `state_f2` does not place. The single-finger `output` form meets both
+locked rows as they stand, but its stated supply over mismatch would be
+460 mV, not c2_1's 440, so it is not shipped.
+
+## The cell as shipped
+
+`cells/egmull__c2r_1/egmull__c2r_1.cdl` is `output_rtop_p2`: 17 devices,
+11 sites (20.6 um2). It passes drc, lvs, lef and abutment, and it routes in
+the block. On the netlist that `signoff extract` gives, `signoff run
+signoff/egmull.toml` (2026-12-21, 8-core machine, the tree of commit
+"egmull__c2r_1, the C-element with reset") reads:
+
+| corner | vmin_mv, plain | worst held level | reset with A, B apart: Y's worst | release with A, B high: Y's end |
+|---|---|---|---|---|
+| tt 25 C | 200 (floor) | 1.48 % | 2.37 % | 100.0 % |
+| ss -40 C | 370 | 1.26 % | 2.10 % | 100.0 % |
+| sf -40 C | 410 | 1.43 % | 2.33 % | 99.99 % |
+| fs 125 C | 410 | 2.91 % | 2.08 % | 100.0 % |
+| tt 25 C, 1.8 V | | | 0.32 % | 100.0 % |
+
+Over 30 mismatch samples the margin search reads 390 to 430 mV at sf and
+380 to 440 mV at fs (`signoff sim signoff/egmull.toml margin_c2r_1
+--samples 30` at each skew, the same runs as signoff's rows). Extraction
+added 10 mV to the schematic's worst at sf and fs alike. c2r_1's stated
+supply is therefore 440 mV over mismatch, as c2_1's. At 430 mV the held 0
+of samples 1 and 30 at fs drifts to 11 to 12 % of the supply: the four
+pull-up fingers of the NOR leak against the two output nfets, which the
+single-finger form does not do (its worst fs sample held to 430 mV). The
+row 10 mV below the stated supply is listed in `signoff/pending`.
+
+In the block the two-finger stages bring the cycle within 13 % of the c2_1
+pipeline's (1.642 against 1.454 us at tt), where the single-finger stages
+cost 56 % (`reports/block.md`).
