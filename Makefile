@@ -75,7 +75,8 @@ intent: | deps
 	$(EGMULL) intent
 
 # KIT COMPARISON
-KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__conb_1
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__and2b_1 \
+	sky130_fd_sc_hd__conb_1
 KIT_NETLISTS := $(foreach c,$(KIT_CELLS),build/extracted/$(c).spice)
 
 $(KIT_NETLISTS) &:

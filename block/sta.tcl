@@ -1,13 +1,3 @@
-# OpenSTA breaks each handshake loop of block/pipeline.v at a stage's A to Y
-# arc, whatever is disabled or held, so it never times in_req to out_req
-# through the stages. We time the view written by `python3 -m egmull.block.sta
-# view` instead, in which each stage's B is an input port of its own and each
-# acknowledge net an output port, so no loop is left.
-#
-# The sta binary runs this script, because openroad's link_design wants a
-# technology LEF. EGMULL_CORNER names the corner, and EGMULL_STA_FOLDER can
-# replace build/sta.
-
 set corner $::env(EGMULL_CORNER)
 set folder build/sta
 if {[info exists ::env(EGMULL_STA_FOLDER)]} {
@@ -34,6 +24,12 @@ set passes 4
 set settled 1e-4
 
 # DESIGN
+# OpenSTA breaks each handshake loop of block/pipeline.v at a stage's A to Y
+# arc, whatever is disabled or held, so it never times in_req to out_req
+# through the stages. The view written by `python3 -m egmull.block.sta view`
+# has each stage's B on an input port of its own and each acknowledge net on
+# an output port, so no loop is left. The sta binary runs this script,
+# because openroad's link_design wants a technology LEF.
 source $folder/view.tcl
 read_liberty lib/egmull__$corner.lib
 read_verilog $folder/pipeline_view.v

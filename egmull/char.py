@@ -346,8 +346,9 @@ def netlist_hash(path):
         raise CharError(f"cannot read the netlist {path}: {e.strerror}")
 
 
-def deck(subjects, corner_, point_list, leakages, root, fixed=None):
-    lines = [f"egmull characterisation at {corner_.name}",
+def deck_head(title, subjects, corner_, root):
+    """Title, models, corner and each subject's netlist with its hash."""
+    lines = [title,
              f".lib {os.path.join(root, MODELS)} {corner_.process}",
              f".temp {number(corner_.temp)}",
              f".param vdd={number(corner_.vdd)}",
@@ -355,6 +356,11 @@ def deck(subjects, corner_, point_list, leakages, root, fixed=None):
     for subject in subjects:
         lines.append(f".include {os.path.abspath(subject.netlist)}")
         lines.append(f"* {subject.cell} netlist sha256 {netlist_hash(subject.netlist)}")
+    return lines
+
+
+def deck(subjects, corner_, point_list, leakages, root, fixed=None):
+    lines = deck_head(f"egmull characterisation at {corner_.name}", subjects, corner_, root)
     for subject in subjects:
         lines += harness(subject)
     lines += [".control", "set num_threads=1"]
@@ -837,13 +843,7 @@ def search_lines(search, corner_):
 
 
 def constraint_deck(subject, corner_, search_list, root):
-    lines = [f"egmull reset constraints at {corner_.name}",
-             f".lib {os.path.join(root, MODELS)} {corner_.process}",
-             f".temp {number(corner_.temp)}",
-             f".param vdd={number(corner_.vdd)}",
-             f".options gmin={GMIN:g}",
-             f".include {os.path.abspath(subject.netlist)}",
-             f"* {subject.cell} netlist sha256 {netlist_hash(subject.netlist)}"]
+    lines = deck_head(f"egmull reset constraints at {corner_.name}", [subject], corner_, root)
     lines += constraint_harness(subject)
     lines += [".control", "set num_threads=1"]
     for search in search_list:

@@ -7,6 +7,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 from . import cdl, char, liberty, logic
 
@@ -17,6 +18,34 @@ KIT_LEF = f"{KIT}/lef/sky130_fd_sc_hd.lef"
 KIT_CDL = f"{KIT}/cdl/sky130_fd_sc_hd.cdl"
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 C_ELEMENT = logic.CELLS["egmull__c2_1"]
+C_ELEMENT_RESET = logic.CELLS["egmull__c2r_1"]
+
+
+# COMPOSED KIT FORMS
+@dataclass(frozen=True)
+class Composed:
+    name: str                 # the wrapper's subcircuit
+    ports: tuple
+    parts: tuple              # (instance, kit cell, {kit port: wrapper net})
+    wiring: str
+
+
+def supplies():
+    return {pin: pin for pin in SUPPLIES}
+
+
+# The kit has no C-element with reset.  maj3_1 with its X fed back to C is
+# the C-element, and and2b_1 (X = !A_N & B) with R on A_N forces Y low.  The
+# feedback is taken from Y, so while R is high maj3_1 gives A&B, and on
+# R's fall Y rises only when A and B are both high.
+C2R_KIT = Composed(
+    name="kit_maj3_1_and2b_1",
+    ports=("A", "B", "R", "Y") + SUPPLIES,
+    parts=(("Xmaj", "sky130_fd_sc_hd__maj3_1", dict(supplies(), A="A", B="B", C="Y", X="m")),
+           ("Xand", "sky130_fd_sc_hd__and2b_1", dict(supplies(), A_N="R", B="m", X="Y"))),
+    wiring="maj3_1's X on and2b_1's B, R on and2b_1's A_N, and2b_1's X (Y) fed back to maj3_1's C",
+)
+COMPOSED = {C2R_KIT.name: C2R_KIT}
 
 # PAIRS
 # maj3_1 with its output fed back to C is a C-element: X = AB + AX + BX.
@@ -25,6 +54,7 @@ PAIRS = (
     ("egmull__inv_2", "sky130_fd_sc_hd__inv_2", {}),
     ("egmull__buf_2", "sky130_fd_sc_hd__buf_2", {}),
     ("egmull__c2_1", "sky130_fd_sc_hd__maj3_1", {"C": "X"}),
+    ("egmull__c2r_1", C2R_KIT.name, {}),
     ("egmull__tie_1", "sky130_fd_sc_hd__conb_1", {}),
 )
 KIT_LOGIC = {
@@ -33,12 +63,36 @@ KIT_LOGIC = {
     "sky130_fd_sc_hd__buf_2": logic.Logic(inputs=("A",), output="X", function="A"),
     "sky130_fd_sc_hd__maj3_1": logic.Logic(inputs=("A", "B"), output="X", state="IQ", table=C_ELEMENT.table),
     "sky130_fd_sc_hd__conb_1": logic.Logic(inputs=(), constants=(("HI", 1), ("LO", 0))),
+    C2R_KIT.name: C_ELEMENT_RESET,
 }
+
+# FIGURE GROUPS
+# A cell with a clear pin has two more groups: Y falling on R's rise
+# (reset) and Y rising on R's fall (release).
+EDGE_GROUPS = ("rise", "fall")
+RESET_GROUPS = ("rise", "fall", "reset", "release")
+
+
+def group_of(pin, pin_edge, output_edge, clear):
+    if not clear or pin != clear:
+        return output_edge
+    return "reset" if pin_edge == "rise" else "release"
 
 
 def constant(cell):
     """Whether the pair's kit cell has constant outputs only (a tie cell)."""
     return bool(KIT_LOGIC[cell].constants)
+
+
+def with_clear(cell):
+    return bool(KIT_LOGIC[cell].clear)
+
+
+def kit_cells(kit):
+    """The kit cells of a pair's kit side: the cell, or each part of a composed form."""
+    if kit in COMPOSED:
+        return tuple(cell for _, cell, _ in COMPOSED[kit].parts)
+    return (kit,)
 
 
 class CompareError(Exception):
@@ -67,23 +121,71 @@ def kit_ports(cell, root):
     return ports
 
 
-def kit_subject(cell, tied, tag, build="build", root=None):
-    root = root if root is not None else os.environ.get("PDK_ROOT", "")
+def kit_netlist(cell, build, root):
+    """The extracted netlist of a kit cell, whose ports must be in the kit's CDL order."""
     netlist = os.path.join(build, "extracted", f"{cell}.spice")
     ports = char.subckt_ports(netlist, cell)
     order = kit_ports(cell, root)
     if ports != order:
         raise CompareError(f"{cell}: {netlist} has ports {' '.join(ports)}, "
                            f"but the kit's order is {' '.join(order)}")
+    return netlist, order
+
+
+def kit_subject(cell, tied, tag, build="build", root=None):
+    root = root if root is not None else os.environ.get("PDK_ROOT", "")
+    netlist, order = kit_netlist(cell, build, root)
     cell_logic = KIT_LOGIC[cell]
     pins = set(cell_logic.inputs) | set(cell_logic.outputs) | set(tied) | set(SUPPLIES)
     if set(order) != pins:
         raise CompareError(f"{cell}: the kit's ports {' '.join(order)} are not the pins "
                            f"{' '.join(sorted(pins))} that the comparison wires")
-    return char.Subject(cell, netlist, ports, cell_logic, tied=dict(tied), tag=tag)
+    return char.Subject(cell, netlist, order, cell_logic, tied=dict(tied), tag=tag)
+
+
+def wrapper_text(form, build="build", root=None):
+    """The subcircuit that wires a composed form's kit cells, each in its CDL port order."""
+    root = root if root is not None else os.environ.get("PDK_ROOT", "")
+    cell_logic = KIT_LOGIC[form.name]
+    pins = set(cell_logic.inputs) | set(cell_logic.outputs) | set(SUPPLIES)
+    if set(form.ports) != pins:
+        raise CompareError(f"{form.name}: the ports {' '.join(form.ports)} are not the pins "
+                           f"{' '.join(sorted(pins))} that the comparison wires")
+    head = [f"* {form.name}: {', '.join(cell for _, cell, _ in form.parts)}, {form.wiring}"]
+    body = [f".subckt {form.name} {' '.join(form.ports)}"]
+    used = set()
+    for instance, cell, nets in form.parts:
+        netlist, order = kit_netlist(cell, build, root)
+        if set(order) != set(nets):
+            raise CompareError(f"{form.name}: the kit's ports of {cell}, {' '.join(order)}, are not the "
+                               f"ports {' '.join(sorted(nets))} that the form wires")
+        # A part can also be a pair's own kit cell (maj3_1), so the deck reads its
+        # netlist twice; ngspice takes the repeated, identical subcircuit.
+        head.append(f"* {cell} netlist sha256 {char.netlist_hash(netlist)}")
+        head.append(f".include {os.path.abspath(netlist)}")
+        body.append(f"{instance} {' '.join(nets[port] for port in order)} {cell}")
+        used |= set(nets.values())
+    open_ports = [port for port in form.ports if port not in used]
+    if open_ports:
+        raise CompareError(f"{form.name}: no part is wired to {' '.join(open_ports)}")
+    return "\n".join(head + body + [".ends", ""])
+
+
+def composed_subject(form, tag, build="build", root=None, run_dir=None):
+    """The wrapper written into run_dir as the kit side's netlist; without run_dir the parts are only checked."""
+    text = wrapper_text(form, build, root)
+    path = None
+    if run_dir is not None:
+        os.makedirs(run_dir, exist_ok=True)
+        path = os.path.join(run_dir, f"{form.name}.spice")
+        with open(path, "w") as f:
+            f.write(text)
+    return char.Subject(form.name, path, form.ports, KIT_LOGIC[form.name], tag=tag)
 
 
 def kit_area(cell, root):
+    if cell in COMPOSED:
+        return sum(kit_area(part, root) for part in kit_cells(cell))
     path, text = kit_text(cell, root, KIT_LEF, "LEF")
     match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text,
                       re.MULTILINE | re.DOTALL)
@@ -99,6 +201,152 @@ def kit_area(cell, root):
 def input_edges(corner):
     index = corner.index()
     return {edge: index[edge][len(index[edge]) // 2] for edge in char.EDGES}
+
+
+# LOGIC WALK
+# Each cell with a clear pin is walked through every pair of successive
+# input edges from every stable state, one step per corner's wait, and must
+# end each step at the statetable's level.  A step that should leave Y
+# alone must not take it past half the supply.
+WALK_CORNERS = ("tt_025C_1v80", "tt_025C_0v50")
+WALK_LEVEL = 0.9                  # share of the swing that a settled output must pass
+WALK_STAND = 0.5
+WALK_FIELDS = ("end", "high", "low")
+WALK_STEPS_PER_RAMP = 10
+
+
+def walk(cell_logic):
+    """From the forced low state, vectors that take every pair of successive input edges from every stable state.
+
+    Pairs rather than single edges, because a form with a state of its own
+    behind the clear could end a statetable state by the way it came in.
+    """
+    pins = cell_logic.inputs
+
+    def key(vector, state):
+        return tuple(vector[pin] for pin in pins), state
+
+    def move(vector, state, pin):
+        after = dict(vector, **{pin: 1 - vector[pin]})
+        return after, logic.next_state(cell_logic, after, state)
+
+    left = {(key(vector, state), first, second) for vector, state in logic.stable_states(cell_logic)
+            for first in pins for second in pins}
+    start = logic.forcing_vector(cell_logic, 0)
+    vector, state, last, steps = dict(start), 0, None, []
+    while left:
+        # the nearest place where one more edge completes a pair not yet taken
+        frontier, seen, route = [(vector, state, last, [])], {(key(vector, state), last)}, None
+        while frontier and route is None:
+            following = []
+            for here, held, before, path in frontier:
+                pin = next((pin for pin in pins if before and before + (pin,) in left), None)
+                if pin is not None:
+                    route = path + [pin]
+                    break
+                for pin in pins:
+                    there, kept = move(here, held, pin)
+                    came = (key(here, held), pin)
+                    if (key(there, kept), came) not in seen:
+                        seen.add((key(there, kept), came))
+                        following.append((there, kept, came, path + [pin]))
+            frontier = following
+        if route is None:
+            raise CompareError(f"the walk cannot reach {len(left)} pairs of input edges from the forced low state")
+        for pin in route:
+            if last:
+                left.discard(last + (pin,))
+            last = (key(vector, state), pin)
+            vector, state = move(vector, state, pin)
+            steps.append((dict(vector), state))
+    return start, steps
+
+
+def walk_deck(subjects, corner, root, start, steps):
+    edges = input_edges(corner)
+    period = corner.wait
+    ramps = {edge: value / (char.SLEW_HIGH - char.SLEW_LOW) for edge, value in edges.items()}
+    vdd = corner.vdd
+    lines = char.deck_head(f"egmull logic walk at {corner.name}", subjects, corner, root)
+    for subject in subjects:
+        tag = subject.tag
+        lines += [f"* {subject.cell}", f"V{tag}_vdd {tag}_vdd 0 {char.number(vdd)}"]
+        for pin in subject.logic.inputs:
+            level = start[pin]
+            wave = [f"0 {char.number(level * vdd)}"]
+            for k, (vector, _) in enumerate(steps):
+                if vector[pin] != level:
+                    ramp = ramps["rise" if vector[pin] else "fall"]
+                    at = (k + 1) * period
+                    wave += [f"{char.number(at)} {char.number(level * vdd)}",
+                             f"{char.number(at + ramp)} {char.number(vector[pin] * vdd)}"]
+                    level = vector[pin]
+            lines.append(f"V{tag}_{pin.lower()} {tag}_{pin.lower()} 0 PWL({' '.join(wave)})")
+        out = f"{tag}_{subject.logic.output.lower()}"
+        lines += [f"X{tag} {' '.join(subject.net(port) for port in subject.ports)} {subject.cell}",
+                  f"C{tag}_load {out} 0 {char.number(LOAD_FF * 1e-15)}",
+                  f".nodeset v({out})=0"]
+    tmax = min(ramps.values()) / WALK_STEPS_PER_RAMP
+    stop = (len(steps) + 1) * period
+    lines += [".control", "set num_threads=1", f"tran {char.number(tmax)} {char.number(stop)} 0 {char.number(tmax)}"]
+    index = 0
+    for subject in subjects:
+        out = f"v({subject.tag}_{subject.logic.output.lower()})"
+        for k in range(len(steps)):
+            begin, end = (k + 1) * period, (k + 2) * period
+            lines += [f"meas tran ye find {out} at={char.number(end)}",
+                      f"meas tran yh max {out} from={char.number(begin)} to={char.number(end)}",
+                      f"meas tran yl min {out} from={char.number(begin)} to={char.number(end)}",
+                      f'echo "walk {index} end=$&ye high=$&yh low=$&yl"']
+            index += 1
+    lines += ['echo "done"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def judge_walk(text, corner, subjects, steps):
+    """Raise on the first step whose output breaks the statetable; the number of steps walked."""
+    char.require_end(text, corner.name)
+    if char.ABORTED.search(text):
+        raise CompareError(f"{corner.name}: the logic walk's transient stopped early")
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != "walk":
+            continue
+        if not words[1].isdigit() or int(words[1]) >= len(subjects) * len(steps):
+            raise CompareError(f"{corner.name}: garbled walk line '{line.strip()}'")
+        found[int(words[1])] = char.parse_fields(line, WALK_FIELDS, f"{corner.name} walk step {words[1]}")
+    vdd = corner.vdd
+    for number_, subject in enumerate(subjects):
+        held = 0
+        for k, (vector, state) in enumerate(steps):
+            what = (f"{corner.name} walk: {subject.cell} at step {k} "
+                    f"({' '.join(f'{pin}={vector[pin]}' for pin in subject.logic.inputs)})")
+            values = found.get(number_ * len(steps) + k)
+            if values is None:
+                raise CompareError(f"{what}: no result in the log")
+            settled = values["end"] > WALK_LEVEL * vdd if state else values["end"] < (1 - WALK_LEVEL) * vdd
+            if not settled:
+                raise CompareError(f"{what}: Y ends at {values['end']:.4g} V, where the statetable holds {state}")
+            farthest = values["low"] if state else values["high"]
+            stood = farthest > WALK_STAND * vdd if state else farthest < WALK_STAND * vdd
+            if state == held and not stood:
+                raise CompareError(f"{what}: Y should stand at {state} but reaches {farthest:.4g} V")
+            held = state
+    return len(steps)
+
+
+def walk_corner(subjects, corner, root, run_dir, text=None):
+    walked = [subject for subject in subjects if subject.logic.clear]
+    if not walked:
+        return None
+    cell_logic = walked[0].logic
+    if any(subject.logic != cell_logic for subject in walked):
+        raise CompareError("the cells with a clear pin do not share one statetable, so no one walk serves them")
+    start, steps = walk(cell_logic)
+    if text is None:
+        text = char.run_ngspice(walk_deck(walked, corner, root, start, steps), run_dir, corner.name, name="walk")
+    return {"cells": [subject.cell for subject in walked], "steps": judge_walk(text, corner, walked, steps)}
 
 
 # ONE CORNER
@@ -143,11 +391,12 @@ def silent_points(text):
     return found
 
 
-def summary(cell_data):
-    """Delay and slew of each output edge, energy per transition and mean leakage."""
+def summary(cell_data, clear=""):
+    """Delay and slew of each output edge (and of reset and release), energy per transition and mean leakage."""
     result = {}
     for arc in cell_data["arcs"]:
-        entry = result.setdefault(arc["output_edge"], {"delay": [], "slew": [], "energy": []})
+        group = group_of(arc["pin"], arc["pin_edge"], arc["output_edge"], clear)
+        entry = result.setdefault(group, {"delay": [], "slew": [], "energy": []})
         for name in entry:
             entry[name].append(arc[name][0][0])
     figures = {}
@@ -170,11 +419,13 @@ def cell_result(subject, corner, point_list, found_points, leakages, found_leaka
     char.require(found_points, found_leakage, corner.name, measured, own_leakages)
     data = char.tables([subject], corner, measured, found_points, leakages, found_leakage,
                        loads_ff=(LOAD_FF,), transitions=transitions)
+    clear = subject.logic.clear
     try:
-        figures = summary(data["cells"][subject.cell])
+        figures = summary(data["cells"][subject.cell], clear)
     except CompareError as e:
         raise CompareError(f"{subject.cell} at {corner.name}: {e}")
-    silent_edges = sorted({point.arc.output_edge for point in quiet})
+    silent_edges = sorted({group_of(point.arc.pin, point.arc.pin_edge, point.arc.output_edge, clear)
+                           for point in quiet})
     for edge in silent_edges:
         for name in ("delay", "slew", "energy"):
             figures.pop(f"{name}_{edge}", None)
@@ -186,18 +437,37 @@ def cell_result(subject, corner, point_list, found_points, leakages, found_leaka
     return result
 
 
-def subjects_of(build, root):
+def subjects_of(build, root, run_dir=None):
     subjects = []
     for number, (own, kit, tied) in enumerate(PAIRS):
         subjects.append(char.own_subject(own, netlist=os.path.join(build, "extracted", f"{own}.spice"),
                                          tag=f"o{number}"))
-        subjects.append(kit_subject(kit, tied, f"k{number}", build, root))
+        if kit in COMPOSED:
+            subjects.append(composed_subject(COMPOSED[kit], f"k{number}", build, root, run_dir))
+        else:
+            subjects.append(kit_subject(kit, tied, f"k{number}", build, root))
     return subjects
 
 
-def compare_corner(corner, build="build", root=None, log_text=None):
+def netlist_hashes(build):
+    paths = [os.path.join(build, "extracted", f"{cell}.spice")
+             for own, kit, _ in PAIRS for cell in (own,) + kit_cells(kit)]
+    return {path: char.netlist_hash(path) for path in paths}
+
+
+def require_unchanged(before, build):
+    """Fail when an extracted netlist was written again while the corners ran."""
+    after = netlist_hashes(build)
+    changed = [path for path in before if after.get(path) != before[path]]
+    if changed:
+        raise CompareError(f"{' '.join(changed)} changed during the run, so the corners saw different "
+                           "netlists; run again")
+
+
+def compare_corner(corner, build="build", root=None, log_text=None, run_dir=None, walk_text=None):
     root = root if root is not None else os.environ.get("PDK_ROOT", "")
-    subjects = subjects_of(build, root)
+    run_dir = run_dir or os.path.join(build, "run", "kit", corner.name)
+    subjects = subjects_of(build, root, run_dir)
     edges = input_edges(corner)
     transitions = {edge: (value,) for edge, value in edges.items()}
     point_list, leakages = [], []
@@ -208,9 +478,7 @@ def compare_corner(corner, build="build", root=None, log_text=None):
         point.index = index
     start = time.monotonic()
     if log_text is None:
-        run_dir = os.path.join(build, "run", "kit", corner.name)
         log_text = char.run_deck(char.deck(subjects, corner, point_list, leakages, root), corner, run_dir)
-    seconds = time.monotonic() - start
     log_text = without_unrun_aborts(log_text)
     char.require_end(log_text, corner.name)
     found_points, found_leakage = char.log_results(log_text, corner.name, point_list, leakages)
@@ -219,9 +487,11 @@ def compare_corner(corner, build="build", root=None, log_text=None):
     for subject in subjects:
         cells[subject.cell] = cell_result(subject, corner, point_list, found_points, leakages, found_leakage,
                                           silent, transitions)
+    walked = walk_corner(subjects, corner, root, run_dir, walk_text) if corner.name in WALK_CORNERS else None
+    seconds = time.monotonic() - start
     return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "shared": corner.shared,
             "transitions": edges, "wait": corner.wait, "load": LOAD_FF * 1e-15,
-            "points": len(point_list), "seconds": round(seconds, 1), "cells": cells}
+            "points": len(point_list), "seconds": round(seconds, 1), "cells": cells, "walk": walked}
 
 
 # REPORT
@@ -284,8 +554,7 @@ An output edge that does not pass from 20 to 80 % within the corner's wait
 after the input ramp (80 times the top of its index) is reported as "none
 within" that time, and that edge has no figures.  The kit's cells pull up
 through pfet_01v8_hvt devices, where ours take pfet_01v8, and at -40 C and
-0.5 V those are deep below threshold.  The same choice costs leakage at
-fs, 125 C, where our cells leak 55 to 205 times the kit's.
+0.5 V those are deep below threshold.{fs_leakage}
 
 The tie cells have no inputs, so only their area, the levels of HI and LO
 (to 1 uV) and their leakage are given, from one operating point.  The kit's
@@ -294,6 +563,31 @@ junction.  In tie_1 with its outputs open every node sits at a rail, so no
 junction is reverse-biased.  Neither extracted netlist holds the n-well's
 own junction, so both cells leak nothing in simulation, and tie_1's figures
 (a few 1e-18 A, of either sign) are the solver's rounding of zero.
+
+The kit has no C-element with reset, so egmull__c2r_1 is set beside two kit
+cells, which the run wires in a wrapper subcircuit (kit_maj3_1_and2b_1):
+maj3_1 with its C on Y, and and2b_1 (X = !A_N & B) with R on A_N and
+maj3_1's X on B.  While R is high, Y is low and maj3_1 gives A&B, so on R's
+fall Y rises only when A and B are both high, as in our cell.  nor2b_1
+(Y = !A & B_N, R on A) gives the same function with R one gate from Y, as in
+our cell, and is smaller, but it pulls Y up through two pfet_01v8_hvt
+devices in series, where and2b_1 has one.  We take and2b_1 because it gives
+the kit the faster A and B arcs, which set a handshake's cycle, at the cost
+of two more gates between R and Y.  The form's area is the sum of the two
+cells' areas in the kit's LEF, and each cell's extracted port order is
+checked against the kit's CDL.  In its table, rise and fall are Y's edges
+when A or B arrives last, reset is Y's fall on R's rise (the slowest of the
+three side states that hold Y high), and release is Y's rise on R's fall
+with A and B high.  Recovery, removal and pulse width of R are not
+compared, and no figure of the kit form is checked by a second simulation.
+
+At {walk_corners} both sides of that pair are also walked through every
+pair of successive input edges from every stable state ({walk_steps} steps,
+starting with A, B and R low), each step one corner's wait long.  Pairs
+rather than single edges, so that a form with a state of its own behind R
+(maj3_1 with its C on its own X, say) fails.  Every step must end with Y
+past 90 % of the swing towards the statetable's level, and a step that
+should leave Y alone must not take it past half the supply.
 
 signoff's arcs check simulates our own cells' tables again, but not the
 kit's.  Each kind of figure of the kit's cells is compared once with a
@@ -307,11 +601,12 @@ on the shared index's input edge, against the same pulse.
 """
 
 
-def timed_row(cell, area, entry, corner, unit, none):
+def timed_row(cell, area, entry, corner, unit, none, groups=EDGE_GROUPS):
     figures = entry["figures"]
     row = [cell, f"{area:.3f}"]
-    for key, scale in (("delay_rise", unit), ("delay_fall", unit), ("slew_rise", unit),
-                       ("slew_fall", unit), ("energy_rise", 1e-15), ("energy_fall", 1e-15)):
+    keys = [(f"{name}_{group}", scale) for name, scale in (("delay", unit), ("slew", unit), ("energy", 1e-15))
+            for group in groups]
+    for key, scale in keys:
         silent = key.split("_")[1] in entry["silent"]
         if silent and key in figures:
             raise CompareError(f"{cell} at {corner}: a figure {key} for an edge that did not come")
@@ -322,6 +617,80 @@ def timed_row(cell, area, entry, corner, unit, none):
         raise CompareError(f"{cell} at {corner}: no leakage")
     row.append(scaled(figures["leakage"], 1e-12))
     return "| " + " | ".join(row) + " |"
+
+
+def leakage_sentence(results):
+    """The spread of our leakage over the kit's at fs_125C_0v50, where the kit's pfet_01v8_hvt pays off."""
+    found = [result for result in results if result["corner"] == "fs_125C_0v50"]
+    if not found:
+        return ""
+    cells = found[0]["cells"]
+    ratios = [cells[own]["figures"]["leakage"] / cells[kit]["figures"]["leakage"]
+              for own, kit, _ in PAIRS if not constant(kit)]
+    return (f"  The same choice costs leakage at\nfs, 125 C, where our cells leak {min(ratios):.3g} to "
+            f"{max(ratios):.3g} times the kit's.")
+
+
+def walk_sentence(result):
+    walked = result.get("walk")
+    expected = [cell for pair in PAIRS if with_clear(pair[1]) for cell in pair[:2]]
+    if not walked or walked.get("cells") != expected or not walked.get("steps"):
+        raise CompareError(f"{result['corner']}: no logic walk of {' and '.join(expected)}")
+    return (f"Logic walk: {' and '.join(expected)} end each of the {walked['steps']} steps "
+            "as the statetable says.")
+
+
+def ratio(result, top, bottom, key):
+    """top's figure over bottom's; a kit edge that did not come has none."""
+    figures = {cell: result["cells"][cell]["figures"] for cell in (top, bottom)}
+    for cell in (bottom, top):
+        if key not in figures[cell] and (cell not in COMPOSED or key == "leakage"):
+            raise CompareError(f"{cell} at {result['corner']}: no {key}")
+    if key not in figures[top] or key not in figures[bottom]:
+        return "kit none within"
+    return f"{figures[top][key] / figures[bottom][key]:.3g}"
+
+
+def reset_section(results, areas):
+    lines = []
+    for own, kit, _ in PAIRS:
+        if not with_clear(kit):
+            continue
+        lines += [f"## {own} against the kit form", "",
+                  "Each delay is the kit form's over ours, from the tables above (above 1, ours is faster), "
+                  "and leakage is ours over the kit form's.", "",
+                  "| corner | " + " | ".join(f"{group} delay" for group in RESET_GROUPS) + " | leakage |",
+                  "|---" * (2 + len(RESET_GROUPS)) + "|"]
+        low_supply, faster, missing, total = [], [], 0, 0
+        for result in results:
+            row = [ratio(result, kit, own, f"delay_{group}") for group in RESET_GROUPS]
+            row.append(ratio(result, own, kit, "leakage"))
+            lines.append(f"| {result['corner']} | " + " | ".join(row) + " |")
+            for group, text in zip(RESET_GROUPS, row):
+                total += 1
+                if text == "kit none within":
+                    missing += 1
+                    continue
+                if result["vdd"] < 1.0:
+                    low_supply.append(float(text))
+                if float(text) < 1.0:
+                    faster.append(f"{result['corner']} on {group} ({text})")
+        lines.append("")
+        if low_supply:
+            gaps = f", and in {missing} of the table's {total} delay entries its edge did not come" if missing else ""
+            lines.append(f"At 0.5 V the kit form's delays are {min(low_supply):.3g} to {max(low_supply):.3g} "
+                         f"times ours where its edges come{gaps}.")
+        if faster:
+            lines.append(f"The kit form is faster at {', '.join(faster)}.")
+        lines += [f"Our cell takes {areas[own] / areas[kit]:.3g} times the kit form's area "
+                  f"({areas[own]:.3f} against {areas[kit]:.3f} um2).", ""]
+    return lines
+
+
+def wiring(kit, tied):
+    if kit in COMPOSED:
+        return COMPOSED[kit].wiring
+    return "X fed back to C, a C-element" if tied else ""
 
 
 def tie_row(cell, area, entry, corner):
@@ -347,11 +716,12 @@ def edge_sentence(result, unit, name):
 
 
 def report(results, areas, command, when, version, jobs=2, seconds=None):
-    pairs = "\n".join(f"| {own} | {kit} | {'X fed back to C, a C-element' if tied else ''} |"
-                      for own, kit, tied in PAIRS)
+    pairs = "\n".join(f"| {own} | {kit} | {wiring(kit, tied)} |" for own, kit, tied in PAIRS)
     lines = ["# egmull cells beside the kit's", "",
              f"Generated by `{command}` on {when} (ngspice {version}); do not edit.", ""]
-    lines += INTRODUCTION.format(pairs=pairs).splitlines()
+    steps = len(walk(C_ELEMENT_RESET)[1])
+    lines += INTRODUCTION.format(pairs=pairs, walk_corners=" and ".join(WALK_CORNERS), walk_steps=steps,
+                                 fs_leakage=leakage_sentence(results)).splitlines()
     lines.append("")
     for result in results:
         corner = result["corner"]
@@ -363,11 +733,21 @@ def report(results, areas, command, when, version, jobs=2, seconds=None):
                   f"fall slew {name} | energy rise fJ | energy fall fJ | leakage pW |",
                   "|---|---|---|---|---|---|---|---|---|"]
         lines += [timed_row(cell, areas[cell], result["cells"][cell], corner, unit, none)
-                  for own, kit, _ in PAIRS if not constant(kit) for cell in (own, kit)]
+                  for own, kit, _ in PAIRS if not constant(kit) and not with_clear(kit) for cell in (own, kit)]
+        lines += ["", f"| cell with reset | area um2 | "
+                  + " | ".join(f"{group} delay {name}" for group in RESET_GROUPS) + " | "
+                  + " | ".join(f"{group} slew {name}" for group in RESET_GROUPS) + " | "
+                  + " | ".join(f"energy {group} fJ" for group in RESET_GROUPS) + " | leakage pW |",
+                  "|---" * (3 + 3 * len(RESET_GROUPS)) + "|"]
+        lines += [timed_row(cell, areas[cell], result["cells"][cell], corner, unit, none, RESET_GROUPS)
+                  for own, kit, _ in PAIRS if with_clear(kit) for cell in (own, kit)]
+        if corner in WALK_CORNERS:
+            lines += ["", walk_sentence(result)]
         lines += ["", f"| tie cell | area um2 | HI V | LO V | leakage pW |", "|---|---|---|---|---|"]
         lines += [tie_row(cell, areas[cell], result["cells"][cell], corner)
                   for own, kit, _ in PAIRS if constant(kit) for cell in (own, kit)]
         lines.append("")
+    lines += reset_section(results, areas)
     silent = [(result, cell, entry) for result in results for cell, entry in result["cells"].items()
               if entry["silent"]]
     if silent:
@@ -379,7 +759,8 @@ def report(results, areas, command, when, version, jobs=2, seconds=None):
         lines.append("")
     lines += ["## Run", "",
               f"One ngspice process a corner, {jobs} at a time, one thread each, on the 8-core machine",
-              "shared with other runs, so the times carry noise.  Each time includes the model load.", "",
+              "shared with other runs, so the times carry noise.  Each time includes the model load",
+              f"and, at {' and '.join(WALK_CORNERS)}, the logic walk's own ngspice process.", "",
               "| corner | transient points | time s |", "|---|---|---|"]
     for result in results:
         lines.append(f"| {result['corner']} | {result['points']} | {result['seconds']:.1f} |")
@@ -406,6 +787,7 @@ def main(argv=None):
             areas[kit] = kit_area(kit, root)
         corners = {name: char.corner(name) for name in CORNERS}
         subjects_of(args.build, root)
+        hashes = netlist_hashes(args.build)
         version = ngspice_version()
         start = time.monotonic()
         # the longest waits first, so that two processes end together
@@ -415,6 +797,7 @@ def main(argv=None):
             found = {name: future.result() for name, future in futures.items()}
         results = [found[name] for name in CORNERS]
         seconds = time.monotonic() - start
+        require_unchanged(hashes, args.build)
         os.makedirs(os.path.join(args.build, "kit"), exist_ok=True)
         with open(os.path.join(args.build, "kit", "results.json"), "w") as f:
             json.dump(results, f, indent=1, sort_keys=True)

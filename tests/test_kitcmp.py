@@ -4,19 +4,22 @@ import shutil
 import pytest
 
 from conftest import CASES, ROOT
-from egmull import char, kitcmp
+from egmull import char, kitcmp, logic
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 COMMAND = "python3 -m egmull.kitcmp"
 
 
-def figures(scale=1.0):
-    return {"delay_rise": 2e-10 * scale, "delay_fall": 1e-10 * scale, "slew_rise": 2e-10, "slew_fall": 1e-10,
-            "energy_rise": 1e-14, "energy_fall": -1e-15, "leakage": 3e-10}
+def figures(scale=1.0, groups=kitcmp.EDGE_GROUPS):
+    found = {"leakage": 3e-10 * scale}
+    for number, group in enumerate(groups):
+        found.update({f"delay_{group}": (2 + number) * 1e-10 * scale, f"slew_{group}": (2 + number) * 1e-10,
+                      f"energy_{group}": (1 + number) * 1e-15})
+    return found
 
 
-def entry(scale=1.0, silent=()):
-    found = figures(scale)
+def entry(scale=1.0, silent=(), groups=kitcmp.EDGE_GROUPS):
+    found = figures(scale, groups)
     for edge in silent:
         for name in ("delay", "slew", "energy"):
             del found[f"{name}_{edge}"]
@@ -27,11 +30,14 @@ def tie_entry(high=0.5, low=-6.9e-166, leakage=2e-13):
     return {"figures": {"leakage": leakage}, "silent": [], "quiet_arcs": [], "levels": {"HI": high, "LO": low}}
 
 
-def results(kit_entry, tie=None):
+def results(kit_entry, tie=None, reset=None):
     cells = {}
     for number, (own, kit, _) in enumerate(kitcmp.PAIRS):
         if kitcmp.constant(kit):
             cells[own], cells[kit] = tie or tie_entry(), tie_entry(0.5, 0.0, 0.0)
+        elif kitcmp.with_clear(kit):
+            cells[own] = entry(1.0, groups=kitcmp.RESET_GROUPS)
+            cells[kit] = reset or entry(4.0, groups=kitcmp.RESET_GROUPS)
         else:
             cells[own], cells[kit] = entry(number + 1), entry(number + 2)
     cells["sky130_fd_sc_hd__inv_1"] = kit_entry
@@ -53,8 +59,8 @@ def write(tmp_path, cell, text):
 # REPORT
 def test_report_lists_every_cell_with_its_figures():
     text = kitcmp.report(results(entry()), AREAS, COMMAND, "2026-12-21", "45")
-    assert "| egmull__inv_1 | 7.507 | 0.0002 | 0.0001 |" in text
-    assert "| sky130_fd_sc_hd__inv_1 | 3.754 | 0.0002 | 0.0001 |" in text
+    assert "| egmull__inv_1 | 7.507 | 0.0002 | 0.0003 |" in text
+    assert "| sky130_fd_sc_hd__inv_1 | 3.754 | 0.0002 | 0.0003 |" in text
     assert "9.874 us on both edges" in text
     assert "| all, side by side |" not in text
     assert "none within" not in text and "did not come" not in text
@@ -62,7 +68,8 @@ def test_report_lists_every_cell_with_its_figures():
 
 def test_input_edges_of_each_side_are_named():
     data = results(entry())
-    data[0].update(corner="tt_025C_0v50", shared=False, transitions={"rise": 1.5e-7, "fall": 1.2e-7})
+    data[0].update(corner="tt_025C_0v50", shared=False, transitions={"rise": 1.5e-7, "fall": 1.2e-7},
+                   walk={"cells": ["egmull__c2r_1", "kit_maj3_1_and2b_1"], "steps": 145})
     text = kitcmp.report(data, AREAS, COMMAND, "2026-12-21", "45")
     assert "150 ns rising and 120 ns falling." in text
 
@@ -165,8 +172,10 @@ def test_true_abort_is_kept():
 # FIGURES
 @pytest.mark.parametrize("first, second", [(1e-9, 3e-9), (3e-9, 1e-9)])
 def test_summary_keeps_the_slower_side_state(first, second):
-    arc = {"output_edge": "rise", "delay": [[first]], "slew": [[1e-9]], "energy": [[1e-15]]}
-    other = {"output_edge": "rise", "delay": [[second]], "slew": [[2e-9]], "energy": [[2e-15]]}
+    arc = {"pin": "A", "pin_edge": "fall", "output_edge": "rise", "delay": [[first]], "slew": [[1e-9]],
+           "energy": [[1e-15]]}
+    other = {"pin": "B", "pin_edge": "fall", "output_edge": "rise", "delay": [[second]], "slew": [[2e-9]],
+             "energy": [[2e-15]]}
     data = {"arcs": [arc, other], "leakage": [{"power": 1e-12}, {"power": 3e-12}]}
     result = kitcmp.summary(data)
     assert result["delay_rise"] == 3e-9
@@ -252,23 +261,337 @@ def test_kit_cdl_missing_or_without_the_cell_fails(tmp_path, text, words):
 
 def test_every_kit_cell_of_the_comparison_is_in_the_kit_cdl():
     for _, kit, tied in kitcmp.PAIRS:
-        ports = kitcmp.kit_ports(kit, PDK_ROOT)
-        assert set(ports) >= set(kitcmp.SUPPLIES) | set(tied)
+        for cell in kitcmp.kit_cells(kit):
+            ports = kitcmp.kit_ports(cell, PDK_ROOT)
+            assert set(ports) >= set(kitcmp.SUPPLIES) | set(tied)
+
+
+# COMPOSED KIT FORM
+MAJ3, AND2B = "sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__and2b_1"
+
+
+def kit_form(tmp_path, maj3="kitcmp_maj3_kit_order.spice", and2b="kitcmp_and2b_kit_order.spice"):
+    for cell, case in ((MAJ3, maj3), (AND2B, and2b)):
+        if case:
+            write(tmp_path, cell, open(os.path.join(CASES, case)).read())
+
+
+def test_wrapper_wires_both_kit_cells_in_their_kit_order(tmp_path):
+    kit_form(tmp_path)
+    text = kitcmp.wrapper_text(kitcmp.C2R_KIT, str(tmp_path), PDK_ROOT)
+    lines = [line for line in text.splitlines() if not line.startswith("*")]
+    assert lines == [f".include {tmp_path}/extracted/{MAJ3}.spice",
+                     f".include {tmp_path}/extracted/{AND2B}.spice",
+                     ".subckt kit_maj3_1_and2b_1 A B R Y VPWR VGND VPB VNB",
+                     f"Xmaj A B Y VGND VNB VPB VPWR m {MAJ3}",
+                     f"Xand R m VGND VNB VPB VPWR Y {AND2B}",
+                     ".ends"]
+    assert f"* {MAJ3} netlist sha256 " in text and f"* {AND2B} netlist sha256 " in text
+
+
+@pytest.mark.parametrize("maj3, and2b, cell", [
+    ("kitcmp_maj3_c_x_swapped.spice", "kitcmp_and2b_kit_order.spice", MAJ3),
+    ("kitcmp_maj3_kit_order.spice", "kitcmp_and2b_a_n_b_swapped.spice", AND2B),
+])
+def test_wrapper_with_a_kit_cell_out_of_its_kit_order_fails(tmp_path, maj3, and2b, cell):
+    kit_form(tmp_path, maj3, and2b)
+    with pytest.raises(kitcmp.CompareError, match=f"{cell}: .* has ports .*, but the kit's order is"):
+        kitcmp.wrapper_text(kitcmp.C2R_KIT, str(tmp_path), PDK_ROOT)
+
+
+@pytest.mark.parametrize("maj3, and2b, cell", [(None, "kitcmp_and2b_kit_order.spice", MAJ3),
+                                               ("kitcmp_maj3_kit_order.spice", None, AND2B)])
+def test_wrapper_without_a_kit_netlist_fails(tmp_path, maj3, and2b, cell):
+    kit_form(tmp_path, maj3, and2b)
+    with pytest.raises(char.CharError, match=f"{cell}: cannot read its netlist"):
+        kitcmp.wrapper_text(kitcmp.C2R_KIT, str(tmp_path), PDK_ROOT)
+
+
+def form_with(maj3_nets, and2b_nets):
+    return kitcmp.Composed(kitcmp.C2R_KIT.name, kitcmp.C2R_KIT.ports,
+                           (("Xmaj", MAJ3, dict(kitcmp.supplies(), **maj3_nets)),
+                            ("Xand", AND2B, dict(kitcmp.supplies(), **and2b_nets))), "")
+
+
+def test_form_that_leaves_a_kit_port_unwired_fails(tmp_path):
+    kit_form(tmp_path)
+    form = form_with({"A": "A", "B": "B", "X": "m"}, {"A_N": "R", "B": "m", "X": "Y"})
+    with pytest.raises(kitcmp.CompareError, match=f"the kit's ports of {MAJ3}, .* are not the ports"):
+        kitcmp.wrapper_text(form, str(tmp_path), PDK_ROOT)
+
+
+def test_form_that_wires_no_part_to_a_port_fails(tmp_path):
+    kit_form(tmp_path)
+    form = form_with({"A": "A", "B": "B", "C": "Y", "X": "m"}, {"A_N": "B", "B": "m", "X": "Y"})
+    with pytest.raises(kitcmp.CompareError, match="no part is wired to R"):
+        kitcmp.wrapper_text(form, str(tmp_path), PDK_ROOT)
+
+
+def test_composed_subject_writes_its_wrapper_into_the_run_folder(tmp_path):
+    kit_form(tmp_path)
+    checked = kitcmp.composed_subject(kitcmp.C2R_KIT, "k4", str(tmp_path), PDK_ROOT)
+    assert checked.netlist is None and not (tmp_path / "run").exists()
+    subject = kitcmp.composed_subject(kitcmp.C2R_KIT, "k4", str(tmp_path), PDK_ROOT, str(tmp_path / "run"))
+    assert subject.netlist == str(tmp_path / "run" / "kit_maj3_1_and2b_1.spice")
+    assert char.subckt_ports(subject.netlist, subject.cell) == ("A", "B", "R", "Y", "VPWR", "VGND", "VPB", "VNB")
+    assert subject.logic.clear == "R" and subject.net("Y") == "k4_y"
+
+
+def test_extracted_kit_form_matches_the_kit_cdl():
+    text = kitcmp.wrapper_text(kitcmp.C2R_KIT, os.path.join(ROOT, "build"), PDK_ROOT)
+    assert f"Xand R m VGND VNB VPB VPWR Y {AND2B}" in text
+
+
+def test_kit_form_area_is_the_sum_of_its_cells():
+    assert kitcmp.kit_area(kitcmp.C2R_KIT.name, PDK_ROOT) == pytest.approx(3.68 * 2.72 + 2.76 * 2.72)
+
+
+# RESET FIGURES
+def arc(pin, pin_edge, output_edge, delay):
+    return {"pin": pin, "pin_edge": pin_edge, "output_edge": output_edge, "delay": [[delay]],
+            "slew": [[delay / 2]], "energy": [[1e-15]]}
+
+
+@pytest.mark.parametrize("first, second", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_summary_keeps_reset_and_release_apart_from_the_data_edges(first, second):
+    data = {"arcs": [arc("A", "rise", "rise", 2e-9), arc("B", "fall", "fall", 4e-9),
+                     arc("R", "rise", "fall", first), arc("R", "rise", "fall", second),
+                     arc("R", "fall", "rise", 5e-9)],
+            "leakage": [{"power": 1e-12}]}
+    result = kitcmp.summary(data, "R")
+    assert (result["delay_rise"], result["delay_fall"]) == (2e-9, 4e-9)
+    assert (result["delay_reset"], result["delay_release"]) == (3e-9, 5e-9)
+    assert result["slew_reset"] == 1.5e-9
+    assert kitcmp.summary(data)["delay_fall"] == 4e-9
+
+
+def test_reset_pair_has_its_own_table_and_ratios():
+    text = kitcmp.report(results(entry()), AREAS, COMMAND, "2026-12-21", "45")
+    assert "| egmull__c2r_1 | 7.507 | 0.0002 | 0.0003 | 0.0004 | 0.0005 | 0.0002 |" in text
+    assert "| kit_maj3_1_and2b_1 | 7.507 | 0.0008 | 0.0012 | 0.0016 | 0.002 |" in text
+    assert "| ss_n40C_0v50 | 4 | 4 | 4 | 4 | 0.25 |" in text
+    assert "| sky130_fd_sc_hd__maj3_1 | 7.507 | 0.001 | 0.0015 |" in text
+
+
+def test_kit_release_that_does_not_come_is_reported():
+    reset = entry(4.0, silent=("release",), groups=kitcmp.RESET_GROUPS)
+    text = kitcmp.report(results(entry(), reset=reset), AREAS, COMMAND, "2026-12-21", "45")
+    row = next(line for line in text.splitlines() if line.startswith("| kit_maj3_1_and2b_1 |"))
+    assert row.count("none within 6 ms") == 3
+    assert "| ss_n40C_0v50 | 4 | 4 | 4 | kit none within | 0.25 |" in text
+    assert "| ss_n40C_0v50 | kit_maj3_1_and2b_1 | release | 6 ms | A_release |" in text
+
+
+def test_own_reset_cell_without_a_release_figure_fails():
+    data = results(entry())
+    del data[0]["cells"]["egmull__c2r_1"]["figures"]["delay_release"]
+    with pytest.raises(kitcmp.CompareError, match="egmull__c2r_1 at ss_n40C_0v50: no delay_release"):
+        kitcmp.report(data, AREAS, COMMAND, "2026-12-21", "45")
+
+
+@pytest.mark.parametrize("c2_1, c2r_1, words", [(2.0, 5.0, "leak 2 to 5 times"), (5.0, 2.0, "leak 2 to 5 times")])
+def test_fs_leakage_spread_takes_the_least_and_the_greatest(c2_1, c2r_1, words):
+    data = results(entry())
+    data[0].update(corner="fs_125C_0v50")
+    cells = data[0]["cells"]
+    for own, kit, _ in kitcmp.PAIRS:
+        if not kitcmp.constant(kit):
+            cells[own]["figures"]["leakage"] = 3.0 * cells[kit]["figures"]["leakage"]
+    cells["egmull__c2_1"]["figures"]["leakage"] = c2_1 * cells["sky130_fd_sc_hd__maj3_1"]["figures"]["leakage"]
+    cells["egmull__c2r_1"]["figures"]["leakage"] = c2r_1 * cells["kit_maj3_1_and2b_1"]["figures"]["leakage"]
+    text = kitcmp.report(data, AREAS, COMMAND, "2026-12-21", "45")
+    assert words in " ".join(text.split())
+
+
+@pytest.mark.parametrize("walked", [None, {"cells": ["egmull__c2r_1"], "steps": 145},
+                                    {"cells": ["egmull__c2r_1", "kit_maj3_1_and2b_1"], "steps": 0}])
+def test_typical_corner_without_its_logic_walk_fails(walked):
+    data = results(entry())
+    data[0].update(corner="tt_025C_1v80", shared=False, walk=walked)
+    with pytest.raises(kitcmp.CompareError, match="tt_025C_1v80: no logic walk"):
+        kitcmp.report(data, AREAS, COMMAND, "2026-12-21", "45")
+
+
+@pytest.mark.parametrize("rise, fall", [(2.0, 8.0), (8.0, 2.0)])
+def test_reset_pair_sentence_gives_the_least_and_greatest_ratio(rise, fall):
+    data = results(entry(), reset=entry(4.0, silent=("release",), groups=kitcmp.RESET_GROUPS))
+    cells = data[0]["cells"]
+    for group, scale in (("rise", rise), ("fall", fall)):
+        cells["kit_maj3_1_and2b_1"]["figures"][f"delay_{group}"] = scale * cells["egmull__c2r_1"]["figures"][f"delay_{group}"]
+    text = " ".join(kitcmp.report(data, AREAS, COMMAND, "2026-12-21", "45").split())
+    assert ("At 0.5 V the kit form's delays are 2 to 8 times ours where its edges come, and in 1 of the "
+            "table's 4 delay entries its edge did not come.") in text
+    assert "The kit form is faster" not in text
+
+
+def test_reset_pair_sentence_names_where_the_kit_form_is_faster():
+    data = results(entry())
+    cells = data[0]["cells"]
+    cells["kit_maj3_1_and2b_1"]["figures"]["delay_reset"] = 0.5 * cells["egmull__c2r_1"]["figures"]["delay_reset"]
+    text = " ".join(kitcmp.report(data, AREAS, COMMAND, "2026-12-21", "45").split())
+    assert "The kit form is faster at ss_n40C_0v50 on reset (0.5)." in text
+    assert "did not come." not in text
+
+
+# LOGIC WALK
+def test_walk_takes_every_pair_of_edges_from_every_stable_state():
+    cell_logic = kitcmp.C_ELEMENT_RESET
+    start, steps = kitcmp.walk(cell_logic)
+    pins = cell_logic.inputs
+    assert start == {"A": 0, "B": 0, "R": 0}
+    taken, vector, state, last = set(), start, 0, None
+    for after, held in steps:
+        moved = [pin for pin in pins if after[pin] != vector[pin]]
+        assert len(moved) == 1
+        assert held == logic.next_state(cell_logic, after, state)
+        node = (tuple(vector[pin] for pin in pins), state)
+        if last:
+            taken.add(last + (moved[0],))
+        last, vector, state = (node, moved[0]), after, held
+    wanted = {((tuple(v[pin] for pin in pins), q), first, second)
+              for v, q in logic.stable_states(cell_logic) for first in pins for second in pins}
+    assert taken >= wanted
+
+
+def test_walk_releases_r_with_a_and_b_apart_after_both_were_high():
+    _, steps = kitcmp.walk(kitcmp.C_ELEMENT_RESET)
+    levels = [tuple(vector[pin] for pin in "ABR") for vector, _ in steps]
+    both_high = [k for k in range(2, len(levels)) if levels[k - 2] == (1, 1, 1) and levels[k - 1] == (0, 1, 1)
+                 and levels[k] == (0, 1, 0)]
+    assert both_high and steps[both_high[0]][1] == 0
+
+
+WALKED = ("egmull__c2r_1", "kit_maj3_1_and2b_1")
+
+
+def walk_subjects():
+    ports = ("A", "B", "R", "Y") + kitcmp.SUPPLIES
+    return [char.Subject(cell, None, ports, kitcmp.C_ELEMENT_RESET, tag=f"x{n}") for n, cell in enumerate(WALKED)]
+
+
+def stored_walk():
+    return open(os.path.join(CASES, "kitcmp_walk_tt_0v50.txt")).read()
+
+
+def edit_walk(text, index, **values):
+    lines = text.splitlines()
+    k = next(i for i, line in enumerate(lines) if line.startswith(f"walk {index} "))
+    fields = dict(word.split("=", 1) for word in lines[k].split()[2:])
+    fields.update({key: f"{value:.6g}" for key, value in values.items()})
+    lines[k] = f"walk {index} " + " ".join(f"{key}={fields[key]}" for key in kitcmp.WALK_FIELDS)
+    return "\n".join(lines) + "\n"
+
+
+def first_step(state, changes):
+    _, steps = kitcmp.walk(kitcmp.C_ELEMENT_RESET)
+    held = 0
+    for k, (_, level) in enumerate(steps):
+        if level == state and (level != held) == changes:
+            return k
+        held = level
+    raise AssertionError("no such step")
+
+
+def test_stored_walk_passes():
+    _, steps = kitcmp.walk(kitcmp.C_ELEMENT_RESET)
+    assert kitcmp.judge_walk(stored_walk(), char.corner("tt_025C_0v50"), walk_subjects(), steps) == len(steps)
+
+
+@pytest.mark.parametrize("state, end, fails", [(1, 0.45, True), (1, 0.4501, False),
+                                               (0, 0.05, True), (0, 0.0499, False)])
+def test_walk_step_that_ends_short_of_its_level_fails(state, end, fails):
+    _, steps = kitcmp.walk(kitcmp.C_ELEMENT_RESET)
+    k = first_step(state, True)
+    text = edit_walk(stored_walk(), len(steps) + k, end=end)
+    corner = char.corner("tt_025C_0v50")
+    if fails:
+        with pytest.raises(kitcmp.CompareError, match=f"kit_maj3_1_and2b_1 at step {k} .*: Y ends at"):
+            kitcmp.judge_walk(text, corner, walk_subjects(), steps)
+    else:
+        assert kitcmp.judge_walk(text, corner, walk_subjects(), steps) == len(steps)
+
+
+@pytest.mark.parametrize("state, field, value, fails", [(0, "high", 0.25, True), (0, "high", 0.2499, False),
+                                                        (1, "low", 0.25, True), (1, "low", 0.2501, False)])
+def test_walk_step_that_should_hold_but_moves_fails(state, field, value, fails):
+    _, steps = kitcmp.walk(kitcmp.C_ELEMENT_RESET)
+    k = first_step(state, False)
+    text = edit_walk(stored_walk(), k, **{field: value})
+    corner = char.corner("tt_025C_0v50")
+    if fails:
+        with pytest.raises(kitcmp.CompareError, match=f"egmull__c2r_1 at step {k} .*: Y should stand at {state}"):
+            kitcmp.judge_walk(text, corner, walk_subjects(), steps)
+    else:
+        assert kitcmp.judge_walk(text, corner, walk_subjects(), steps) == len(steps)
+
+
+def test_walk_step_that_switches_may_cross_half_the_supply():
+    _, steps = kitcmp.walk(kitcmp.C_ELEMENT_RESET)
+    k = first_step(1, True)
+    text = edit_walk(stored_walk(), k, low=0.0)
+    assert kitcmp.judge_walk(text, char.corner("tt_025C_0v50"), walk_subjects(), steps) == len(steps)
+
+
+@pytest.mark.parametrize("change, error, words", [
+    (lambda text: text.replace("walk 7 ", "walk-7 "), kitcmp.CompareError, "egmull__c2r_1 at step 7 .*: no result in the log"),
+    (lambda text: text.replace("walk 7 end=", "walk 7 end "), char.CharError, "walk step 7: garbled line"),
+    (lambda text: text.replace("walk 7 end=", "walk 7 end=x"), char.CharError, "walk step 7: the measure end reads"),
+    (lambda text: text.replace("walk 7 ", "walk 9999 "), kitcmp.CompareError, "garbled walk line"),
+    (lambda text: text.replace("done\n", ""), char.CharError, "the log ends before"),
+    (lambda text: text.replace("done\n", "doAnalyses: TRAN:  Timestep too small\ndone\n"), kitcmp.CompareError,
+     "the logic walk's transient stopped early"),
+])
+def test_walk_log_missing_or_garbled_fails(change, error, words):
+    _, steps = kitcmp.walk(kitcmp.C_ELEMENT_RESET)
+    with pytest.raises(error, match=words):
+        kitcmp.judge_walk(change(stored_walk()), char.corner("tt_025C_0v50"), walk_subjects(), steps)
+
+
+# NETLISTS DURING THE RUN
+def extracted_copies(tmp_path):
+    for own, kit, _ in kitcmp.PAIRS:
+        for cell in (own,) + kitcmp.kit_cells(kit):
+            write(tmp_path, cell, f".subckt {cell} A Y\n.ends\n")
+
+
+def test_unchanged_netlists_pass(tmp_path):
+    extracted_copies(tmp_path)
+    before = kitcmp.netlist_hashes(str(tmp_path))
+    assert len(before) == 12
+    kitcmp.require_unchanged(before, str(tmp_path))
+
+
+def test_netlist_written_again_during_the_run_fails(tmp_path):
+    extracted_copies(tmp_path)
+    before = kitcmp.netlist_hashes(str(tmp_path))
+    write(tmp_path, "egmull__c2r_1", ".subckt egmull__c2r_1 A Y\n* wider\n.ends\n")
+    with pytest.raises(kitcmp.CompareError, match="egmull__c2r_1.spice changed during the run"):
+        kitcmp.require_unchanged(before, str(tmp_path))
+
+
+def test_netlist_gone_during_the_run_fails(tmp_path):
+    extracted_copies(tmp_path)
+    before = kitcmp.netlist_hashes(str(tmp_path))
+    (tmp_path / "extracted" / "sky130_fd_sc_hd__and2b_1.spice").unlink()
+    with pytest.raises(char.CharError, match="cannot read the netlist .*and2b_1.spice"):
+        kitcmp.require_unchanged(before, str(tmp_path))
 
 
 # STORED RUN
-def stored_corner(monkeypatch, text):
+def stored_corner(monkeypatch, tmp_path, text):
     """ss_n40C_0v50 read from a stored log of `python3 -m egmull.kitcmp`, without ngspice."""
     monkeypatch.chdir(ROOT)
     corner = char.corner("ss_n40C_0v50")
-    return kitcmp.compare_corner(corner, os.path.join(ROOT, "build"), PDK_ROOT, log_text=text)
+    return kitcmp.compare_corner(corner, os.path.join(ROOT, "build"), PDK_ROOT, log_text=text, run_dir=str(tmp_path))
 
 
-def test_stored_run_reports_kit_edges_that_did_not_come(monkeypatch):
-    result = stored_corner(monkeypatch, open(os.path.join(CASES, "kitcmp_ss_log.txt")).read())
+def test_stored_run_reports_kit_edges_that_did_not_come(monkeypatch, tmp_path):
+    result = stored_corner(monkeypatch, tmp_path, open(os.path.join(CASES, "kitcmp_ss_log.txt")).read())
     cells = result["cells"]
     assert cells["sky130_fd_sc_hd__inv_1"]["silent"] == ["rise"]
     assert cells["sky130_fd_sc_hd__maj3_1"]["silent"] == ["fall", "rise"]
+    assert cells["kit_maj3_1_and2b_1"]["silent"] == ["fall", "release", "rise"]
+    assert "delay_reset" in cells["kit_maj3_1_and2b_1"]["figures"]
     assert not any(key.endswith("_rise") for key in cells["sky130_fd_sc_hd__inv_1"]["figures"])
     for own, _, _ in kitcmp.PAIRS:
         assert cells[own]["silent"] == []
@@ -276,25 +599,25 @@ def test_stored_run_reports_kit_edges_that_did_not_come(monkeypatch):
     areas = {cell: 1.0 for pair in kitcmp.PAIRS for cell in pair[:2]}
     text = kitcmp.report([result], areas, COMMAND, "2026-12-21", "45")
     row = next(line for line in text.splitlines() if line.startswith("| sky130_fd_sc_hd__inv_1 |"))
-    assert row.startswith("| sky130_fd_sc_hd__inv_1 | 1.000 | none within 6 ms | 26.88 | none within 6 ms |")
+    assert row.startswith("| sky130_fd_sc_hd__inv_1 | 1.000 | none within 6 ms | 26.3 | none within 6 ms |")
 
 
-def test_stored_run_with_a_true_abort_fails(monkeypatch):
+def test_stored_run_with_a_true_abort_fails(monkeypatch, tmp_path):
     lines = open(os.path.join(CASES, "kitcmp_ss_log.txt")).read().splitlines()
     index = next(i for i, line in enumerate(lines) if line.startswith("point 4 "))
     lines[index:index] = ['doAnalyses: TRAN:  Timestep too small; time = 1e-05, timestep = 2.5e-25: trouble with node "xo1.y"',
                           "tran simulation(s) aborted"]
     with pytest.raises(char.CharError, match="ss_n40C_0v50 .*stopped early"):
-        stored_corner(monkeypatch, "\n".join(lines) + "\n")
+        stored_corner(monkeypatch, tmp_path, "\n".join(lines) + "\n")
 
 
-def test_stored_run_cut_short_fails(monkeypatch):
+def test_stored_run_cut_short_fails(monkeypatch, tmp_path):
     text = open(os.path.join(CASES, "kitcmp_ss_log.txt")).read().replace("done\n", "")
     with pytest.raises(char.CharError, match="ss_n40C_0v50: the log ends before"):
-        stored_corner(monkeypatch, text)
+        stored_corner(monkeypatch, tmp_path, text)
 
 
-def test_stored_run_with_a_garbled_point_fails(monkeypatch):
-    text = open(os.path.join(CASES, "kitcmp_ss_log.txt")).read().replace(" s=4.82898E-06 ", " s 4.82898E-06 ")
+def test_stored_run_with_a_garbled_point_fails(monkeypatch, tmp_path):
+    text = open(os.path.join(CASES, "kitcmp_ss_log.txt")).read().replace(" s=4.82832E-06 ", " s 4.82832E-06 ")
     with pytest.raises(char.CharError, match="ss_n40C_0v50 point 4 .*garbled line"):
-        stored_corner(monkeypatch, text)
+        stored_corner(monkeypatch, tmp_path, text)

@@ -178,3 +178,20 @@ def test_sta_end_to_end(tmp_path):
     figures, failures = sta.read_corner(corner, pipeline, str(tmp_path))
     assert failures == []
     assert figures["latency_rise"] == pytest.approx(0.7925, abs=2e-4)
+
+
+# INTERNAL NODES
+@pytest.mark.parametrize("corner", ["tt_025C_0v50", "ss_n40C_0v50"])
+def test_opensta_lists_each_statetable_node_as_internal(tmp_path, corner):
+    script = tmp_path / "pins.tcl"
+    script.write_text(f"read_liberty lib/egmull__{corner}.lib\n"
+                      "read_verilog block/pipeline.v\n"
+                      "link_design egmull_pipeline\n"
+                      "report_instance stage1\n"
+                      "report_instance spare_join\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    pins = [line.split() for line in run.stdout.splitlines() if line.strip().startswith("IQ ")]
+    assert [words[1] for words in pins] == ["internal", "internal"], run.stdout
+    assert "unknown" not in run.stdout and "Warning" not in run.stdout

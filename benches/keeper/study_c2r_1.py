@@ -1,17 +1,3 @@
-"""Readings of the c2r_1 keeper study (reports/keeper-c2r_1.md).
-
-    python3 benches/keeper/study_c2r_1.py margin build/keeper_c2r_1/output_mh
-        each margin run's vmin_mv and what fails one step below it, and the
-        mean, sd and worst of the mismatch samples at each corner
-    python3 benches/keeper/study_c2r_1.py hold build/keeper_c2r_1/output_mh
-        the worst held 1 and held 0 of each plain hold run, and their range
-        over the mismatch samples at each corner
-    python3 benches/keeper/study_c2r_1.py place output state [--route]
-        the devices and sites of each form's CDL (benches/keeper/c2r_1/FORM),
-        placed by egmull.place in memory; nothing is written.  With --route,
-        also the first route of egmull.route (its reroute rounds skipped),
-        which says whether the form routes at all, not how well
-"""
 import argparse
 import os
 import statistics
@@ -119,13 +105,17 @@ def place(forms, limit, routing=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Readings of the c2r_1 keeper study (reports/keeper-c2r_1.md).")
     sub = parser.add_subparsers(dest="what", required=True)
-    m = sub.add_parser("margin")
+    m = sub.add_parser("margin", help="each margin run's vmin_mv and what fails one step below it, and the mean, "
+                                      "sd and worst of the mismatch samples at each corner")
     m.add_argument("folder")
-    h = sub.add_parser("hold")
+    h = sub.add_parser("hold", help="the worst held 1 and held 0 of each plain hold run, and their range over the "
+                                    "mismatch samples at each corner")
     h.add_argument("folder")
-    p = sub.add_parser("place")
+    p = sub.add_parser("place", help="the devices and sites of each form's CDL (benches/keeper/c2r_1/FORM), placed "
+                                     "in memory; with --route also a first route (reroute rounds skipped), which "
+                                     "says whether the form routes at all")
     p.add_argument("forms", nargs="+")
     p.add_argument("--limit", type=float, default=None, help="the solver's deterministic limit (default: the placer's)")
     p.add_argument("--route", action="store_true", help="also find a first route of each placed form")

@@ -11,6 +11,7 @@ at each 0.5 V corner of the specification.
 | egmull__inv_2 | sky130_fd_sc_hd__inv_2 |  |
 | egmull__buf_2 | sky130_fd_sc_hd__buf_2 |  |
 | egmull__c2_1 | sky130_fd_sc_hd__maj3_1 | X fed back to C, a C-element |
+| egmull__c2r_1 | kit_maj3_1_and2b_1 | maj3_1's X on and2b_1's B, R on and2b_1's A_N, and2b_1's X (Y) fed back to maj3_1's C |
 | egmull__tie_1 | sky130_fd_sc_hd__conb_1 |  |
 
 Each cell is simulated from its extracted netlist (`signoff extract`) by the
@@ -38,7 +39,7 @@ after the input ramp (80 times the top of its index) is reported as "none
 within" that time, and that edge has no figures.  The kit's cells pull up
 through pfet_01v8_hvt devices, where ours take pfet_01v8, and at -40 C and
 0.5 V those are deep below threshold.  The same choice costs leakage at
-fs, 125 C, where our cells leak 55 to 205 times the kit's.
+fs, 125 C, where our cells leak 38.9 to 203 times the kit's.
 
 The tie cells have no inputs, so only their area, the levels of HI and LO
 (to 1 uV) and their leakage are given, from one operating point.  The kit's
@@ -47,6 +48,31 @@ junction.  In tie_1 with its outputs open every node sits at a rail, so no
 junction is reverse-biased.  Neither extracted netlist holds the n-well's
 own junction, so both cells leak nothing in simulation, and tie_1's figures
 (a few 1e-18 A, of either sign) are the solver's rounding of zero.
+
+The kit has no C-element with reset, so egmull__c2r_1 is set beside two kit
+cells, which the run wires in a wrapper subcircuit (kit_maj3_1_and2b_1):
+maj3_1 with its C on Y, and and2b_1 (X = !A_N & B) with R on A_N and
+maj3_1's X on B.  While R is high, Y is low and maj3_1 gives A&B, so on R's
+fall Y rises only when A and B are both high, as in our cell.  nor2b_1
+(Y = !A & B_N, R on A) gives the same function with R one gate from Y, as in
+our cell, and is smaller, but it pulls Y up through two pfet_01v8_hvt
+devices in series, where and2b_1 has one.  We take and2b_1 because it gives
+the kit the faster A and B arcs, which set a handshake's cycle, at the cost
+of two more gates between R and Y.  The form's area is the sum of the two
+cells' areas in the kit's LEF, and each cell's extracted port order is
+checked against the kit's CDL.  In its table, rise and fall are Y's edges
+when A or B arrives last, reset is Y's fall on R's rise (the slowest of the
+three side states that hold Y high), and release is Y's rise on R's fall
+with A and B high.  Recovery, removal and pulse width of R are not
+compared, and no figure of the kit form is checked by a second simulation.
+
+At tt_025C_1v80 and tt_025C_0v50 both sides of that pair are also walked through every
+pair of successive input edges from every stable state (145 steps,
+starting with A, B and R low), each step one corner's wait long.  Pairs
+rather than single edges, so that a form with a state of its own behind R
+(maj3_1 with its C on its own X, say) fails.  Every step must end with Y
+past 90 % of the swing towards the statetable's level, and a step that
+should leave Y alone must not take it past half the supply.
 
 signoff's arcs check simulates our own cells' tables again, but not the
 kit's.  Each kind of figure of the kit's cells is compared once with a
@@ -73,9 +99,16 @@ Input transitions (20 to 80 %): 100 ps rising and 100 ps falling.  Each edge wai
 | egmull__c2_1 | 16.891 | 253.5 | 249.1 | 237.8 | 65.48 | 18.34 | 38.27 | 292.7 |
 | sky130_fd_sc_hd__maj3_1 | 10.010 | 330.3 | 487.9 | 262.3 | 168.7 | 16.08 | 25.56 | 6.283 |
 
+| cell with reset | area um2 | rise delay ps | fall delay ps | reset delay ps | release delay ps | rise slew ps | fall slew ps | reset slew ps | release slew ps | energy rise fJ | energy fall fJ | energy reset fJ | energy release fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| egmull__c2r_1 | 20.645 | 282.5 | 277.9 | 96.07 | 235.3 | 263.5 | 74.53 | 79.35 | 263 | 25.98 | 44.13 | 5.118 | 26.35 | 332.8 |
+| kit_maj3_1_and2b_1 | 17.517 | 429.5 | 581.4 | 260.4 | 376.8 | 257.4 | 114.3 | 113.8 | 257.3 | 28.66 | 37.23 | 15.26 | 23.72 | 11.53 |
+
+Logic walk: egmull__c2r_1 and kit_maj3_1_and2b_1 end each of the 145 steps as the statetable says.
+
 | tie cell | area um2 | HI V | LO V | leakage pW |
 |---|---|---|---|---|
-| egmull__tie_1 | 7.507 | 1.8 | 0 | 1.249e-05 |
+| egmull__tie_1 | 7.507 | 1.8 | 0 | 1.561e-06 |
 | sky130_fd_sc_hd__conb_1 | 3.754 | 1.8 | 0 | 0 |
 
 ## tt_025C_0v50
@@ -87,15 +120,22 @@ Input transitions (20 to 80 %): 150 ns rising and 120 ns falling.  Each edge wai
 | egmull__inv_1 | 7.507 | 157.2 | 193 | 123.3 | 124.7 | 0.693 | -0.01703 | 4.156 |
 | sky130_fd_sc_hd__inv_1 | 3.754 | 3735 | 562.1 | 5298 | 682.3 | 0.4419 | 0.02228 | 0.006975 |
 | egmull__inv_2 | 15.014 | 121.4 | 155.1 | 70.36 | 69.28 | 1.626 | -0.2066 | 8.311 |
-| sky130_fd_sc_hd__inv_2 | 3.754 | 2001 | 345.3 | 2723 | 350.6 | 0.7541 | -0.06102 | 0.01346 |
+| sky130_fd_sc_hd__inv_2 | 3.754 | 2001 | 345.3 | 2723 | 350.6 | 0.7541 | -0.06102 | 0.01347 |
 | egmull__buf_2 | 18.768 | 215.3 | 191.5 | 69.91 | 72.23 | 1.221 | 2.097 | 12.47 |
 | sky130_fd_sc_hd__buf_2 | 5.005 | 2536 | 1714 | 2767 | 516.2 | 0.7824 | 1.157 | 0.01594 |
 | egmull__c2_1 | 16.891 | 378.9 | 354.6 | 270.5 | 76.18 | 1.211 | 2.319 | 3.856 |
 | sky130_fd_sc_hd__maj3_1 | 10.010 | 5798 | 6012 | 6040 | 1510 | 1.052 | 1.601 | 0.01152 |
 
+| cell with reset | area um2 | rise delay ns | fall delay ns | reset delay ns | release delay ns | rise slew ns | fall slew ns | reset slew ns | release slew ns | energy rise fJ | energy fall fJ | energy reset fJ | energy release fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| egmull__c2r_1 | 20.645 | 420.4 | 394.3 | 175.5 | 301.8 | 281.3 | 87.89 | 98.68 | 281.2 | 1.768 | 2.668 | 0.4167 | 1.652 | 4.94 |
+| kit_maj3_1_and2b_1 | 17.517 | 7908 | 7538 | 2600 | 6340 | 5922 | 878.9 | 871.8 | 5921 | 1.842 | 2.352 | 1.046 | 1.59 | 0.02025 |
+
+Logic walk: egmull__c2r_1 and kit_maj3_1_and2b_1 end each of the 145 steps as the statetable says.
+
 | tie cell | area um2 | HI V | LO V | leakage pW |
 |---|---|---|---|---|
-| egmull__tie_1 | 7.507 | 0.5 | 0 | 1.735e-06 |
+| egmull__tie_1 | 7.507 | 0.5 | 0 | 1.952e-06 |
 | sky130_fd_sc_hd__conb_1 | 3.754 | 0.5 | 0 | 0 |
 
 ## ss_n40C_0v50
@@ -107,15 +147,20 @@ Input transitions (20 to 80 %): 9.083 us on both edges, the fourth point of the 
 | egmull__inv_1 | 7.507 | 15.03 | 12.6 | 13.2 | 8.682 | 0.6712 | 0.01289 | 0.0006349 |
 | sky130_fd_sc_hd__inv_1 | 3.754 | none within 6 ms | 26.3 | none within 6 ms | 29.94 | none within 6 ms | 0.01854 | 0.0002572 |
 | egmull__inv_2 | 15.014 | 11.2 | 10.07 | 7.34 | 4.828 | 1.587 | -0.1275 | 0.001262 |
-| sky130_fd_sc_hd__inv_2 | 3.754 | none within 6 ms | 16.96 | none within 6 ms | 15.4 | none within 6 ms | -0.07108 | 0.0005143 |
-| egmull__buf_2 | 18.768 | 16.17 | 16.68 | 7.325 | 5.296 | 1.216 | 2.058 | 0.001895 |
-| sky130_fd_sc_hd__buf_2 | 5.005 | none within 6 ms | 4255 | none within 6 ms | 928.8 | none within 6 ms | 1.134 | 0.0007536 |
-| egmull__c2_1 | 16.891 | 31.97 | 34.48 | 28.95 | 5.88 | 1.136 | 2.215 | 0.001365 |
-| sky130_fd_sc_hd__maj3_1 | 10.010 | none within 6 ms | none within 6 ms | none within 6 ms | none within 6 ms | none within 6 ms | none within 6 ms | 0.00112 |
+| sky130_fd_sc_hd__inv_2 | 3.754 | none within 6 ms | 16.96 | none within 6 ms | 15.4 | none within 6 ms | -0.07108 | 0.0005134 |
+| egmull__buf_2 | 18.768 | 16.17 | 16.68 | 7.325 | 5.296 | 1.216 | 2.058 | 0.001894 |
+| sky130_fd_sc_hd__buf_2 | 5.005 | none within 6 ms | 4255 | none within 6 ms | 928.8 | none within 6 ms | 1.134 | 0.0007542 |
+| egmull__c2_1 | 16.891 | 31.97 | 34.48 | 28.95 | 5.88 | 1.136 | 2.215 | 0.001362 |
+| sky130_fd_sc_hd__maj3_1 | 10.010 | none within 6 ms | none within 6 ms | none within 6 ms | none within 6 ms | none within 6 ms | none within 6 ms | 0.001123 |
+
+| cell with reset | area um2 | rise delay us | fall delay us | reset delay us | release delay us | rise slew us | fall slew us | reset slew us | release slew us | energy rise fJ | energy fall fJ | energy reset fJ | energy release fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| egmull__c2r_1 | 20.645 | 37.17 | 38.56 | 10.33 | 31.32 | 30.89 | 6.987 | 5.304 | 30.88 | 1.692 | 2.565 | 0.3547 | 1.588 | 0.00173 |
+| kit_maj3_1_and2b_1 | 17.517 | none within 6 ms | none within 6 ms | 5155 | none within 6 ms | none within 6 ms | none within 6 ms | 870.4 | none within 6 ms | none within 6 ms | none within 6 ms | 1.032 | none within 6 ms | 0.002031 |
 
 | tie cell | area um2 | HI V | LO V | leakage pW |
 |---|---|---|---|---|
-| egmull__tie_1 | 7.507 | 0.5 | 0 | 1.735e-06 |
+| egmull__tie_1 | 7.507 | 0.5 | 0 | 2.819e-06 |
 | sky130_fd_sc_hd__conb_1 | 3.754 | 0.5 | 0 | 0 |
 
 ## sf_n40C_0v50
@@ -127,15 +172,20 @@ Input transitions (20 to 80 %): 10.2 us on both edges, the fourth point of the s
 | egmull__inv_1 | 7.507 | 28.65 | 4.926 | 34.65 | 1.747 | 0.6266 | 0.0127 | 0.0057 |
 | sky130_fd_sc_hd__inv_1 | 3.754 | none within 16 ms | 7.439 | none within 16 ms | 1.726 | none within 16 ms | 0.0207 | 0.0004467 |
 | egmull__inv_2 | 15.014 | 19.2 | 4.325 | 19.21 | 1.679 | 1.467 | -0.1189 | 0.0114 |
-| sky130_fd_sc_hd__inv_2 | 3.754 | none within 16 ms | 6.773 | none within 16 ms | 1.675 | none within 16 ms | -0.0696 | 0.0008934 |
+| sky130_fd_sc_hd__inv_2 | 3.754 | none within 16 ms | 6.773 | none within 16 ms | 1.675 | none within 16 ms | -0.0696 | 0.0008921 |
 | egmull__buf_2 | 18.768 | 16.57 | 19.49 | 18.5 | 3.323 | 1.155 | 2.05 | 0.01709 |
 | sky130_fd_sc_hd__buf_2 | 5.005 | none within 16 ms | 7075 | none within 16 ms | 2259 | none within 16 ms | 1.108 | 0.001248 |
 | egmull__c2_1 | 16.891 | 52.03 | 62.71 | 73.41 | 11.54 | 1.023 | 2.264 | 0.01712 |
-| sky130_fd_sc_hd__maj3_1 | 10.010 | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | 0.001532 |
+| sky130_fd_sc_hd__maj3_1 | 10.010 | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | 0.001533 |
+
+| cell with reset | area um2 | rise delay us | fall delay us | reset delay us | release delay us | rise slew us | fall slew us | reset slew us | release slew us | energy rise fJ | energy fall fJ | energy reset fJ | energy release fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| egmull__c2r_1 | 20.645 | 74.15 | 69.45 | 5.061 | 76.02 | 87.52 | 14.24 | 1.725 | 87.52 | 1.521 | 2.614 | 0.3025 | 1.495 | 0.01755 |
+| kit_maj3_1_and2b_1 | 17.517 | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | none within 16 ms | 0.002836 |
 
 | tie cell | area um2 | HI V | LO V | leakage pW |
 |---|---|---|---|---|
-| egmull__tie_1 | 7.507 | 0.5 | 0 | 1.735e-06 |
+| egmull__tie_1 | 7.507 | 0.5 | 0 | 2.819e-06 |
 | sky130_fd_sc_hd__conb_1 | 3.754 | 0.5 | 0 | 0 |
 
 ## fs_125C_0v50
@@ -153,10 +203,30 @@ Input transitions (20 to 80 %): 43.47 ns on both edges, the fourth point of the 
 | egmull__c2_1 | 16.891 | 79.86 | 30.98 | 18.57 | 30.03 | 1.483 | 2.106 | 6692 |
 | sky130_fd_sc_hd__maj3_1 | 10.010 | 831 | 310.7 | 261.7 | 388.6 | 1.123 | 1.744 | 120.1 |
 
+| cell with reset | area um2 | rise delay ns | fall delay ns | reset delay ns | release delay ns | rise slew ns | fall slew ns | reset slew ns | release slew ns | energy rise fJ | energy fall fJ | energy reset fJ | energy release fJ | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| egmull__c2r_1 | 20.645 | 79.68 | 35.48 | 84.41 | 7.173 | 22.65 | 33.95 | 68.06 | 17.87 | 2.408 | 2.222 | 2.286 | 1.52 | 9502 |
+| kit_maj3_1_and2b_1 | 17.517 | 1192 | 372.4 | 451.4 | 527.6 | 160.7 | 384.1 | 394.1 | 161.5 | 2.007 | 2.544 | 2.407 | 1.681 | 244.4 |
+
 | tie cell | area um2 | HI V | LO V | leakage pW |
 |---|---|---|---|---|
-| egmull__tie_1 | 7.507 | 0.5 | 0 | -2.602e-06 |
+| egmull__tie_1 | 7.507 | 0.5 | 0 | -2.494e-06 |
 | sky130_fd_sc_hd__conb_1 | 3.754 | 0.5 | 0 | 0 |
+
+## egmull__c2r_1 against the kit form
+
+Each delay is the kit form's over ours, from the tables above (above 1, ours is faster), and leakage is ours over the kit form's.
+
+| corner | rise delay | fall delay | reset delay | release delay | leakage |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.52 | 2.09 | 2.71 | 1.6 | 28.9 |
+| tt_025C_0v50 | 18.8 | 19.1 | 14.8 | 21 | 244 |
+| ss_n40C_0v50 | kit none within | kit none within | 499 | kit none within | 0.852 |
+| sf_n40C_0v50 | kit none within | kit none within | kit none within | kit none within | 6.19 |
+| fs_125C_0v50 | 15 | 10.5 | 5.35 | 73.6 | 38.9 |
+
+At 0.5 V the kit form's delays are 5.35 to 499 times ours where its edges come, and in 7 of the table's 20 delay entries its edge did not come.
+Our cell takes 1.18 times the kit form's area (20.645 against 17.517 um2).
 
 ## Edges that did not come
 
@@ -166,21 +236,24 @@ Input transitions (20 to 80 %): 43.47 ns on both edges, the fourth point of the 
 | ss_n40C_0v50 | sky130_fd_sc_hd__inv_2 | rise | 6 ms | A_fall_rise |
 | ss_n40C_0v50 | sky130_fd_sc_hd__buf_2 | rise | 6 ms | A_rise_rise |
 | ss_n40C_0v50 | sky130_fd_sc_hd__maj3_1 | fall and rise | 6 ms | A_fall_fall_B0, A_rise_rise_B1, B_fall_fall_A0, B_rise_rise_A1 |
+| ss_n40C_0v50 | kit_maj3_1_and2b_1 | fall and release and rise | 6 ms | A_fall_fall_B0R0, A_rise_rise_B1R0, B_fall_fall_A0R0, B_rise_rise_A1R0, R_fall_rise_A1B1 |
 | sf_n40C_0v50 | sky130_fd_sc_hd__inv_1 | rise | 16 ms | A_fall_rise |
 | sf_n40C_0v50 | sky130_fd_sc_hd__inv_2 | rise | 16 ms | A_fall_rise |
 | sf_n40C_0v50 | sky130_fd_sc_hd__buf_2 | rise | 16 ms | A_rise_rise |
 | sf_n40C_0v50 | sky130_fd_sc_hd__maj3_1 | fall and rise | 16 ms | A_fall_fall_B0, A_rise_rise_B1, B_fall_fall_A0, B_rise_rise_A1 |
+| sf_n40C_0v50 | kit_maj3_1_and2b_1 | fall and release and reset and rise | 16 ms | A_fall_fall_B0R0, A_rise_rise_B1R0, B_fall_fall_A0R0, B_rise_rise_A1R0, R_rise_fall_A0B1, R_rise_fall_A1B0, R_rise_fall_A1B1, R_fall_rise_A1B1 |
 
 ## Run
 
 One ngspice process a corner, 2 at a time, one thread each, on the 8-core machine
-shared with other runs, so the times carry noise.  Each time includes the model load.
+shared with other runs, so the times carry noise.  Each time includes the model load
+and, at tt_025C_1v80 and tt_025C_0v50, the logic walk's own ngspice process.
 
 | corner | transient points | time s |
 |---|---|---|
-| tt_025C_1v80 | 20 | 33.7 |
-| tt_025C_0v50 | 20 | 52.8 |
-| ss_n40C_0v50 | 20 | 45.3 |
-| sf_n40C_0v50 | 20 | 60.4 |
-| fs_125C_0v50 | 20 | 38.2 |
-| all, side by side | | 132.0 |
+| tt_025C_1v80 | 36 | 180.7 |
+| tt_025C_0v50 | 36 | 267.4 |
+| ss_n40C_0v50 | 36 | 146.9 |
+| sf_n40C_0v50 | 36 | 116.8 |
+| fs_125C_0v50 | 36 | 90.8 |
+| all, side by side | | 418.6 |
