@@ -9,7 +9,7 @@ findings of its section "Review of steps 2 to 4 as built, and of steps 5 to
 8" as the step that builds each part answers them (DR21, DR25 and DR27 to
 DR29 in step 5, DR23 and DR26 in step 7), the case H1 from "Cases from a
 second review of the plan", and findings of our own (DR15 to DR20, DR30 to
-DR34 from step 6 and DR35 to DR37 from step 7). Each row gives the failing
+DR34 from step 6 and DR35 to DR38 from step 7). Each row gives the failing
 case, how much it matters, what we do about it and the test or run that
 covers it, as the tree stands after step 7 of "egmull: architecture",
 section 11. Where a finding is not answered yet, the last column names the
@@ -613,6 +613,23 @@ next free number and a row at the end of the table.
        (schematic). The reset pulse grows from 14 to 33 us at sf.
      - ``reports/keeper-c2r_1.md``; the rows ``c2r_1_keeper_vmin`` and
        ``c2r_1_own_vmin_mismatch``; the tokens run in ``reports/block.md``.
+   * - DR38
+     - Characterisation with c2r_1 takes 822 s on two cores (clean clone
+       of step 7, held to two cores with taskset), against the 10-minute
+       budget of "egmull: architecture", section 10, and 221 s in step 6.
+       c2r_1 alone is about half of it: its delay tables cost 60 to 240 s
+       of CPU a corner (eight arcs against c2_1's four), and the searches
+       of R's recovery, removal and pulse width 130 to 190 s a corner
+       (18 searches of 20 to 40 transients each). Its route takes 82 s on
+       one core, against the 60 s budget.
+     - Medium against the budget; none against the CI's 60 minutes, which
+       the run keeps to at about half.
+     - None in this step. The ways open are a 4 x 4 grid (DR33), fewer
+       scan points and a shorter removal wait once the sweeps show where
+       the boundaries lie, and the router's reach in step 8. Both budgets
+       stand as rows of ``signoff/pending``.
+     - The CI times in ``reports/ci-times.md``; the rows
+       ``budget:characterisation`` and ``budget:route_c2r_1``.
 
 
 H1: the mutex rows never test the handover

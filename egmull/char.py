@@ -745,7 +745,7 @@ def search_lines(search, corner_):
             p, level = f"{tag}_{pin.lower()}", number(search.side[pin] * vdd)
             lines += [f"alterparam {p}_b={level}", f"alterparam {p}_a={level}"]
     lines += [f"alterparam {c}_ramp={number(ramp_c)}", f"alterparam {r}_ramp={number(ramp_r)}",
-              f"let rc = {number(ramp_c)}", f"let rr = {number(ramp_r)}", "let d0 = -1"]
+              f"let rc = {number(ramp_c)}", f"let rr = {number(ramp_r)}"]
 
     if search.kind == "pulse":
         # From a held 1 the clear pin rises at tc and falls w later (50 % points).
@@ -803,7 +803,7 @@ def search_lines(search, corner_):
     # TMAX is a twentieth of the smallest of the two edges and the delay, where
     # a delay under a tenth of the faster edge counts as that tenth (it may
     # pass through zero with a slow edge).
-    lines += pace + [f"let floor = tm/10", "let de = (abs(d0) + floor + abs(abs(d0) - floor))/2",
+    lines += pace + ["let floor = tm/10", "let de = (abs(d0) + floor + abs(abs(d0) - floor))/2",
                      f"let tm = (tm + de - abs(tm - de))/2/{TMAX_SHARE}"]
     lines += run_lines(["let stop = tc + 4*(abs(d0) + rc)"], measure) + ["let d0 = ok"]
     lines += [f"if d0 lt {number(UNMEASURED / 2)}"] + bracket
@@ -827,7 +827,7 @@ def search_lines(search, corner_):
                   "let k = k + 1", "end"]
     else:
         lines += ["let lowok = 1",
-                  f"while (hiok ne 0) and (lowok ne 0) and (k le {SCAN_POINTS})",
+                  f"while (hiok ne 0) and (lowok ne 0) and (k le {points})",
                   "let probe = hi - k*span", trial.format("probe")] + works + [
                   "if ok", "let upper = probe", "else", "let lower = probe", "let lowok = 0", "end",
                   "let k = k + 1", "end"]

@@ -230,6 +230,11 @@ disabled loop edge, a zero-delay arc, or a missing or unparsed report.
 (`make sta`, 2026-12-21, on the committed Liberty; the run takes under a
 second.)
 
+The path sums were checked once against the tables: with the c2_1 stages
+of step 6 at tt_025C_1v80, the six arcs of the rising latency read from
+the Liberty at the slews and loads that OpenSTA printed add up to
+0.79247 ns, against its 0.7925 ns.
+
 At tt, 0.5 V the rising latency is 0.831 times the tokens run's 1549 ns,
 and the two loop delays, one cycle of a four-phase stage, are 0.851 times
 its 1642 ns cycle. `make sta` fails outside 0.67 to 1.5, which catches a

@@ -454,3 +454,26 @@ other cores.  Release 1 is complete: eight cells, five with logic.
 
 All of `.ci/run` took 10.4 minutes; signoff ended SIGNOFF OPEN with only
 listed rows open.
+
+Step 7, the clean-clone run of commit 6aa5742 held to two cores
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), 2026-12-21
+08:42 to 09:08, on the 8-core machine while a helper's kit comparison ran
+on two of the other cores.  c2r_1 joins the library with its reset
+constraints, and `make sta` joins the run.
+
+- deps: 0 s
+- make: 133 s (67 s in step 6); c2r_1's route alone takes 82 s on one core
+- char: 822 s (221 s in step 6), past the 10-minute budget; c2r_1's delay
+  tables and its 18 reset searches a corner are about half of it (design
+  review DR38)
+- block: 6 s
+- signoff: 422 s (drc 11 s, abutment 17 s, lvs 8 s, pex 8 s, lef 6 s,
+  original 5 s, routed 21 s, logic 60 s, liberty 5 s, arcs 115 s, spec
+  370 s, rebuilt 4 s, faults 50 s); the spec check runs c2r_1's margin
+  search over 60 samples as well as c2_1's
+- tokens: 22 s
+- sta: 1 s
+- test: 150 s (579 tests, 146 s of them in pytest), past the 2-minute budget
+
+All of `.ci/run` took 26 minutes; signoff ended SIGNOFF OPEN with only
+listed rows open.
