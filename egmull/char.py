@@ -11,7 +11,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from . import cdl, logic
+from . import cdl, liberty, logic
 
 LIMITS = "signoff/egmull.limits.toml"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -630,18 +630,39 @@ def tables(subjects, corner_, point_list, found_points, leakages, found_leakage,
 # PUSH_OUT, the removal boundary where the standing output moves by STAND of
 # the swing.  The pulse width is the shortest high pulse of the clear pin
 # that leaves a held 1 cleared.
-CONSTRAINT_LOAD = 1e-15           # the lightest load of the tables
+#
+# A release near the removal boundary leaves the state node at its saddle,
+# from which it resolves either way over hundreds of microseconds at ss,
+# -40 C.  With half the swing as the limit the boundary lay on that saddle,
+# and ngspice's HSPICE-compatible mode, which signoff's runs take, moved it
+# by about a tenth, as much as the margin.  A tenth of the swing keeps the
+# boundary clear of the saddle.
+#
+# The tables have no load index, so each must hold at every load from the
+# lightest of the tables to the output's max_capacitance.  A heavier load
+# slows the output, so a release takes longer to reach the state node
+# through the keeper legs, whose gates are on the output, and recovery is
+# searched at max_capacitance.  A late release moves a light output
+# furthest, so removal is searched at the lightest load.  The pulse width
+# has no such order: a heavy output falls late under the pulse but also
+# rises late after it, while the keeper legs go on clearing the state node
+# (at ss_n40C_0v50 a pulse clears 50 fF sooner than 1 fF, at fs_125C_0v50
+# later), so it is searched at both and the longer is kept.
+LIGHTEST_LOAD = 1e-15
 CONSTRAINT_POINTS = 2             # the bottom and the middle of the falling index
 SCAN_POINTS = 8
 RECOVERY_SCAN_POINTS = 24         # the window above the lowest boundary can be a tenth of the span
 SEARCH_STEPS = 8
 WIDEN_STEPS = 6                   # a search's working end may triple this many times
 PUSH_OUT = 0.01
-STAND = 0.5
+STAND = 0.1
+CLEARED = 0.5                     # the highest an output may rise after a clearing pulse, in supplies
 STAND_WAIT = 30                   # steps a removal run waits after the later edge
 STAND_STEPS = 100                 # TMAX of a removal run, in steps
 HELD = 0.9                        # an output that ends beyond this share of the swing has switched
 PULSE_FLOOR = 1.05                # the shortest pulse tried, in ramps, so that it reaches the rail
+PULSE_WAIT = 10                   # a pulse's run lasts this many edge delays after the clear pin falls
+PULSE_STEPS = 100                 # TMAX of a pulse's run, in edge delays
 UNMEASURED = 1e30                 # left in a measure's vector when ngspice cannot take it
 CONSTRAINT_MARGIN = 1.1
 SEARCH_FIELDS = ("lo", "hi", "d0", "works", "fails", "tm")
@@ -657,11 +678,14 @@ class Search:
     related_transition: float     # s
     clear_transition: float       # s
     grid: tuple                   # (related index, clear index)
+    load: float = LIGHTEST_LOAD   # F
+    release: float = 0.0          # the clear pin's falling delay to the output at this load, s
 
     def label(self):
         side = "".join(f"{pin}{level}" for pin, level in sorted(self.side.items()))
         return (f"{self.subject.cell} {self.kind} of {self.subject.logic.clear} against {self.related} "
-                f"({side}), transitions {self.related_transition:.4g} s and {self.clear_transition:.4g} s")
+                f"({side}), transitions {self.related_transition:.4g} s and {self.clear_transition:.4g} s, "
+                f"load {self.load:.4g} F")
 
 
 def constraint_index(corner_):
@@ -682,11 +706,20 @@ def held_vectors(cell_logic):
     return found
 
 
-def searches(subject, corner_):
+def searches(subject, corner_, heavy, releases):
+    """Every search of the clear pin, with heavy the output's max_capacitance (F).
+
+    releases maps each load to the delay from the clear pin's fall to the
+    output's rise at the pulse's transition (s), which a pulse too short to
+    clear the cell takes to show.
+    """
     cell_logic = subject.logic
     clear = cell_logic.clear
     if not clear:
         return []
+    if not heavy >= LIGHTEST_LOAD:
+        raise CharError(f"{corner_.name}: {subject.cell}'s max_capacitance {heavy:.4g} F lies under the "
+                        "lightest load of the tables")
     index = constraint_index(corner_)
     result = []
     others = [pin for pin in cell_logic.inputs if pin != clear]
@@ -694,15 +727,20 @@ def searches(subject, corner_):
         side = {other: 1 for other in others if other != pin}
         for i, related in enumerate(index):
             for j, released in enumerate(index):
-                for kind in ("recovery", "removal"):
-                    result.append(Search(0, subject, kind, pin, side, related, released, (i, j)))
+                result.append(Search(0, subject, "recovery", pin, side, related, released, (i, j), heavy))
+                result.append(Search(0, subject, "removal", pin, side, related, released, (i, j), LIGHTEST_LOAD))
+    for load in sorted({LIGHTEST_LOAD, heavy}):
+        if load not in releases:
+            raise CharError(f"{corner_.name}: {subject.cell} has no release delay at {load:.4g} F for its pulse")
     for vector in held_vectors(cell_logic):
-        result.append(Search(0, subject, "pulse", clear, vector, index[0], index[0], (0, 0)))
+        for load in sorted({LIGHTEST_LOAD, heavy}):
+            result.append(Search(0, subject, "pulse", clear, vector, index[0], index[0], (0, 0), load,
+                                 releases[load]))
     return result
 
 
 def constraint_harness(subject):
-    """Each input with its own edge time, ramp and pulse width, and the lightest load."""
+    """Each input with its own edge time, ramp and pulse width, and a load that each search sets."""
     tag, cell_logic = subject.tag, subject.logic
     lines = [f"* {subject.cell}", f"V{tag}_vdd {tag}_vdd 0 {{vdd}}"]
     for pin in cell_logic.inputs:
@@ -714,7 +752,8 @@ def constraint_harness(subject):
     nets = " ".join(subject.net(port) for port in subject.ports)
     lines.append(f"X{tag} {nets} {subject.cell}")
     out = f"{tag}_{cell_logic.output.lower()}"
-    lines.append(f"C{tag}_load {out} 0 {number(CONSTRAINT_LOAD)}")
+    lines.append(f".param {tag}_load={number(LIGHTEST_LOAD)}")
+    lines.append(f"C{tag}_load {out} 0 {{{tag}_load}}")
     lines.append(f".nodeset v({out})={{{tag}_q*vdd}}")
     lines.append(".save " + " ".join(f"v({tag}_{pin.lower()})" for pin in cell_logic.inputs + (cell_logic.output,)))
     return lines
@@ -744,7 +783,8 @@ def search_lines(search, corner_):
         if pin in search.side:
             p, level = f"{tag}_{pin.lower()}", number(search.side[pin] * vdd)
             lines += [f"alterparam {p}_b={level}", f"alterparam {p}_a={level}"]
-    lines += [f"alterparam {c}_ramp={number(ramp_c)}", f"alterparam {r}_ramp={number(ramp_r)}",
+    lines += [f"alterparam {tag}_load={number(search.load)}",
+              f"alterparam {c}_ramp={number(ramp_c)}", f"alterparam {r}_ramp={number(ramp_r)}",
               f"let rc = {number(ramp_c)}", f"let rr = {number(ramp_r)}"]
 
     if search.kind == "pulse":
@@ -755,11 +795,20 @@ def search_lines(search, corner_):
         first = [f"let stop = tc + {number(corner_.wait)}", f"let tm = stop/{COARSE_STEPS}"]
         measure = [f"let dq = {number(UNMEASURED)}", f"meas tran dq {edge}", "let okq = dq"]
         trial = "let w = {}"
-        works = run_lines([f"alterparam {c}_w = $&w", "let stop = tc + w + 10*(abs(d0) + rc)"],
+        # A pulse that leaves the state node set lets the output rise again
+        # after the clear pin falls, within about the clear pin's release
+        # delay, which the falling delay d0 does not bound.  At sf, -40 C that
+        # wait is a millisecond, so the run takes the coarser TMAX of a removal
+        # run, since only the output's peak and end are read.
+        works = run_lines([f"alterparam {c}_w = $&w",
+                           f"let wait = abs(d0) + {number(search.release)} + rc",
+                           f"let stop = tc + w + {PULSE_WAIT}*wait",
+                           f"let tw = (wait/{PULSE_STEPS} + tm + abs(wait/{PULSE_STEPS} - tm))/2"],
                           ["let after = time ge tc + w",
                            f"let peak = vecmax({out}*after)",
                            f"let yend = {out}[length({out}) - 1]",
-                           f"let okq = (peak lt {number(STAND * vdd)}) and (yend lt {number((1 - HELD) * vdd)})"])
+                           f"let okq = (peak lt {number(CLEARED * vdd)}) and (yend lt {number((1 - HELD) * vdd)})"],
+                          tmax="tw")
         bracket = [f"let lo = {number(PULSE_FLOOR)}*rc", "let hi = 2*(abs(d0) + rc)"]
         pace = ["let tm = rc"]
     else:
@@ -844,6 +893,11 @@ def search_lines(search, corner_):
 
 def constraint_deck(subject, corner_, search_list, root):
     lines = deck_head(f"egmull reset constraints at {corner_.name}", [subject], corner_, root)
+
+    # Gear's method, as signoff's arcs check takes it: with the trapezoidal
+    # rule one trial at fs_125C_0v50 with 50 fF on Y stopped on a too small
+    # step at its last time point.
+    lines.append(".options method=gear")
     lines += constraint_harness(subject)
     lines += [".control", "set num_threads=1"]
     for search in search_list:
@@ -917,9 +971,24 @@ def constraint_tables(subject, corner_, search_list, found):
     return {"constraints": result, "pulse_width": max(pulses)}
 
 
-def characterise_constraints(subject, corner_, run_dir, root=None, log_text=None, stored_deck=None):
+def release_delay(data, subject, corner_, load):
+    """The clear pin's falling delay to the output's rise from its own table, at the pulse's transition."""
+    clear = subject.logic.clear
+    arcs = [arc for arc in data["cells"][subject.cell]["arcs"]
+            if arc["pin"] == clear and arc["pin_edge"] == "fall" and arc["output_edge"] == "rise"]
+    if len(arcs) != 1:
+        raise CharError(f"{corner_.name}: {subject.cell} has {len(arcs)} tables of {clear} falling to the output rising")
+    arc = arcs[0]
+    try:
+        return liberty.lookup((arc["transitions"], data["loads"], arc["delay"]), constraint_index(corner_)[0], load)
+    except liberty.LibertyError as e:
+        raise CharError(f"{corner_.name}: {subject.cell} {clear} falling: {e}")
+
+
+def characterise_constraints(subject, corner_, heavy, releases, run_dir, root=None, log_text=None,
+                             stored_deck=None):
     root = root or os.environ.get("PDK_ROOT", "")
-    search_list = searches(subject, corner_)
+    search_list = searches(subject, corner_, heavy, releases)
     for number_, search in enumerate(search_list):
         search.index = number_
     text = constraint_deck(subject, corner_, search_list, root)
@@ -960,14 +1029,24 @@ def run_corner(corner_, cells, build, reread=False):
         run_dir = os.path.join(build, "run", "char", corner_.name, subject.cell)
         log_text, stored = (read_run(run_dir, corner_.name) if reread else (None, None))
         one = characterise([subject], corner_, run_dir, log_text=log_text, stored_deck=stored)
-        if subject.logic.clear:
-            log_text, stored = (read_run(run_dir, corner_.name, "constraints") if reread else (None, None))
-            one["cells"][subject.cell].update(
-                characterise_constraints(subject, corner_, run_dir, log_text=log_text, stored_deck=stored))
         if data is None:
             data = one
         else:
             data["cells"].update(one["cells"])
+
+    # The reset constraints come last, since max_capacitance depends on every
+    # cell's tables.
+    capacitances = liberty.max_capacitances(data, liberty.max_transitions(data))
+    for subject in subjects:
+        if not subject.logic.clear:
+            continue
+        run_dir = os.path.join(build, "run", "char", corner_.name, subject.cell)
+        log_text, stored = (read_run(run_dir, corner_.name, "constraints") if reread else (None, None))
+        heavy = capacitances[subject.cell, subject.logic.output]
+        releases = {load: release_delay(data, subject, corner_, load) for load in (LIGHTEST_LOAD, heavy)}
+        data["cells"][subject.cell].update(
+            characterise_constraints(subject, corner_, heavy, releases, run_dir, log_text=log_text,
+                                     stored_deck=stored))
     data["seconds"] = round(time.monotonic() - start, 1)
     path = os.path.join(build, "char", f"{corner_.name}.json")
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -985,7 +1064,6 @@ def main(argv):
     ap.add_argument("--build", default="build")
     ap.add_argument("--reread", action="store_true", help="read the last run's logs again instead of simulating")
     args = ap.parse_args(argv)
-    from . import liberty
     try:
         chosen = corners()
         if args.corner:

@@ -15,8 +15,13 @@ def reset_subject():
                         logic.logic("egmull__c2r_1"), tag="c0")
 
 
+HEAVY = 50e-15
+RELEASES = {1e-15: 300e-9, HEAVY: 480e-9}
+PULSES = (16, 17, 18, 19)
+
+
 def numbered():
-    found = char.searches(reset_subject(), TT)
+    found = char.searches(reset_subject(), TT, HEAVY, RELEASES)
     for index, search in enumerate(found):
         search.index = index
     return found
@@ -34,10 +39,81 @@ def search_line(text, index):
 def test_every_release_and_pulse_is_searched():
     found = numbered()
     kinds = [(search.kind, search.related, tuple(sorted(search.side.items())), search.grid) for search in found]
-    assert len(found) == 18
+    assert len(found) == 20
     assert kinds.count(("recovery", "A", (("B", 1),), (0, 1))) == 1
     assert kinds.count(("removal", "B", (("A", 1),), (1, 0))) == 1
-    assert [search.side for search in found if search.kind == "pulse"] == [{"A": 0, "B": 1}, {"A": 1, "B": 0}]
+    pulses = [(search.side, search.load) for search in found if search.kind == "pulse"]
+    assert pulses == [({"A": 0, "B": 1}, 1e-15), ({"A": 0, "B": 1}, HEAVY),
+                      ({"A": 1, "B": 0}, 1e-15), ({"A": 1, "B": 0}, HEAVY)]
+    assert [search.index for search in found if search.kind == "pulse"] == list(PULSES)
+
+
+def test_recovery_takes_the_heavy_load_removal_the_lightest_and_the_pulse_both():
+    loads = {}
+    for search in numbered():
+        loads.setdefault(search.kind, set()).add(search.load)
+    assert loads == {"recovery": {HEAVY}, "pulse": {char.LIGHTEST_LOAD, HEAVY}, "removal": {char.LIGHTEST_LOAD}}
+
+
+def test_heavy_load_under_the_lightest_fails():
+    with pytest.raises(CharError, match="lies under the lightest load"):
+        char.searches(reset_subject(), TT, 0.5e-15, RELEASES)
+
+
+def test_pulse_without_its_release_delay_fails():
+    with pytest.raises(CharError, match="no release delay at 5e-14 F"):
+        char.searches(reset_subject(), TT, HEAVY, {1e-15: 300e-9})
+
+
+def test_constraint_deck_takes_gears_method(tmp_path):
+    netlist = tmp_path / "egmull__c2r_1.spice"
+    netlist.write_text(".subckt egmull__c2r_1 A B R Y VPWR VGND VPB VNB\n.ends\n")
+    subject = reset_subject()
+    subject.netlist = str(netlist)
+    text = char.constraint_deck(subject, TT, numbered()[:1], "/unused")
+    assert text.splitlines().count(".options method=gear") == 1
+
+
+def test_each_search_sets_its_load_and_the_pulse_waits_for_the_release():
+    found = numbered()
+    removal = next(search for search in found if search.kind == "removal")
+    assert "alterparam c0_load=1e-15" in char.search_lines(removal, TT)
+    for search, release in ((found[16], "3e-07"), (found[17], "4.8e-07")):
+        lines = char.search_lines(search, TT)
+        assert f"alterparam c0_load={char.number(search.load)}" in lines
+        assert f"let wait = abs(d0) + {release} + rc" in lines
+        assert f"let stop = tc + w + {char.PULSE_WAIT}*wait" in lines
+    harness = "\n".join(char.constraint_harness(reset_subject()))
+    assert "Cc0_load c0_y 0 {c0_load}" in harness
+
+
+def test_removal_stands_within_a_tenth_of_the_swing_and_a_pulse_clears_under_half():
+    found = numbered()
+    removal = "\n".join(char.search_lines(next(search for search in found if search.kind == "removal"), TT))
+    pulse = "\n".join(char.search_lines(found[16], TT))
+    assert "let okq = peak lt 0.05" in removal
+    assert "(peak lt 0.25) and (yend lt 0.05)" in pulse
+
+
+def release_data(delay):
+    arc = {"pin": "R", "pin_edge": "fall", "output_edge": "rise", "transitions": [24e-9, 120e-9], "delay": delay}
+    other = dict(arc, pin_edge="rise", output_edge="fall", delay=[[1.0, 1.0], [1.0, 1.0]])
+    return {"loads": [1e-15, 50e-15], "cells": {"egmull__c2r_1": {"arcs": [other, arc]}}}
+
+
+def test_release_delay_reads_the_clear_pins_falling_table_at_the_load():
+    data = release_data([[100e-9, 400e-9], [200e-9, 800e-9]])
+    assert char.release_delay(data, reset_subject(), TT, 50e-15) == pytest.approx(400e-9)
+    assert char.release_delay(data, reset_subject(), TT, 25.5e-15) == pytest.approx(250e-9)
+
+
+def test_release_delay_without_its_table_or_outside_it_fails():
+    data = release_data([[100e-9, 400e-9], [200e-9, 800e-9]])
+    data["cells"]["egmull__c2r_1"]["arcs"].pop()
+    with pytest.raises(CharError, match="0 tables of R falling"):
+        char.release_delay(data, reset_subject(), TT, 50e-15)
+    with pytest.raises(CharError, match="lies outside"):
+        char.release_delay(release_data([[1e-9, 1e-9], [1e-9, 1e-9]]), reset_subject(), TT, 60e-15)
 
 
 def test_held_vectors_are_those_with_the_inputs_apart():
@@ -47,7 +123,7 @@ def test_held_vectors_are_those_with_the_inputs_apart():
 def test_cell_without_a_clear_pin_has_no_search():
     subject = char.Subject("egmull__c2_1", "unused.spice", ("A", "B", "Y", "VPWR", "VGND", "VPB", "VNB"),
                            logic.logic("egmull__c2_1"), tag="c0")
-    assert char.searches(subject, TT) == []
+    assert char.searches(subject, TT, HEAVY, {}) == []
 
 
 def test_deck_echoes_one_line_a_search():
@@ -55,13 +131,13 @@ def test_deck_echoes_one_line_a_search():
     for search in numbered():
         lines += char.search_lines(search, TT)
     echoes = [line for line in lines if line.startswith('echo "search ')]
-    assert len(echoes) == 18 and echoes[0].startswith('echo "search 0 lo=')
+    assert len(echoes) == 20 and echoes[0].startswith('echo "search 0 lo=')
 
 
 # LOG READING
 def test_clean_log_gives_every_bracket():
     found = char.read_searches(clean_text(), TT.name, numbered())
-    assert len(found) == 18
+    assert len(found) == 20
     assert all(values["hi"] > values["lo"] for values in found.values())
 
 
@@ -116,11 +192,11 @@ def test_value_moves_the_working_end_away_from_the_boundary(high, value):
     assert char.constraint_value({"lo": high - 1e-9, "hi": high}) == pytest.approx(value)
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_pulse_width_is_the_longer_of_the_two_held_states(order):
+@pytest.mark.parametrize("longest", PULSES)
+def test_pulse_width_is_the_longest_over_held_states_and_loads(longest):
     text = clean_text()
-    widths = (1e-7, 3e-7)
-    for index, width in zip((16, 17), (widths[order[0]], widths[order[1]])):
+    for index in PULSES:
+        width = 3e-7 if index == longest else 1e-7 + index * 1e-9
         text = text.replace(search_line(text, index),
                             f"search {index} lo={width * 0.99:g} hi={width:g} d0=3e-08 works=1 fails=1 tm=1e-09")
     found = char.read_searches(text, TT.name, numbered())

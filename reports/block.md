@@ -44,10 +44,11 @@ C-element without a reset would keep whatever level it powered up with, and
 a stage cleared by its neighbours alone is not possible in this pipeline.
 With c2r_1 each Y is low under the reset and each state node is set high by
 the keeper, so the release leaves every stage empty. The environment holds
-the reset for four stage delays (1.4 us at tt, 140 us at ss), 3.4 and 3.6
-times c2r_1's minimum pulse width on R (413 ns at tt and 38.8 us at ss in
-the committed Liberty), and then waits for in_ack and out_req to be low
-before it sends.
+the reset for four stage delays (1.4 us at tt, 140 us at ss), 3.3 and 4.0
+times c2r_1's minimum pulse width on R (422 ns at tt and 34.8 us at ss in
+the committed Liberty, each the width that clears every load on Y up to
+max_capacitance), and then waits for in_ack and out_req to be low before
+it sends.
 
 ## Acknowledge join
 
@@ -67,18 +68,18 @@ the table gives at the fastest point of its Liberty (the shortest input
 transition and 1 fF), against the stages' own minimum reset pulse. The
 range is over the three inputs, C being the fastest.
 
-| corner | c3_1 fall | c2r_1 min pulse width on R | reset in the tokens run |
+| corner | c3_1 fall | c2r_1 min pulse width on R, 1 fF to max_capacitance | reset in the tokens run |
 |---|---|---|---|
-| tt_025C_0v50 | 413 to 439 ns | 413 ns | 1.4 us |
-| ss_n40C_0v50 | 43.7 to 46.3 us | 38.8 us | 140 us |
-| sf_n40C_0v50 | 87.9 to 95.6 us | 82.9 us | not run |
-| fs_125C_0v50 | 16.0 to 16.6 ns | 39.0 ns | not run |
-| tt_025C_1v80 | 0.292 to 0.315 ns | 0.128 ns | not run |
+| tt_025C_0v50 | 413 to 439 ns | 422 ns | 1.4 us |
+| ss_n40C_0v50 | 43.7 to 46.3 us | 34.8 us | 140 us |
+| sf_n40C_0v50 | 87.9 to 95.6 us | 102 us | not run |
+| fs_125C_0v50 | 16.0 to 16.6 ns | 129 ns | not run |
+| tt_025C_1v80 | 0.292 to 0.315 ns | 0.211 ns | not run |
 
 (Read from the committed Liberty on 2026-12-21.)
 
 The tokens run holds the reset for 3.2 times the join's slowest clearing at
-tt and 3.0 times at ss. At tt, ss, sf and 1.8 V the join's slowest input
+tt and 3.0 times at ss. At tt, ss and 1.8 V the join's slowest input
 needs longer than the stages' minimum pulse, so a reset that meets only c2r_1's pulse width
 can release the block with the join still high. That is harmless. Stage 3
 is empty after the release, so stage 4 has A low, and a join that is still

@@ -193,38 +193,74 @@ low) R falls and A or B falls with the other input high.  If R is
 released early enough, Y rises and holds (recovery), and if late enough,
 Y stays low (removal).  Each is a table of the falling input's transition
 by R's transition, at the bottom and the middle of the corner's falling
-index, with 1 fF on Y.  A search halves the offset between the two 50 %
-points eight times after a scan brackets it, and the table takes the
-working end moved a tenth of its size away from the boundary.  Recovery
-is met when the release still raises Y within 1 % of its own delay with
-the other input held, and removal when Y moves by less than half the
-supply.  These are the definitions that signoff's arcs check simulates,
-at one grid point of each table, with the cell working at the table's
-value and disturbed short of it.  Recovery is not monotonic in the
-offset, because the falling input slows Y's rise by 1 to 1.6 % in a band
-above the lowest boundary, and the table carries the lowest boundary
-(design review DR36).  Negative values are real: the release may come
-that long after the input's fall and still raise Y.
+index.  A search halves the offset between the two 50 % points eight
+times after a scan brackets it, and the table takes the working end moved
+a tenth of its size away from the boundary.  Recovery is met when the
+release still raises Y within 1 % of its own delay with the other input
+held, as signoff's arcs check defines it.  Removal is met when Y stays
+within 10 % of the supply from ground.  Near the removal boundary the
+state node is left at its saddle and resolves slowly, either way, so a
+boundary at half the supply lay on the saddle and moved by about a tenth,
+as much as the margin, between ngspice's plain and HSPICE-compatible
+modes at ss (a sweep of one removal point with 1 fF, run on 2026-12-21
+and not committed).  Recovery is not monotonic in the offset, because the
+falling input slows Y's rise by 1 to 1.6 % in a band above the lowest
+boundary, and the table carries the lowest boundary (design review DR36).
+At max_capacitance every recovery is positive, so R must be released
+before A or B falls.
 
 The minimum pulse width of R is the shortest high pulse that clears a held
-1 with A and B apart, so that Y stays low after R falls, taken from the
-slower of the two held states.  A shorter pulse pulls Y low and lets it
-rise again.  It is written as a `min_pulse_width` timing group on R with a
-scalar `rise_constraint`, which signoff's arcs check simulates (with
-`min_pulse_width_high` it notes the entry as not simulated).
+1 with A and B apart, so that Y stays under half the supply after R falls
+and ends within 10 % of ground, taken from the slower of the two held
+states.  A shorter pulse pulls Y low and lets it rise again, about one
+release delay of R after R falls (144 us into 50 fF at sf), so each trial
+waits ten times the sum of R's two delays and its ramp.  It is written as
+a `min_pulse_width` timing group on R with a scalar `rise_constraint`
+(with `min_pulse_width_high` signoff notes the entry as not simulated).
+
+The constraint tables have no load index, so each value must hold at
+every load on Y from 1 fF to the output's max_capacitance (50 fF, and
+43.6 fF at tt_025C_1v80).  A heavier Y turns the keeper legs later, so
+recovery is searched at max_capacitance.  A late release moves a light Y
+furthest, so removal is searched at 1 fF.  The pulse width has no such
+order.  A heavy Y falls late under the pulse, but it also rises late after
+it while the keeper legs go on clearing the state node, so at ss and sf a
+pulse clears 50 fF sooner than 1 fF, and at tt and fs later.  It is
+searched at both loads and the longest of the four searches is kept.
+
+signoff's arcs check simulates each constraint at one grid point with
+1 fF on Y.  There the recovery and the pulse width that hold at
+max_capacitance are longer than needed, and it reports them as too much,
+so those items are listed in `signoff/pending` with the reason.  The
+bench `reset_limits_c2r_1` (`python3 -m egmull.checks.resetlimits`)
+stands in.  At every corner it simulates the committed Liberty's recovery
+and removal at every point of their tables, and its pulse width on each
+held 1, each at 1 fF, 20 fF and max_capacitance, from signoff's extracted
+netlist in signoff's own ngspice set-up.  Its rows hold the definitions
+above: after a pulse Y stays under half the supply and ends within 10 %
+of ground (`c2r_1_pulse_clears`, `c2r_1_pulse_ends_low`), after a
+recovery Y stays above half the supply once it has crossed it and ends
+within 10 % of the rail (`c2r_1_recovery_rises`,
+`c2r_1_recovery_ends_high`), and after a removal Y stays under half the
+supply and ends within 10 % of ground (`c2r_1_removal_stands`,
+`c2r_1_removal_ends_low`).  Each phase of its runs lasts ten times the
+slowest delay of c2r_1's tables at the heaviest load.
 
 | corner | R rising to Y falling | R falling to Y rising | recovery against A / B | removal against A / B | pulse width |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 96 ps | 235 ps | -15.9 / -2.5 ps | 70.6 / 49.5 ps | 0.133 ns |
-| tt_025C_0v50 | 176 ns | 302 ns | -64.9 / -45.0 ns | 316 / 249 ns | 437 ns |
-| ss_n40C_0v50 | 10.3 us | 31.3 us | -5.48 / -3.73 us | 27.6 / 22.0 us | 41.3 us |
-| sf_n40C_0v50 | 5.06 us | 76.0 us | -14.7 / -4.13 us | 85.7 / 66.6 us | 87.2 us |
-| fs_125C_0v50 | 84.4 ns | 7.17 ns | -1.23 / -0.79 ns | 5.44 / 5.06 ns | 41.0 ns |
+| tt_025C_1v80 | 95 ps | 232 ps | 191 / 202 ps | 113 / 86.1 ps | 211 ps |
+| tt_025C_0v50 | 174 ns | 297 ns | 189 / 267 ns | 412 / 341 ns | 422 ns |
+| ss_n40C_0v50 | 10.1 us | 30.7 us | 17.6 / 27.1 us | 34.0 / 28.3 us | 34.8 us |
+| sf_n40C_0v50 | 5.19 us | 75.0 us | 44.5 / 86.5 us | 98.6 / 78.1 us | 102 us |
+| fs_125C_0v50 | 83.4 ns | 6.94 ns | 2.85 / 4.02 ns | 9.70 / 9.47 ns | 129 ns |
 
 Delays are at the middle transition and 20 fF, constraints at the bottom
-grid point (committed Liberty of 2026-12-21, 8-core machine).  The
-constraint searches cost 130 to 190 s of CPU a corner, more than c2r_1's
-delay tables at every corner but sf (section "Cost").
+grid point, recovery at max_capacitance, removal at 1 fF and the pulse
+width the longer of the two loads (committed Liberty, from `make -j5 lib`
+on the 8-core machine on 2026-12-21).  In that run the constraint searches
+took 127 to 155 s a corner on one thread, and 396 s at sf, where the
+recovery runs at 50 fF wait for R's release delay of 144 us with a step
+bounded by the 0.93 us ramp.
 
 ## Results
 
