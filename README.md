@@ -80,6 +80,11 @@ level, at two more sites and 40 % more leakage, and the study keeps its
 figures.  Rows `c3_1_own_vmin` and `c3_1_own_vmin_mismatch` hold the stated
 supply, and the row 10 mV below fails and is listed.
 
+The stated supplies are each C-element's own, with ideal 100 ps input
+edges.  inv_1, inv_2 and buf_2 are held at 0.5 V only.  Under it, at fs,
+125 C over mismatch, their low output fails, and a block built from them
+can stall.
+
 Each logic cell is characterised from its extracted netlist at the five
 corners of the specification into `lib/egmull__CORNER.lib` (c2_1 as a
 `statetable` with a `when` on each arc), and its Verilog model in `verilog/`
