@@ -2,11 +2,10 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
-from .. import liberty
+from .. import char, liberty
 
 CELL = "egmull__c2r_1"
 CLEAR = "R"
@@ -50,10 +49,9 @@ class Limits:
 
 
 def unit_of(text, known, what):
-    match = re.fullmatch(r"\s*1?\s*([a-zA-Z]+)\s*", text or "")
-    if not match or match.group(1).lower() not in known:
+    if text.lower() not in known:
         raise ResetError(f"the Liberty's {what} reads '{text}'")
-    return known[match.group(1).lower()]
+    return known[text.lower()]
 
 
 def attribute(group, name, where):
@@ -76,11 +74,9 @@ def read_limits(text):
         if len(cells) != 1:
             raise ResetError(f"the Liberty has {len(cells)} cells {CELL}")
         cell = cells[0]
-        time_unit = unit_of(library.attributes.get("time_unit"), TIME_UNITS, "time_unit")
-        load = library.complex.get("capacitive_load_unit", [[]])[0]
-        if len(load) != 2:
-            raise ResetError(f"the Liberty's capacitive_load_unit reads {load}")
-        load_unit = float(load[0]) * unit_of(load[1], LOAD_UNITS, "capacitive_load_unit")
+        time_text, load_text = liberty.units(library)
+        time_unit = unit_of(time_text, TIME_UNITS, "time_unit")
+        load_unit = unit_of(load_text, LOAD_UNITS, "capacitive_load_unit")
         vdd = attribute(library, "nom_voltage", "the library")
         lower = attribute(library, "slew_lower_threshold_pct_fall", "the library")
         upper = attribute(library, "slew_upper_threshold_pct_fall", "the library")
@@ -333,21 +329,12 @@ def run(lib_path, corner_name, header, netlist, run_dir):
     except OSError as e:
         raise ResetError(f"cannot read {lib_path}: {e.strerror}")
     case_list = cases(limits)
-    os.makedirs(run_dir, exist_ok=True)
-    deck_path = os.path.join(run_dir, "resetlimits.sp")
-    log_path = os.path.join(run_dir, "resetlimits.log")
-    with open(deck_path, "w") as f:
-        f.write(deck(case_list, limits, corner_name, header, netlist))
     try:
-        with open(log_path, "w") as log:
-            proc = subprocess.run(["ngspice", "-b", deck_path], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
-                                  env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except OSError as e:
-        raise ResetError(f"cannot run ngspice: {e.strerror}")
-    if proc.returncode != 0:
-        raise ResetError(f"ngspice exited with {proc.returncode}; see {log_path}")
-    with open(log_path, errors="replace") as f:
-        found = read_log(f.read(), case_list, limits.vdd)
+        log_text = char.run_ngspice(deck(case_list, limits, corner_name, header, netlist), run_dir, corner_name,
+                                    name="resetlimits")
+    except char.CharError as e:
+        raise ResetError(str(e))
+    found = read_log(log_text, case_list, limits.vdd)
     return limits, case_list, found, judge(case_list, found)
 
 

@@ -243,8 +243,11 @@ recovery Y stays above half the supply once it has crossed it and ends
 within 10 % of the rail (`c2r_1_recovery_rises`,
 `c2r_1_recovery_ends_high`), and after a removal Y stays under half the
 supply and ends within 10 % of ground (`c2r_1_removal_stands`,
-`c2r_1_removal_ends_low`).  Each phase of its runs lasts ten times the
-slowest delay of c2r_1's tables at the heaviest load.
+`c2r_1_removal_ends_low`).  A clean rise reads just above half the supply
+in `c2r_1_recovery_rises`, whose lowest level after the crossing is the
+crossing itself, so that row shows no margin and catches a Y that falls
+back.  Each phase of the bench's runs lasts ten times the slowest delay of
+c2r_1's tables at the heaviest load.
 
 | corner | R rising to Y falling | R falling to Y rising | recovery against A / B | removal against A / B | pulse width |
 |---|---|---|---|---|---|
