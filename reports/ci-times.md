@@ -617,3 +617,28 @@ block, and every logic cell is routed again with the router's cuts.
 All of `.ci/run` took 30 minutes; signoff ended SIGNOFF OPEN with only
 listed rows open.  The run on six cores took 19 minutes (char 610 s,
 signoff 222 s, test 213 s).
+
+After step 8, the clean-clone run of commit 1890c94 held to two cores
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), 2026-12-21
+22:30 to 23:09, on the 8-core machine while a second clean-clone run of the
+same commit used the other six cores.  c2r_1's reset constraints are
+searched at max_capacitance as well as 1 fF, and signoff runs the bench
+`reset_limits_c2r_1` at every corner.
+
+- deps: 0 s
+- make: 169 s (120 s in step 8)
+- char: 1174 s (967 s in step 8), past the 10-minute budget; the sf corner
+  alone takes about 875 s, 396 s of it in c2r_1's reset searches
+- block: 9 s
+- signoff: 710 s (drc 15 s, abutment 29 s, lvs 12 s, pex 12 s, lef 9 s,
+  original 6 s, routed 18 s, logic 64 s, liberty 9 s, arcs 124 s, spec
+  667 s, rebuilt 8 s, faults 42 s)
+- tokens: 30 s
+- sta: 1 s
+- test: 216 s (906 tests, 212 s of them in pytest), past the 2-minute
+  budget
+
+All of `.ci/run` took 38.5 minutes, under the 45 minutes at which a landing
+cuts work first; signoff ended SIGNOFF OPEN with only listed rows open.
+The run on six cores took 25 minutes (make 85 s, char 816 s, signoff
+326 s, test 230 s).
