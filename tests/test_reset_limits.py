@@ -3,10 +3,12 @@ import os
 import pytest
 
 from conftest import CASES, ROOT
+from egmull import liberty
 from egmull.checks import resetlimits
 from egmull.checks.resetlimits import ResetError
 
 LIB = os.path.join(ROOT, "lib", "egmull__tt_025C_1v80.lib")
+LIB_0V50 = os.path.join(ROOT, "lib", "egmull__tt_025C_0v50.lib")
 CLEAN = os.path.join(CASES, "resetlimits_clean.txt")
 
 
@@ -38,10 +40,29 @@ def test_liberty_gives_every_table_and_the_pulse_in_seconds():
     index_1, index_2, rows = found.tables["recovery", "A"]
     assert index_1 == pytest.approx([20e-12, 100e-12])
     assert len(rows) == 2 and len(rows[0]) == 2
-    assert 10e-12 < found.pulse_width < 10e-9
+    index, widths = found.pulse
+    assert len(widths) == max(1, len(index)) and all(10e-12 < width < 10e-9 for width in widths)
     assert 1e-15 < found.max_capacitance <= 50e-15
     assert found.slew_span == pytest.approx(0.6)
-    assert found.settle > 10 * found.pulse_width
+    points = pytest.approx([20e-12, 50e-12, 100e-12, 200e-12, 500e-12])
+    assert found.falls == {"A": points, "B": points, "R": points}
+    assert list(found.edges) == points
+
+
+def test_falls_are_the_falling_index_and_the_pulse_takes_both_edges_up_to_max_transition():
+    found = resetlimits.read_limits(open(LIB_0V50).read())
+    falls = [24e-9, 60e-9, 120e-9, 240e-9, 600e-9]
+    assert found.falls["A"] == pytest.approx(falls) and found.falls["R"] == pytest.approx(falls)
+    assert list(found.edges) == pytest.approx(sorted(falls + [30e-9, 75e-9, 150e-9, 300e-9]))
+
+
+def test_settle_is_ten_slowest_delays_at_the_heaviest_load_and_the_slowest_transition():
+    found = limits()
+    for transition in (20e-12, 500e-12, 1e-9):
+        slowest = max(liberty.lookup(table_, min(max(transition, table_[0][0]), table_[0][-1]), table_[1][-1])
+                      for table_ in found.delays)
+        assert resetlimits.settle(found, transition) == pytest.approx(10 * slowest)
+    assert resetlimits.settle(found, 500e-12) > resetlimits.settle(found, 20e-12)
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -56,6 +77,27 @@ def test_missing_or_garbled_liberty_fails(old, new, words):
         resetlimits.read_limits(text.replace(old, new, 1))
 
 
+def pulse_group(body):
+    text = f'library (x) {{ group (y) {{ {body} }} }}'
+    return liberty.parse(text).find("group")[0]
+
+
+def test_pulse_reads_a_scalar_or_a_table_over_the_clear_pins_transition():
+    assert resetlimits.read_pulse(pulse_group('values ("0.2");'), 1e-9, "R") == ([], [pytest.approx(0.2e-9)])
+    index, widths = resetlimits.read_pulse(pulse_group('index_1 ("0.1, 0.5"); values ("0.2, 0.9");'), 1e-9, "R")
+    assert index == pytest.approx([0.1e-9, 0.5e-9]) and widths == pytest.approx([0.2e-9, 0.9e-9])
+
+
+@pytest.mark.parametrize("body, words", [
+    ('index_1 ("0.1, 0.5"); values ("0.2");', "holds 1 values for 2 transitions"),
+    ('index_1 ("0.5, 0.1"); values ("0.2, 0.9");', "do not rise"),
+    ('index_1 ("0.1, 0.5");', "holds 0 values"),
+])
+def test_garbled_pulse_table_fails(body, words):
+    with pytest.raises(ResetError, match=words):
+        resetlimits.read_pulse(pulse_group(body), 1e-9, "R")
+
+
 def test_missing_recovery_table_fails():
     text = lib_text()
     start = text.index('cell ("egmull__c2r_1")')
@@ -65,9 +107,38 @@ def test_missing_recovery_table_fails():
                                                               'timing_type : "skew_falling";', 1))
 
 
+def test_max_transition_under_every_delay_table_point_fails():
+    text = lib_text()
+    start = text.index('cell ("egmull__c2r_1")')
+    with pytest.raises(ResetError, match="no delay table from A up to its max_transition"):
+        resetlimits.read_limits(text[:start] + text[start:].replace("max_transition : 0.5;",
+                                                                    "max_transition : 0.01;", 1))
+
+
 def test_cut_liberty_fails():
     with pytest.raises(ResetError):
         resetlimits.read_limits(lib_text()[:5000])
+
+
+# READING A TABLE AS A TIMING TOOL DOES
+def test_a_table_reads_linearly_between_its_points_and_past_them():
+    assert resetlimits.read_1d([1.0, 3.0], [10.0, 30.0], 2.0) == pytest.approx(20.0)
+    assert resetlimits.read_1d([1.0, 3.0], [10.0, 30.0], 5.0) == pytest.approx(50.0)
+    assert resetlimits.read_1d([1.0, 3.0], [10.0, 30.0], 0.0) == pytest.approx(0.0)
+    assert resetlimits.read_1d([1.0, 3.0, 4.0], [10.0, 30.0, 20.0], 6.0) == pytest.approx(0.0)
+    assert resetlimits.read_1d([], [7.0], 99.0) == 7.0
+    assert resetlimits.read_1d([2.0], [7.0], 99.0) == 7.0
+    table_ = ([1.0, 3.0], [10.0, 20.0], [[1.0, 2.0], [5.0, 4.0]])
+    assert resetlimits.read_2d(table_, 2.0, 15.0) == pytest.approx(3.0)
+    assert resetlimits.read_2d(table_, 3.0, 30.0) == pytest.approx(3.0)
+    assert resetlimits.read_2d(table_, 5.0, 10.0) == pytest.approx(9.0)
+
+
+def test_recovery_past_the_old_two_point_table_reads_as_the_issue_reads_it():
+    # fs_125C_0v50's recovery against A before its index reached max_transition
+    # (ns), read at 277.21 ns on A and on R; by hand about -110.6 ns.
+    table_ = ([2.7, 43.4741], [2.7, 43.4741], [[2.8459, 10.3445], [36.0868, 35.0314]])
+    assert resetlimits.read_2d(table_, 277.21, 277.21) == pytest.approx(-110.6, abs=0.1)
 
 
 # CASES AND THEIR TIMES
@@ -75,11 +146,34 @@ def test_every_grid_point_load_and_held_state_is_a_case():
     found = limits()
     case_list = resetlimits.cases(found)
     loads = sorted({1e-15, 20e-15, found.max_capacitance})
-    assert len(case_list) == 2 * 2 * 4 * 3 + 2 * 3
-    assert sorted({case.load for case in case_list}) == loads
-    pulses = [case for case in case_list if case.kind == "pulse"]
-    assert [case.side for case in pulses[::3]] == [{"A": 0, "B": 1}, {"A": 1, "B": 0}]
-    assert all(case.value == found.pulse_width for case in pulses)
+    tabled = [case for case in case_list if case.tabled]
+    index, widths = found.pulse
+    points = len(index) or 1
+    size = len(found.tables["recovery", "A"][0])
+    assert len(tabled) == 2 * 2 * size * size * 3 + 2 * points * 3
+    assert sorted({case.load for case in tabled}) == loads
+    pulses = [case for case in tabled if case.kind == "pulse"]
+    assert [case.side for case in pulses[::3 * points]] == [{"A": 0, "B": 1}, {"A": 1, "B": 0}]
+    assert all(case.related_transition == case.clear_transition for case in pulses)
+
+
+def test_every_falling_transition_pair_and_edge_off_the_tables_is_a_case_at_its_kinds_load():
+    found = limits()
+    case_list = resetlimits.cases(found)
+    off = [case for case in case_list if not case.tabled]
+    size = len(found.tables["recovery", "A"][0])
+    points = len(found.pulse[0]) or 1
+    assert len(off) == 2 * 2 * (25 - size * size) + 2 * 2 * (5 - points)
+    assert {case.load for case in off if case.kind == "recovery"} == {found.max_capacitance}
+    assert {case.load for case in off if case.kind == "removal"} == {1e-15}
+    assert {case.load for case in off if case.kind == "pulse"} == {1e-15, found.max_capacitance}
+    for case in off:
+        if case.kind == "pulse":
+            assert case.value == pytest.approx(resetlimits.read_1d(*found.pulse, case.clear_transition))
+        else:
+            table_ = found.tables[case.kind, case.related]
+            assert case.value == pytest.approx(resetlimits.read_2d(table_, case.related_transition,
+                                                                   case.clear_transition))
 
 
 def half_point(edge):
@@ -118,10 +212,25 @@ def test_pulse_is_its_width_between_half_points_after_the_state_is_stored():
     assert window == pytest.approx(half_point(edges["R"][1]))
 
 
-def test_pulse_no_longer_than_its_ramp_fails():
+def test_pulse_shorter_than_its_ramp_is_a_triangle_of_the_same_width():
     found = limits()
-    case = resetlimits.Case("pulse", "R", {"A": 1, "B": 0}, 20e-12, 20e-12, 20e-12 / 0.6, 1e-15)
-    with pytest.raises(ResetError, match="no longer than its ramp"):
+    ramp = 200e-12 / 0.6
+    case = resetlimits.Case("pulse", "R", {"A": 1, "B": 0}, 200e-12, 200e-12, 0.5 * ramp, 1e-15)
+    levels, edges, look, window, end, tmax = resetlimits.schedule(case, found)
+    (t1, r1), (t2, r2) = edges["R"]
+    apex = levels["R"][1]
+    assert apex == pytest.approx(0.75)
+    assert r1 / apex == pytest.approx(ramp) and r2 / apex == pytest.approx(ramp)
+    assert t2 > t1 + r1
+    rise = t1 + 0.5 / apex * r1
+    fall = t2 + (apex - 0.5) / apex * r2
+    assert fall - rise == pytest.approx(0.5 * ramp, rel=1e-4)
+
+
+def test_pulse_without_a_width_fails():
+    found = limits()
+    case = resetlimits.Case("pulse", "R", {"A": 1, "B": 0}, 20e-12, 20e-12, 0.0, 1e-15)
+    with pytest.raises(ResetError, match="no width"):
         resetlimits.schedule(case, found)
 
 
@@ -136,10 +245,13 @@ def test_deck_echoes_one_line_a_case():
 
 # READING THE LOG
 def test_clean_log_gives_every_case_in_percent():
-    found = resetlimits.read_log(clean_text(), resetlimits.cases(limits()), 1.8)
-    assert len(found) == 54
-    assert found[48]["before"] == pytest.approx(100)
-    assert found[48]["peak"] == pytest.approx(100 * 0.460686 / 1.8)
+    case_list = resetlimits.cases(limits())
+    found = resetlimits.read_log(clean_text(), case_list, 1.8)
+    assert len(found) == len(case_list)
+    first = next(index for index, case in enumerate(case_list) if case.kind == "pulse")
+    peak = float(case_line(clean_text(), first).split("peak=")[1].split()[0])
+    assert found[first]["before"] == pytest.approx(100)
+    assert found[first]["peak"] == pytest.approx(100 * peak / 1.8)
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -171,7 +283,8 @@ def test_missing_case_fails():
 
 def test_case_the_deck_has_not_fails():
     with pytest.raises(ResetError, match="garbled line"):
-        resetlimits.read_log(clean_text() + "case 54 before=0 peak=0 low=0 end=0\n", resetlimits.cases(limits()), 1.8)
+        case_list = resetlimits.cases(limits())
+        resetlimits.read_log(clean_text() + f"case {len(case_list)} before=0 peak=0 low=0 end=0\n", case_list, 1.8)
 
 
 def test_log_cut_short_or_stopped_fails():
@@ -213,6 +326,23 @@ def test_figures_take_the_worst_case_in_either_order(order):
     assert figures["pulse_peak_pct"] == 30.0 and figures["pulse_end_pct"] == 95.0
     assert figures["removal_peak_pct"] == 30.0 and figures["removal_end_pct"] == 95.0
     assert figures["recovery_low_pct"] == 60.0 and figures["recovery_end_pct"] == 60.0
+    assert figures["any_edge_pulse_peak_pct"] == 30.0 and figures["any_edge_recovery_low_pct"] == 60.0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_figures_off_the_tables_count_only_for_any_edge(order):
+    kinds = [resetlimits.Case(kind, "A", {"B": 1}, 1e-9, 1e-9, 1e-9, 1e-15, tabled=tabled)
+             for kind in ("pulse", "recovery", "removal") for tabled in (order[0] == 0, order[0] == 1)]
+    found = {}
+    for index, case in enumerate(kinds):
+        peak, end = (5.0, 60.0) if case.tabled else (30.0, 95.0)
+        before = 100.0 if case.kind == "pulse" else 0.0
+        found[index] = values(before=before, peak=peak, low=end, end=end)
+    figures = resetlimits.judge(kinds, found)
+    assert figures["pulse_peak_pct"] == 5.0 and figures["any_edge_pulse_peak_pct"] == 30.0
+    assert figures["removal_end_pct"] == 60.0 and figures["any_edge_removal_end_pct"] == 95.0
+    assert figures["recovery_low_pct"] == 60.0 and figures["any_edge_recovery_low_pct"] == 60.0
+    assert figures["recovery_end_pct"] == 60.0 and figures["any_edge_recovery_end_pct"] == 60.0
 
 
 @pytest.mark.parametrize("kind, before, words", [

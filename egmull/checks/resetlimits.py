@@ -12,6 +12,7 @@ CLEAR = "R"
 RELATED = ("A", "B")
 HELD_ONES = ({"A": 0, "B": 1}, {"A": 1, "B": 0})
 LOADS = (1e-15, 20e-15)           # besides the output's max_capacitance
+SAME = 1e-6                       # transitions this close, relatively, are one point
 
 # VERDICTS
 # As the characteriser defines them: a cleared or standing output stays under
@@ -27,10 +28,12 @@ HIGH_END = 0.9
 SETTLE = 10
 STEPS_PER_RAMP = 4
 STEPS_PER_SETTLE = 400
+APEX = 1e-6                       # a triangular pulse's flat top, in ramps (PWL times must increase)
 TIME_UNITS = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 LOAD_UNITS = {"ff": 1e-15, "pf": 1e-12}
 CASE_FIELDS = ("before", "peak", "low", "end")
 UNMEASURED = -1e30
+SWEPT = "any_edge_"                # the prefix of a figure over every transition up to max_transition
 
 
 class ResetError(Exception):
@@ -41,11 +44,13 @@ class ResetError(Exception):
 @dataclass
 class Limits:
     vdd: float
-    pulse_width: float                  # s
+    pulse: tuple                        # (clear pin's transitions, widths), s; one width and no index if scalar
     max_capacitance: float              # F
     tables: dict                        # (kind, related) -> (related index, clear index, values), s
     slew_span: float                    # share of the swing that a table transition spans
-    settle: float                       # s
+    delays: list                        # Y's delay tables, each (transitions, loads, delays), s and F
+    falls: dict                         # pin -> its falling transitions in the delay tables, up to max_transition, s
+    edges: tuple                        # the clear pin's transitions of either edge in the delay tables, s
 
 
 def unit_of(text, known, what):
@@ -64,6 +69,37 @@ def attribute(group, name, where):
     if not math.isfinite(number):
         raise ResetError(f"{where}: {name} reads '{group.attributes[name]}'")
     return number
+
+
+FALLING_TABLES = {"positive_unate": ("cell_fall",), "negative_unate": ("cell_rise",),
+                  "non_unate": ("cell_rise", "cell_fall")}
+
+
+def read_pulse(group, time_unit, where):
+    """min_pulse_width as (transitions, widths) in s: one width and no transitions for a scalar."""
+    values = [x for text in group.complex.get("values", [[]])[0] for x in liberty.numbers(text)]
+    index = liberty.numbers(group.complex["index_1"][0][0]) if "index_1" in group.complex else []
+    if not values or len(values) != max(1, len(index)):
+        raise ResetError(f"{where}: the min_pulse_width holds {len(values)} values for {len(index)} transitions")
+    if any(b <= a for a, b in zip(index, index[1:])):
+        raise ResetError(f"{where}: the min_pulse_width's transitions do not rise")
+    return [x * time_unit for x in index], [x * time_unit for x in values]
+
+
+def delay_transitions(output, pin, edges, top, time_unit):
+    """The input transitions of the delay tables from pin to the output, on the given tables, up to top."""
+    found = set()
+    for timing in output.find("timing"):
+        if timing.attributes.get("related_pin", "") != pin:
+            continue
+        names = edges.get(timing.attributes.get("timing_sense", ""), ()) if isinstance(edges, dict) else edges
+        for name in names:
+            for group in timing.find(name):
+                found.update(liberty.read_table(group)[0])
+    kept = sorted(x * time_unit for x in found if x <= top * (1 + SAME))
+    if not kept:
+        raise ResetError(f"{CELL} pin Y has no delay table from {pin} up to its max_transition")
+    return kept
 
 
 def read_limits(text):
@@ -90,10 +126,7 @@ def read_limits(text):
             kind = timing.attributes.get("timing_type", "")
             related = timing.attributes.get("related_pin", "")
             if kind == "min_pulse_width":
-                values = liberty.numbers(timing.one("rise_constraint").complex["values"][0][0])
-                if len(values) != 1:
-                    raise ResetError(f"{CELL} pin {CLEAR}: the min_pulse_width holds {len(values)} values")
-                pulses.append(values[0] * time_unit)
+                pulses.append(read_pulse(timing.one("rise_constraint"), time_unit, f"{CELL} pin {CLEAR}"))
             elif kind in ("recovery_falling", "removal_falling"):
                 index_1, index_2, rows = liberty.read_table(timing.one("fall_constraint"))
                 key = (kind.split("_")[0], related)
@@ -108,32 +141,87 @@ def read_limits(text):
                 if (kind, related) not in tables:
                     raise ResetError(f"{CELL} pin {CLEAR}: no {kind}_falling table against {related}")
 
-        slowest = 0.0
-        longest = max(max(index_1 + index_2) for index_1, index_2, _ in tables.values()) / time_unit
+        falls, edges = {}, ()
+        for pin in (*RELATED, CLEAR):
+            top = attribute(cell.one("pin", pin), "max_transition", f"{CELL} pin {pin}")
+            falls[pin] = delay_transitions(output, pin, FALLING_TABLES, top, time_unit)
+            if pin == CLEAR:
+                edges = tuple(delay_transitions(output, pin, ("cell_rise", "cell_fall"), top, time_unit))
+
+        delays = []
         for timing in output.find("timing"):
             for name in ("cell_rise", "cell_fall"):
                 for group in timing.find(name):
-                    table_ = liberty.read_table(group)
-                    transition = min(longest, table_[0][-1])
-                    slowest = max(slowest, liberty.lookup(table_, transition, table_[1][-1]))
-        if slowest <= 0:
+                    index_1, index_2, rows = liberty.read_table(group)
+                    delays.append(([x * time_unit for x in index_1], [x * load_unit for x in index_2],
+                                   [[x * time_unit for x in line] for line in rows]))
+        if not delays:
             raise ResetError(f"{CELL} pin Y has no delay table")
     except liberty.LibertyError as e:
         raise ResetError(f"{CELL}: {e}")
-    return Limits(vdd, pulses[0], max_capacitance, tables, (upper - lower) / 100 / derate,
-                  SETTLE * slowest * time_unit)
+    return Limits(vdd, pulses[0], max_capacitance, tables, (upper - lower) / 100 / derate, delays, falls, edges)
+
+
+def settle(limits, transition):
+    """SETTLE times Y's slowest delay at the heaviest load of the tables and the given input transition, s."""
+    slowest = max(liberty.lookup(table_, min(max(transition, table_[0][0]), table_[0][-1]), table_[1][-1])
+                  for table_ in limits.delays)
+    if not slowest > 0:
+        raise ResetError(f"{CELL} pin Y's delay tables give no positive delay at {transition:.4g} s")
+    return SETTLE * slowest
+
+
+# READING A TABLE AS A TIMING TOOL DOES
+def segment(index, x):
+    """The index's segment that x reads from and x's place along it: past either end, the end segment."""
+    if len(index) == 1:
+        return 0, 0.0
+    k = 0
+    while k < len(index) - 2 and x > index[k + 1]:
+        k += 1
+    return k, (x - index[k]) / (index[k + 1] - index[k])
+
+
+def read_1d(index, values, x):
+    """Linear in x between the points and extrapolated past them; a scalar for an empty index."""
+    if not index:
+        return values[0]
+    k, u = segment(index, x)
+    return values[k] if len(index) == 1 else (1 - u) * values[k] + u * values[k + 1]
+
+
+def read_2d(table_, x, y):
+    """Bilinear in x and y between the points and extrapolated past them."""
+    index_1, index_2, rows = table_
+    column = [read_1d(index_2, line, y) for line in rows]
+    return read_1d(index_1, column, x)
+
+
+def same(a, b):
+    return abs(a - b) <= SAME * max(abs(a), abs(b))
 
 
 # CASES
+# The tables' own points, each at 1 fF, 20 fF and max_capacitance, give the
+# rows of the tables.  Every falling transition of the delay tables up to the
+# pins' max_transition (the clear pin's transitions of either edge for the
+# pulse) gives the rows of any edge, with each constraint read from its table
+# as a timing tool reads it.  Off the tables' points a case runs at the load
+# that the characteriser searches its kind at: recovery at max_capacitance,
+# removal at 1 fF and the pulse at both.  The edges that store the pulse's 1
+# take the pulse's own transition, since a run's TMAX follows its fastest
+# ramp.
+OFF_TABLE_LOADS = {"recovery": ("heavy",), "removal": ("light",), "pulse": ("light", "heavy")}
 @dataclass
 class Case:
     kind: str                           # pulse, recovery or removal
     related: str                        # the falling input (pulse: the clear pin)
     side: dict                          # the other inputs' levels
-    related_transition: float           # s
+    related_transition: float           # s (pulse: of the edges that store the 1)
     clear_transition: float             # s
     value: float                        # the Liberty's constraint, s
     load: float                         # F
+    tabled: bool = True                 # at a point of its own table
 
     def label(self):
         side = " ".join(f"{pin}{level}" for pin, level in sorted(self.side.items()))
@@ -141,26 +229,49 @@ class Case:
             what = f"pulse of {self.value:.4g} s on held {side}"
         else:
             what = f"{self.kind} of {self.value:.4g} s against {self.related} ({side})"
+        where = "" if self.tabled else ", off the table's points"
         return (f"{what}, transitions {self.related_transition:.4g} and {self.clear_transition:.4g} s, "
-                f"load {self.load * 1e15:.4g} fF")
+                f"load {self.load * 1e15:.4g} fF{where}")
 
 
 def cases(limits):
     loads = sorted(set(LOADS + (limits.max_capacitance,)))
+    named = {"light": min(LOADS), "heavy": limits.max_capacitance}
+    off = {kind: sorted({named[name] for name in names}) for kind, names in OFF_TABLE_LOADS.items()}
     result = []
     for kind in ("recovery", "removal"):
         for related in RELATED:
-            index_1, index_2, rows = limits.tables[kind, related]
+            table_ = limits.tables[kind, related]
+            index_1, index_2, rows = table_
             side = {pin: 1 for pin in RELATED if pin != related}
             for i, related_transition in enumerate(index_1):
                 for j, clear_transition in enumerate(index_2):
                     for load in loads:
                         result.append(Case(kind, related, side, related_transition, clear_transition,
                                            rows[i][j], load))
+            for related_transition in limits.falls[related]:
+                for clear_transition in limits.falls[CLEAR]:
+                    if (any(same(related_transition, x) for x in index_1)
+                            and any(same(clear_transition, y) for y in index_2)):
+                        continue
+                    value = read_2d(table_, related_transition, clear_transition)
+                    for load in off[kind]:
+                        result.append(Case(kind, related, side, related_transition, clear_transition, value,
+                                           load, tabled=False))
     fastest = min(min(index_2) for _, index_2, _ in limits.tables.values())
+    index, widths = limits.pulse
+    tabled = index or [fastest]
     for side in HELD_ONES:
-        for load in loads:
-            result.append(Case("pulse", CLEAR, side, fastest, fastest, limits.pulse_width, load))
+        for transition in tabled:
+            for load in loads:
+                result.append(Case("pulse", CLEAR, side, transition, transition, read_1d(index, widths, transition),
+                                   load))
+        for transition in limits.edges:
+            if any(same(transition, x) for x in tabled):
+                continue
+            for load in off["pulse"]:
+                result.append(Case("pulse", CLEAR, side, transition, transition, read_1d(index, widths, transition),
+                                   load, tabled=False))
     return result
 
 
@@ -183,37 +294,45 @@ def schedule(case, limits):
     from the operating point with every input high, where the clear pin holds
     the output low.  Edges are placed by their 50 % points.
     """
-    settle = limits.settle
+    wait = settle(limits, max(case.related_transition, case.clear_transition))
     ramp_related = case.related_transition / limits.slew_span
     ramp_clear = case.clear_transition / limits.slew_span
     levels, edges = {}, {}
     if case.kind == "pulse":
-        if case.value <= ramp_clear:
-            raise ResetError(f"{case.label()}: the pulse is no longer than its ramp of {ramp_clear:.4g} s")
-        start = settle + ramp_related
-        held = start + ramp_related + settle
+        if not case.value > 0:
+            raise ResetError(f"{case.label()}: the pulse has no width")
+        start = wait + ramp_related
+        held = start + ramp_related + wait
         for pin in RELATED:
             levels[pin] = (0, 1, case.side[pin])
             edges[pin] = ((start, ramp_related), (held, ramp_related))
-        rise = held + ramp_related + settle
-        levels[CLEAR] = (0, 1, 0)
-        edges[CLEAR] = ((rise - ramp_clear / 2, ramp_clear), (rise + case.value - ramp_clear / 2, ramp_clear))
+        rise = held + ramp_related + wait
+        if case.value > ramp_clear:
+            levels[CLEAR] = (0, 1, 0)
+            edges[CLEAR] = ((rise - ramp_clear / 2, ramp_clear), (rise + case.value - ramp_clear / 2, ramp_clear))
+        else:
+            # Narrower than its ramp, the pulse is a triangle with both edges at
+            # the ramp's slope, whose apex stops short of the supply.
+            apex = (case.value + ramp_clear) / (2 * ramp_clear)
+            up = (rise - ramp_clear / 2, case.value / 2 + ramp_clear / 2)
+            levels[CLEAR] = (0, apex, 0)
+            edges[CLEAR] = (up, (sum(up) + APEX * ramp_clear, apex * ramp_clear))
         look, window = rise - ramp_clear / 2, rise + case.value
-        end = window + ramp_clear + settle
+        end = window + ramp_clear + wait
         fastest = min(ramp_related, ramp_clear, case.value)
     else:
-        base = settle + abs(case.value) + ramp_related + ramp_clear
+        base = wait + abs(case.value) + ramp_related + ramp_clear
         release, fall = (base, base + case.value) if case.kind == "recovery" else (base + case.value, base)
-        end = max(release, fall) + max(ramp_related, ramp_clear) + settle
+        end = max(release, fall) + max(ramp_related, ramp_clear) + wait
         for pin in RELATED:
             levels[pin] = (1, 0, 0) if pin == case.related else (1, 1, 1)
-            edges[pin] = ((fall - ramp_related / 2, ramp_related), (end + settle, ramp_related))
+            edges[pin] = ((fall - ramp_related / 2, ramp_related), (end + wait, ramp_related))
         levels[CLEAR] = (1, 0, 0)
-        edges[CLEAR] = ((release - ramp_clear / 2, ramp_clear), (end + settle, ramp_clear))
+        edges[CLEAR] = ((release - ramp_clear / 2, ramp_clear), (end + wait, ramp_clear))
         look = min(release - ramp_clear / 2, fall - ramp_related / 2)
         window = release if case.kind == "recovery" else look
         fastest = min(ramp_related, ramp_clear)
-    tmax = min(fastest / STEPS_PER_RAMP, settle / STEPS_PER_SETTLE)
+    tmax = min(fastest / STEPS_PER_RAMP, wait / STEPS_PER_SETTLE)
     return levels, edges, look, window, end, tmax
 
 
@@ -295,7 +414,11 @@ def read_log(text, case_list, vdd):
 
 
 def judge(case_list, found):
-    """The figures of the rows: the worst level of each kind over its cases, in percent of the supply."""
+    """The figures of the rows: the worst level of each kind, in percent of the supply.
+
+    Each is taken over the cases at the points of the tables, and again, with
+    the name prefixed by SWEPT, over every case.
+    """
     figures = {}
     for index, case in enumerate(case_list):
         values = found[index]
@@ -311,7 +434,8 @@ def judge(case_list, found):
         else:
             worst = {f"{case.kind}_peak_pct": (max, values["peak"]), f"{case.kind}_end_pct": (max, values["end"])}
         for name, (pick, value) in worst.items():
-            figures[name] = pick(figures[name], value) if name in figures else value
+            for key in ([name, SWEPT + name] if case.tabled else [SWEPT + name]):
+                figures[key] = pick(figures[key], value) if key in figures else value
     return figures
 
 
@@ -348,7 +472,8 @@ def environment(name):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m egmull.checks.resetlimits",
                                  description=f"Simulate {CELL}'s reset constraints, as the corner's Liberty "
-                                             "states them, at the lightest table load, 20 fF and max_capacitance.")
+                                             "states them, at 1 fF, 20 fF and max_capacitance, at the points of "
+                                             "the tables and at every transition of the delay tables.")
     ap.add_argument("--lib-dir", default="lib")
     args = ap.parse_args(argv)
     try:
