@@ -631,6 +631,16 @@ def tables(subjects, corner_, point_list, found_points, leakages, found_leakage,
 # the swing.  The pulse width is the shortest high pulse of the clear pin
 # that leaves a held 1 cleared.
 #
+# A timing tool applies the tables at any transition up to the pins'
+# max_transition, linearly between their points and extrapolated past the
+# last, and a slower clear pin leaves less of a pulse at full strength and
+# releases the output later.  So each table's index runs from the bottom of
+# the falling index through its middle to its top, the max_transition of
+# every input, and the pulse width is a table over the clear pin's
+# transition at the same points, as the kit's Liberty writes it for its
+# reset pins.  Each further point would add a row and a column of searches
+# to every table.
+#
 # A release near the removal boundary leaves the state node at its saddle,
 # from which it resolves either way over hundreds of microseconds at ss,
 # -40 C.  With half the swing as the limit the boundary lay on that saddle,
@@ -647,9 +657,10 @@ def tables(subjects, corner_, point_list, found_points, leakages, found_leakage,
 # has no such order: a heavy output falls late under the pulse but also
 # rises late after it, while the keeper legs go on clearing the state node
 # (at ss_n40C_0v50 a pulse clears 50 fF sooner than 1 fF, at fs_125C_0v50
-# later), so it is searched at both and the longer is kept.
+# later), so it is searched at both, and at each transition the longest of
+# the searches on the held states is kept.
 LIGHTEST_LOAD = 1e-15
-CONSTRAINT_POINTS = 2             # the bottom and the middle of the falling index
+CONSTRAINT_POINTS = 3             # the bottom, the middle and the top of the falling index
 SCAN_POINTS = 8
 RECOVERY_SCAN_POINTS = 24         # the window above the lowest boundary can be a tenth of the span
 SEARCH_STEPS = 8
@@ -665,6 +676,7 @@ PULSE_WAIT = 10                   # a pulse's run lasts this many edge delays af
 PULSE_STEPS = 100                 # TMAX of a pulse's run, in edge delays
 UNMEASURED = 1e30                 # left in a measure's vector when ngspice cannot take it
 CONSTRAINT_MARGIN = 1.1
+CONSTRAINT_EDGE_STEPS = 5         # TMAX of a constraint run, in its faster edge's ramps
 SEARCH_FIELDS = ("lo", "hi", "d0", "works", "fails", "tm")
 
 
@@ -679,7 +691,7 @@ class Search:
     clear_transition: float       # s
     grid: tuple                   # (related index, clear index)
     load: float = LIGHTEST_LOAD   # F
-    release: float = 0.0          # the clear pin's falling delay to the output at this load, s
+    release: float = 0.0          # the clear pin's falling delay to the output at this load and transition, s
 
     def label(self):
         side = "".join(f"{pin}{level}" for pin, level in sorted(self.side.items()))
@@ -690,7 +702,17 @@ class Search:
 
 def constraint_index(corner_):
     falling = corner_.transitions("fall")
-    return (falling[0], falling[len(falling) // 2])[:CONSTRAINT_POINTS]
+    return (falling[0], falling[len(falling) // 2], falling[-1])[:CONSTRAINT_POINTS]
+
+
+def check_index_top(subject, corner_, transitions):
+    """CharError unless the constraint index ends at the max_transition of every input of the cell."""
+    top = constraint_index(corner_)[-1]
+    for pin in subject.logic.inputs:
+        limit = transitions[subject.cell, pin]
+        if not math.isclose(limit, top, rel_tol=1e-9):
+            raise CharError(f"{corner_.name}: {subject.cell} pin {pin}'s max_transition {limit:.4g} s is not the "
+                            f"top of the constraint index, {top:.4g} s")
 
 
 def held_vectors(cell_logic):
@@ -709,9 +731,9 @@ def held_vectors(cell_logic):
 def searches(subject, corner_, heavy, releases):
     """Every search of the clear pin, with heavy the output's max_capacitance (F).
 
-    releases maps each load to the delay from the clear pin's fall to the
-    output's rise at the pulse's transition (s), which a pulse too short to
-    clear the cell takes to show.
+    releases maps each (load, transition) to the delay from the clear pin's
+    fall at that transition to the output's rise (s), which a pulse too short
+    to clear the cell takes to show.
     """
     cell_logic = subject.logic
     clear = cell_logic.clear
@@ -729,13 +751,17 @@ def searches(subject, corner_, heavy, releases):
             for j, released in enumerate(index):
                 result.append(Search(0, subject, "recovery", pin, side, related, released, (i, j), heavy))
                 result.append(Search(0, subject, "removal", pin, side, related, released, (i, j), LIGHTEST_LOAD))
-    for load in sorted({LIGHTEST_LOAD, heavy}):
-        if load not in releases:
-            raise CharError(f"{corner_.name}: {subject.cell} has no release delay at {load:.4g} F for its pulse")
+    loads = sorted({LIGHTEST_LOAD, heavy})
+    for load in loads:
+        for transition in index:
+            if (load, transition) not in releases:
+                raise CharError(f"{corner_.name}: {subject.cell} has no release delay at {load:.4g} F and "
+                                f"{transition:.4g} s for its pulse")
     for vector in held_vectors(cell_logic):
-        for load in sorted({LIGHTEST_LOAD, heavy}):
-            result.append(Search(0, subject, "pulse", clear, vector, index[0], index[0], (0, 0), load,
-                                 releases[load]))
+        for k, transition in enumerate(index):
+            for load in loads:
+                result.append(Search(0, subject, "pulse", clear, vector, transition, transition, (k, 0), load,
+                                     releases[load, transition]))
     return result
 
 
@@ -849,11 +875,14 @@ def search_lines(search, corner_):
 
     # The pace: a coarse run of the edge alone, then a fine one for d0.
     lines += run_lines(first, measure) + ["let d0 = ok"]
-    # TMAX is a twentieth of the smallest of the two edges and the delay, where
-    # a delay under a tenth of the faster edge counts as that tenth (it may
-    # pass through zero with a slow edge).
+    # TMAX is a fifth of the faster edge and a twentieth of the delay, where a
+    # delay under a tenth of the faster edge counts as that tenth (it may pass
+    # through zero with a slow edge).  An edge is a straight ramp between two
+    # breakpoints, which the step meets, while the output's response lasts
+    # the delay.
+    edge = TMAX_SHARE // CONSTRAINT_EDGE_STEPS
     lines += pace + ["let floor = tm/10", "let de = (abs(d0) + floor + abs(abs(d0) - floor))/2",
-                     f"let tm = (tm + de - abs(tm - de))/2/{TMAX_SHARE}"]
+                     f"let tm = ({edge}*tm + de - abs({edge}*tm - de))/2/{TMAX_SHARE}"]
     lines += run_lines(["let stop = tc + 4*(abs(d0) + rc)"], measure) + ["let d0 = ok"]
     lines += [f"if d0 lt {number(UNMEASURED / 2)}"] + bracket
     lines += [trial.format("hi")] + works
@@ -950,11 +979,11 @@ def constraint_value(bracket):
 def constraint_tables(subject, corner_, search_list, found):
     index = list(constraint_index(corner_))
     size = len(index)
-    groups, pulses = {}, []
+    groups, pulses = {}, [[] for _ in index]
     for search in search_list:
         value = constraint_value(found[search.index])
         if search.kind == "pulse":
-            pulses.append(value)
+            pulses[search.grid[0]].append(value)
             continue
         side_pins = sorted(search.side)
         when = logic.when_of([search.side], side_pins)
@@ -968,11 +997,13 @@ def constraint_tables(subject, corner_, search_list, found):
             raise CharError(f"{corner_.name}: {subject.cell} {kind} against {related} misses a grid point")
         result.append({"kind": kind, "related": related, "when": when, "related_index": index,
                        "clear_index": index, "values": values})
-    return {"constraints": result, "pulse_width": max(pulses)}
+    if not all(pulses):
+        raise CharError(f"{corner_.name}: {subject.cell}'s pulse width misses a transition")
+    return {"constraints": result, "pulse_width": {"index": index, "values": [max(values) for values in pulses]}}
 
 
-def release_delay(data, subject, corner_, load):
-    """The clear pin's falling delay to the output's rise from its own table, at the pulse's transition."""
+def release_delay(data, subject, corner_, load, transition):
+    """The clear pin's falling delay to the output's rise from its own table."""
     clear = subject.logic.clear
     arcs = [arc for arc in data["cells"][subject.cell]["arcs"]
             if arc["pin"] == clear and arc["pin_edge"] == "fall" and arc["output_edge"] == "rise"]
@@ -980,7 +1011,7 @@ def release_delay(data, subject, corner_, load):
         raise CharError(f"{corner_.name}: {subject.cell} has {len(arcs)} tables of {clear} falling to the output rising")
     arc = arcs[0]
     try:
-        return liberty.lookup((arc["transitions"], data["loads"], arc["delay"]), constraint_index(corner_)[0], load)
+        return liberty.lookup((arc["transitions"], data["loads"], arc["delay"]), transition, load)
     except liberty.LibertyError as e:
         raise CharError(f"{corner_.name}: {subject.cell} {clear} falling: {e}")
 
@@ -1036,14 +1067,17 @@ def run_corner(corner_, cells, build, reread=False):
 
     # The reset constraints come last, since max_capacitance depends on every
     # cell's tables.
-    capacitances = liberty.max_capacitances(data, liberty.max_transitions(data))
+    transitions = liberty.max_transitions(data)
+    capacitances = liberty.max_capacitances(data, transitions)
     for subject in subjects:
         if not subject.logic.clear:
             continue
+        check_index_top(subject, corner_, transitions)
         run_dir = os.path.join(build, "run", "char", corner_.name, subject.cell)
         log_text, stored = (read_run(run_dir, corner_.name, "constraints") if reread else (None, None))
         heavy = capacitances[subject.cell, subject.logic.output]
-        releases = {load: release_delay(data, subject, corner_, load) for load in (LIGHTEST_LOAD, heavy)}
+        releases = {(load, transition): release_delay(data, subject, corner_, load, transition)
+                    for load in (LIGHTEST_LOAD, heavy) for transition in constraint_index(corner_)}
         data["cells"][subject.cell].update(
             characterise_constraints(subject, corner_, heavy, releases, run_dir, log_text=log_text,
                                      stored_deck=stored))

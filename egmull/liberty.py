@@ -255,8 +255,11 @@ def clear_lines(cell, data, clear):
         body = [f"{pad}    {row([number / TIME_UNIT for number in line])}" for line in item["values"]]
         lines.append(", \\\n".join(body) + " \\")
         lines += [f"{pad}  );", f"{pad}}}", "      }"]
+    pulse = data["pulse_width"]
     lines += ["      timing () {", f'        related_pin : "{clear}";', '        timing_type : "min_pulse_width";',
-              '        rise_constraint ("scalar") {', f'          values ("{value(data["pulse_width"] / TIME_UNIT)}");',
+              '        rise_constraint ("pulse_template") {',
+              f"          index_1 ({row([number / TIME_UNIT for number in pulse['index']])});",
+              f"          values ({row([number / TIME_UNIT for number in pulse['values']])});",
               "        }", "      }"]
     return lines
 
@@ -326,14 +329,20 @@ def library_text(data, lef_dir):
     ]
     sizes = {len(item["related_index"]) for entry in data["cells"].values()
              for item in entry.get("constraints", [])}
+    sizes |= {len(entry["pulse_width"]["index"]) for entry in data["cells"].values() if "pulse_width" in entry}
     if len(sizes) > 1:
         raise LibertyError(f"{data['corner']}: the constraint tables have {sorted(sizes)} points")
     for size in sizes:
+        points = ", ".join(str(n + 1) for n in range(size))
         lines += ['  lu_table_template ("constraint_template") {',
                   '    variable_1 : "related_pin_transition";',
                   '    variable_2 : "constrained_pin_transition";',
-                  f'    index_1 ("{", ".join(str(n + 1) for n in range(size))}");',
-                  f'    index_2 ("{", ".join(str(n + 1) for n in range(size))}");',
+                  f'    index_1 ("{points}");',
+                  f'    index_2 ("{points}");',
+                  "  }",
+                  '  lu_table_template ("pulse_template") {',
+                  '    variable_1 : "related_pin_transition";',
+                  f'    index_1 ("{points}");',
                   "  }"]
     transitions = max_transitions(data)
     capacitances = max_capacitances(data, transitions)

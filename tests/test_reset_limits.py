@@ -38,10 +38,11 @@ def test_liberty_gives_every_table_and_the_pulse_in_seconds():
     assert found.vdd == 1.8
     assert sorted(found.tables) == [("recovery", "A"), ("recovery", "B"), ("removal", "A"), ("removal", "B")]
     index_1, index_2, rows = found.tables["recovery", "A"]
-    assert index_1 == pytest.approx([20e-12, 100e-12])
-    assert len(rows) == 2 and len(rows[0]) == 2
+    assert index_1 == pytest.approx([20e-12, 100e-12, 500e-12])
+    assert len(rows) == 3 and len(rows[0]) == 3
     index, widths = found.pulse
-    assert len(widths) == max(1, len(index)) and all(10e-12 < width < 10e-9 for width in widths)
+    assert index == pytest.approx([20e-12, 100e-12, 500e-12])
+    assert len(widths) == 3 and all(10e-12 < width < 10e-9 for width in widths)
     assert 1e-15 < found.max_capacitance <= 50e-15
     assert found.slew_span == pytest.approx(0.6)
     points = pytest.approx([20e-12, 50e-12, 100e-12, 200e-12, 500e-12])
@@ -191,6 +192,16 @@ def test_recovery_releases_the_clear_pin_its_value_before_the_fall(value):
     assert look == min(edges["A"][0][0], edges["R"][0][0])
     assert window == pytest.approx(half_point(edges["R"][0]))
     assert 0 < tmax < 20e-12 / 0.6 and end < edges["R"][1][0]
+
+
+@pytest.mark.parametrize("related, clear", [(20e-12, 500e-12), (500e-12, 20e-12)])
+def test_tmax_is_an_eighth_of_the_fastest_ramp_and_a_thousandth_of_a_phase(related, clear):
+    found = limits()
+    case = resetlimits.Case("recovery", "A", {"B": 1}, related, clear, 40e-12, 1e-15)
+    tmax = resetlimits.schedule(case, found)[-1]
+    wait = resetlimits.settle(found, 500e-12)
+    assert tmax == pytest.approx(min(20e-12 / 0.6 / 8, wait / 1000))
+    assert tmax == pytest.approx(20e-12 / 0.6 / 8)
 
 
 def test_removal_releases_the_clear_pin_its_value_after_the_fall():

@@ -24,10 +24,13 @@ HIGH_END = 0.9
 
 # Each phase of a run lasts SETTLE times the cell's slowest Liberty delay at
 # the heaviest load and the slowest ramp of the run, so that an output still
-# creeping after a marginal pulse or release has time to show it.
+# creeping after a marginal pulse or release has time to show it.  TMAX is
+# the smaller of an eighth of the run's fastest ramp and a thousandth of a
+# phase: with a quarter and a 400th, 3.75 us at sf_n40C_0v50, a pulse that
+# clears the held 1 at 2 us and finer left it set.
 SETTLE = 10
-STEPS_PER_RAMP = 4
-STEPS_PER_SETTLE = 400
+STEPS_PER_RAMP = 8
+STEPS_PER_SETTLE = 1000
 APEX = 1e-6                       # a triangular pulse's flat top, in ramps (PWL times must increase)
 TIME_UNITS = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 LOAD_UNITS = {"ff": 1e-15, "pf": 1e-12}
@@ -292,7 +295,8 @@ def schedule(case, limits):
     A pulse starts from every input low, raises A and B to store a 1 and
     lowers one of them again before the pulse.  Recovery and removal start
     from the operating point with every input high, where the clear pin holds
-    the output low.  Edges are placed by their 50 % points.
+    the output low.  Edges are placed by their 50 % points, and the first
+    starts at once, since the operating point is at rest.
     """
     wait = settle(limits, max(case.related_transition, case.clear_transition))
     ramp_related = case.related_transition / limits.slew_span
@@ -301,7 +305,7 @@ def schedule(case, limits):
     if case.kind == "pulse":
         if not case.value > 0:
             raise ResetError(f"{case.label()}: the pulse has no width")
-        start = wait + ramp_related
+        start = ramp_related
         held = start + ramp_related + wait
         for pin in RELATED:
             levels[pin] = (0, 1, case.side[pin])
@@ -321,7 +325,7 @@ def schedule(case, limits):
         end = window + ramp_clear + wait
         fastest = min(ramp_related, ramp_clear, case.value)
     else:
-        base = wait + abs(case.value) + ramp_related + ramp_clear
+        base = abs(case.value) + ramp_related + ramp_clear
         release, fall = (base, base + case.value) if case.kind == "recovery" else (base + case.value, base)
         end = max(release, fall) + max(ramp_related, ramp_clear) + wait
         for pin in RELATED:

@@ -59,14 +59,19 @@ pfets are each drawn in two fingers, so Y rises about as fast as c2_1's.
 c2r_1's stated minimum supply is **0.44 V, over mismatch**, as c2_1's, with
 R held low (rows `c2r_1_own_vmin` and `c2r_1_own_vmin_mismatch`; the row
 10 mV below fails and is listed).  Its Liberty carries the R to Y arcs, R's
-recovery and removal against the fall of A and of B, and R's minimum pulse
-width, which the reset must meet: a shorter pulse pulls Y low and lets it
-rise again.  These constraints have no load index, and each holds at every
-load on Y from 1 fF to the output's max_capacitance.  Recovery is taken at
-max_capacitance, removal at 1 fF and the pulse width at both, and the
-bench `reset_limits_c2r_1` simulates each at 1 fF, 20 fF and
-max_capacitance at every corner (`reports/liberty.md`, section "The reset
-of c2r_1").
+recovery and removal against the fall of A and of B, tables over both
+pins' transitions, and R's minimum pulse width, a table over R's
+transition, which the reset must meet: a shorter pulse pulls Y low and
+lets it rise again.  Each table runs to the pins' max_transition.  The
+constraints have no load index and are meant to hold at every load on Y
+from 1 fF to the output's max_capacitance: recovery is taken at
+max_capacitance, removal at 1 fF and the pulse width at both.  The bench
+`reset_limits_c2r_1` simulates them at the tables' points at 1 fF, 20 fF
+and max_capacitance, and at every falling transition of the delay tables
+up to max_transition at the loads they are taken at.  They hold at every
+corner but fs_125C_0v50, where twelve recovery and removal cases between
+the tables' middle and top points fail and are listed
+(`reports/liberty.md`, section "The reset of c2r_1").
 
 c3_1 is c2_1's symmetric form carried to three inputs: three-device
 stacks, keeper legs of three parallel input devices in series with a

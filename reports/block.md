@@ -45,10 +45,13 @@ a stage cleared by its neighbours alone is not possible in this pipeline.
 With c2r_1 each Y is low under the reset and each state node is set high by
 the keeper, so the release leaves every stage empty. The environment holds
 the reset for four stage delays (1.4 us at tt, 140 us at ss), 3.3 and 4.0
-times c2r_1's minimum pulse width on R (422 ns at tt and 34.8 us at ss in
+times c2r_1's minimum pulse width on R (421 ns at tt and 34.8 us at ss in
 the committed Liberty, each the width that clears every load on Y up to
-max_capacitance), and then waits for in_ack and out_req to be low before
-it sends.
+max_capacitance with R at the bottom of its transition index, which the
+testbench's ideal edges meet), and then waits for in_ack and out_req to be
+low before it sends.  A slower R edge needs a wider pulse, up to 1.19 us
+at tt and 144 us at ss at R's max_transition, past the 140 us of the
+tokens run at ss.
 
 ## Acknowledge join
 
@@ -68,15 +71,16 @@ the table gives at the fastest point of its Liberty (the shortest input
 transition and 1 fF), against the stages' own minimum reset pulse. The
 range is over the three inputs, C being the fastest.
 
-| corner | c3_1 fall | c2r_1 min pulse width on R, 1 fF to max_capacitance | reset in the tokens run |
+| corner | c3_1 fall | c2r_1 min pulse width on R, 1 fF to max_capacitance, at R's bottom / middle / top transition | reset in the tokens run |
 |---|---|---|---|
-| tt_025C_0v50 | 413 to 439 ns | 422 ns | 1.4 us |
-| ss_n40C_0v50 | 43.7 to 46.3 us | 34.8 us | 140 us |
-| sf_n40C_0v50 | 87.9 to 95.6 us | 102 us | not run |
-| fs_125C_0v50 | 16.0 to 16.6 ns | 129 ns | not run |
-| tt_025C_1v80 | 0.292 to 0.315 ns | 0.211 ns | not run |
+| tt_025C_0v50 | 413 to 439 ns | 421 ns / 523 ns / 1.19 us (24, 120, 600 ns) | 1.4 us |
+| ss_n40C_0v50 | 43.7 to 46.3 us | 34.8 us / 34.7 us / 144 us (1.05, 8.87, 75 us) | 140 us |
+| sf_n40C_0v50 | 87.9 to 95.6 us | 102 us / 84.3 us / 385 us (0.56, 10.6, 200 us) | not run |
+| fs_125C_0v50 | 16.0 to 16.6 ns | 129 ns / 179 ns / 1.35 us (2.7, 43.5, 700 ns) | not run |
+| tt_025C_1v80 | 0.292 to 0.315 ns | 0.210 ns / 0.259 ns / 0.963 ns (20, 100, 500 ps) | not run |
 
-(Read from the committed Liberty on 2026-12-21.)
+(Read from the committed Liberty on 2026-12-22; the c3_1 column on
+2026-12-21, and its tables have not changed since.)
 
 The tokens run holds the reset for 3.2 times the join's slowest clearing at
 tt and 3.0 times at ss. At tt, ss and 1.8 V the join's slowest input

@@ -192,10 +192,16 @@ R also carries the constraints of its release.  From A, B and R high (Y
 low) R falls and A or B falls with the other input high.  If R is
 released early enough, Y rises and holds (recovery), and if late enough,
 Y stays low (removal).  Each is a table of the falling input's transition
-by R's transition, at the bottom and the middle of the corner's falling
-index.  A search halves the offset between the two 50 % points eight
+by R's transition, at the bottom, the middle and the top of the corner's
+falling index.  The top is the max_transition of A, B and R, so a timing
+tool reads the tables between their points, linearly, and never past
+them.  A search halves the offset between the two 50 % points eight
 times after a scan brackets it, and the table takes the working end moved
-a tenth of its size away from the boundary.  Recovery is met when the
+a tenth of its size away from the boundary.  The runs of the release alone
+and of recovery take a TMAX of a fifth of the faster edge's ramp and a
+twentieth of the release's delay, and removal and pulse runs a hundredth
+of their phase where that is coarser, since only Y's peak and end are
+read.  Recovery is met when the
 release still raises Y within 1 % of its own delay with the other input
 held, as signoff's arcs check defines it.  Removal is met when Y stays
 within 10 % of the supply from ground.  Near the removal boundary the
@@ -214,9 +220,15 @@ The minimum pulse width of R is the shortest high pulse that clears a held
 and ends within 10 % of ground, taken from the slower of the two held
 states.  A shorter pulse pulls Y low and lets it rise again, about one
 release delay of R after R falls (144 us into 50 fF at sf), so each trial
-waits ten times the sum of R's two delays and its ramp.  It is written as
-a `min_pulse_width` timing group on R with a scalar `rise_constraint`
-(with `min_pulse_width_high` signoff notes the entry as not simulated).
+waits ten times the sum of R's two delays and its ramp.  A slower R edge
+leaves less of the pulse at full strength and releases Y later, so the
+width is a table over R's transition at the same three points, written as
+a `min_pulse_width` timing group on R whose `rise_constraint` takes the
+template `pulse_template` (`related_pin_transition`), as the kit's Liberty
+writes it for its reset pins (with `min_pulse_width_high` signoff notes
+the entry as not simulated).  No trial is narrower than 1.05 of R's ramp,
+so that the pulse reaches the rail, and at the top of the index that floor
+sets the width at every corner but tt_025C_0v50.
 
 The constraint tables have no load index, so each value must hold at
 every load on Y from 1 fF to the output's max_capacitance (50 fF, and
@@ -234,10 +246,10 @@ max_capacitance are longer than needed, and it reports them as too much,
 so those items are listed in `signoff/pending` with the reason.  The
 bench `reset_limits_c2r_1` (`python3 -m egmull.checks.resetlimits`)
 stands in.  At every corner it simulates the committed Liberty's recovery
-and removal at every point of their tables, and its pulse width on each
-held 1, each at 1 fF, 20 fF and max_capacitance, from signoff's extracted
-netlist in signoff's own ngspice set-up.  Its rows hold the definitions
-above: after a pulse Y stays under half the supply and ends within 10 %
+and removal at every point of their tables, and its pulse width at every
+point of its table on each held 1, each at 1 fF, 20 fF and
+max_capacitance, from signoff's extracted netlist in signoff's own ngspice
+set-up.  Its rows hold the definitions above: after a pulse Y stays under half the supply and ends within 10 %
 of ground (`c2r_1_pulse_clears`, `c2r_1_pulse_ends_low`), after a
 recovery Y stays above half the supply once it has crossed it and ends
 within 10 % of the rail (`c2r_1_recovery_rises`,
@@ -247,23 +259,52 @@ supply and ends within 10 % of ground (`c2r_1_removal_stands`,
 in `c2r_1_recovery_rises`, whose lowest level after the crossing is the
 crossing itself, so that row shows no margin and catches a Y that falls
 back.  Each phase of the bench's runs lasts ten times the slowest delay of
-c2r_1's tables at the heaviest load.
+c2r_1's tables at the heaviest load and the run's slowest transition, and
+its TMAX is an eighth of the fastest ramp and a thousandth of a phase.
 
-| corner | R rising to Y falling | R falling to Y rising | recovery against A / B | removal against A / B | pulse width |
+The rows ending `_any_edge` take the same definitions at every falling
+transition of the delay tables up to max_transition, for A or B and for
+R, and the pulse at every transition of R's delay tables of either edge up
+to it (nine points at tt_025C_0v50, whose two edges have their own
+indices).  Each constraint is read from its table as a timing tool reads
+it, and each case runs at the load its search takes: recovery at
+max_capacitance, removal at 1 fF and the pulse at both.  On the committed
+Liberty they hold at tt_025C_1v80, tt_025C_0v50, ss_n40C_0v50 and
+sf_n40C_0v50.  At fs_125C_0v50 twelve of the 160 recovery and removal
+cases off the tables' points fail, and those rows are listed in
+`signoff/pending`.  Recovery fails in ten cases with A or B at 2.7 to
+17.2 ns and R at 110 or 277 ns, where the table is read linearly between
+R's middle point (43.5 ns) and its top (700 ns): with 2.7 ns on A and
+277 ns on R it reads -68.5 ns, and Y peaks at 27.8 % of the supply.
+Removal fails with A or B at 110 ns and R at 2.7 ns, read between A's
+middle and top: a release 2.94 ns after A's fall lets Y rise to 63.9 %
+before it falls back.  At fs the
+boundary bends between the middle and the top of the index: searched at
+every point of it with 2.7 ns on A, recovery against A reads 10.3, -0.1,
+-48.8 and -211 ns at R's 43.5, 110, 277 and 700 ns (a run of the
+characteriser's searches at all 49 points of each table, 2026-12-22, not
+committed).  Only an index of six of the seven points reads those
+searches safely between its points, and it would take 3.5 times the
+searches of the three that CI affords.
+
+| corner | R rising to Y falling | R falling to Y rising | recovery against A / B | removal against A / B | pulse width at R's bottom / middle / top |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 95 ps | 232 ps | 191 / 202 ps | 113 / 86.1 ps | 211 ps |
-| tt_025C_0v50 | 174 ns | 297 ns | 189 / 267 ns | 412 / 341 ns | 422 ns |
-| ss_n40C_0v50 | 10.1 us | 30.7 us | 17.6 / 27.1 us | 34.0 / 28.3 us | 34.8 us |
-| sf_n40C_0v50 | 5.19 us | 75.0 us | 44.5 / 86.5 us | 98.6 / 78.1 us | 102 us |
-| fs_125C_0v50 | 83.4 ns | 6.94 ns | 2.85 / 4.02 ns | 9.70 / 9.47 ns | 129 ns |
+| tt_025C_1v80 | 95 ps | 232 ps | 191 / 201 ps | 112 / 85.8 ps | 210 / 259 / 963 ps |
+| tt_025C_0v50 | 174 ns | 297 ns | 190 / 266 ns | 412 / 341 ns | 421 / 523 / 1190 ns |
+| ss_n40C_0v50 | 10.1 us | 30.7 us | 17.8 / 27.0 us | 34.0 / 28.4 us | 34.8 / 34.7 / 144 us |
+| sf_n40C_0v50 | 5.19 us | 75.0 us | 47.1 / 90.6 us | 98.5 / 78.2 us | 102 / 84.3 / 385 us |
+| fs_125C_0v50 | 83.4 ns | 6.94 ns | 2.89 / 4.01 ns | 9.70 / 9.47 ns | 129 / 179 / 1350 ns |
 
-Delays are at the middle transition and 20 fF, constraints at the bottom
-grid point, recovery at max_capacitance, removal at 1 fF and the pulse
-width the longer of the two loads (committed Liberty, from `make -j5 lib`
-on the 8-core machine on 2026-12-21).  In that run the constraint searches
-took 127 to 155 s a corner on one thread, and 396 s at sf, where the
-recovery runs at 50 fF wait for R's release delay of 144 us with a step
-bounded by the 0.93 us ramp.
+Delays are at the middle transition and 20 fF, recovery and removal at
+the bottom grid point, recovery at max_capacitance, removal at 1 fF, and
+the pulse width the longest of the two loads and held states at each
+point of R's index (committed Liberty, from `make -j5 lib` on the 8-core
+machine on 2026-12-22).  In that run the constraint searches took 149 to
+163 s a corner on one thread at tt and ss, 251 s at fs and 272 s at sf,
+where the recovery runs at 50 fF wait for R's release delay of 144 us.
+The runs of every cell at every corner took 1910 s of CPU, against 1310 s
+with the 2 by 2 tables and the scalar pulse width in a run on the same
+machine the same day.
 
 ## Results
 
