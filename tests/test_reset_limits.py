@@ -1,4 +1,6 @@
 import os
+import re
+import subprocess
 
 import pytest
 
@@ -376,3 +378,28 @@ def test_command_outside_signoff_fails(monkeypatch, capsys):
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(ResetError, match="cannot read"):
         resetlimits.run(str(tmp_path / "none.lib"), "tt_025C_1v80", "h", "n", str(tmp_path))
+
+
+# AGAINST OPENSTA
+def sta_reads(lib, slew):
+    script = os.path.join(CASES, "sta_reset_read.tcl")
+    env = dict(os.environ, EGMULL_LIB=lib, EGMULL_SLEW=f"{slew:g}")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script], env=env, capture_output=True,
+                         text=True)
+    assert run.returncode == 0, run.stderr
+    found = {}
+    for kind, sign in (("recovery", -1.0), ("removal", 1.0)):
+        match = re.search(rf"^\s*(-?[0-9.]+)\s+-?[0-9.]+\s+library {kind} time", run.stdout, re.MULTILINE)
+        assert match, f"OpenSTA printed no {kind} time:\n{run.stdout}"
+        found[kind] = sign * float(match.group(1)) * 1e-9
+    return found
+
+
+@pytest.mark.parametrize("slew", [1.0, 20.0, 277.21, 700.0, 1500.0])
+def test_tables_read_as_opensta_reads_them_between_and_past_the_points(slew):
+    lib = os.path.join(ROOT, "lib", "egmull__fs_125C_0v50.lib")
+    found = resetlimits.read_limits(open(lib).read())
+    for kind, value in sta_reads(lib, slew).items():
+        ours = resetlimits.read_2d(found.tables[kind, "A"], slew * 1e-9, slew * 1e-9)
+        assert ours == pytest.approx(value, abs=1e-12)
+

@@ -267,7 +267,9 @@ transition of the delay tables up to max_transition, for A or B and for
 R, and the pulse at every transition of R's delay tables of either edge up
 to it (nine points at tt_025C_0v50, whose two edges have their own
 indices).  Each constraint is read from its table as a timing tool reads
-it, and each case runs at the load its search takes: recovery at
+it: at fs_125C_0v50 the bench's reading of recovery and removal against A
+equals OpenSTA's `report_checks` from 1 ns to 1.5 us on both pins, between,
+at and past the points (`tests/test_reset_limits.py`).  Each case runs at the load its search takes: recovery at
 max_capacitance, removal at 1 fF and the pulse at both.  On the committed
 Liberty they hold at tt_025C_1v80, tt_025C_0v50, ss_n40C_0v50 and
 sf_n40C_0v50.  At fs_125C_0v50 twelve of the 160 recovery and removal
