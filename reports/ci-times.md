@@ -642,3 +642,31 @@ All of `.ci/run` took 38.5 minutes, under the 45 minutes at which a landing
 cuts work first; signoff ended SIGNOFF OPEN with only listed rows open.
 The run on six cores took 25 minutes (make 85 s, char 816 s, signoff
 326 s, test 230 s).
+
+With c2r_1's reset constraints over the transitions up to max_transition
+(3 by 3 recovery and removal tables and a pulse width table of three
+points, 48 searches a corner) and the bench `reset_limits_c2r_1` at every
+falling transition of the delay tables, the clean-clone run of commit
+6b19d3b held to two cores, 2026-12-22 02:34 to 03:06, on the 8-core machine
+while a second clean-clone run of the same commit used the other six cores
+for its first 20 minutes.
+
+- deps: 1 s
+- make: 89 s
+- char: 967 s, past the 10-minute budget
+- block: 4 s
+- signoff: 648 s (drc 10 s, abutment 18 s, lvs 7 s, pex 7 s, lef 4 s,
+  original 2 s, routed 18 s, logic 52 s, liberty 4 s, arcs 91 s, spec
+  617 s, rebuilt 2 s, faults 30 s)
+- tokens: 24 s
+- sta: 0 s
+- test: 145 s (932 tests, 140 s of them in pytest), past the 2-minute
+  budget
+
+All of `.ci/run` took 31 minutes; signoff ended SIGNOFF OPEN with only
+listed rows open.  The run on six cores took 20 minutes (make 58 s, char
+605 s, signoff 337 s, test 161 s).  The runs of the earlier commit 1890c94
+shared the machine for their whole length, so the two sets of figures are
+not a measure of the change.  On the 8-core machine alone, `make -j5 lib`
+took 1910 s of CPU with the new searches and 1310 s with the old
+(`reports/liberty.md`, section "The reset of c2r_1").
