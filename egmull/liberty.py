@@ -484,23 +484,40 @@ def read_table(group):
     return index_1, index_2, rows
 
 
+def segment(index, x):
+    """The index's segment that x reads from and x's place along it: past either end, the end segment."""
+    if len(index) == 1:
+        return 0, 0.0
+    k = 0
+    while k < len(index) - 2 and x > index[k + 1]:
+        k += 1
+    return k, (x - index[k]) / (index[k + 1] - index[k])
+
+
+def read_1d(index, values, x):
+    """Linear in x between the points and extrapolated past them, as a timing tool reads a table.
+
+    An empty index is a scalar.
+    """
+    if not index:
+        return values[0]
+    k, u = segment(index, x)
+    return values[k] if len(index) == 1 else (1 - u) * values[k] + u * values[k + 1]
+
+
+def read_2d(table_, x, y):
+    """Bilinear in x and y between the points and extrapolated past them."""
+    index_1, index_2, rows = table_
+    return read_1d(index_1, [read_1d(index_2, line, y) for line in rows], x)
+
+
 def lookup(table_, transition, load):
     """Bilinear value of a table at a point inside its indices."""
     index_1, index_2, rows = table_
     for name, x, index in (("transition", transition, index_1), ("load", load, index_2)):
         if not index[0] <= x <= index[-1]:
             raise LibertyError(f"{name} {x:g} lies outside the table's range {index[0]:g} to {index[-1]:g}")
-
-    def bracket(index, x):
-        for k in range(len(index) - 1):
-            if index[k] <= x <= index[k + 1]:
-                return k, (x - index[k]) / (index[k + 1] - index[k])
-        return len(index) - 2, 1.0
-
-    i, u = bracket(index_1, transition)
-    j, v = bracket(index_2, load)
-    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
-            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+    return read_2d(table_, transition, load)
 
 
 # FLOW CHECK

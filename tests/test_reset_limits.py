@@ -125,23 +125,23 @@ def test_cut_liberty_fails():
 
 # READING A TABLE AS A TIMING TOOL DOES
 def test_a_table_reads_linearly_between_its_points_and_past_them():
-    assert resetlimits.read_1d([1.0, 3.0], [10.0, 30.0], 2.0) == pytest.approx(20.0)
-    assert resetlimits.read_1d([1.0, 3.0], [10.0, 30.0], 5.0) == pytest.approx(50.0)
-    assert resetlimits.read_1d([1.0, 3.0], [10.0, 30.0], 0.0) == pytest.approx(0.0)
-    assert resetlimits.read_1d([1.0, 3.0, 4.0], [10.0, 30.0, 20.0], 6.0) == pytest.approx(0.0)
-    assert resetlimits.read_1d([], [7.0], 99.0) == 7.0
-    assert resetlimits.read_1d([2.0], [7.0], 99.0) == 7.0
+    assert liberty.read_1d([1.0, 3.0], [10.0, 30.0], 2.0) == pytest.approx(20.0)
+    assert liberty.read_1d([1.0, 3.0], [10.0, 30.0], 5.0) == pytest.approx(50.0)
+    assert liberty.read_1d([1.0, 3.0], [10.0, 30.0], 0.0) == pytest.approx(0.0)
+    assert liberty.read_1d([1.0, 3.0, 4.0], [10.0, 30.0, 20.0], 6.0) == pytest.approx(0.0)
+    assert liberty.read_1d([], [7.0], 99.0) == 7.0
+    assert liberty.read_1d([2.0], [7.0], 99.0) == 7.0
     table_ = ([1.0, 3.0], [10.0, 20.0], [[1.0, 2.0], [5.0, 4.0]])
-    assert resetlimits.read_2d(table_, 2.0, 15.0) == pytest.approx(3.0)
-    assert resetlimits.read_2d(table_, 3.0, 30.0) == pytest.approx(3.0)
-    assert resetlimits.read_2d(table_, 5.0, 10.0) == pytest.approx(9.0)
+    assert liberty.read_2d(table_, 2.0, 15.0) == pytest.approx(3.0)
+    assert liberty.read_2d(table_, 3.0, 30.0) == pytest.approx(3.0)
+    assert liberty.read_2d(table_, 5.0, 10.0) == pytest.approx(9.0)
 
 
 def test_recovery_past_the_old_two_point_table_reads_as_the_issue_reads_it():
     # fs_125C_0v50's recovery against A before its index reached max_transition
     # (ns), read at 277.21 ns on A and on R; by hand about -110.6 ns.
     table_ = ([2.7, 43.4741], [2.7, 43.4741], [[2.8459, 10.3445], [36.0868, 35.0314]])
-    assert resetlimits.read_2d(table_, 277.21, 277.21) == pytest.approx(-110.6, abs=0.1)
+    assert liberty.read_2d(table_, 277.21, 277.21) == pytest.approx(-110.6, abs=0.1)
 
 
 # CASES AND THEIR TIMES
@@ -172,10 +172,10 @@ def test_every_falling_transition_pair_and_edge_off_the_tables_is_a_case_at_its_
     assert {case.load for case in off if case.kind == "pulse"} == {1e-15, found.max_capacitance}
     for case in off:
         if case.kind == "pulse":
-            assert case.value == pytest.approx(resetlimits.read_1d(*found.pulse, case.clear_transition))
+            assert case.value == pytest.approx(liberty.read_1d(*found.pulse, case.clear_transition))
         else:
             table_ = found.tables[case.kind, case.related]
-            assert case.value == pytest.approx(resetlimits.read_2d(table_, case.related_transition,
+            assert case.value == pytest.approx(liberty.read_2d(table_, case.related_transition,
                                                                    case.clear_transition))
 
 
@@ -325,17 +325,22 @@ def test_verdict_just_either_side_of_each_limit(kind, figures, holds):
     assert resetlimits.verdict(case, values(**figures)) is holds
 
 
+def judged(kinds, levels):
+    """judge's figures with each case's peak and end from levels(index, case)."""
+    found = {}
+    for index, case in enumerate(kinds):
+        peak, end = levels(index, case)
+        before = 100.0 if case.kind == "pulse" else 0.0
+        found[index] = values(before=before, peak=peak, low=end, end=end)
+    return resetlimits.judge(kinds, found)
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_figures_take_the_worst_case_in_either_order(order):
     kinds = [resetlimits.Case(kind, "A", {"B": 1}, 1e-9, 1e-9, 1e-9, load)
              for kind in ("pulse", "recovery", "removal") for load in (1e-15, 20e-15)]
     pair = [(5.0, 60.0), (30.0, 95.0)]
-    found = {}
-    for index, case in enumerate(kinds):
-        peak, end = pair[order[index % 2]]
-        before = 100.0 if case.kind == "pulse" else 0.0
-        found[index] = values(before=before, peak=peak, low=end, end=end)
-    figures = resetlimits.judge(kinds, found)
+    figures = judged(kinds, lambda index, case: pair[order[index % 2]])
     assert figures["pulse_peak_pct"] == 30.0 and figures["pulse_end_pct"] == 95.0
     assert figures["removal_peak_pct"] == 30.0 and figures["removal_end_pct"] == 95.0
     assert figures["recovery_low_pct"] == 60.0 and figures["recovery_end_pct"] == 60.0
@@ -346,12 +351,7 @@ def test_figures_take_the_worst_case_in_either_order(order):
 def test_figures_off_the_tables_count_only_for_any_edge(order):
     kinds = [resetlimits.Case(kind, "A", {"B": 1}, 1e-9, 1e-9, 1e-9, 1e-15, tabled=tabled)
              for kind in ("pulse", "recovery", "removal") for tabled in (order[0] == 0, order[0] == 1)]
-    found = {}
-    for index, case in enumerate(kinds):
-        peak, end = (5.0, 60.0) if case.tabled else (30.0, 95.0)
-        before = 100.0 if case.kind == "pulse" else 0.0
-        found[index] = values(before=before, peak=peak, low=end, end=end)
-    figures = resetlimits.judge(kinds, found)
+    figures = judged(kinds, lambda index, case: (5.0, 60.0) if case.tabled else (30.0, 95.0))
     assert figures["pulse_peak_pct"] == 5.0 and figures["any_edge_pulse_peak_pct"] == 30.0
     assert figures["removal_end_pct"] == 60.0 and figures["any_edge_removal_end_pct"] == 95.0
     assert figures["recovery_low_pct"] == 60.0 and figures["any_edge_recovery_low_pct"] == 60.0
@@ -400,6 +400,6 @@ def test_tables_read_as_opensta_reads_them_between_and_past_the_points(slew):
     lib = os.path.join(ROOT, "lib", "egmull__fs_125C_0v50.lib")
     found = resetlimits.read_limits(open(lib).read())
     for kind, value in sta_reads(lib, slew).items():
-        ours = resetlimits.read_2d(found.tables[kind, "A"], slew * 1e-9, slew * 1e-9)
+        ours = liberty.read_2d(found.tables[kind, "A"], slew * 1e-9, slew * 1e-9)
         assert ours == pytest.approx(value, abs=1e-12)
 

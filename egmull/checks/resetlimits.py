@@ -76,6 +76,7 @@ def attribute(group, name, where):
 
 FALLING_TABLES = {"positive_unate": ("cell_fall",), "negative_unate": ("cell_rise",),
                   "non_unate": ("cell_rise", "cell_fall")}
+EITHER_TABLES = ("cell_rise", "cell_fall")
 
 
 def read_pulse(group, time_unit, where):
@@ -89,13 +90,13 @@ def read_pulse(group, time_unit, where):
     return [x * time_unit for x in index], [x * time_unit for x in values]
 
 
-def delay_transitions(output, pin, edges, top, time_unit):
-    """The input transitions of the delay tables from pin to the output, on the given tables, up to top."""
+def delay_transitions(output, pin, falling, top, time_unit):
+    """The input transitions of the delay tables from pin to the output, up to top: only its falls if falling."""
     found = set()
     for timing in output.find("timing"):
         if timing.attributes.get("related_pin", "") != pin:
             continue
-        names = edges.get(timing.attributes.get("timing_sense", ""), ()) if isinstance(edges, dict) else edges
+        names = FALLING_TABLES.get(timing.attributes.get("timing_sense", ""), ()) if falling else EITHER_TABLES
         for name in names:
             for group in timing.find(name):
                 found.update(liberty.read_table(group)[0])
@@ -147,9 +148,9 @@ def read_limits(text):
         falls, edges = {}, ()
         for pin in (*RELATED, CLEAR):
             top = attribute(cell.one("pin", pin), "max_transition", f"{CELL} pin {pin}")
-            falls[pin] = delay_transitions(output, pin, FALLING_TABLES, top, time_unit)
+            falls[pin] = delay_transitions(output, pin, True, top, time_unit)
             if pin == CLEAR:
-                edges = tuple(delay_transitions(output, pin, ("cell_rise", "cell_fall"), top, time_unit))
+                edges = tuple(delay_transitions(output, pin, False, top, time_unit))
 
         delays = []
         for timing in output.find("timing"):
@@ -172,32 +173,6 @@ def settle(limits, transition):
     if not slowest > 0:
         raise ResetError(f"{CELL} pin Y's delay tables give no positive delay at {transition:.4g} s")
     return SETTLE * slowest
-
-
-# READING A TABLE AS A TIMING TOOL DOES
-def segment(index, x):
-    """The index's segment that x reads from and x's place along it: past either end, the end segment."""
-    if len(index) == 1:
-        return 0, 0.0
-    k = 0
-    while k < len(index) - 2 and x > index[k + 1]:
-        k += 1
-    return k, (x - index[k]) / (index[k + 1] - index[k])
-
-
-def read_1d(index, values, x):
-    """Linear in x between the points and extrapolated past them; a scalar for an empty index."""
-    if not index:
-        return values[0]
-    k, u = segment(index, x)
-    return values[k] if len(index) == 1 else (1 - u) * values[k] + u * values[k + 1]
-
-
-def read_2d(table_, x, y):
-    """Bilinear in x and y between the points and extrapolated past them."""
-    index_1, index_2, rows = table_
-    column = [read_1d(index_2, line, y) for line in rows]
-    return read_1d(index_1, column, x)
 
 
 def same(a, b):
@@ -257,7 +232,7 @@ def cases(limits):
                     if (any(same(related_transition, x) for x in index_1)
                             and any(same(clear_transition, y) for y in index_2)):
                         continue
-                    value = read_2d(table_, related_transition, clear_transition)
+                    value = liberty.read_2d(table_, related_transition, clear_transition)
                     for load in off[kind]:
                         result.append(Case(kind, related, side, related_transition, clear_transition, value,
                                            load, tabled=False))
@@ -266,15 +241,15 @@ def cases(limits):
     tabled = index or [fastest]
     for side in HELD_ONES:
         for transition in tabled:
+            width = liberty.read_1d(index, widths, transition)
             for load in loads:
-                result.append(Case("pulse", CLEAR, side, transition, transition, read_1d(index, widths, transition),
-                                   load))
+                result.append(Case("pulse", CLEAR, side, transition, transition, width, load))
         for transition in limits.edges:
             if any(same(transition, x) for x in tabled):
                 continue
+            width = liberty.read_1d(index, widths, transition)
             for load in off["pulse"]:
-                result.append(Case("pulse", CLEAR, side, transition, transition, read_1d(index, widths, transition),
-                                   load, tabled=False))
+                result.append(Case("pulse", CLEAR, side, transition, transition, width, load, tabled=False))
     return result
 
 
