@@ -5,7 +5,9 @@ GENERATOR := $(addprefix egmull/,__init__.py __main__.py cdl.py cli.py columns.p
 	magic.py place.py route.py shapes.py sitelef.py solve.py tech.py textfmt.py magic_cell.tcl)
 
 LOGIC_CELLS := egmull__inv_1 egmull__inv_2 egmull__buf_2 egmull__tie_1 egmull__c2_1 egmull__c2r_1 egmull__c3_1
-CORNERS := tt_025C_0v50 ss_n40C_0v50 tt_025C_1v80 sf_n40C_0v50 fs_125C_0v50
+# The longest characterisation first, so that `make -j2 lib` runs fs_125C_0v50
+# beside the other four.
+CORNERS := fs_125C_0v50 sf_n40C_0v50 ss_n40C_0v50 tt_025C_1v80 tt_025C_0v50
 CHARACTERISER := $(addprefix egmull/,char.py logic.py liberty.py cdl.py)
 
 .PHONY: all deps views place route gds lef lib verilog intent kit block tokens sta test signoff clean

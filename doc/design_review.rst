@@ -10,7 +10,7 @@ findings of its section "Review of steps 2 to 4 as built, and of steps 5 to
 DR29 in step 5, DR23 and DR26 in step 7, DR22 in step 8), the case H1 from
 "Cases from a second review of the plan", and findings of our own (DR15 to
 DR20, DR30 to DR34 from step 6 and DR35 to DR38 from step 7, DR44 and DR45
-from step 8, DR46 and DR47 after it). Each row gives the failing case, how much it
+from step 8, DR46 to DR48 after it). Each row gives the failing case, how much it
 matters, what we do about it and the test or run that covers it, as the
 tree stands after step 8 of "egmull: architecture", section 11. Where a finding is not
 answered yet, the last column names the row of ``signoff/pending`` that
@@ -704,8 +704,15 @@ end of the table.
      - c2r_1's R constraints were searched at its fastest edge. At ss a
        pulse of the Liberty's width with an 18.1 us R edge left Y set.
      - High.
-     - Tables up to max_transition; twelve fs cases listed.
+     - Tables up to max_transition.
      - The ``*_any_edge`` rows.
+   * - DR48
+     - At fs c2r_1's recovery and removal, read linearly between their
+       index's middle and top, accepted releases that left Y low or let it
+       rise.
+     - High.
+     - At fs the tables take every point of the falling index.
+     - The ``*_any_edge`` rows at fs_125C_0v50.
 
 H1: the mutex rows never test the handover
 ==========================================

@@ -637,9 +637,12 @@ def tables(subjects, corner_, point_list, found_points, leakages, found_leakage,
 # releases the output later.  So each table's index runs from the bottom of
 # the falling index through its middle to its top, the max_transition of
 # every input, and the pulse width is a table over the clear pin's
-# transition at the same points, as the kit's Liberty writes it for its
-# reset pins.  Each further point would add a row and a column of searches
-# to every table.
+# transition at those three points, as the kit's Liberty writes it for its
+# reset pins.  Each further point adds a row and a column of searches to
+# every recovery and removal table.  At fs_125C_0v50 both boundaries bend
+# between the middle and the top, so that a line between them asks too
+# little, and there recovery and removal take every point of the falling
+# index.
 #
 # A release near the removal boundary leaves the state node at its saddle,
 # from which it resolves either way over hundreds of microseconds at ss,
@@ -660,7 +663,7 @@ def tables(subjects, corner_, point_list, found_points, leakages, found_leakage,
 # later), so it is searched at both, and at each transition the longest of
 # the searches on the held states is kept.
 LIGHTEST_LOAD = 1e-15
-CONSTRAINT_POINTS = 3             # the bottom, the middle and the top of the falling index
+EVERY_POINT = ("fs_125C_0v50",)   # corners whose recovery and removal take every point of the falling index
 SCAN_POINTS = 8
 RECOVERY_SCAN_POINTS = 24         # the window above the lowest boundary can be a tenth of the span
 SEARCH_STEPS = 8
@@ -700,19 +703,26 @@ class Search:
                 f"load {self.load:.4g} F")
 
 
-def constraint_index(corner_):
+def pulse_index(corner_):
+    """The bottom, the middle and the top of the falling index."""
     falling = corner_.transitions("fall")
-    return (falling[0], falling[len(falling) // 2], falling[-1])[:CONSTRAINT_POINTS]
+    return (falling[0], falling[len(falling) // 2], falling[-1])
+
+
+def constraint_index(corner_):
+    """The recovery and removal tables' index of either pin."""
+    return corner_.transitions("fall") if corner_.name in EVERY_POINT else pulse_index(corner_)
 
 
 def check_index_top(subject, corner_, transitions):
-    """CharError unless the constraint index ends at the max_transition of every input of the cell."""
-    top = constraint_index(corner_)[-1]
-    for pin in subject.logic.inputs:
-        limit = transitions[subject.cell, pin]
-        if not math.isclose(limit, top, rel_tol=1e-9):
-            raise CharError(f"{corner_.name}: {subject.cell} pin {pin}'s max_transition {limit:.4g} s is not the "
-                            f"top of the constraint index, {top:.4g} s")
+    """CharError unless each constraint index ends at the max_transition of every input of the cell."""
+    for what, index in (("constraint", constraint_index(corner_)), ("pulse", pulse_index(corner_))):
+        top = index[-1]
+        for pin in subject.logic.inputs:
+            limit = transitions[subject.cell, pin]
+            if not math.isclose(limit, top, rel_tol=1e-9):
+                raise CharError(f"{corner_.name}: {subject.cell} pin {pin}'s max_transition {limit:.4g} s is not "
+                                f"the top of the {what} index, {top:.4g} s")
 
 
 def held_vectors(cell_logic):
@@ -752,13 +762,14 @@ def searches(subject, corner_, heavy, releases):
                 result.append(Search(0, subject, "recovery", pin, side, related, released, (i, j), heavy))
                 result.append(Search(0, subject, "removal", pin, side, related, released, (i, j), LIGHTEST_LOAD))
     loads = sorted({LIGHTEST_LOAD, heavy})
+    widths = pulse_index(corner_)
     for load in loads:
-        for transition in index:
+        for transition in widths:
             if (load, transition) not in releases:
                 raise CharError(f"{corner_.name}: {subject.cell} has no release delay at {load:.4g} F and "
                                 f"{transition:.4g} s for its pulse")
     for vector in held_vectors(cell_logic):
-        for k, transition in enumerate(index):
+        for k, transition in enumerate(widths):
             for load in loads:
                 result.append(Search(0, subject, "pulse", clear, vector, transition, transition, (k, 0), load,
                                      releases[load, transition]))
@@ -978,8 +989,9 @@ def constraint_value(bracket):
 
 def constraint_tables(subject, corner_, search_list, found):
     index = list(constraint_index(corner_))
+    widths = list(pulse_index(corner_))
     size = len(index)
-    groups, pulses = {}, [[] for _ in index]
+    groups, pulses = {}, [[] for _ in widths]
     for search in search_list:
         value = constraint_value(found[search.index])
         if search.kind == "pulse":
@@ -999,7 +1011,7 @@ def constraint_tables(subject, corner_, search_list, found):
                        "clear_index": index, "values": values})
     if not all(pulses):
         raise CharError(f"{corner_.name}: {subject.cell}'s pulse width misses a transition")
-    return {"constraints": result, "pulse_width": {"index": index, "values": [max(values) for values in pulses]}}
+    return {"constraints": result, "pulse_width": {"index": widths, "values": [max(values) for values in pulses]}}
 
 
 def release_delay(data, subject, corner_, load, transition):
@@ -1077,7 +1089,7 @@ def run_corner(corner_, cells, build, reread=False):
         log_text, stored = (read_run(run_dir, corner_.name, "constraints") if reread else (None, None))
         heavy = capacitances[subject.cell, subject.logic.output]
         releases = {(load, transition): release_delay(data, subject, corner_, load, transition)
-                    for load in (LIGHTEST_LOAD, heavy) for transition in constraint_index(corner_)}
+                    for load in (LIGHTEST_LOAD, heavy) for transition in pulse_index(corner_)}
         data["cells"][subject.cell].update(
             characterise_constraints(subject, corner_, heavy, releases, run_dir, log_text=log_text,
                                      stored_deck=stored))

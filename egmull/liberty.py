@@ -327,11 +327,13 @@ def library_text(data, lef_dir):
         f'    index_2 ("{", ".join(str(n + 1) for n in range(points))}");',
         "  }",
     ]
-    sizes = {len(item["related_index"]) for entry in data["cells"].values()
-             for item in entry.get("constraints", [])}
-    sizes |= {len(entry["pulse_width"]["index"]) for entry in data["cells"].values() if "pulse_width" in entry}
+    sizes = {len(index) for entry in data["cells"].values() for item in entry.get("constraints", [])
+             for index in (item["related_index"], item["clear_index"])}
+    widths = {len(entry["pulse_width"]["index"]) for entry in data["cells"].values() if "pulse_width" in entry}
     if len(sizes) > 1:
         raise LibertyError(f"{data['corner']}: the constraint tables have {sorted(sizes)} points")
+    if len(widths) > 1:
+        raise LibertyError(f"{data['corner']}: the pulse width tables have {sorted(widths)} points")
     for size in sizes:
         points = ", ".join(str(n + 1) for n in range(size))
         lines += ['  lu_table_template ("constraint_template") {',
@@ -339,10 +341,11 @@ def library_text(data, lef_dir):
                   '    variable_2 : "constrained_pin_transition";',
                   f'    index_1 ("{points}");',
                   f'    index_2 ("{points}");',
-                  "  }",
-                  '  lu_table_template ("pulse_template") {',
+                  "  }"]
+    for size in widths:
+        lines += ['  lu_table_template ("pulse_template") {',
                   '    variable_1 : "related_pin_transition";',
-                  f'    index_1 ("{points}");',
+                  f'    index_1 ("{", ".join(str(n + 1) for n in range(size))}");',
                   "  }"]
     transitions = max_transitions(data)
     capacitances = max_capacitances(data, transitions)

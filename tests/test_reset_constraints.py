@@ -44,6 +44,24 @@ def test_index_runs_from_the_bottom_of_the_falling_index_through_its_middle_to_i
     assert INDEX == pytest.approx((24e-9, 120e-9, 600e-9))
 
 
+FS = char.Corner("fs_125C_0v50", "fs", 0.5, 125.0)
+
+
+def test_fs_takes_every_point_of_the_falling_index_for_recovery_and_removal_and_three_for_the_pulse():
+    falling = FS.transitions("fall")
+    assert len(falling) == 7
+    assert char.constraint_index(FS) == falling
+    assert char.pulse_index(FS) == (falling[0], falling[3], falling[6])
+    assert char.pulse_index(TT) == INDEX
+    releases = {(load, transition): 1e-8 for load in (1e-15, HEAVY) for transition in char.pulse_index(FS)}
+    found = char.searches(reset_subject(), FS, HEAVY, releases)
+    assert [search.kind for search in found].count("recovery") == 2 * 49
+    assert [search.kind for search in found].count("removal") == 2 * 49
+    pulses = [search for search in found if search.kind == "pulse"]
+    assert sorted({search.clear_transition for search in pulses}) == list(char.pulse_index(FS))
+    assert {search.grid for search in pulses} == {(k, 0) for k in range(3)}
+
+
 def test_every_release_and_pulse_is_searched():
     found = numbered()
     kinds = [(search.kind, search.related, tuple(sorted(search.side.items())), search.grid) for search in found]
@@ -82,6 +100,9 @@ def max_transitions(top):
 
 def test_index_that_stops_short_of_max_transition_fails():
     char.check_index_top(reset_subject(), TT, max_transitions(600e-9))
+    char.check_index_top(reset_subject(), FS, max_transitions(700e-9))
+    with pytest.raises(CharError, match="is not the top of the constraint index, 7e-07 s"):
+        char.check_index_top(reset_subject(), FS, max_transitions(701e-9))
     with pytest.raises(CharError, match="pin A's max_transition 7.5e-07 s is not the top"):
         char.check_index_top(reset_subject(), TT, max_transitions(750e-9))
     with pytest.raises(CharError, match="is not the top"):
@@ -265,3 +286,25 @@ def test_clear_pin_lines_carry_both_kinds_and_the_pulse():
     assert text.count('timing_type : "min_pulse_width";') == 1
     assert 'rise_constraint ("pulse_template")' in text
     assert text.count("index_1 (\"24, 120, 600\");") == 5
+
+
+def unequal_tables(constraint_sizes, pulse_sizes):
+    cells = {}
+    for k, (size, widths) in enumerate(zip(constraint_sizes, pulse_sizes)):
+        index = [1e-9 * (n + 1) for n in range(size)]
+        cells[f"cell{k}"] = {"constraints": [{"related_index": index, "clear_index": index}],
+                             "pulse_width": {"index": [1e-9 * (n + 1) for n in range(widths)]}}
+    return {"corner": FS.name, "vdd": 0.5, "temp": 125.0, "loads": [1e-15, HEAVY],
+            "transitions": {"rise": [1e-9], "fall": [1e-9]}, "cells": cells}
+
+
+@pytest.mark.parametrize("sizes", [(7, 3), (3, 7)])
+def test_constraint_tables_of_unequal_sizes_in_one_library_fail(sizes):
+    with pytest.raises(liberty.LibertyError, match=r"the constraint tables have \[3, 7\] points"):
+        liberty.library_text(unequal_tables(sizes, (3, 3)), "/unused")
+
+
+@pytest.mark.parametrize("sizes", [(7, 3), (3, 7)])
+def test_pulse_tables_of_unequal_sizes_in_one_library_fail(sizes):
+    with pytest.raises(liberty.LibertyError, match=r"the pulse width tables have \[3, 7\] points"):
+        liberty.library_text(unequal_tables((7, 7), sizes), "/unused")

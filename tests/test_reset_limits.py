@@ -59,6 +59,18 @@ def test_falls_are_the_falling_index_and_the_pulse_takes_both_edges_up_to_max_tr
     assert list(found.edges) == pytest.approx(sorted(falls + [30e-9, 75e-9, 150e-9, 300e-9]))
 
 
+def test_fs_tables_take_every_falling_transition_so_only_the_pulse_has_cases_off_its_points():
+    found = resetlimits.read_limits(open(os.path.join(ROOT, "lib", "egmull__fs_125C_0v50.lib")).read())
+    for (kind, related), (index_1, index_2, rows) in found.tables.items():
+        assert index_1 == pytest.approx(found.falls[related]) and len(index_1) == 7
+        assert index_2 == pytest.approx(found.falls["R"])
+        assert len(rows) == 7 and all(len(line) == 7 for line in rows)
+    falls = found.falls["R"]
+    assert found.pulse[0] == pytest.approx([falls[0], falls[3], falls[6]])
+    off = {case.kind for case in resetlimits.cases(found) if not case.tabled}
+    assert off == {"pulse"}
+
+
 def test_settle_is_ten_slowest_delays_at_the_heaviest_load_and_the_slowest_transition():
     found = limits()
     for transition in (20e-12, 500e-12, 1e-9):

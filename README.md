@@ -68,10 +68,11 @@ from 1 fF to the output's max_capacitance: recovery is taken at
 max_capacitance, removal at 1 fF and the pulse width at both.  The bench
 `reset_limits_c2r_1` simulates them at the tables' points at 1 fF, 20 fF
 and max_capacitance, and at every falling transition of the delay tables
-up to max_transition at the loads they are taken at.  They hold at every
-corner but fs_125C_0v50, where twelve recovery and removal cases between
-the tables' middle and top points fail and are listed
-(`reports/liberty.md`, section "The reset of c2r_1").
+up to max_transition at the loads they are taken at.  Recovery and
+removal are tables at the bottom, the middle and the top of the falling
+index, and at fs_125C_0v50 at every point of it, since there a line
+between the middle and the top asks too little.  They hold at every
+corner (`reports/liberty.md`, section "The reset of c2r_1").
 
 c3_1 is c2_1's symmetric form carried to three inputs: three-device
 stacks, keeper legs of three parallel input devices in series with a

@@ -193,9 +193,13 @@ low) R falls and A or B falls with the other input high.  If R is
 released early enough, Y rises and holds (recovery), and if late enough,
 Y stays low (removal).  Each is a table of the falling input's transition
 by R's transition, at the bottom, the middle and the top of the corner's
-falling index.  The top is the max_transition of A, B and R, so a timing
-tool reads the tables between their points, linearly, and never past
-them.  A search halves the offset between the two 50 % points eight
+falling index, and at fs_125C_0v50 at all seven of its points.  The top is
+the max_transition of A, B and R, so a timing tool reads the tables
+between their points, linearly, and never past them.  At fs both
+boundaries bend between the middle and the top, so that a line between
+them asks too little: with 2.7 ns on A the table's recovery against A is
+10.5, -0.09, -48.8 and -211 ns at R's 43.5, 110, 277 and 700 ns, and a
+line from 43.5 to 700 ns reads -11.9 ns at 110 ns.  A search halves the offset between the two 50 % points eight
 times after a scan brackets it, and the table takes the working end moved
 a tenth of its size away from the boundary.  The runs of the release alone
 and of recovery take a TMAX of a fifth of the faster edge's ramp and a
@@ -222,7 +226,8 @@ states.  A shorter pulse pulls Y low and lets it rise again, about one
 release delay of R after R falls (144 us into 50 fF at sf), so each trial
 waits ten times the sum of R's two delays and its ramp.  A slower R edge
 leaves less of the pulse at full strength and releases Y later, so the
-width is a table over R's transition at the same three points, written as
+width is a table over R's transition at the bottom, the middle and the top
+of the falling index at every corner, written as
 a `min_pulse_width` timing group on R whose `rise_constraint` takes the
 template `pulse_template` (`related_pin_transition`), as the kit's Liberty
 writes it for its reset pins (with `min_pulse_width_high` signoff notes
@@ -271,23 +276,9 @@ it: at fs_125C_0v50 the bench's reading of recovery and removal against A
 equals OpenSTA's `report_checks` from 1 ns to 1.5 us on both pins, between,
 at and past the points (`tests/test_reset_limits.py`).  Each case runs at the load its search takes: recovery at
 max_capacitance, removal at 1 fF and the pulse at both.  On the committed
-Liberty they hold at tt_025C_1v80, tt_025C_0v50, ss_n40C_0v50 and
-sf_n40C_0v50.  At fs_125C_0v50 twelve of the 160 recovery and removal
-cases off the tables' points fail, and those rows are listed in
-`signoff/pending`.  Recovery fails in ten cases with A or B at 2.7 to
-17.2 ns and R at 110 or 277 ns, where the table is read linearly between
-R's middle point (43.5 ns) and its top (700 ns): with 2.7 ns on A and
-277 ns on R it reads -68.5 ns, and Y peaks at 27.8 % of the supply.
-Removal fails with A or B at 110 ns and R at 2.7 ns, read between A's
-middle and top: a release 2.94 ns after A's fall lets Y rise to 63.9 %
-before it falls back.  At fs the
-boundary bends between the middle and the top of the index: searched at
-every point of it with 2.7 ns on A, recovery against A reads 10.3, -0.1,
--48.8 and -211 ns at R's 43.5, 110, 277 and 700 ns (a run of the
-characteriser's searches at all 49 points of each table, 2026-12-22, not
-committed).  Only an index of six of the seven points reads those
-searches safely between its points, and it would take 3.5 times the
-searches of the three that CI affords.
+Liberty they hold at every corner.  At fs_125C_0v50 every falling
+transition of the delay tables is a point of the recovery and removal
+tables, so there only the pulse has cases off its table's points.
 
 | corner | R rising to Y falling | R falling to Y rising | recovery against A / B | removal against A / B | pulse width at R's bottom / middle / top |
 |---|---|---|---|---|---|
@@ -300,13 +291,15 @@ searches of the three that CI affords.
 Delays are at the middle transition and 20 fF, recovery and removal at
 the bottom grid point, recovery at max_capacitance, removal at 1 fF, and
 the pulse width the longest of the two loads and held states at each
-point of R's index (committed Liberty, from `make -j5 lib` on the 8-core
-machine on 2026-12-22).  In that run the constraint searches took 149 to
-163 s a corner on one thread at tt and ss, 251 s at fs and 272 s at sf,
-where the recovery runs at 50 fF wait for R's release delay of 144 us.
-The runs of every cell at every corner took 1910 s of CPU, against 1310 s
-with the 2 by 2 tables and the scalar pulse width in a run on the same
-machine the same day.
+point of R's index (committed Liberty: `make -j5 lib` on the 8-core
+machine on 2026-12-22, then `egmull char --corner fs_125C_0v50` alone on
+it with the tables of seven points there).  In the make run the
+constraint searches took 126 to 168 s a corner on one thread at tt and
+ss and 301 s at sf, where the recovery runs at 50 fF wait for R's
+release delay of 144 us.  At fs the 208 searches took 1125 s, against
+279 s for the 48 of the 3 by 3 tables in the make run.  The runs of every
+cell at every corner took 2790 s of CPU, against 1930 s with 3 by 3
+tables at every corner.
 
 ## Results
 
