@@ -670,3 +670,27 @@ shared the machine for their whole length, so the two sets of figures are
 not a measure of the change.  On the 8-core machine alone, `make -j5 lib`
 took 1910 s of CPU with the new searches and 1310 s with the old
 (`reports/liberty.md`, section "The reset of c2r_1").
+
+With c2r_1's recovery and removal at fs_125C_0v50 at every point of the
+falling index (7 by 7 tables there, 208 searches, and 48 at each other
+corner), and `make lib` taking fs_125C_0v50 first, the clean-clone run
+of commit ca1e359 held to two cores, 2026-12-22 06:12 to 06:54, on the
+8-core machine while a second clean-clone run of the same commit used
+the other six cores for its first 34 minutes.
+
+- deps: 0 s
+- make: 97 s
+- char: 1559 s, past the 10-minute budget
+- block: 4 s
+- signoff: 664 s (drc 7 s, abutment 12 s, lvs 5 s, pex 5 s, lef 3 s,
+  original 1 s, routed 15 s, logic 39 s, liberty 3 s, arcs 68 s, spec
+  636 s, rebuilt 2 s, faults 27 s)
+- tokens: 22 s
+- sta: 0 s
+- test: 148 s (943 tests, 145 s of them in pytest), past the 2-minute
+  budget
+
+All of `.ci/run` took 42 minutes; signoff ended SIGNOFF OPEN with only
+listed rows open.  The run on six cores took 34 minutes (make 60 s, char
+1456 s, signoff 323 s, test 151 s), where fs_125C_0v50's characterisation
+alone sets the length of the char stage.

@@ -279,6 +279,12 @@ max_capacitance, removal at 1 fF and the pulse at both.  On the committed
 Liberty they hold at every corner.  At fs_125C_0v50 every falling
 transition of the delay tables is a point of the recovery and removal
 tables, so there only the pulse has cases off its table's points.
+Between them a run of the bench's recovery and removal at fs on every
+pair of the index's points and the geometric midpoints of its neighbours,
+but the pairs of points, held in all 480 cases at the loads their
+searches take: Y's lowest level after a recovery's crossing was 50.004 %
+of the supply and the highest removal peak 12.1 % (`signoff sim` of a
+scratch bench on the committed Liberty, 2026-12-22, not committed).
 
 | corner | R rising to Y falling | R falling to Y rising | recovery against A / B | removal against A / B | pulse width at R's bottom / middle / top |
 |---|---|---|---|---|---|
