@@ -199,9 +199,10 @@ between their points, linearly, and never past them.  At fs both
 boundaries bend between the middle and the top, so that a line between
 them asks too little: with 2.7 ns on A the table's recovery against A is
 10.5, -0.09, -48.8 and -211 ns at R's 43.5, 110, 277 and 700 ns, and a
-line from 43.5 to 700 ns reads -11.9 ns at 110 ns.  A search halves the offset between the two 50 % points eight
-times after a scan brackets it, and the table takes the working end moved
-a tenth of its size away from the boundary.  The runs of the release alone
+line from 43.5 to 700 ns reads -11.9 ns at 110 ns.  A search halves the
+offset between the two 50 % points eight times after a scan brackets it,
+and the table takes the working end moved a tenth of its size away from
+the boundary.  The runs of the release alone
 and of recovery take a TMAX of a fifth of the faster edge's ramp and a
 twentieth of the release's delay, and removal and pulse runs a hundredth
 of their phase where that is coarser, since only Y's peak and end are
@@ -279,12 +280,13 @@ max_capacitance, removal at 1 fF and the pulse at both.  On the committed
 Liberty they hold at every corner.  At fs_125C_0v50 every falling
 transition of the delay tables is a point of the recovery and removal
 tables, so there only the pulse has cases off its table's points.
-Between them a run of the bench's recovery and removal at fs on every
-pair of the index's points and the geometric midpoints of its neighbours,
-but the pairs of points, held in all 480 cases at the loads their
-searches take: Y's lowest level after a recovery's crossing was 50.004 %
-of the supply and the highest removal peak 12.1 % (`signoff sim` of a
-scratch bench on the committed Liberty, 2026-12-22, not committed).
+Between the points, the bench's recovery and removal at fs held in all
+480 cases of a scratch run, at the loads their searches take: A's or B's
+transition and R's each a point of the index or the geometric midpoint
+of two neighbours, leaving out the pairs of two points.  Y's lowest
+level after a recovery's crossing was 50.004 % of the supply and the
+highest removal peak 12.1 % (`signoff sim` of a scratch bench on the
+committed Liberty, 2026-12-22, not committed).
 
 | corner | R rising to Y falling | R falling to Y rising | recovery against A / B | removal against A / B | pulse width at R's bottom / middle / top |
 |---|---|---|---|---|---|
