@@ -715,14 +715,13 @@ def constraint_index(corner_):
 
 
 def check_index_top(subject, corner_, transitions):
-    """CharError unless each constraint index ends at the max_transition of every input of the cell."""
-    for what, index in (("constraint", constraint_index(corner_)), ("pulse", pulse_index(corner_))):
-        top = index[-1]
-        for pin in subject.logic.inputs:
-            limit = transitions[subject.cell, pin]
-            if not math.isclose(limit, top, rel_tol=1e-9):
-                raise CharError(f"{corner_.name}: {subject.cell} pin {pin}'s max_transition {limit:.4g} s is not "
-                                f"the top of the {what} index, {top:.4g} s")
+    """CharError unless the falling index, where both constraint indices end, ends at each input's max_transition."""
+    top = corner_.transitions("fall")[-1]
+    for pin in subject.logic.inputs:
+        limit = transitions[subject.cell, pin]
+        if not math.isclose(limit, top, rel_tol=1e-9):
+            raise CharError(f"{corner_.name}: {subject.cell} pin {pin}'s max_transition {limit:.4g} s is not the "
+                            f"top of the constraint index, {top:.4g} s")
 
 
 def held_vectors(cell_logic):

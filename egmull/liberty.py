@@ -330,10 +330,9 @@ def library_text(data, lef_dir):
     sizes = {len(index) for entry in data["cells"].values() for item in entry.get("constraints", [])
              for index in (item["related_index"], item["clear_index"])}
     widths = {len(entry["pulse_width"]["index"]) for entry in data["cells"].values() if "pulse_width" in entry}
-    if len(sizes) > 1:
-        raise LibertyError(f"{data['corner']}: the constraint tables have {sorted(sizes)} points")
-    if len(widths) > 1:
-        raise LibertyError(f"{data['corner']}: the pulse width tables have {sorted(widths)} points")
+    for what, found in (("constraint", sizes), ("pulse width", widths)):
+        if len(found) > 1:
+            raise LibertyError(f"{data['corner']}: the {what} tables have {sorted(found)} points")
     for size in sizes:
         points = ", ".join(str(n + 1) for n in range(size))
         lines += ['  lu_table_template ("constraint_template") {',
